@@ -1,0 +1,31 @@
+# caybiastune build
+
+KITS := sky130 sg13g2
+PYTHON := .venv/bin/python
+CAYBIASTUNE := .venv/bin/caybiastune
+RENDERED := sky130
+
+.PHONY: all netlists layout update test signoff clean
+
+# Build every netlist and layout from source
+all: netlists layout
+
+# Render the netlists into build/ for the rebuilt check
+netlists:
+	@for kit in $(RENDERED); do $(CAYBIASTUNE) netlist $$kit --out build || exit 1; done
+
+# Draw the SKY130 layouts with Magic
+layout:
+	$(PYTHON) -m caybiastune.layout sky130
+
+# Render the committed netlists after a change of design file or template
+update:
+	@for kit in $(RENDERED); do $(CAYBIASTUNE) netlist $$kit || exit 1; done
+
+# Run the tests, then the sign-off
+test:
+	$(PYTHON) -m pytest -q
+	signoff run signoff/cbt_sky130.toml -j 4
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+"""Design files"""
+
+import tomllib
+from pathlib import Path
+
+from . import kits
+
+
+class DesignError(ValueError):
+    """A design file that is missing, garbled or incomplete."""
+
+
+# Keys of each section, with their kind
+SCHEMA = {
+    "dac": {"unit_current_na": float, "offset_units": int},
+    "mirror": {
+        "units": int, "unit_w": float, "unit_l": float, "unit_segments": int,
+        "cascode_units": int, "cascode_w": float, "cascode_l": float, "cascode_segments": int,
+        "turn_units": int, "turn_w": float, "turn_l": float, "turn_segments": int,
+    },
+}
+
+
+def load(kit_name, root="."):
+    """The design of one kit as a dict, after every key has been checked."""
+    kit = kits.kit(kit_name)
+    path = Path(root, "design", f"{kit.name}.toml")
+
+    # Read the file
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no design file for kit {kit.name}") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"{path}: can't be read: {error}") from None
+    if table.get("kit") != kit.name:
+        raise DesignError(f"{path}: kit: must be {kit.name!r}, found {table.get('kit')!r}")
+
+    # Check each section and key
+    design = {"kit": kit.name}
+    for section, keys in SCHEMA.items():
+        given = table.get(section)
+        if not isinstance(given, dict):
+            raise DesignError(f"{path}: [{section}]: the section is missing")
+        if unknown := sorted(set(given) - set(keys)):
+            raise DesignError(f"{path}: {section}.{unknown[0]}: unknown key")
+        design[section] = {key: _value(path, f"{section}.{key}", given.get(key), kind) for key, kind in keys.items()}
+
+    # Keep every segment inside the model bins
+    for key, length in design["mirror"].items():
+        if key.endswith("_l") and length > kit.max_segment_l:
+            raise DesignError(f"{path}: mirror.{key}: {length} um is longer than the {kit.max_segment_l} um segment that the "
+                              f"{kit.name} models take; use more segments")
+    return design
+
+
+def _value(path, where, value, kind):
+    """One checked number."""
+    if value is None:
+        raise DesignError(f"{path}: {where}: missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+        raise DesignError(f"{path}: {where}: must be {'a whole number' if kind is int else 'a number'}, found {value!r}")
+    if value <= 0:
+        raise DesignError(f"{path}: {where}: must be above zero, found {value!r}")
+    return kind(value)

@@ -1,0 +1,142 @@
+"""Bench post scripts"""
+
+# Standard library only, so that signoff's post step runs it with any python3 from the project's root.
+
+import math
+import os
+import sys
+from pathlib import Path
+
+CODES = 64
+COPY_ERROR_AT_COMPLIANCE = 0.02
+MIRROR_COLUMNS = ["v-sweep", "iout", "iin", "code"]
+
+
+class FigureError(ValueError):
+    """A bench output that is missing, garbled or can't decide a figure."""
+
+
+def read_blocks(path, columns):
+    """The blocks of a wrdata file written with wr_vecnames and appendwrite, as lists of rows of floats."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"{path}: can't be read: {error}") from None
+    blocks = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if words == columns:
+            blocks.append([])
+            continue
+        if not blocks:
+            raise FigureError(f"{path}:{number}: data before the header {' '.join(columns)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a row of numbers: {line.strip()[:80]}") from None
+        if len(row) != len(columns) or not all(map(math.isfinite, row)):
+            raise FigureError(f"{path}:{number}: expected {len(columns)} finite numbers, found {line.strip()[:80]}")
+        blocks[-1].append(row)
+    if not blocks:
+        raise FigureError(f"{path}: no block with the header {' '.join(columns)}")
+    return blocks
+
+
+def mirror_sweeps(path):
+    """{code: (input current, [(headroom, output current)] rising in headroom)} from the mirror bench."""
+    sweeps = {}
+    for block in read_blocks(path, MIRROR_COLUMNS):
+        if len(block) < 10:
+            raise FigureError(f"{path}: a sweep of {len(block)} points is too short")
+        codes = {row[3] for row in block}
+        currents = {row[2] for row in block}
+        if len(codes) != 1 or len(currents) != 1:
+            raise FigureError(f"{path}: a sweep mixes codes or input currents")
+        code, current = codes.pop(), currents.pop()
+        if code != int(code) or not 0 <= code < CODES or int(code) in sweeps:
+            raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+        if current <= 0:
+            raise FigureError(f"{path}: code {code:g} has an input current of {current:g} A, which must be above zero")
+        points = [(row[0], row[1]) for row in block]
+        if points[0][0] != 0 or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise FigureError(f"{path}: code {code:g}: the headroom must rise from 0")
+        sweeps[int(code)] = (current, points)
+    if missing := sorted(set(range(CODES)) - set(sweeps)):
+        raise FigureError(f"{path}: no sweep for code {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    return sweeps
+
+
+def copy_error_pct(current, points):
+    """Copy error in % at the operating voltage, the last point of the sweep."""
+    return 100 * abs(points[-1][1] / current - 1)
+
+
+def compliance_v(current, points):
+    """Largest headroom at which the copy error reaches 2 %, interpolated between sweep points."""
+    ratios = [(headroom, output / current) for headroom, output in points]
+    if abs(ratios[-1][1] - 1) >= COPY_ERROR_AT_COMPLIANCE:
+        return ratios[-1][0]
+
+    # Walk down from the operating voltage
+    for (low, low_ratio), (high, high_ratio) in zip(reversed(ratios[:-1]), reversed(ratios[1:])):
+        if abs(low_ratio - 1) >= COPY_ERROR_AT_COMPLIANCE:
+            # Interpolate the signed ratio, which stays linear where the error passes through zero.
+            target = 1 - COPY_ERROR_AT_COMPLIANCE if low_ratio < 1 else 1 + COPY_ERROR_AT_COMPLIANCE
+            share = (target - high_ratio) / (low_ratio - high_ratio)
+            return high - share * (high - low)
+    raise FigureError("the copy error never reaches 2 % down to zero headroom, so the sweep can't decide the compliance")
+
+
+def worst(values):
+    """(code, value) of the largest value, the lowest code on a tie."""
+    if not values:
+        raise FigureError("no values to reduce")
+    return max(sorted(values.items()), key=lambda item: item[1])
+
+
+def mirror(folder):
+    """Lines 'name = value' of the mirror bench from the run folder."""
+    sweeps = mirror_sweeps(Path(folder, "mirror.dat"))
+    errors = {code: copy_error_pct(*sweep) for code, sweep in sweeps.items()}
+    try:
+        headrooms = {code: compliance_v(*sweep) for code, sweep in sweeps.items()}
+    except FigureError as error:
+        raise FigureError(f"{Path(folder, 'mirror.dat')}: {error}") from None
+    error_code, error_value = worst(errors)
+    headroom_code, headroom_value = worst(headrooms)
+    return [
+        f"copy_error_pct = {error_value:.6g}",
+        f"copy_error_code = {error_code}",
+        f"compliance_v = {headroom_value:.6g}",
+        f"compliance_code = {headroom_code}",
+    ]
+
+
+BENCHES = {"mirror": mirror}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m caybiastune.figures {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("caybiastune.figures: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    # Reduce the run's output
+    print(f"{argv[0]} post: reading {folder}", file=sys.stderr)
+    try:
+        lines = BENCHES[argv[0]](folder)
+    except FigureError as error:
+        print(f"{argv[0]} post failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

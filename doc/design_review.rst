@@ -1,0 +1,92 @@
+Design review table
+===================
+
+This table tracks each finding of the design review and each case of the second review of the plan. For each one you find the failing case, its severity, the fix in the design, and the test or run that covers it. A row whose cover is not built yet says so, and it stands on ``signoff/pending`` under ``caybiastune:design_review``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A VB diode fed with a fraction of I_T sits at a lower current density than M1, so VB falls below VG and the window margin is negative at every code.
+     - high
+     - M1 is ``units`` parallel unit devices and M5 one unit, fed with a whole copy of I_T by M6 on VG through the NMOS turn-round M7 and M8. VB has no loop through itself.
+     - In part. The structure is in ``templates/sky130/cbt_mirror.spice.j2`` and ``test_units_are_repeated_instances``. The mirror bench runs this cell at all 64 codes and nine corner points. The window bench, which holds VB inside the window, is not built yet.
+   * - DR-2
+     - The lower edge binds at code 0 when cold and slow, and on SG13G2 the upper edge binds at code 63 when hot and fast.
+     - high
+     - The optimiser holds both edges at every corner and temperature, and the SG13G2 mirror runs at an inversion coefficient of 1 to 2 at code 63.
+     - Not covered yet. It needs the window bench and the optimiser.
+   * - DR-3
+     - The window ignored the body effect of M3 and used square-law edges in weak inversion.
+     - high
+     - Vt and beta are fitted locally at each code's current density, with the body effect, and Vt3 is taken at M3's source-bulk voltage at each edge.
+     - Not covered yet. It needs the device fits, the hand model and its agreement study.
+   * - DR-4
+     - At ff and 85 C the DAC's off switches leak into the output at code 0 and pull the tuning ratio below 10.
+     - high
+     - A current-steering DAC with a dump node near the output voltage, and a budget of 1 nA of off-state current at code 0.
+     - Not covered yet. It needs ``cbt_dac``, its bench and the tune bench.
+   * - DR-5
+     - A single transconductor in unity feedback has no input node and sees only the error signal.
+     - medium
+     - Two ``cbt_core`` instances as a first-order section with 31.8 pF across the outputs, and the measured corner printed beside the THD.
+     - Not covered yet. It needs the thd bench.
+   * - DR-6
+     - The default ngspice tolerances accept 1 to 2.5 pA, which is several trim steps of the gm reading.
+     - medium
+     - ``abstol = 1e-16`` and ``reltol = 1e-5`` in the ``[spice]`` options, Vid of plus and minus 50 mV, and the core current printed as a second figure.
+     - In part. The options are in ``signoff/cbt_sky130.toml`` and in the decks of ``tests/test_mirror_bench.py``. The gm bench is not built yet.
+   * - DR-7
+     - Halving M3 moves only the computed lower edge, by 7 to 46 mV, so a design with more reserve still passes, and a window script that reads the design file sees nothing.
+     - medium
+     - The window bench reads M1 and M3 from the netlist under test, and the fault entry states the shift against the reserve.
+     - Not covered yet. It needs the window bench and the ``m3_halved`` fault.
+   * - DR-8
+     - A self-biased branch can rest in a zero-current state that an operating point from 0 V does not show.
+     - medium
+     - VB is fed by M6 from outside the cascode, and a power-up transient ramps VDD from 0.
+     - In part. M6 feeds M5 from VG in ``templates/sky130/cbt_mirror.spice.j2``, so VB has no loop through the cascode. The power-up bench is not built yet.
+   * - DR-9
+     - Rejected. ``reset`` does not reload the kit deck, so a session loads each corner once.
+     - none
+     - None.
+     - The optimiser's benchmark, not built yet.
+   * - DR-10
+     - Rejected. The combined SKY130 library refuses L above 20 um, so long devices stay stacks of segments.
+     - none
+     - Every length in the design file is one segment, and a device of several segments is a series stack.
+     - ``caybiastune.design.load`` refuses a segment over the kit's ``max_segment_l``, tested by ``test_incomplete_design_names_file_and_key`` and ``test_segment_limit_just_inside``. ``test_segments_render_as_series_stack`` checks the stack.
+
+Cases of the second review
+--------------------------
+
+Both cases concern the transconductor and its benches, which are not built yet. Each was checked against the plan by reading only, since there is no circuit to simulate. Each holds for the plan as written, and each rule below goes into the transconductor and its benches when they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - id
+     - failing case
+     - severity
+     - rule for the design
+     - covered by
+   * - R2-1
+     - The input pair's sources sit on VSS, so a raised input common mode raises both currents sourced into the outputs. In the unity-feedback second core of the filter this is positive common-mode feedback. After a start-up pulse that pulls both outputs near VDD, the two cores can source more than their CMFB sinks can take, and the filter stays latched.
+     - high
+     - The CMFB sinks must exceed the total current that both cores source at any output common mode from VSS to VDD. The two-core filter must return to VCM from outputs started at VDD and at VSS, over codes and corners.
+     - Not covered yet. A start-up transient bench of the two-core filter, over codes 0, trimmed and 63 and every corner, comes with ``cbt_gm``.
+   * - R2-2
+     - The loop rows fix neither load nor code. Grounded output capacitors give a slow common-mode loop with a large margin, while the filter's floating 31.8 pF with parasitics crosses near 14 kHz, where the poles of the nanoamp amplifier matter. The code moves the sink current by 13.6 times.
+     - medium
+     - ``pm_cm_deg`` and ``pm_dm_deg`` are the least margins over codes 0, trimmed and 63, with the outputs unloaded, with 31.8 pF across them and with 63.6 pF from each to ground, and with the second core's loading in place.
+     - Not covered yet. The loop bench and the half circuits come with ``cbt_gm``.

@@ -1,0 +1,7 @@
+{#- Device macros shared by every cell template -#}
+{#- Write one device as a series stack of equal segments, drain first -#}
+{%- macro stack(name, drain, gate, source, bulk, model, w, l, segments) -%}
+{%- for k in range(segments) %}
+{{ name }}{{ ('_s%d' % (k + 1)) if segments > 1 else '' }} {{ drain if k == 0 else '%s_n%d' % (name, k) }} {{ gate }} {{ source if k == segments - 1 else '%s_n%d' % (name, k + 1) }} {{ bulk }} {{ model }} W={{ kit.size(w) }} L={{ kit.size(l) }}
+{%- endfor %}
+{%- endmacro -%}

@@ -1,0 +1,115 @@
+"""Kits, design files and rendering"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from caybiastune import cli, design, kits, netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_unknown_kit_names_the_known_kits():
+    print("checking the error for kit nokit")
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'.*sg13g2, sky130"):
+        kits.kit("nokit")
+
+
+def test_unknown_kit_on_the_command_line(capsys):
+    print("checking caybiastune netlist nokit")
+    assert cli.main(["netlist", "nokit"]) == 2
+    assert "sg13g2, sky130" in capsys.readouterr().err
+
+
+def test_design_file_loads():
+    print("loading design/sky130.toml")
+    loaded = design.load("sky130", ROOT)
+    assert loaded["mirror"]["units"] >= 1
+    assert loaded["dac"]["offset_units"] >= 1
+
+
+@pytest.mark.parametrize("change, key", [
+    (("units = 8", "units = 8.5"), "mirror.units"),
+    (("unit_w = 1.0", "unit_w = -1.0"), "mirror.unit_w"),
+    (("unit_w = 1.0\n", ""), "mirror.unit_w"),
+    (("cascode_l = 1.0", "cascode_l = \"long\""), "mirror.cascode_l"),
+    (("unit_l = 4.0", "unit_l = 20.5"), "mirror.unit_l"),
+    (("turn_units = 2", "turn_units = 2\nturn_spare = 1"), "mirror.turn_spare"),
+    (("[dac]", "[dac_missing]"), "[dac]"),
+    (("kit = \"sky130\"", "kit = \"nokit\""), "kit"),
+])
+def test_incomplete_design_names_file_and_key(project, change, key):
+    print(f"checking a design file with {key} damaged")
+    path = project / "design" / "sky130.toml"
+    text = path.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(change[0], change[1], 1))
+    with pytest.raises(design.DesignError, match=re.escape(f"{path}: {key}")):
+        design.load("sky130", project)
+
+
+def test_garbled_design_writes_nothing(project):
+    print("checking that a garbled design file writes no netlist")
+    (project / "design" / "sky130.toml").write_text("kit = \"sky130\"\n[mirror\nunits = 8\n")
+    with pytest.raises(design.DesignError, match="can't be read"):
+        netlist.write("sky130", project, project / "out")
+    assert not (project / "out").exists()
+
+
+def test_missing_design_file(project):
+    print("checking a kit with no design file")
+    (project / "design" / "sky130.toml").unlink()
+    with pytest.raises(design.DesignError, match="no design file"):
+        design.load("sky130", project)
+
+
+def test_segment_limit_just_inside(project):
+    print("checking a 20 um segment, the longest that the SKY130 models take")
+    path = project / "design" / "sky130.toml"
+    path.write_text(path.read_text().replace("unit_l = 4.0", "unit_l = 20.0", 1))
+    assert design.load("sky130", project)["mirror"]["unit_l"] == 20.0
+
+
+def test_segments_render_as_series_stack(project):
+    print("checking a unit of three segments")
+    path = project / "design" / "sky130.toml"
+    path.write_text(path.read_text().replace("unit_segments = 1", "unit_segments = 3", 1))
+    text = netlist.render("sky130", project)[Path("cells/sky130/cbt_mirror.spice")]
+    stack = [line.split()[:5] for line in text.splitlines() if line.startswith("XM5")]
+    assert stack == [["XM5_s1", "VB", "VB", "XM5_n1", "VDD"], ["XM5_s2", "XM5_n1", "VB", "XM5_n2", "VDD"],
+                     ["XM5_s3", "XM5_n2", "VB", "VDD", "VDD"]]
+
+
+def test_units_are_repeated_instances():
+    print("checking that M1 is units separate instances")
+    units = design.load("sky130", ROOT)["mirror"]["units"]
+    text = (ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text()
+    assert len(re.findall(r"(?m)^XM1_\d+ ", text)) == units
+
+
+def multiplied_instances(texts):
+    """Instance lines that put m= on a subcircuit defined in these texts."""
+    own = {name.lower() for text in texts for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    found = []
+    for text in texts:
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX":
+                model = [word for word in words[1:] if "=" not in word][-1].lower()
+                if model in own and re.search(r"(?i)(^|\s)m\s*=", line):
+                    found.append(line)
+    return found
+
+
+def test_multiplier_finder_on_planted_line():
+    print("checking that an m= on an own subcircuit is found, and one on a kit device is not")
+    texts = [".subckt cell A B\nXM1 A B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 m=2\n.ends\nXtop a b cell m=2\nXok a b cell\n"]
+    assert multiplied_instances(texts) == ["Xtop a b cell m=2"]
+
+
+def test_no_multiplier_on_own_subcircuits():
+    print("checking every committed netlist and bench for m= on an own subcircuit")
+    files = [*ROOT.glob("cells/*/*.spice"), *ROOT.glob("benches/*/*.sp"), *ROOT.glob("tests/cases/*.sp*")]
+    assert files
+    assert multiplied_instances([path.read_text() for path in files]) == []

@@ -1,0 +1,74 @@
+"""Mirror bench against hand calculation"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from caybiastune import design, figures, kits
+
+ROOT = Path(__file__).resolve().parents[1]
+NGSPICE = shutil.which("ngspice")
+
+
+def run_deck(folder, netlist, body):
+    """Run a deck at tt and 27 C in its own folder, one thread, and return the log."""
+    assert NGSPICE, "ngspice is not on PATH"
+    kit = kits.kit("sky130")
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(["* mirror test", kit.library_line("tt"), ".temp 27", ".option abstol=1e-16 reltol=1e-5",
+                               netlist, body, ".end"]) + "\n")
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    done = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300, env=environment)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def bench_body():
+    """The committed mirror bench less its title and .end."""
+    lines = (ROOT / "benches" / "sky130" / "mirror.sp").read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def with_extra_output_unit(text):
+    """The mirror with one more M2 unit than M1."""
+    first = re.search(r"(?m)^XM2_1 .*$", text)[0]
+    units = len(re.findall(r"(?m)^XM2_\d+ ", text))
+    return text.replace(first, first + "\n" + first.replace("XM2_1", f"XM2_{units + 1}", 1), 1), units
+
+
+def test_copy_error_of_unequal_output(tmp_path):
+    print("simulating the mirror with one M2 unit more than M1")
+    netlist, units = with_extra_output_unit((ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text())
+    run_deck(tmp_path, netlist, bench_body())
+    found = dict(line.split(" = ") for line in figures.mirror(tmp_path))
+
+    # Expect (n + 1) / n - 1, with the plain mirror's error well under the tolerance
+    expected = 100 / units
+    print(f"copy error {found['copy_error_pct']} % against {expected:.3f} % by hand")
+    assert float(found["copy_error_pct"]) == pytest.approx(expected, abs=0.3)
+
+
+def test_compliance_against_ngspice_measure(tmp_path):
+    print("simulating the plain mirror, then code 63 alone on a finer sweep with ngspice's own measure")
+    netlist = (ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text()
+    run_deck(tmp_path, netlist, bench_body())
+    sweeps = figures.mirror_sweeps(tmp_path / "mirror.dat")
+    current, points = sweeps[63]
+    from_post = figures.compliance_v(current, points)
+
+    # Measure the 98 % point directly on a 0.5 mV grid
+    loaded = design.load("sky130", ROOT)
+    top = loaded["dac"]["unit_current_na"] * 1e-9 * (loaded["dac"]["offset_units"] + 63)
+    body = "\n".join([
+        ".param vdd=1.8", "Vsupply vdd 0 {vdd}", f"Iin iin 0 {top:g}", "Vhead vdd iout 0.9",
+        "Xdut iin iout vb vdd 0 cbt_mirror", ".control", "dc vhead 0 0.9 0.5m", f"let ratio = -i(vhead) / {top:g}",
+        "meas dc knee when ratio=0.98 rise=1", ".endc",
+    ])
+    log = run_deck(tmp_path, netlist, body)
+    measured = float(re.search(r"knee\s*=\s*(\S+)", log)[1])
+    print(f"compliance {from_post:.4f} V from the post script, {measured:.4f} V from ngspice")
+    assert from_post == pytest.approx(measured, abs=0.002)

@@ -1,0 +1,62 @@
+# caybiastune
+
+caybiastune sizes, trims and proves a tunable nanoamp bias cell and the triode transconductor that it feeds, for low-frequency sensor front ends with a 10 Hz Gm-C corner. One Python source serves SKY130 (sky130A, 1.8 V) and SG13G2 (ihp-sg13g2, 1.2 V). A 6-bit tuning DAC sets a current I_T, a wide-swing cascode mirror copies it, and the copy sets the drain-source voltage and so the transconductance of the triode input pair.
+
+## Cells
+
+| cell | contents | state in this tree |
+|---|---|---|
+| `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | SKY130 netlist, layout and mirror bench |
+| `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches | not built yet |
+| `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | not built yet |
+| `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | not built yet |
+| `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | not built yet |
+
+The design and its review are written up in `doc/`. Each cell has its own page there, such as `doc/cbt_mirror.rst`.
+
+## Tools you need
+
+| tool | use |
+|---|---|
+| Python 3.11 | the `caybiastune` package, in a venv in the clone |
+| ngspice | every bench |
+| Magic | the SKY130 layouts, from the kit's device generators |
+| netgen, KLayout | LVS and DRC, called by `signoff` |
+| `signoff` | the project's sign-off command (`signoff help`) |
+
+The process kits must lie under `$PDK_ROOT`. `.ci/run` shows the whole set-up on a fresh machine.
+
+## Build and test
+
+Make the venv once.
+
+    python3.11 -m venv .venv
+    .venv/bin/pip install -e '.[test]'
+
+Then two commands cover everything.
+
+| command | what it does |
+|---|---|
+| `make` | renders every netlist from its template and design file into `build/`, and draws every layout with Magic into `build/` |
+| `make test` | runs the tests, then `signoff run signoff/cbt_sky130.toml` |
+
+After you change `design/<kit>.toml` or a template, run `make update` to render the committed netlists in `cells/<kit>/` and `benches/<kit>/`, and commit them. The sign-off compares them with the ones that `make` rebuilds.
+
+## Sign-off
+
+`signoff run signoff/cbt_<kit>.toml` is the sign-off. It runs DRC, LVS and extraction, simulates every bench on the extracted netlists at the locked corners and temperatures, and compares the specification table with the locked copy. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason. That file lists every row, cell and fault that is not built or not met yet, and no release is cut while it holds a row.
+
+The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| `caybiastune/` | the Python package: kits, design files, netlist rendering, layout writer, bench post scripts |
+| `design/` | sizes of each kit, the input of every netlist and layout |
+| `templates/` | jinja2 templates, one per cell per kit, and the bench templates |
+| `cells/<kit>/` | rendered cell netlists, committed |
+| `benches/<kit>/` | rendered bench decks, committed |
+| `signoff/` | sign-off configurations, the locked limits and the open items |
+| `tests/` | short tests, with project-written inputs in `tests/cases/` |
+| `doc/` | cell pages and the design review table |
