@@ -8,7 +8,7 @@ Circuit
 
 M1 and M2 are the mirror pair and M3 and M4 their cascodes, biased from VB. The gates of M1 and M2 sit on IIN, the drain of M3, which gives the wide-swing connection. M5 is the VB diode. It is one unit of the size of the units that make up M1, so with I_T through it it runs at ``units`` times the current density of M1, and VB sits far enough beyond VG to hold M1 in saturation. M6, a plain copy of M1 on the same gate, makes that copy of I_T, and the NMOS pair M7 and M8 turns it round so that it sinks from M5. VB then follows the tuning current across the decade, and it has no loop through itself.
 
-Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``, and they are first sizes chosen by hand for I_T from 2.5 to 34 nA. The optimiser will size the cell again.
+Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``. They are starting sizes for I_T from 2.5 to 34 nA, taken from a few operating-point and sweep simulations at tt and 27 C, and the optimiser will size the cell again.
 
 .. list-table:: Devices on SKY130
    :header-rows: 1
