@@ -125,7 +125,7 @@ Until the transconductor sets the output's operating voltage, IOUT is held at VD
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit ae157bf, which ran ``signoff run signoff/cbt_sky130.toml`` on the extracted netlist at all nine corner points. DRC (Magic and KLayout), LVS (37 devices and 5 ports) and extraction (218.7 fF of wiring) passed for ``cbt_mirror`` in the same run's layout checks.
+The figures below come from ``bash .ci/run`` on a clean clone of commit f41fdbe, which ran ``signoff run signoff/cbt_sky130.toml`` on the extracted netlist at all nine corner points. The same run passed DRC (Magic and KLayout), LVS (37 devices and 5 ports) and extraction (218.7 fF of wiring) for ``cbt_mirror``. The run at commit ae157bf, with the same design and layout writer, gave the same figures.
 
 .. list-table:: Worst figure at each corner point, extracted netlist
    :header-rows: 1
@@ -145,7 +145,7 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit ae157bf,
 
 Both rows are met. The worst copy error is 0.065 % at ff and 85 C against the limit of 2 %, and the worst compliance is 0.112 V at ss and 85 C against the limit of 0.35 V. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage. The copy error row has no mismatch in it. Mismatch enters through the Monte Carlo row of ``cbt_core``, which is not built yet.
 
-Two tests compare the bench with an independent figure, at tt and 27 C on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py`` at commit ae157bf.
+Two tests compare the bench with an independent figure, at tt and 27 C on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py`` at commit f41fdbe.
 
 .. list-table::
    :header-rows: 1
