@@ -16,6 +16,7 @@ SCHEMA = {
     "mirror": {
         "units": int, "unit_w": float, "unit_l": float, "unit_segments": int,
         "cascode_units": int, "cascode_w": float, "cascode_l": float, "cascode_segments": int,
+        "feed_units": int, "feed_w": float, "feed_l": float, "feed_segments": int,
         "turn_units": int, "turn_w": float, "turn_l": float, "turn_segments": int,
     },
 }
