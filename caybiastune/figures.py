@@ -10,6 +10,7 @@ from pathlib import Path
 CODES = 64
 COPY_ERROR_AT_COMPLIANCE = 0.02
 MIRROR_COLUMNS = ["v-sweep", "iout", "iin", "code"]
+MATCH_COLUMNS = ["v-sweep", "iout", "iin"]
 
 
 class FigureError(ValueError):
@@ -114,7 +115,39 @@ def mirror(folder):
     ]
 
 
-BENCHES = {"mirror": mirror}
+def match_points(path):
+    """{code: (input current, output current)} from the match bench, one operating point a code."""
+    blocks = read_blocks(path, MATCH_COLUMNS)
+    if len(blocks) != 1:
+        raise FigureError(f"{path}: {len(blocks)} sweeps, where the match bench writes one")
+    points = {}
+    for code, output, current in blocks[0]:
+        if code != int(code) or not 0 <= code < CODES or int(code) in points:
+            raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+        if current <= 0:
+            raise FigureError(f"{path}: code {code:g} has an input current of {current:g} A, which must be above zero")
+        points[int(code)] = (current, output)
+    if missing := sorted(set(range(CODES)) - set(points)):
+        raise FigureError(f"{path}: no point for code {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    return points
+
+
+def match(folder):
+    """Lines 'name = value' of the match bench from the run folder."""
+    points = match_points(Path(folder, "match.dat"))
+    signed = {code: 100 * (output / current - 1) for code, (current, output) in points.items()}
+    error_code, error_value = worst({code: abs(value) for code, value in signed.items()})
+
+    # Print the signed errors at the ends of the decade too, for the spread against the hand model
+    return [
+        f"copy_error_pct = {error_value:.6g}",
+        f"copy_error_code = {error_code}",
+        f"signed_error_code0_pct = {signed[0]:.6g}",
+        f"signed_error_code63_pct = {signed[CODES - 1]:.6g}",
+    ]
+
+
+BENCHES = {"mirror": mirror, "match": match}
 
 
 def main(argv=None):

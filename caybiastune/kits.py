@@ -2,6 +2,7 @@
 
 import dataclasses
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -18,16 +19,27 @@ class Kit:
     pfet: str
     model_library: str
     corner_sections: dict
+    mismatch_sections: dict
     vdd: float
     length_scale: str
     max_segment_l: float
 
-    def library_line(self, corner):
-        """The .lib line that loads one process corner."""
-        if corner not in self.corner_sections:
-            raise KitError(f"kit {self.name} has no corner {corner!r}; it has {', '.join(self.corner_sections)}")
+    def library_line(self, corner, mismatch=False):
+        """The .lib line that loads one process corner, with the mismatch models where asked."""
+        sections = self.mismatch_sections if mismatch else self.corner_sections
+        if corner not in sections:
+            raise KitError(f"kit {self.name} has no corner {corner!r}{' with mismatch' * mismatch}; it has {', '.join(sections)}")
         path = os.path.expandvars(self.model_library)
-        return f".lib {path} {self.corner_sections[corner]}"
+        return f".lib {path} {sections[corner]}"
+
+    def model_lines(self, corner, mismatch=False):
+        """The cards of one corner's library section, written out with whole paths.
+
+        ngspice takes about 4 s to load a SKY130 section through .lib and about 0.3 s to load the same
+        cards written out, so decks that run many times load them this way.
+        """
+        library, section = self.library_line(corner, mismatch).split()[1:]
+        return list(_section_cards(Path(library), section))
 
     def size(self, microns):
         """A length in the unit that the kit's models take."""
@@ -42,6 +54,7 @@ KITS = {
         pfet="sky130_fd_pr__pfet_01v8",
         model_library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         corner_sections={"tt": "tt", "ss": "ss", "ff": "ff"},
+        mismatch_sections={"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"},
         vdd=1.8,
         # The combined library takes lengths in um.
         length_scale="",
@@ -55,11 +68,38 @@ KITS = {
         pfet="sg13_lv_pmos",
         model_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
         corner_sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
+        mismatch_sections={"tt": "mos_tt_mismatch", "ss": "mos_ss_mismatch", "ff": "mos_ff_mismatch"},
         vdd=1.2,
         length_scale="u",
         max_segment_l=20.0,
     ),
 }
+
+
+def _section_cards(path, section):
+    """The .param and .include cards of a library section, following the sections that it calls."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: can't be read: {error}") from None
+    found = re.search(rf"(?ims)^[ \t]*\.lib[ \t]+{re.escape(section)}[ \t]*$(.*?)^[ \t]*\.endl\b", text)
+    if not found:
+        raise KitError(f"{path}: no section {section}")
+    for line in found[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or not words[0].startswith("."):
+            if words and words[0].startswith("+"):
+                raise KitError(f"{path}: section {section}: a continued card can't be written out")
+            continue
+        card = words[0].lower()
+        if card == ".lib":
+            yield from _section_cards(path.parent / words[1], words[2])
+        elif card == ".include":
+            yield f".include {path.parent / words[1]}"
+        elif card == ".param":
+            yield line.strip()
+        else:
+            raise KitError(f"{path}: section {section}: the card {words[0]} can't be written out")
 
 
 def kit(name):

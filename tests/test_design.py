@@ -31,10 +31,12 @@ def test_design_file_loads():
 
 @pytest.mark.parametrize("change, key", [
     (("units = 8", "units = 8.5"), "mirror.units"),
-    (("unit_w = 1.0", "unit_w = -1.0"), "mirror.unit_w"),
-    (("unit_w = 1.0\n", ""), "mirror.unit_w"),
-    (("cascode_l = 1.0", "cascode_l = \"long\""), "mirror.cascode_l"),
-    (("unit_l = 4.0", "unit_l = 20.5"), "mirror.unit_l"),
+    (("unit_w = 10.0", "unit_w = -10.0"), "mirror.unit_w"),
+    (("unit_w = 10.0\n", ""), "mirror.unit_w"),
+    (("cascode_l = 2.0", "cascode_l = \"long\""), "mirror.cascode_l"),
+    (("unit_l = 20.0", "unit_l = 20.5"), "mirror.unit_l"),
+    (("feed_units = 1", "feed_units = 0"), "mirror.feed_units"),
+    (("feed_l = 2.0", "feed_l = 21.0"), "mirror.feed_l"),
     (("turn_units = 2", "turn_units = 2\nturn_spare = 1"), "mirror.turn_spare"),
     (("[dac]", "[dac_missing]"), "[dac]"),
     (("kit = \"sky130\"", "kit = \"nokit\""), "kit"),
@@ -67,8 +69,10 @@ def test_missing_design_file(project):
 def test_segment_limit_just_inside(project):
     print("checking a 20 um segment, the longest that the SKY130 models take")
     path = project / "design" / "sky130.toml"
-    path.write_text(path.read_text().replace("unit_l = 4.0", "unit_l = 20.0", 1))
-    assert design.load("sky130", project)["mirror"]["unit_l"] == 20.0
+    text = path.read_text()
+    assert "feed_l = 2.0" in text
+    path.write_text(text.replace("feed_l = 2.0", "feed_l = 20.0", 1))
+    assert design.load("sky130", project)["mirror"]["feed_l"] == 20.0
 
 
 def test_segments_render_as_series_stack(project):

@@ -1,0 +1,310 @@
+"""Mismatch hand model"""
+
+import argparse
+import math
+import os
+import shutil
+import statistics
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from . import design as designs
+from . import figures, kits
+
+# Pairs in one fit run, and the fixed seed of its draw
+FIT_PAIRS = 200
+FIT_SEED = 11
+
+# Bias of the fit, per square of the device, in A
+WEAK_CURRENT_PER_SQUARE = 1e-9
+STRONG_CURRENT_PER_SQUARE = 10e-6
+
+# Mismatch samples of the match bench, seeds 1 to 40 as the sign-off draws them
+SAMPLES = 40
+
+# Relative current step that gives ID/gm
+STEP = 1.01
+
+# Seconds that one ngspice run may take
+NGSPICE_TIMEOUT_S = 600
+
+TEMPERATURES = (-40, 27, 85)
+CODES = (0, 32, 63)
+SPICE_OPTIONS = "abstol=1e-16 reltol=1e-5"
+
+
+class MatchingError(ValueError):
+    """A fit or prediction that can't be made: a missing tool, a failed run or an output that can't be read."""
+
+
+def run_ngspice(deck, folder, outputs):
+    """Run one deck in folder with one thread, and return the text of each output file."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MatchingError("ngspice is not on the PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT_S, env=environment)
+    except subprocess.TimeoutExpired:
+        raise MatchingError(f"ngspice took over {NGSPICE_TIMEOUT_S} s in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+    failed = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or failed:
+        raise MatchingError(f"ngspice failed in {folder} (exit {done.returncode}): {(failed or log.splitlines()[-3:])[:3]}")
+    texts = {}
+    for name in outputs:
+        path = folder / name
+        if not path.is_file():
+            raise MatchingError(f"ngspice wrote no {path}")
+        texts[name] = path.read_text()
+    return texts
+
+
+def solve_pair(weak_difference, strong_difference, weak_slope, strong_slope):
+    """(dVt, dbeta/beta) of one pair from its VGS differences at two biases.
+
+    A pair differs in VGS by dVt - (ID/gm) dbeta/beta at a fixed current, so two biases of different ID/gm
+    separate the two terms. The slopes are the ID/gm of each bias, in V.
+    """
+    if not strong_slope > weak_slope > 0:
+        raise MatchingError(f"the strong bias must have the larger ID/gm: {strong_slope:g} V against {weak_slope:g} V")
+    beta = (weak_difference - strong_difference) / (strong_slope - weak_slope)
+    return weak_difference + weak_slope * beta, beta
+
+
+def spread(values, what):
+    """Sample standard deviation of at least two values."""
+    values = list(values)
+    if len(values) < 2:
+        raise MatchingError(f"{what}: {len(values)} values, at least two are needed for a spread")
+    return statistics.stdev(values)
+
+
+def fit_deck(kit, kind, w, l, segments, pairs, seed, temp):
+    """A deck of diode-connected pairs, each device fed its own current from one control voltage."""
+    model = kit.pfet if kind == "pfet" else kit.nfet
+    lines = [f"* mismatch fit of {model}, {pairs} pairs", *kit.model_lines("tt", mismatch=True),
+             f".option seed={seed} {SPICE_OPTIONS}", f".temp {temp}", f"Vdd vdd 0 {kit.vdd}", "Vctrl ctrl 0 0"]
+    nodes = []
+    for pair in range(pairs):
+        for side in "ab":
+            node = f"g{pair}{side}"
+            nodes.append(node)
+
+            # Sink from a PMOS diode, or source into an NMOS diode
+            rail = "vdd" if kind == "pfet" else "0"
+            lines.append(f"G{node} {node} 0 ctrl 0 1" if kind == "pfet" else f"G{node} vdd {node} ctrl 0 1")
+            for segment in range(segments):
+                drain = node if segment == 0 else f"{node}_{segment}"
+                source = rail if segment == segments - 1 else f"{node}_{segment + 1}"
+                lines.append(f"X{node}_{segment} {drain} {node} {source} {rail} {model} W={kit.size(w)} L={kit.size(l)}")
+
+    # Step the four bias currents
+    squares = w / (l * segments)
+    currents = [WEAK_CURRENT_PER_SQUARE * squares, WEAK_CURRENT_PER_SQUARE * squares * STEP,
+                STRONG_CURRENT_PER_SQUARE * squares, STRONG_CURRENT_PER_SQUARE * squares * STEP]
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", "set appendwrite"]
+    for current in currents:
+        lines += [f"alter vctrl dc = {current:.6e}", "op", f"wrdata fit.dat {' '.join(f'v({node})' for node in nodes)}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", len(nodes)
+
+
+def fit(kit_name, kind, w, l, segments=1, pairs=FIT_PAIRS, seed=FIT_SEED, temp=27, folder=None):
+    """{a_vt_mv_um, a_beta_pct_um, pairs} of a kit device, pair constants of the tt mismatch models."""
+    kit = kits.kit(kit_name)
+    if kind not in ("pfet", "nfet"):
+        raise MatchingError(f"device kind {kind!r} is not pfet or nfet")
+    deck, count = fit_deck(kit, kind, w, l, segments, pairs, seed, temp)
+    with tempfile.TemporaryDirectory(prefix="caybiastune-fit-") as scratch:
+        text = run_ngspice(deck, folder or scratch, ["fit.dat"])["fit.dat"]
+
+    # Read the four operating points, one block each
+    blocks = value_rows(text, count, "fit.dat")
+    if len(blocks) != 4:
+        raise MatchingError(f"fit.dat: {len(blocks)} operating points, where the fit writes four")
+    sign = -1 if kind == "pfet" else 1
+    gates = [[sign * value for value in block] for block in blocks]
+
+    # Take ID/gm of each bias from the mean step of VGS
+    slopes = [statistics.fmean(high - low for low, high in zip(gates[first], gates[first + 1])) / math.log(STEP)
+              for first in (0, 2)]
+    thresholds, betas = [], []
+    for pair in range(count // 2):
+        weak = gates[0][2 * pair] - gates[0][2 * pair + 1]
+        strong = gates[2][2 * pair] - gates[2][2 * pair + 1]
+        threshold, beta = solve_pair(weak, strong, *slopes)
+        thresholds.append(threshold)
+        betas.append(beta)
+    root_area = math.sqrt(w * l * segments)
+    return {"a_vt_mv_um": 1e3 * spread(thresholds, "dVt") * root_area,
+            "a_beta_pct_um": 100 * spread(betas, "dbeta/beta") * root_area, "pairs": count // 2}
+
+
+def value_rows(text, count, where):
+    """Rows of count values from a wrdata file of operating points, without the scale column and headers."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+
+        # Skip the header that wr_vecnames writes before each point
+        if not words or len(words) > 1 and words[1].startswith("v("):
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MatchingError(f"{where}:{number}: not a row of numbers: {line.strip()[:80]}") from None
+        if len(values) != count or not all(map(math.isfinite, values)):
+            raise MatchingError(f"{where}:{number}: expected {count} finite values, found {len(values)}")
+        rows.append(values)
+    return rows
+
+
+def mirror_slopes(kit_name, root=".", temps=TEMPERATURES, codes=CODES, folder=None):
+    """{(temp, code): gm/ID of M1 in 1/V} from the committed cell netlist at tt, output at VDD/2."""
+    kit = kits.kit(kit_name)
+    design = designs.load(kit.name, root)
+    cell = Path(root, "cells", kit.name, "cbt_mirror.spice")
+    if not cell.is_file():
+        raise MatchingError(f"{cell}: no cell netlist; run caybiastune netlist {kit.name}")
+    unit, offset = design["dac"]["unit_current_na"] * 1e-9, design["dac"]["offset_units"]
+    lines = ["* gm/ID of M1", *kit.model_lines("tt"), f".option {SPICE_OPTIONS}", cell.read_text(),
+             f"Vsupply vdd 0 {kit.vdd}", "Iin iin 0 0", f"Vhead vdd iout {kit.vdd / 2}", "Xdut iin iout vb vdd 0 cbt_mirror",
+             ".control", "set wr_vecnames", "set appendwrite"]
+    for temp in temps:
+        for code in codes:
+            for scale in (1, STEP):
+                lines += [f"set temp = {temp}", f"alter iin dc = {unit * (offset + code) * scale:.6e}", "op",
+                          "wrdata slopes.dat v(iin)"]
+    lines += [".endc", ".end"]
+    with tempfile.TemporaryDirectory(prefix="caybiastune-slopes-") as scratch:
+        text = run_ngspice("\n".join(lines) + "\n", folder or scratch, ["slopes.dat"])["slopes.dat"]
+    gates = [row[0] for row in value_rows(text, 1, "slopes.dat")]
+    if len(gates) != 2 * len(temps) * len(codes):
+        raise MatchingError(f"slopes.dat: {len(gates)} operating points, expected {2 * len(temps) * len(codes)}")
+    found, index = {}, 0
+    for temp in temps:
+        for code in codes:
+            # The gate voltage falls as the current rises, because M1 is a PMOS diode
+            found[(temp, code)] = math.log(STEP) / (gates[index] - gates[index + 1])
+            index += 2
+    return found
+
+
+def bench_errors(kit_name, root=".", temp=27, seeds=range(1, SAMPLES + 1), folder=None):
+    """{seed: (signed error at code 0, at code 63) in %} from the committed match bench at tt with mismatch."""
+    kit = kits.kit(kit_name)
+    cell = Path(root, "cells", kit.name, "cbt_mirror.spice")
+    bench = Path(root, "benches", kit.name, "match.sp")
+    for path in (cell, bench):
+        if not path.is_file():
+            raise MatchingError(f"{path}: missing; run caybiastune netlist {kit.name}")
+
+    # Keep the bench's own lines between its title and .end
+    body = [line for line in bench.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    models = kit.model_lines("tt", mismatch=True)
+    found = {}
+    with tempfile.TemporaryDirectory(prefix="caybiastune-match-") as scratch:
+        for seed in seeds:
+            run = Path(folder or scratch, f"seed_{seed}")
+            deck = "\n".join([f"* match bench, seed {seed}", *models, f".option seed={seed} {SPICE_OPTIONS}",
+                              f".temp {temp}", cell.read_text(), *body, ".end"]) + "\n"
+            run_ngspice(deck, run, ["match.dat"])
+            try:
+                lines = dict(line.split(" = ") for line in figures.match(run))
+            except figures.FigureError as error:
+                raise MatchingError(f"seed {seed}: {error}") from None
+            found[seed] = (float(lines["signed_error_code0_pct"]), float(lines["signed_error_code63_pct"]))
+    return found
+
+
+def predicted_sigma_pct(slope, a_vt_mv_um, a_beta_pct_um, area_um2):
+    """Sigma of the copy error in %, from gm/ID in 1/V, the pair constants and the gate area of M1."""
+    if area_um2 <= 0 or slope <= 0:
+        raise MatchingError(f"gm/ID {slope:g} /V and area {area_um2:g} um2 must be above zero")
+    threshold = a_vt_mv_um * 1e-3 / math.sqrt(area_um2)
+    beta = a_beta_pct_um / 100 / math.sqrt(area_um2)
+    return 100 * math.hypot(slope * threshold, beta)
+
+
+def gate_area_um2(design):
+    """Gate area of M1, and of M2, in um2."""
+    mirror = design["mirror"]
+    return mirror["units"] * mirror["unit_w"] * mirror["unit_l"] * mirror["unit_segments"]
+
+
+def agrees(predicted, measured, tolerance=0.25):
+    """Whether a predicted sigma lies within the tolerance of the measured one, as a share of the measured."""
+    if not measured > 0:
+        raise MatchingError(f"a measured sigma of {measured:g} can't be compared")
+    return abs(predicted - measured) <= tolerance * measured
+
+
+def largest(values):
+    """(key, value) of the largest value, the first key in sorted order on a tie."""
+    if not values:
+        raise MatchingError("no values to reduce")
+    return max(sorted(values.items()), key=lambda item: item[1])
+
+
+def predict(kit_name, root="."):
+    """Pair constants of the mirror unit, and {(temp, code): predicted sigma in %}."""
+    kit = kits.kit(kit_name)
+    design = designs.load(kit.name, root)
+    mirror = design["mirror"]
+    constants = fit(kit.name, "pfet", mirror["unit_w"], mirror["unit_l"], mirror["unit_segments"])
+    slopes = mirror_slopes(kit.name, root)
+    area = gate_area_um2(design)
+    sigmas = {point: predicted_sigma_pct(slope, constants["a_vt_mv_um"], constants["a_beta_pct_um"], area)
+              for point, slope in slopes.items()}
+    return constants, slopes, sigmas
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m caybiastune.matching",
+                                     description="Fits the pair mismatch constants, predicts the mirror's copy error spread "
+                                                 "and holds it against the match bench.")
+    parser.add_argument("kit")
+    arguments = parser.parse_args(argv)
+
+    try:
+        # Fit and predict
+        print(f"matching: fitting {FIT_PAIRS} pairs of the mirror unit at tt and 27 C, seed {FIT_SEED}", flush=True)
+        constants, slopes, sigmas = predict(arguments.kit)
+        print(f"matching: A_VT = {constants['a_vt_mv_um']:.3f} mV um, A_beta = {constants['a_beta_pct_um']:.4f} % um "
+              f"for a pair, from {constants['pairs']} pairs", flush=True)
+
+        # Run the match bench over the samples
+        measured = {}
+        for temp in TEMPERATURES:
+            print(f"matching: running the match bench at {temp} C, seeds 1 to {SAMPLES}", flush=True)
+            errors = bench_errors(arguments.kit, temp=temp)
+            for index, code in ((0, 0), (1, CODES[-1])):
+                measured[(temp, code)] = spread((pair[index] for pair in errors.values()), f"code {code} at {temp} C")
+    except (kits.KitError, designs.DesignError, MatchingError) as error:
+        print(f"matching: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print the comparison
+    print("temp_c code gm_id_per_v predicted_sigma_pct bench_sigma_pct")
+    for (temp, code), sigma in sigmas.items():
+        bench = f"{measured[(temp, code)]:.3f}" if (temp, code) in measured else "-"
+        print(f"{temp} {code} {slopes[(temp, code)]:.2f} {sigma:.3f} {bench}")
+    point, sigma = largest(sigmas)
+    print(f"matching: largest predicted sigma {sigma:.3f} % at {point[0]} C, code {point[1]}")
+    outside = [point for point, value in measured.items() if not agrees(sigmas[point], value)]
+    print(f"matching: {len(measured) - len(outside)} of {len(measured)} bench spreads within 25 % of the prediction")
+    return 1 if outside else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,185 @@
+"""Mismatch hand model and match bench"""
+
+import math
+import os
+import re
+import statistics
+from pathlib import Path
+
+import pytest
+
+from caybiastune import design, figures, kits, matching
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_solve_pair_hand_case():
+    print("solving a pair with dVt = 2 mV and dbeta/beta = 1 %")
+    weak = 0.002 - 0.05 * 0.01
+    strong = 0.002 - 0.2 * 0.01
+    threshold, beta = matching.solve_pair(weak, strong, 0.05, 0.2)
+    assert threshold == pytest.approx(0.002, abs=1e-12)
+    assert beta == pytest.approx(0.01, abs=1e-12)
+
+
+def test_solve_pair_refuses_swapped_biases():
+    print("checking that a weak bias with the larger ID/gm is refused")
+    with pytest.raises(matching.MatchingError, match="larger ID/gm"):
+        matching.solve_pair(0.001, 0.001, 0.2, 0.05)
+
+
+def test_predicted_sigma_hand_case():
+    print("checking the predicted sigma against 21 /V * 8.28 mV um / 40 um")
+    assert matching.predicted_sigma_pct(21, 8.28, 0, 1600) == pytest.approx(100 * 21 * 8.28e-3 / 40, rel=1e-9)
+    assert matching.predicted_sigma_pct(21, 8.28, 4.0, 1600) == pytest.approx(
+        100 * math.hypot(21 * 8.28e-3 / 40, 0.04 / 40), rel=1e-9)
+
+
+def test_predicted_sigma_doubles_at_a_quarter_of_the_area():
+    print("checking that a quarter of the gate area doubles the sigma")
+    assert matching.predicted_sigma_pct(21, 8.28, 0.3, 400) == pytest.approx(
+        2 * matching.predicted_sigma_pct(21, 8.28, 0.3, 1600), rel=1e-9)
+
+
+def test_predicted_sigma_refuses_zero_area():
+    print("checking a zero gate area")
+    with pytest.raises(matching.MatchingError, match="above zero"):
+        matching.predicted_sigma_pct(21, 8.28, 0, 0)
+
+
+@pytest.mark.parametrize("predicted, inside", [(1.25, True), (1.2501, False), (0.75, True), (0.7499, False)])
+def test_agreement_at_the_tolerance(predicted, inside):
+    print(f"checking a prediction of {predicted} against a measured sigma of 1")
+    assert matching.agrees(predicted, 1.0) is inside
+
+
+def test_agreement_needs_a_measured_spread():
+    print("checking a measured sigma of zero")
+    with pytest.raises(matching.MatchingError, match="can't be compared"):
+        matching.agrees(0.4, 0.0)
+
+
+@pytest.mark.parametrize("values, expected", [({(27, 0): 0.3, (85, 0): 0.5}, ((85, 0), 0.5)),
+                                              ({(27, 0): 0.5, (85, 0): 0.3}, ((27, 0), 0.5))])
+def test_largest_in_both_orders(values, expected):
+    print(f"checking the largest of {values}")
+    assert matching.largest(values) == expected
+
+
+def test_spread_needs_two_values():
+    print("checking a spread of one value")
+    with pytest.raises(matching.MatchingError, match="at least two"):
+        matching.spread([0.1], "one sample")
+
+
+def test_value_rows_skip_headers_and_read_points():
+    print("reading two operating points with their headers")
+    text = "vdd v(a) v(b)\n 0 1.0 2.0\nvdd v(a) v(b)\n 0 1.5 2.5\n"
+    assert matching.value_rows(text, 2, "fit.dat") == [[1.0, 2.0], [1.5, 2.5]]
+
+
+@pytest.mark.parametrize("text, message", [("vdd v(a) v(b)\n 0 1.0 x\n", "not a row of numbers"),
+                                           ("vdd v(a) v(b)\n 0 1.0\n", "expected 2 finite values"),
+                                           ("vdd v(a) v(b)\n 0 1.0 nan\n", "expected 2 finite values")])
+def test_value_rows_refuse_garbled_lines(text, message):
+    print(f"checking a garbled row: {message}")
+    with pytest.raises(matching.MatchingError, match=message):
+        matching.value_rows(text, 2, "fit.dat")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("checking a run without ngspice on the PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(matching.MatchingError, match="ngspice is not on the PATH"):
+        matching.run_ngspice("* empty\n.end\n", tmp_path, ["out.dat"])
+
+
+def test_failed_run_fails(tmp_path):
+    print("checking a deck that ngspice can't run")
+    with pytest.raises(matching.MatchingError, match="ngspice"):
+        matching.run_ngspice("* broken\nXbad a b nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path, ["out.dat"])
+
+
+def test_run_without_its_output_fails(tmp_path):
+    print("checking a run that writes no output file")
+    with pytest.raises(matching.MatchingError, match="wrote no"):
+        matching.run_ngspice("* nothing\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path, ["out.dat"])
+
+
+def test_unknown_device_kind_fails():
+    print("checking a device kind that is not pfet or nfet")
+    with pytest.raises(matching.MatchingError, match="not pfet or nfet"):
+        matching.fit("sky130", "resistor", 1, 1)
+
+
+def test_written_out_section_loads_the_same_models(tmp_path):
+    print("comparing an operating point under .lib with one under the written-out cards")
+    kit = kits.kit("sky130")
+    circuit = ["V1 d 0 1.8", "I1 0 g 1u", f"X1 g g d d {kit.pfet} W=2 L=2", ".control", "op", "print v(g)", ".endc", ".end"]
+    gates = []
+    for name, models in (("library", [kit.library_line("tt")]), ("cards", kit.model_lines("tt"))):
+        matching.run_ngspice("\n".join(["* models", *models, *circuit]) + "\n", tmp_path / name, [])
+        gates.append(float(re.search(r"v\(g\) = (\S+)", (tmp_path / name / "deck.log").read_text())[1]))
+    assert gates[0] == gates[1]
+
+
+def test_missing_section_fails():
+    print("checking a corner with no mismatch section")
+    with pytest.raises(kits.KitError, match="no corner 'fs' with mismatch"):
+        kits.kit("sky130").model_lines("fs", mismatch=True)
+
+
+def kit_constant():
+    """The kit's own threshold mismatch of one pfet_01v8, in mV um."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/continuous/models_global.spice")
+    found = re.search(r"sw_mm_vth0_sky130_fd_pr__pfet_01v8\s*=\s*(\S+)", path.read_text())
+    assert found, f"{path}: no pfet_01v8 threshold mismatch"
+    return 1e3 * float(found[1])
+
+
+def test_fit_recovers_the_kit_constant():
+    print("fitting 200 pairs of pfet_01v8 at W = 2 um, L = 2 um")
+    constants = matching.fit("sky130", "pfet", 2.0, 2.0)
+    expected = kit_constant() * math.sqrt(2)
+    print(f"fitted A_VT {constants['a_vt_mv_um']:.3f} mV um against the kit's {expected:.3f} mV um for a pair")
+    assert constants["a_vt_mv_um"] == pytest.approx(expected, rel=0.1)
+
+    # The kit models threshold mismatch only, so the fitted beta term must stay far below it
+    assert constants["a_beta_pct_um"] < 0.1 * constants["a_vt_mv_um"]
+
+
+def test_prediction_against_match_bench():
+    print("holding the predicted sigma at 85 C against 40 samples of the match bench")
+    mirror = design.load("sky130", ROOT)["mirror"]
+    constants = matching.fit("sky130", "pfet", mirror["unit_w"], mirror["unit_l"], mirror["unit_segments"])
+    slopes = matching.mirror_slopes("sky130", ROOT, temps=(85,), codes=(0, 63))
+    errors = matching.bench_errors("sky130", ROOT, temp=85)
+    area = matching.gate_area_um2(design.load("sky130", ROOT))
+    for index, code in ((0, 0), (1, 63)):
+        predicted = matching.predicted_sigma_pct(slopes[(85, code)], constants["a_vt_mv_um"], constants["a_beta_pct_um"], area)
+        measured = statistics.stdev(pair[index] for pair in errors.values())
+        print(f"code {code}: predicted {predicted:.3f} %, bench {measured:.3f} %")
+        assert matching.agrees(predicted, measured)
+
+
+def with_extra_output_unit(text):
+    """The mirror with one more M2 unit than M1."""
+    first = re.search(r"(?m)^XM2_1 .*$", text)[0]
+    units = len(re.findall(r"(?m)^XM2_\d+ ", text))
+    return text.replace(first, first + "\n" + first.replace("XM2_1", f"XM2_{units + 1}", 1), 1), units
+
+
+def test_match_bench_sees_an_unequal_output(tmp_path):
+    print("running the match bench on a mirror with one M2 unit more than M1, without mismatch")
+    kit = kits.kit("sky130")
+    netlist, units = with_extra_output_unit((ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text())
+    body = [line for line in (ROOT / "benches" / "sky130" / "match.sp").read_text().splitlines()[1:]
+            if line.strip().lower() != ".end"]
+    deck = "\n".join(["* match bench", *kit.model_lines("tt"), f".option {matching.SPICE_OPTIONS}", ".temp 27",
+                      netlist, *body, ".end"]) + "\n"
+    matching.run_ngspice(deck, tmp_path, ["match.dat"])
+    found = dict(line.split(" = ") for line in figures.match(tmp_path))
+    expected = 100 / units
+    print(f"copy error {found['copy_error_pct']} % against {expected:.2f} %")
+    assert float(found["copy_error_pct"]) == pytest.approx(expected, abs=0.3)
+    assert float(found["signed_error_code0_pct"]) > 0
