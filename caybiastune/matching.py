@@ -31,6 +31,17 @@ STEP = 1.01
 NGSPICE_TIMEOUT_S = 600
 
 TEMPERATURES = (-40, 27, 85)
+CORNERS = ("tt", "ss", "ff")
+
+# Copy error limit of the rows, and the sigmas of reserve that the sizing rule keeps
+LIMIT_PCT = 2.0
+RESERVE_SIGMAS = 3.5
+
+# Output range that cbt_gm may give the mirror until it is built, as headroom to VDD in V
+# The low end is the compliance limit, the high end leaves 0.1 V for the stack below the output.
+LOWEST_HEADROOM = 0.35
+HIGHEST_HEADROOM_BELOW_VDD = 0.1
+HEADROOM_STEP = 0.05
 CODES = (0, 32, 63)
 SPICE_OPTIONS = "abstol=1e-16 reltol=1e-5"
 
@@ -227,6 +238,54 @@ def bench_errors(kit_name, root=".", temp=27, seeds=range(1, SAMPLES + 1), folde
     return found
 
 
+def nominal_errors(kit_name, root=".", corners=CORNERS, temps=TEMPERATURES, codes=(0, 63), folder=None):
+    """{(corner, temp, code): largest nominal copy error in %} over the output range, without mismatch."""
+    kit = kits.kit(kit_name)
+    design = designs.load(kit.name, root)
+    cell = Path(root, "cells", kit.name, "cbt_mirror.spice")
+    if not cell.is_file():
+        raise MatchingError(f"{cell}: no cell netlist; run caybiastune netlist {kit.name}")
+    unit, offset = design["dac"]["unit_current_na"] * 1e-9, design["dac"]["offset_units"]
+    highest = kit.vdd - HIGHEST_HEADROOM_BELOW_VDD
+    found = {}
+    with tempfile.TemporaryDirectory(prefix="caybiastune-nominal-") as scratch:
+        for corner in corners:
+            lines = [f"* nominal copy error at {corner}", *kit.model_lines(corner), f".option {SPICE_OPTIONS}",
+                     cell.read_text(), f"Vsupply vdd 0 {kit.vdd}", "Iin iin 0 0", f"Vhead vdd iout {kit.vdd / 2}",
+                     "Xdut iin iout vb vdd 0 cbt_mirror", ".control", "set wr_vecnames", "set wr_singlescale", "set appendwrite"]
+            for temp in temps:
+                for code in codes:
+                    current = unit * (offset + code)
+                    lines += [f"set temp = {temp}", f"alter iin dc = {current:.6e}",
+                              f"dc vhead {LOWEST_HEADROOM} {highest:.4f} {HEADROOM_STEP}",
+                              f"let error = 100 * abs(-i(vhead) / {current:.6e} - 1)", "wrdata nominal.dat error"]
+            lines += [".endc", ".end"]
+            text = run_ngspice("\n".join(lines) + "\n", Path(folder or scratch, corner), ["nominal.dat"])["nominal.dat"]
+
+            # Split the file into one sweep a temperature and code
+            sweeps = [[]]
+            for line in text.splitlines():
+                words = line.split()
+                if words and words[0] == "v-sweep":
+                    if sweeps[-1]:
+                        sweeps.append([])
+                    continue
+                sweeps[-1] += value_rows(line, 1, "nominal.dat")
+            points = [(temp, code) for temp in temps for code in codes]
+            if len(sweeps) != len(points) or any(len(sweep) < 2 for sweep in sweeps):
+                raise MatchingError(f"nominal.dat at {corner}: {len(sweeps)} sweeps, expected {len(points)}")
+            for (temp, code), sweep in zip(points, sweeps):
+                found[(corner, temp, code)] = max(row[0] for row in sweep)
+    return found
+
+
+def reserve_sigmas(nominal_pct, sigma_pct, limit_pct=LIMIT_PCT):
+    """Sigmas between the worst nominal copy error and the limit."""
+    if not sigma_pct > 0:
+        raise MatchingError(f"a sigma of {sigma_pct:g} % leaves no reserve to count")
+    return (limit_pct - nominal_pct) / sigma_pct
+
+
 def predicted_sigma_pct(slope, a_vt_mv_um, a_beta_pct_um, area_um2):
     """Sigma of the copy error in %, from gm/ID in 1/V, the pair constants and the gate area of M1."""
     if area_um2 <= 0 or slope <= 0:
@@ -290,6 +349,10 @@ def main(argv=None):
             errors = bench_errors(arguments.kit, temp=temp)
             for index, code in ((0, 0), (1, CODES[-1])):
                 measured[(temp, code)] = spread((pair[index] for pair in errors.values()), f"code {code} at {temp} C")
+        # Find the worst nominal error over the output range
+        print(f"matching: sweeping the nominal copy error over headroom {LOWEST_HEADROOM} V to VDD - "
+              f"{HIGHEST_HEADROOM_BELOW_VDD} V at {', '.join(CORNERS)}", flush=True)
+        nominal = nominal_errors(arguments.kit)
     except (kits.KitError, designs.DesignError, MatchingError) as error:
         print(f"matching: error: {error}", file=sys.stderr)
         return 1
@@ -303,7 +366,13 @@ def main(argv=None):
     print(f"matching: largest predicted sigma {sigma:.3f} % at {point[0]} C, code {point[1]}")
     outside = [point for point, value in measured.items() if not agrees(sigmas[point], value)]
     print(f"matching: {len(measured) - len(outside)} of {len(measured)} bench spreads within 25 % of the prediction")
-    return 1 if outside else 0
+
+    # Print the sizing rule
+    where, worst_nominal = largest(nominal)
+    reserve = reserve_sigmas(worst_nominal, sigma)
+    print(f"matching: worst nominal copy error {worst_nominal:.3f} % at {where[0]}, {where[1]} C, code {where[2]}")
+    print(f"matching: reserve {reserve:.2f} sigma against the {RESERVE_SIGMAS} that the sizing rule keeps")
+    return 1 if outside or reserve < RESERVE_SIGMAS else 0
 
 
 if __name__ == "__main__":

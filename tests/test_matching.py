@@ -183,3 +183,26 @@ def test_match_bench_sees_an_unequal_output(tmp_path):
     print(f"copy error {found['copy_error_pct']} % against {expected:.2f} %")
     assert float(found["copy_error_pct"]) == pytest.approx(expected, abs=0.3)
     assert float(found["signed_error_code0_pct"]) > 0
+
+
+@pytest.mark.parametrize("sigma, kept", [(0.5, True), (0.5001, False)])
+def test_reserve_at_the_rule(sigma, kept):
+    print(f"checking the reserve of a 0.25 % nominal error with a sigma of {sigma} %")
+    assert (matching.reserve_sigmas(0.25, sigma) >= matching.RESERVE_SIGMAS) is kept
+
+
+def test_reserve_needs_a_sigma():
+    print("checking a reserve with a sigma of zero")
+    with pytest.raises(matching.MatchingError, match="no reserve"):
+        matching.reserve_sigmas(0.25, 0.0)
+
+
+def test_nominal_error_of_an_unequal_mirror(project):
+    print("sweeping the nominal error of a mirror with one M2 unit more than M1, tt and 27 C, code 0")
+    cell = project / "cells" / "sky130" / "cbt_mirror.spice"
+    cell.parent.mkdir(parents=True)
+    netlist, units = with_extra_output_unit((ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text())
+    cell.write_text(netlist)
+    found = matching.nominal_errors("sky130", project, corners=("tt",), temps=(27,), codes=(0,))
+    print(f"largest nominal error {found[('tt', 27, 0)]:.3f} % against {100 / units:.2f} %")
+    assert found[("tt", 27, 0)] == pytest.approx(100 / units, abs=0.5)
