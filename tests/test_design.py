@@ -29,22 +29,28 @@ def test_design_file_loads():
     assert loaded["dac"]["offset_units"] >= 1
 
 
+def edited(text, pattern, replacement):
+    """The design text with the one match of a line pattern replaced."""
+    text, count = re.subn(f"(?m){pattern}", replacement, text, count=1)
+    assert count == 1, f"no line matches {pattern}"
+    return text
+
+
+# Damage each key through a pattern of its line, so that the tests hold whatever sizes the design file gives
 @pytest.mark.parametrize("change, key", [
-    (("units = 8", "units = 8.5"), "mirror.units"),
-    (("unit_w = 1.0", "unit_w = -1.0"), "mirror.unit_w"),
-    (("unit_w = 1.0\n", ""), "mirror.unit_w"),
-    (("cascode_l = 1.0", "cascode_l = \"long\""), "mirror.cascode_l"),
-    (("unit_l = 4.0", "unit_l = 20.5"), "mirror.unit_l"),
-    (("turn_units = 2", "turn_units = 2\nturn_spare = 1"), "mirror.turn_spare"),
-    (("[dac]", "[dac_missing]"), "[dac]"),
-    (("kit = \"sky130\"", "kit = \"nokit\""), "kit"),
+    ((r"^units = .*$", "units = 8.5"), "mirror.units"),
+    ((r"^unit_w = .*$", "unit_w = -1.0"), "mirror.unit_w"),
+    ((r"^unit_w = .*\n", ""), "mirror.unit_w"),
+    ((r"^cascode_l = .*$", "cascode_l = \"long\""), "mirror.cascode_l"),
+    ((r"^unit_l = .*$", "unit_l = 20.5"), "mirror.unit_l"),
+    ((r"^(turn_units = .*)$", r"\1\nturn_spare = 1"), "mirror.turn_spare"),
+    ((r"^\[dac\]$", "[dac_missing]"), "[dac]"),
+    ((r"^kit = \"sky130\"$", "kit = \"nokit\""), "kit"),
 ])
 def test_incomplete_design_names_file_and_key(project, change, key):
     print(f"checking a design file with {key} damaged")
     path = project / "design" / "sky130.toml"
-    text = path.read_text()
-    assert change[0] in text
-    path.write_text(text.replace(change[0], change[1], 1))
+    path.write_text(edited(path.read_text(), *change))
     with pytest.raises(design.DesignError, match=re.escape(f"{path}: {key}")):
         design.load("sky130", project)
 
@@ -67,14 +73,14 @@ def test_missing_design_file(project):
 def test_segment_limit_just_inside(project):
     print("checking a 20 um segment, the longest that the SKY130 models take")
     path = project / "design" / "sky130.toml"
-    path.write_text(path.read_text().replace("unit_l = 4.0", "unit_l = 20.0", 1))
+    path.write_text(edited(path.read_text(), r"^unit_l = .*$", "unit_l = 20.0"))
     assert design.load("sky130", project)["mirror"]["unit_l"] == 20.0
 
 
 def test_segments_render_as_series_stack(project):
     print("checking a unit of three segments")
     path = project / "design" / "sky130.toml"
-    path.write_text(path.read_text().replace("unit_segments = 1", "unit_segments = 3", 1))
+    path.write_text(edited(path.read_text(), r"^unit_segments = .*$", "unit_segments = 3"))
     text = netlist.render("sky130", project)[Path("cells/sky130/cbt_mirror.spice")]
     stack = [line.split()[:5] for line in text.splitlines() if line.startswith("XM5")]
     assert stack == [["XM5_s1", "VB", "VB", "XM5_n1", "VDD"], ["XM5_s2", "XM5_n1", "VB", "XM5_n2", "VDD"],
