@@ -373,11 +373,14 @@ def common_centroid(names, key, count):
 
 
 def sequences(mirror):
-    """Unit names of the three rows, left to right, dummies included."""
-    half = common_centroid(["M1", "M2", "M6"], "units", mirror["units"])
+    """Unit names of each row by row name, left to right, dummies included."""
+    half = common_centroid(["M1", "M2"], "units", mirror["units"])
     mirror_row = ["dummy"] + half + ["M5"] + half[::-1] + ["dummy"]
     half = common_centroid(["M3", "M4"], "cascode_units", mirror["cascode_units"])
     cascode_row = ["dummy"] + half + half[::-1] + ["dummy"]
+
+    # Line up the feed units, which are common-centroid for any count as M6 is alone in its row
+    feed_row = ["dummy"] + ["M6"] * mirror["feed_units"] + ["dummy"]
 
     # Mirror the NMOS pair too where its count allows, else alternate
     turns = mirror["turn_units"]
@@ -386,7 +389,7 @@ def sequences(mirror):
         turn_row = half + half[::-1]
     else:
         turn_row = ["M7", "M8"] * turns
-    return mirror_row, cascode_row, ["dummy"] + turn_row + ["dummy"]
+    return {"mirror": mirror_row, "cascode": cascode_row, "feed": feed_row, "turn": ["dummy"] + turn_row + ["dummy"]}
 
 
 def slots(names, rail):
@@ -400,34 +403,44 @@ def slots(names, rail):
 
 def build(kit, design):
     """The Magic script that draws the mirror, and its rows by name."""
-    # Size the three unit devices
+    # Size the four unit devices
     mirror = design["mirror"]
     unit = Unit("unit", "pfet", kit.pfet, mirror["unit_w"], mirror["unit_l"], mirror["unit_segments"])
     cascode = Unit("cascode", "pfet", kit.pfet, mirror["cascode_w"], mirror["cascode_l"], mirror["cascode_segments"])
+    feed = Unit("feed", "pfet", kit.pfet, mirror["feed_w"], mirror["feed_l"], mirror["feed_segments"])
     turn = Unit("turn", "nfet", kit.nfet, mirror["turn_w"], mirror["turn_l"], mirror["turn_segments"])
 
-    # Lay out the three rows
-    mirror_names, cascode_names, turn_names = sequences(mirror)
-    top = Row("mirror", unit, slots(mirror_names, "VDD"), "IIN", ["X1", "X2", "D6", "VB"], "VDD")
-    middle = Row("cascode", cascode, slots(cascode_names, "VDD"), "VB", ["X1", "X2", "IIN", "IOUT"], "VDD")
-    bottom = Row("turn", turn, slots(turn_names, "VSS"), "D6", ["D6", "VB"], "VSS")
+    # Lay out the four rows
+    names = sequences(mirror)
+    top = Row("mirror", unit, slots(names["mirror"], "VDD"), "IIN", ["X1", "X2", "VB"], "VDD")
+    middle = Row("cascode", cascode, slots(names["cascode"], "VDD"), "VB", ["X1", "X2", "IIN", "IOUT"], "VDD")
+    feeder = Row("feed", feed, slots(names["feed"], "VDD"), "IIN", ["D6"], "VDD")
+    bottom = Row("turn", turn, slots(names["turn"], "VSS"), "D6", ["D6", "VB"], "VSS")
+    rows = (top, middle, feeder, bottom)
 
-    # Place the mirror row on top, and the cascode and NMOS rows under it on either side of M5
+    # Place the mirror row on top, with the cascode row under it left of M5 and the feed row right of M5
     top.place(ROW_MARGIN, 0.0)
     centre = top.centre_of("M5")
     lower_edge = top.rail_y - RAIL_HALF_HEIGHT - ROW_GAP
     middle.place(centre - VB_CHANNEL_HALF - ROW_MARGIN - middle.width, lower_edge - middle.gate_bus_high)
-    bottom.place(centre + VB_CHANNEL_HALF + ROW_MARGIN, lower_edge - bottom.gate_bus_high)
-    middle.well_top = top.bottom
+    feeder.place(centre + VB_CHANNEL_HALF + ROW_MARGIN, lower_edge - feeder.gate_bus_high)
+    middle.well_top = feeder.well_top = top.bottom
 
-    # Widen the mirror row's rail over both lower rows, so that the cascode row's rail can always strap up to it
-    top.widened = [middle.left, bottom.right]
+    # Place the NMOS row under the feed row, as far below the feed row's rail as the PMOS rows are below the mirror's
+    lower_edge = feeder.rail_y - RAIL_HALF_HEIGHT - ROW_GAP
+    bottom.place(feeder.x, lower_edge - bottom.gate_bus_high)
+
+    # Widen the mirror row's rail over the lower rows, so that the rails of both PMOS rows can strap up to it
+    top.widened = [middle.left, feeder.right, bottom.right]
 
     # Link the rows on metal3, spreading the cascode row's three links over its width
+    # The feed row's IIN link ends at the feed row's gate bus and its D6 link starts at the bus below,
+    # so the two can share the middle of the feed row.
     spread = [middle.centres()[round(quarter * (len(middle.slots) - 1) / 4)] for quarter in (1, 2, 3)]
-    links = [Link("IIN", spread[0]), Link("X1", spread[1]), Link("X2", spread[2]),
-             Link("VB", centre), Link("D6", bottom.centres()[len(turn_names) // 2])]
-    iin, x1, x2, vb, d6 = links
+    feed_centre = feeder.centres()[len(feeder.slots) // 2]
+    links = [Link("IIN", spread[0]), Link("X1", spread[1]), Link("X2", spread[2]), Link("VB", centre),
+             Link("IIN", feed_centre), Link("D6", feed_centre)]
+    iin, x1, x2, vb, feed_iin, d6 = links
     iin.gate(top)
     iin.via(middle)
     for link in (x1, x2):
@@ -436,21 +449,24 @@ def build(kit, design):
     vb.via(top)
     vb.gate(middle)
     vb.via(bottom)
-    d6.via(top)
+    feed_iin.gate(top)
+    feed_iin.gate(feeder)
+    d6.via(feeder)
     d6.gate(bottom)
     d6.via(bottom)
 
     # Draw the rows and links
     script = Script()
-    for row in (top, middle, bottom):
+    for row in rows:
         row.draw(script)
     for link in links:
         link.draw(script)
 
-    # Strap the cascode row's rail up to the mirror row's rail
+    # Strap the rails of the cascode row at its left end and the feed row at its right end up to the mirror row's rail
     script.say("Strap the VDD rails")
-    strap = middle.left + RAIL_INSET + RAIL_HALF_HEIGHT
-    script.rect("m1", strap - RAIL_HALF_HEIGHT, middle.rail_y, strap + RAIL_HALF_HEIGHT, top.rail_y)
+    for row, strap in ((middle, middle.left + RAIL_INSET + RAIL_HALF_HEIGHT),
+                       (feeder, feeder.right - RAIL_INSET - RAIL_HALF_HEIGHT)):
+        script.rect("m1", strap - RAIL_HALF_HEIGHT, row.rail_y, strap + RAIL_HALF_HEIGHT, top.rail_y)
 
     # Label the ports
     script.say("Label the ports")
@@ -459,7 +475,7 @@ def build(kit, design):
     script.label("VB", "m3", centre, (middle.gate_bus_y + bottom.bus_y("VB")) / 2)
     script.label("VDD", "m1", top.x, top.rail_y)
     script.label("VSS", "m1", bottom.x, bottom.rail_y)
-    return script, {row.name: row for row in (top, middle, bottom)}
+    return script, {row.name: row for row in rows}
 
 
 def run_magic(magic, rcfile, tcl, out):

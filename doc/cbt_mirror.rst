@@ -87,7 +87,7 @@ Ports
 Layout
 ------
 
-``make layout`` runs ``caybiastune.layout``, which writes a Magic Tcl script from the design file and runs Magic on it. The devices come from the kit's own generators in Magic. The cell has three rows, each with one dummy at each end. Dummies have every terminal on their rail, so that LVS drops them.
+``make layout`` runs ``caybiastune.layout``, which writes a Magic Tcl script from the design file and runs Magic on it. The devices come from the kit's own generators in Magic. The cell has four rows, each with one dummy at each end. Dummies have every terminal on their rail, so that LVS drops them.
 
 .. list-table:: Rows, left to right
    :header-rows: 1
@@ -95,13 +95,17 @@ Layout
    * - row
      - sequence
    * - mirror
-     - dummy, M1 M2 M6 four times, M5, M6 M2 M1 four times, dummy
+     - dummy, M1 M2 four times, M5, M2 M1 four times, dummy
    * - cascode
      - dummy, M3 M4 M3 M4 M4 M3 M4 M3, dummy
+   * - feed
+     - dummy, M6, dummy
    * - turn-round
      - dummy, M7 M8 M8 M7, dummy
 
-Each row is mirrored about its centre, so every device's centroid lies at the centre of its row. The cascode and turn-round rows sit under the mirror row on either side of M5, with VB running down the gap between them. The cell measures 132.54 by 10.51 um, 1,393 um2. It has an n-well tap rail on VDD under each PMOS row and a substrate tap rail on VSS under the NMOS row, and no guard ring. The guard ring is drawn with ``cbt_bias``.
+Each row is mirrored about its centre, so every device's centroid lies at the centre of its row. M6 has a row of its own because it no longer shares the unit of M1. The cascode row sits under the mirror row on the left of M5, and the feed row sits under it on the right of M5, with the turn-round row under the feed row. VB runs down the gap between the cascode row and the two rows on the right. The n-wells of the cascode and feed rows join the mirror row's well. The cell measures 397.66 by 27.02 um, 10,745 um2.
+
+Each PMOS row has an n-well tap rail on VDD under it, and the NMOS row has a substrate tap rail on VSS. The VDD rails are strapped together in metal1. The cell has no guard ring. The guard ring is drawn with ``cbt_bias``.
 
 Bench
 -----

@@ -18,22 +18,64 @@ def centroids(names):
 
 
 def test_rows_are_common_centroid():
-    print("checking that every device's centroid is the centre of its row")
+    print("checking that every row ends in dummies and centres each device's centroid")
     mirror = design.load("sky130", ROOT)["mirror"]
-    for names in layout.sequences(mirror):
-        assert names[0] == names[-1] == "dummy"
+    rows = layout.sequences(mirror)
+    assert list(rows) == ["mirror", "cascode", "feed", "turn"]
+    for row, names in rows.items():
+        print(f"  row {row}: {' '.join(names)}")
+        assert names[0] == names[-1] == "dummy", f"row {row}"
         centre = (len(names) - 1) / 2
         for name, place in centroids(names).items():
-            assert place == pytest.approx(centre), f"{name} in {' '.join(names)}"
+            assert place == pytest.approx(centre), f"{name} in row {row}: {' '.join(names)}"
 
 
 def test_row_counts_follow_the_design():
     print("checking the unit counts in each row")
     mirror = design.load("sky130", ROOT)["mirror"]
-    top, cascode, turn = layout.sequences(mirror)
-    assert [top.count(name) for name in ("M1", "M2", "M6", "M5")] == [mirror["units"]] * 3 + [1]
-    assert [cascode.count(name) for name in ("M3", "M4")] == [mirror["cascode_units"]] * 2
-    assert [turn.count(name) for name in ("M7", "M8")] == [mirror["turn_units"]] * 2
+    rows = layout.sequences(mirror)
+    expected = {
+        "mirror": {"M1": mirror["units"], "M2": mirror["units"], "M5": 1, "dummy": 2},
+        "cascode": {"M3": mirror["cascode_units"], "M4": mirror["cascode_units"], "dummy": 2},
+        "feed": {"M6": mirror["feed_units"], "dummy": 2},
+        "turn": {"M7": mirror["turn_units"], "M8": mirror["turn_units"], "dummy": 2},
+    }
+    for row, counts in expected.items():
+        print(f"  row {row}: {', '.join(f'{count} {name}' for name, count in counts.items())}")
+        found = {name: rows[row].count(name) for name in set(rows[row])}
+        assert found == counts, f"row {row}: {' '.join(rows[row])}"
+    assert "M6" not in rows["mirror"]
+
+
+@pytest.mark.parametrize("units, feed_units", [(4, 1), (6, 2), (8, 2)])
+def test_rows_follow_other_sizes(units, feed_units):
+    print(f"checking the rows for units = {units} and feed_units = {feed_units}")
+    mirror = dict(design.load("sky130", ROOT)["mirror"], units=units, feed_units=feed_units)
+    rows = layout.sequences(mirror)
+    assert rows["mirror"].count("M1") == rows["mirror"].count("M2") == units
+    assert rows["feed"] == ["dummy"] + ["M6"] * feed_units + ["dummy"]
+    for row, names in rows.items():
+        centre = (len(names) - 1) / 2
+        for name, place in centroids(names).items():
+            assert place == pytest.approx(centre), f"{name} in row {row}: {' '.join(names)}"
+
+
+def test_rows_are_placed_apart():
+    print("building the script for the committed design and checking where its rows sit")
+    script, rows = layout.build(kits.kit("sky130"), design.load("sky130", ROOT))
+    mirror, cascode, feed, turn = (rows[name] for name in ("mirror", "cascode", "feed", "turn"))
+    centre = mirror.centre_of("M5")
+
+    # Check the sides of M5 and the stacking under the mirror row
+    assert cascode.right < centre < feed.left
+    assert feed.x == turn.x
+    assert cascode.well_top == feed.well_top == mirror.bottom
+    assert turn.y + turn.gate_bus_high < feed.rail_y - layout.RAIL_HALF_HEIGHT
+    assert "D6" not in mirror.bus_nets and feed.bus_nets == ["D6"]
+
+    # Check that the feed row's gate bus gets an IIN link
+    assert feed.gate_landings and feed.unit.cell == "cbt_mirror_feed"
+    assert any(line.strip().startswith("place_unit cbt_mirror_feed") for line in script.lines)
 
 
 def test_centroid_finder_sees_an_offset_row():
