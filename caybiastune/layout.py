@@ -62,6 +62,9 @@ MCON_INSET = 0.08
 METAL1_END = 0.06
 RAIL_HALF_HEIGHT = 0.17
 
+# Farthest that diffusion may lie from a tap contact, in um, with some room under the 15 um of LU.2 and LU.3
+LATCHUP_REACH = 14.0
+
 # Magic's drawing grid
 GRID = 0.005
 
@@ -218,6 +221,7 @@ class Row:
         self.gate_landings = []
         self.well_top = None
         self.widened = []
+        self.top_rail_offset = None
 
         # Stack the rows of metal, relative to the gate centre
         self.strip_top = unit.strip_y + STRIP_HALF_HEIGHT
@@ -229,6 +233,15 @@ class Row:
         lowest_pad = min(self.bus_offsets.values(), default=first_bus + BUS_PITCH) - VIA1_PAD / 2
         self.rail_offset = lowest_pad - SPACE - RAIL_HALF_HEIGHT
         self.tap_bottom_offset = self.rail_offset - TAP_CONTACT_HALF - TAP_ENCLOSURE
+
+    @property
+    def reach(self):
+        """Distance from the top of the diffusion to the tap contacts of the rail below."""
+        return self.unit.w / 2 - (self.rail_offset + TAP_CONTACT_HALF)
+
+    def add_top_rail(self):
+        """Put a second tap rail above the gate bus, for diffusion out of reach of the rail below."""
+        self.top_rail_offset = self.gate_bus_high + SPACE + RAIL_HALF_HEIGHT
 
     def place(self, x, y):
         """Put the left diffusion end at x and the gate centres at y."""
@@ -250,6 +263,10 @@ class Row:
     @property
     def rail_y(self):
         return self.y + self.rail_offset
+
+    @property
+    def top_rail_y(self):
+        return self.y + self.top_rail_offset
 
     @property
     def gate_bus_y(self):
@@ -329,10 +346,18 @@ class Row:
 
         # Draw the tap rail
         script.tap_rail(unit.kind, self.left + RAIL_INSET, self.right - RAIL_INSET, self.rail_y)
+        top = self.y + self.poly_top
+
+        # Draw the rail above, strapped to the one below at both ends of the row
+        if self.top_rail_offset is not None:
+            script.tap_rail(unit.kind, self.left + RAIL_INSET, self.right - RAIL_INSET, self.top_rail_y)
+            for strap in (self.left + RAIL_INSET + RAIL_HALF_HEIGHT, self.right - RAIL_INSET - RAIL_HALF_HEIGHT):
+                script.rect("m1", strap - RAIL_HALF_HEIGHT, self.rail_y, strap + RAIL_HALF_HEIGHT, self.top_rail_y)
+            top = self.top_rail_y + TAP_CONTACT_HALF + TAP_ENCLOSURE
 
         # Draw the n-well
         if unit.kind == "pfet":
-            top = self.well_top if self.well_top is not None else self.y + self.poly_top + WELL_ENCLOSURE
+            top = self.well_top if self.well_top is not None else top + WELL_ENCLOSURE
             script.rect("nwell", self.left, self.bottom, self.right, top)
 
 
@@ -429,6 +454,14 @@ def build(kit, design):
     # Place the NMOS row under the feed row, as far below the feed row's rail as the PMOS rows are below the mirror's
     lower_edge = feeder.rail_y - RAIL_HALF_HEIGHT - ROW_GAP
     bottom.place(feeder.x, lower_edge - bottom.gate_bus_high)
+
+    # Give the mirror row a second rail where its diffusion reaches too far from the rail below
+    # The rows under the mirror row have its rail close above them, but nothing is above the NMOS row.
+    if top.reach > LATCHUP_REACH:
+        top.add_top_rail()
+    if bottom.reach > LATCHUP_REACH:
+        raise LayoutError(f"mirror.turn_w: the NMOS row's diffusion reaches {bottom.reach:.2f} um from its tap rail, "
+                          f"over the {LATCHUP_REACH:g} um that this writer keeps under LU.2")
 
     # Widen the mirror row's rail over the lower rows, so that the rails of both PMOS rows can strap up to it
     top.widened = [middle.left, feeder.right, bottom.right]
@@ -598,8 +631,10 @@ proc draw {{}} {{
 {body}
 }}
 
-# Keep DRC off while painting
+# Keep DRC off while painting, and check with the full rules
+# The kit's default rules are the fast ones, which leave out the latch-up reach of LU.2 and LU.3.
 drc off
+drc style drc(full)
 
 # Draw, check, save and stream, and quit with an error code on any failure
 if {{[catch {{
@@ -611,7 +646,7 @@ if {{[catch {{
     drc on
     drc check
     drc catchup
-    puts "{cell}: [drc listall count total] errors in Magic's DRC"
+    puts "{cell}: [drc listall count total] errors in Magic's full DRC"
     save {cell}
     gds write {cell}
 }} message]}} {{

@@ -105,7 +105,7 @@ Layout
 
 Each row is mirrored about its centre, so every device's centroid lies at the centre of its row. M6 has a row of its own because it no longer shares the unit of M1. The cascode row sits under the mirror row on the left of M5, and the feed row sits under it on the right of M5, with the turn-round row under the feed row. VB runs down the gap between the cascode row and the two rows on the right. The n-wells of the cascode and feed rows join the mirror row's well. The cell measures 397.66 by 27.02 um, 10,745 um2.
 
-Each PMOS row has an n-well tap rail on VDD under it, and the NMOS row has a substrate tap rail on VSS. The VDD rails are strapped together in metal1. The cell has no guard ring. The guard ring is drawn with ``cbt_bias``.
+Each PMOS row has an n-well tap rail on VDD under it, and the NMOS row has a substrate tap rail on VSS. The VDD rails are strapped together in metal1. If you make the mirror unit wider than about 12 um, the mirror row also gets a tap rail above its gate line, so that no diffusion lies more than 14 um from a tap, inside the 15 um of LU.3. The cell has no guard ring. The guard ring is drawn with ``cbt_bias``.
 
 Bench
 -----

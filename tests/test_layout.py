@@ -78,6 +78,24 @@ def test_rows_are_placed_apart():
     assert any(line.strip().startswith("place_unit cbt_mirror_feed") for line in script.lines)
 
 
+@pytest.mark.parametrize("unit_w, railed", [(10.0, False), (20.0, True)])
+def test_wide_mirror_unit_gets_a_second_rail(unit_w, railed):
+    print(f"checking the mirror row's tap rails for a unit {unit_w:g} um wide")
+    loaded = design.load("sky130", ROOT)
+    loaded["mirror"] = dict(loaded["mirror"], unit_w=unit_w)
+    _, rows = layout.build(kits.kit("sky130"), loaded)
+    assert (rows["mirror"].reach > layout.LATCHUP_REACH) == railed
+    assert (rows["mirror"].top_rail_offset is not None) == railed
+
+
+def test_wide_turn_unit_is_refused():
+    print("checking that an NMOS row out of reach of its tap rail is refused")
+    loaded = design.load("sky130", ROOT)
+    loaded["mirror"] = dict(loaded["mirror"], turn_w=20.0)
+    with pytest.raises(layout.LayoutError, match="mirror.turn_w"):
+        layout.build(kits.kit("sky130"), loaded)
+
+
 def test_centroid_finder_sees_an_offset_row():
     print("checking that a row with M1 off centre is seen as such")
     found = centroids(["dummy", "M1", "M1", "M2", "M2", "dummy"])
