@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kits, netlist
+from . import design, kits, matching, netlist
 
 
 def main(argv=None):
@@ -12,7 +12,14 @@ def main(argv=None):
     render = commands.add_parser("netlist", help="render the cell and bench netlists of a kit from its design file")
     render.add_argument("kit")
     render.add_argument("--out", help="folder under which cells/ and benches/ are written (default: the project's root)")
+    spread = commands.add_parser("matching", help="fit the mismatch constants and hold the mirror's predicted spread "
+                                                  "against the match bench")
+    spread.add_argument("kit")
     arguments = parser.parse_args(argv)
+
+    # Run the matching study
+    if arguments.command == "matching":
+        return matching.main([arguments.kit])
 
     # Render the netlists
     try:

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table tracks each finding of the design review and each case of the second review of the plan. For each one you find the failing case, its severity, the fix in the design, and the test or run that covers it. A row whose cover is not built yet says so, and it stands on ``signoff/pending`` under ``caybiastune:design_review``.
+This table tracks each finding of the design review, each case of the second review of the plan, and each finding of the review of the mirror's matching. For each one you find the failing case, its severity, the fix in the design, and the test or run that covers it. A row whose cover is not built yet says so, and it stands on ``signoff/pending`` under ``caybiastune:design_review``.
 
 Findings of the design review
 -----------------------------
@@ -90,3 +90,43 @@ Both cases concern the transconductor and its benches, which are not built yet. 
      - medium
      - ``pm_cm_deg`` and ``pm_dm_deg`` are the least margins over codes 0, trimmed and 63, with the outputs unloaded, with 31.8 pF across them and with 63.6 pF from each to ground, and with the second core's loading in place.
      - Not covered yet. The loop bench and the half circuits come with ``cbt_gm``.
+
+Findings of the matching review
+-------------------------------
+
+The mirror's nominal copy error was small, but a mismatch probe of the first cell gave a spread of several percent, so the specification gained the row ``copy_error_mismatch``. The findings below came from that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-11
+     - In weak inversion BSIM's VDSAT lies far below the drain-source voltage that keeps a device saturated, so hand window edges held against it miss by 62 to 94 mV.
+     - high
+     - The saturation edge by sweep is the drain-source voltage at which the drain current is 2 % below its saturation line, at the device's operating VGS and source-bulk voltage.
+     - Not covered yet. It needs the device fits, the window bench and the hand-model agreement study.
+   * - DR-12
+     - The 160 Monte Carlo runs of the new rows were not in the CI budget.
+     - high
+     - The match bench takes operating points only, and the matched area is built of few wide units. A whole sign-off run is timed on 2 cores before the row lands.
+     - The timed sign-off run on the ``cbt_mirror`` page. The gmfix runs come with ``cbt_core``.
+   * - DR-13
+     - A mirror sized with too small a matching constant and too large a gm/ID fails one of 40 samples too often, and a layout edit draws new samples.
+     - high
+     - M1 and M2 each have 1,600 um2 of gate, sized so that 3.5 sigma of reserve stands over the worst nominal copy error across the output range.
+     - ``test_prediction_against_match_bench`` holds the hand model's sigma within 25 % of 40 match bench samples, ``test_fit_recovers_the_kit_constant`` holds the fitted matching constant against the kit's, and the row ``copy_error_mismatch`` is met on the extracted netlist.
+   * - DR-14
+     - The spread of gm is set by the offset of the amplifiers that copy the replica's VDS1, not by the mirror.
+     - medium
+     - The amplifiers' input and load devices get about 50 um2 each.
+     - Not covered yet. It needs ``cbt_gm`` and the gmfix row.
+   * - DR-15
+     - signoff's ``ngbehavior=hsa`` makes a SKY130 DC sweep about ten times slower.
+     - medium
+     - Benches put their points where a figure is decided.
+     - The mirror bench's sweep and its run times before and after, on the ``cbt_mirror`` page.

@@ -206,3 +206,10 @@ def test_nominal_error_of_an_unequal_mirror(project):
     found = matching.nominal_errors("sky130", project, corners=("tt",), temps=(27,), codes=(0,))
     print(f"largest nominal error {found[('tt', 27, 0)]:.3f} % against {100 / units:.2f} %")
     assert found[("tt", 27, 0)] == pytest.approx(100 / units, abs=0.5)
+
+
+def test_unknown_kit_on_the_command_line(capsys):
+    print("checking caybiastune matching nokit")
+    from caybiastune import cli
+    assert cli.main(["matching", "nokit"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
