@@ -6,9 +6,11 @@ cbt_mirror, wide-swing cascode mirror
 Circuit
 -------
 
-M1 and M2 are the mirror pair and M3 and M4 their cascodes, biased from VB. The gates of M1 and M2 sit on IIN, the drain of M3, which gives the wide-swing connection. M5 is the VB diode. It is one unit of the size of the units that make up M1, so with I_T through it it runs at ``units`` times the current density of M1, and VB sits far enough beyond VG to hold M1 in saturation. M6, a plain copy of M1 on the same gate, makes that copy of I_T, and the NMOS pair M7 and M8 turns it round so that it sinks from M5. VB then follows the tuning current across the decade, and it has no loop through itself.
+M1 and M2 are the mirror pair and M3 and M4 their cascodes, biased from VB. The gates of M1 and M2 sit on IIN, the drain of M3, which gives the wide-swing connection. M5 is the VB diode. It is one unit of the size of the units that make up M1. M6 sits on the same gate as M1 and feeds M5 with a copy of I_T through the NMOS turn-round M7 and M8. M5 then runs at ``units`` times the current density of a unit of M1, and more, and VB sits far enough beyond VG to hold M1 in saturation. VB follows the tuning current across the decade, and it has no loop through itself.
 
-Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``. They are starting sizes for I_T from 2.5 to 34 nA, taken from a few operating-point and sweep simulations at tt and 27 C, and the optimiser will size the cell again.
+M6 is a short device with the aspect ratio of the whole of M1, not a copy built of M1's units, because M1's units are now large. At L = 2 um it copies 1.17 to 1.41 times I_T over the corners, temperatures and codes, which only raises VB a little. M5, M6, M7 and M8 set VB alone, so their mismatch moves VB by a few millivolts and leaves the copy error alone.
+
+Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``. M1 and M2 are sized for the mismatch row, as the section Matching describes. The other sizes come from operating-point and sweep simulations at tt and 27 C, and the optimiser will size the cell again.
 
 .. list-table:: Devices on SKY130
    :header-rows: 1
@@ -22,32 +24,32 @@ Every multiple is a repeated instance of a kit device, never an ``m=``. A device
      - mirror input
      - pfet_01v8
      - 8
-     - 1 / 4
+     - 10 / 20
    * - M2
      - mirror output
      - pfet_01v8
      - 8
-     - 1 / 4
+     - 10 / 20
    * - M3
      - input cascode
      - pfet_01v8
      - 4
-     - 2 / 1
+     - 8 / 2
    * - M4
      - output cascode
      - pfet_01v8
      - 4
-     - 2 / 1
+     - 8 / 2
    * - M5
      - VB diode
      - pfet_01v8
      - 1
-     - 1 / 4
+     - 10 / 20
    * - M6
      - copy of I_T for the VB diode
      - pfet_01v8
-     - 8
-     - 1 / 4
+     - 1
+     - 8 / 2
    * - M7
      - turn-round diode
      - nfet_01v8
@@ -83,6 +85,75 @@ Ports
    * - VSS
      - supply
      - ground, for the NMOS turn-round
+
+Matching
+--------
+
+The row ``copy_error_mismatch`` holds the copy error within 2 % in each of 40 fixed-seed mismatch samples at -40, 27 and 85 C. At these currents M1 and M2 run in weak inversion, where the copy error is the threshold mismatch of the pair times gm/I_D. In the SKY130 models the mismatch of a pfet_01v8 is a threshold shift alone, scaled by 1 / sqrt(W L) of each instance.
+
+The sizing rule keeps 3.5 sigma of reserve between the worst nominal copy error and the limit. The output voltage that ``cbt_gm`` will give the mirror is not known yet, so the nominal error is taken over a headroom from 0.35 V, the compliance limit, up to VDD - 0.1 V, at tt, ss and ff and -40, 27 and 85 C. That worst nominal error is 0.261 %, at ff, 85 C and code 0 with the output 0.1 V above VSS. The largest predicted sigma of 0.454 % then leaves a reserve of 3.83 sigma, which meets the rule with 1,600 um2 of gate in each of M1 and M2. The first mirror, with 32 um2 a device, had a sigma of about 3.4 %.
+
+``caybiastune matching sky130`` (``caybiastune/matching.py``) makes the study in three steps.
+
+1. It fits the matching constants from 200 pairs of the mirror's unit device in one run at tt and 27 C with the kit's mismatch models. Each device of a pair is a diode fed at a weak and a strong bias, and the two VGS differences give the threshold and the current factor term of the pair.
+2. It takes gm/I_D of M1 at codes 0, 32 and 63 from operating points of the cell netlist, and predicts sigma = gm/I_D * A_VT / sqrt(W L) of the whole of M1, with the beta term added in quadrature.
+3. It runs the committed match bench at seeds 1 to 40 and each temperature, takes the spread of the signed error at codes 0 and 63, and sweeps the nominal error over the output range for the rule.
+
+These figures come from ``caybiastune matching sky130`` at commit a11ce50, which took 58 s on one core.
+
+.. list-table:: Matching constants of a pfet_01v8 pair, from 200 pairs of W = 10 um, L = 20 um
+   :header-rows: 1
+
+   * - constant
+     - fitted
+     - kit
+   * - A_VT
+     - 8.42 mV um
+     - 8.28 mV um (5.856 mV um for one device, times sqrt(2))
+   * - A_beta
+     - 0.26 % um
+     - none
+
+.. list-table:: Predicted sigma of the copy error against 40 samples of the match bench
+   :header-rows: 1
+
+   * - temperature
+     - code
+     - gm/I_D of M1 (1/V)
+     - predicted sigma (%)
+     - bench sigma (%)
+   * - -40 C
+     - 0
+     - 21.56
+     - 0.454
+     - 0.483
+   * - -40 C
+     - 63
+     - 21.56
+     - 0.454
+     - 0.484
+   * - 27 C
+     - 0
+     - 21.23
+     - 0.447
+     - 0.477
+   * - 27 C
+     - 63
+     - 17.40
+     - 0.366
+     - 0.392
+   * - 85 C
+     - 0
+     - 21.11
+     - 0.444
+     - 0.475
+   * - 85 C
+     - 63
+     - 16.19
+     - 0.341
+     - 0.366
+
+The prediction lies 6 to 7 % under the bench everywhere, inside the 25 % that ``test_prediction_against_match_bench`` asks at 85 C. A gm/I_D near 21 /V at code 0 is the weak-inversion value of the pfet_01v8, so the bottom code sets the area. The study runs without the kit's ``hsa`` mode, which gives other single draws than the sign-off, and its decks load the corner's cards written out in full, which takes about 0.3 s against about 4 s through ``.lib``.
 
 Layout
 ------
