@@ -9,8 +9,11 @@ from pathlib import Path
 
 CODES = 64
 COPY_ERROR_AT_COMPLIANCE = 0.02
-MIRROR_COLUMNS = ["v-sweep", "iout", "iin", "code"]
+MIRROR_COLUMNS = ["v-sweep", "iout", "iin", "code", "operating"]
 MATCH_COLUMNS = ["v-sweep", "iout", "iin"]
+
+# The last point may sit a few rounding errors off the operating headroom that the bench wrote.
+END_TOLERANCE_V = 1e-6
 
 
 class FigureError(ValueError):
@@ -46,26 +49,58 @@ def read_blocks(path, columns):
 
 
 def mirror_sweeps(path):
-    """{code: (input current, [(headroom, output current)] rising in headroom)} from the mirror bench."""
+    """{code: (input current, [(headroom, output current)] rising from 0 to the operating headroom)} from the mirror bench.
+
+    The bench writes each code as consecutive pieces, a block each, which join into one sweep."""
     sweeps = {}
+    operating = {}
+    code = None
     for block in read_blocks(path, MIRROR_COLUMNS):
-        if len(block) < 10:
-            raise FigureError(f"{path}: a sweep of {len(block)} points is too short")
+        if not block:
+            raise FigureError(f"{path}: a piece has a header and no points")
+
+        # Check that the piece holds one code, current and operating headroom
         codes = {row[3] for row in block}
         currents = {row[2] for row in block}
-        if len(codes) != 1 or len(currents) != 1:
-            raise FigureError(f"{path}: a sweep mixes codes or input currents")
-        code, current = codes.pop(), currents.pop()
-        if code != int(code) or not 0 <= code < CODES or int(code) in sweeps:
-            raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+        tops = {row[4] for row in block}
+        if len(codes) != 1 or len(currents) != 1 or len(tops) != 1:
+            raise FigureError(f"{path}: a piece mixes codes, input currents or operating headrooms")
+        piece_code, current, top = codes.pop(), currents.pop(), tops.pop()
+        if piece_code != int(piece_code) or not 0 <= piece_code < CODES:
+            raise FigureError(f"{path}: code {piece_code:g} is out of range")
         if current <= 0:
-            raise FigureError(f"{path}: code {code:g} has an input current of {current:g} A, which must be above zero")
+            raise FigureError(f"{path}: code {piece_code:g} has an input current of {current:g} A, which must be above zero")
         points = [(row[0], row[1]) for row in block]
-        if points[0][0] != 0 or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-            raise FigureError(f"{path}: code {code:g}: the headroom must rise from 0")
-        sweeps[int(code)] = (current, points)
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise FigureError(f"{path}: code {piece_code:g}: the headroom must rise within a piece")
+
+        # Continue the code of the block before, from above its last point
+        if piece_code == code and points[0][0] != 0:
+            joined_current, joined = sweeps[code]
+            if current != joined_current or top != operating[code]:
+                raise FigureError(f"{path}: code {code}: the pieces differ in input current or operating headroom")
+            if points[0][0] <= joined[-1][0]:
+                raise FigureError(f"{path}: code {code}: a piece from {points[0][0]:g} V overlaps the sweep up to {joined[-1][0]:g} V")
+            joined.extend(points)
+            continue
+
+        # Start a new code at zero headroom
+        code = int(piece_code)
+        if code in sweeps:
+            raise FigureError(f"{path}: code {code} is repeated")
+        if points[0][0] != 0:
+            raise FigureError(f"{path}: code {code}: the sweep starts at {points[0][0]:g} V, not at 0")
+        sweeps[code] = (current, points)
+        operating[code] = top
+
+    # Check each whole sweep
     if missing := sorted(set(range(CODES)) - set(sweeps)):
         raise FigureError(f"{path}: no sweep for code {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    for code, (current, points) in sorted(sweeps.items()):
+        if len(points) < 10:
+            raise FigureError(f"{path}: code {code}: a sweep of {len(points)} points is too short")
+        if abs(points[-1][0] - operating[code]) > END_TOLERANCE_V:
+            raise FigureError(f"{path}: code {code}: the sweep ends at {points[-1][0]:g} V, not at the operating headroom of {operating[code]:g} V")
     return sweeps
 
 

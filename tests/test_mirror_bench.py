@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -52,11 +53,34 @@ def test_copy_error_of_unequal_output(tmp_path):
     assert float(found["copy_error_pct"]) == pytest.approx(expected, abs=0.3)
 
 
-def test_compliance_against_ngspice_measure(tmp_path):
-    print("simulating the plain mirror, then code 63 alone on a finer sweep with ngspice's own measure")
+@pytest.fixture(scope="module")
+def plain_run(tmp_path_factory):
+    """A run folder of the committed bench on the plain mirror."""
+    print("simulating the plain mirror with the committed bench")
+    folder = tmp_path_factory.mktemp("plain")
+    run_deck(folder, (ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text(), bench_body())
+    return folder
+
+
+def test_fine_points_reach_the_compliance_limit(plain_run):
+    print("checking the headroom points of every code against the specification's compliance limit")
+    table = tomllib.loads((ROOT / "signoff" / "cbt_sky130.limits.toml").read_text())
+    rows = [row for row in table.get("spec", []) if row.get("name") == "compliance"]
+    assert len(rows) == 1 and "max" in rows[0], "the limits file has no single compliance row with a max"
+    limit = rows[0]["max"]
+
+    # Expect steps of 5 mV at most from 0 up to the limit, and the sweep's end at VDD/2
+    for code, (_, points) in figures.mirror_sweeps(plain_run / "mirror.dat").items():
+        fine = [headroom for headroom, _ in points if headroom <= limit + 1e-9]
+        assert fine[0] == 0 and fine[-1] == pytest.approx(limit, abs=1e-9), f"code {code}"
+        assert max(later - earlier for earlier, later in zip(fine, fine[1:])) <= 0.005 + 1e-9, f"code {code}"
+        assert points[-1][0] == pytest.approx(kits.kit("sky130").vdd / 2), f"code {code}"
+
+
+def test_compliance_against_ngspice_measure(plain_run, tmp_path):
+    print("reading code 63 of the plain mirror, then simulating it alone on a finer sweep with ngspice's own measure")
     netlist = (ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text()
-    run_deck(tmp_path, netlist, bench_body())
-    sweeps = figures.mirror_sweeps(tmp_path / "mirror.dat")
+    sweeps = figures.mirror_sweeps(plain_run / "mirror.dat")
     current, points = sweeps[63]
     from_post = figures.compliance_v(current, points)
 
