@@ -181,7 +181,7 @@ Each PMOS row has an n-well tap rail on VDD under it, and the NMOS row has a sub
 Bench
 -----
 
-The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/benches/mirror.sp.j2``) steps the input current through I_u (N0 + code) for all 64 codes, 2.5 to 34 nA. At each code it sweeps the headroom from IOUT to VDD from 0 to VDD/2 in 360 steps and writes the output current to ``mirror.dat``. The post script ``python3 -m caybiastune.figures mirror`` reduces the sweeps to two figures.
+The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/benches/mirror.sp.j2``) steps the input current through I_u (N0 + code) for all 64 codes, 2.5 to 34 nA. At each code it sweeps the headroom from IOUT to VDD in two pieces and writes the output current to ``mirror.dat``. The fine piece runs from 0 to 0.35 V, the compliance limit, in steps of 5 mV, and the coarse piece carries the output on to VDD/2 in steps of 50 mV. The post script ``python3 -m caybiastune.figures mirror`` joins the pieces of each code into one sweep and reduces the sweeps to two figures.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,22 @@ The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/be
      - the code that gave each figure
 
 Until the transconductor sets the output's operating voltage, IOUT is held at VDD/2, and the bench prints a line that says so.
+
+The bench puts its points where a figure is decided, because signoff runs SKY130 in the kit's ``hsa`` mode, which makes a DC sweep about ten times slower. The two pieces take 82 points a code, where the first bench took 361 at a step of VDD/720. On the schematic, ``signoff sim signoff/cbt_sky130.toml mirror --corner tt --at temp=27 --schematic -j 1`` took 18.6 s at commit 969b959, before the change, and 5.9 s at commit 9f0405c, after it. The nine corner points, with ``--corner tt,ss,ff -j 2``, took 80.7 s before and 21.9 s after. At the nine corner points the compliance moved by at most 0.08 mV and the worst code stayed the same. The copy error moved by less than 1e-5 %, as it does when the old bench only halves its step.
+
+The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signoff runs it in 40 mismatch samples at tt and each of -40, 27 and 85 C. It sweeps the code from 0 to 63 in one DC sweep of operating points, with IOUT at VDD/2, and writes ``match.dat``. The post script ``python3 -m caybiastune.figures match`` prints these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ``copy_error_pct``
+     - largest 100 abs(I_out / I_in - 1) over the 64 codes in this sample, judged by the row ``copy_error_mismatch``
+   * - ``copy_error_code``
+     - the code that gave it
+   * - ``signed_error_code0_pct``, ``signed_error_code63_pct``
+     - 100 (I_out / I_in - 1) at codes 0 and 63, for the spread against the hand model
 
 Results
 -------

@@ -6,7 +6,7 @@ caybiastune sizes, trims and proves a tunable nanoamp bias cell and the triode t
 
 | cell | contents | state in this tree |
 |---|---|---|
-| `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | SKY130 netlist, layout and mirror bench |
+| `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | SKY130 netlist, layout, mirror bench and match bench |
 | `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches | not built yet |
 | `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | not built yet |
 | `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | not built yet |
@@ -39,6 +39,8 @@ Then two commands cover everything.
 |---|---|
 | `make` | renders every netlist from its template and design file into `build/`, and draws every layout with Magic into `build/` |
 | `make test` | runs the tests, then `signoff run signoff/cbt_sky130.toml` |
+
+`caybiastune matching sky130` fits the mismatch constants of the mirror's unit device, predicts the spread of the mirror's copy error, and holds it against 40 samples of the match bench and against the sizing rule. It takes about a minute on one core, and `doc/cbt_mirror.rst` shows its output.
 
 After you change `design/<kit>.toml` or a template, run `make update` to render the committed netlists in `cells/<kit>/` and `benches/<kit>/`, and commit them. The sign-off compares them with the ones that `make` rebuilds.
 
