@@ -47,6 +47,8 @@ VIA1_PAD = 0.32
 VIA2_SIZE = 0.28
 VIA2_PAD = 0.37
 LINK_WIDTH = 0.4
+LINK_PITCH = 0.8
+TRACK_INSET = 0.3
 BRIDGE_REACH = 0.2
 WELL_ENCLOSURE = 0.18
 ROW_MARGIN = 0.8
@@ -154,6 +156,7 @@ class Script:
         self.lines = []
         self.units = []
         self.instances = {}
+        self.bounds = None
 
     def say(self, text):
         self.lines.append(f"    # {text}")
@@ -162,6 +165,12 @@ class Script:
         left, right = sorted((x1, x2))
         bottom, top = sorted((y1, y2))
         self.lines.append(f"    rect {layer} {_um(left)} {_um(bottom)} {_um(right)} {_um(top)}")
+
+        # Grow the bounding box of the painted shapes
+        if self.bounds is not None:
+            left, bottom = min(left, self.bounds[0]), min(bottom, self.bounds[1])
+            right, top = max(right, self.bounds[2]), max(top, self.bounds[3])
+        self.bounds = (left, bottom, right, top)
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -220,7 +229,6 @@ class Row:
         self.landings = {net: [] for net in self.bus_nets}
         self.gate_landings = []
         self.well_top = None
-        self.widened = []
         self.top_rail_offset = None
 
         # Stack the rows of metal, relative to the gate centre
@@ -249,11 +257,27 @@ class Row:
 
     @property
     def left(self):
-        return min([self.x - ROW_MARGIN, *self.widened])
+        return self.x - ROW_MARGIN
 
     @property
     def right(self):
-        return max([self.x + self.width + ROW_MARGIN, *self.widened])
+        return self.x + self.width + ROW_MARGIN
+
+    @property
+    def top(self):
+        """Top of the n-well, or of the rail or poly of an NMOS row."""
+        if self.well_top is not None:
+            return self.well_top
+        if self.top_rail_offset is not None:
+            top = self.top_rail_y + TAP_CONTACT_HALF + TAP_ENCLOSURE
+        else:
+            top = self.y + self.poly_top
+        return top + WELL_ENCLOSURE if self.unit.kind == "pfet" else top
+
+    @property
+    def diffusion(self):
+        """Bottom and top of the diffusion."""
+        return self.y - self.unit.w / 2, self.y + self.unit.w / 2
 
     @property
     def bottom(self):
@@ -346,19 +370,21 @@ class Row:
 
         # Draw the tap rail
         script.tap_rail(unit.kind, self.left + RAIL_INSET, self.right - RAIL_INSET, self.rail_y)
-        top = self.y + self.poly_top
 
         # Draw the rail above, strapped to the one below at both ends of the row
         if self.top_rail_offset is not None:
             script.tap_rail(unit.kind, self.left + RAIL_INSET, self.right - RAIL_INSET, self.top_rail_y)
-            for strap in (self.left + RAIL_INSET + RAIL_HALF_HEIGHT, self.right - RAIL_INSET - RAIL_HALF_HEIGHT):
-                script.rect("m1", strap - RAIL_HALF_HEIGHT, self.rail_y, strap + RAIL_HALF_HEIGHT, self.top_rail_y)
-            top = self.top_rail_y + TAP_CONTACT_HALF + TAP_ENCLOSURE
+            self.strap(script, self.top_rail_y, ends=(0, 1))
 
         # Draw the n-well
         if unit.kind == "pfet":
-            top = self.well_top if self.well_top is not None else top + WELL_ENCLOSURE
-            script.rect("nwell", self.left, self.bottom, self.right, top)
+            script.rect("nwell", self.left, self.bottom, self.right, self.top)
+
+    def strap(self, script, y, ends):
+        """Join the rail to height y in metal1 at the row's left end (0), right end (1) or both."""
+        for end in ends:
+            x = self.right - RAIL_INSET - RAIL_HALF_HEIGHT if end else self.left + RAIL_INSET + RAIL_HALF_HEIGHT
+            script.rect("m1", x - RAIL_HALF_HEIGHT, self.rail_y, x + RAIL_HALF_HEIGHT, y)
 
 
 @dataclasses.dataclass
@@ -389,6 +415,27 @@ class Link:
             script.via2(self.x, y)
 
 
+@dataclasses.dataclass
+class Track:
+    """A metal2 wire across the cell that joins the links of one net at two places."""
+    start: Link
+    end: Link
+    y: float
+
+    def __post_init__(self):
+        for link in (self.start, self.end):
+            link.stops.append(("via2", self.y))
+
+    def draw(self, script):
+        script.say(f"Track {self.start.net}")
+        left, right = sorted((self.start.x, self.end.x))
+        script.rect("m2", left - VIA2_PAD / 2, self.y - BUS_WIDTH / 2, right + VIA2_PAD / 2, self.y + BUS_WIDTH / 2)
+
+
+# The other device of the matched pair
+PARTNER = {"M1": "M2", "M2": "M1"}
+
+
 def common_centroid(names, key, count):
     """One half of a mirrored row: each name count // 2 times, in turn."""
     if count % 2:
@@ -397,10 +444,35 @@ def common_centroid(names, key, count):
     return [name for _ in range(count // 2) for name in names]
 
 
+def cross_coupled(count):
+    """Matched units of the upper and lower mirror rows, left to right, without the centre column.
+
+    Every column holds one unit of M1 and one of M2, so both centroids fall on the centre of the array
+    as long as each row holds count // 2 units of each.
+    """
+    if count % 2:
+        raise LayoutError(f"mirror.units: M1 and M2 can't have {count} units each in two cross-coupled rows "
+                          f"with M5 at the centre; use an even number")
+
+    # Alternate M1 and M2 over the left half
+    half = ["M1" if index % 2 == 0 else "M2" for index in range(count // 2)]
+
+    # Mirror the left half into the right, and swap M1 and M2 in it where the half has an odd count
+    # A plain mirror of an odd half would put one unit too many of M1 in the upper row. With the swap,
+    # the centroid of each row is off centre but the centroid of the two rows is not.
+    right = half[::-1]
+    if len(half) % 2:
+        right = [PARTNER[name] for name in right]
+    upper = half + right
+    return upper, [PARTNER[name] for name in upper]
+
+
 def sequences(mirror):
     """Unit names of each row by row name, left to right, dummies included."""
-    half = common_centroid(["M1", "M2"], "units", mirror["units"])
-    mirror_row = ["dummy"] + half + ["M5"] + half[::-1] + ["dummy"]
+    upper, lower = cross_coupled(mirror["units"])
+    middle = len(upper) // 2
+    upper_row = ["dummy"] + upper[:middle] + ["M5"] + upper[middle:] + ["dummy"]
+    lower_row = ["dummy"] + lower[:middle] + ["dummy"] + lower[middle:] + ["dummy"]
     half = common_centroid(["M3", "M4"], "cascode_units", mirror["cascode_units"])
     cascode_row = ["dummy"] + half + half[::-1] + ["dummy"]
 
@@ -414,7 +486,8 @@ def sequences(mirror):
         turn_row = half + half[::-1]
     else:
         turn_row = ["M7", "M8"] * turns
-    return {"mirror": mirror_row, "cascode": cascode_row, "feed": feed_row, "turn": ["dummy"] + turn_row + ["dummy"]}
+    return {"upper": upper_row, "lower": lower_row, "cascode": cascode_row, "feed": feed_row,
+            "turn": ["dummy"] + turn_row + ["dummy"]}
 
 
 def slots(names, rail):
@@ -435,78 +508,114 @@ def build(kit, design):
     feed = Unit("feed", "pfet", kit.pfet, mirror["feed_w"], mirror["feed_l"], mirror["feed_segments"])
     turn = Unit("turn", "nfet", kit.nfet, mirror["turn_w"], mirror["turn_l"], mirror["turn_segments"])
 
-    # Lay out the four rows
+    # Lay out the five rows
     names = sequences(mirror)
-    top = Row("mirror", unit, slots(names["mirror"], "VDD"), "IIN", ["X1", "X2", "VB"], "VDD")
+    upper = Row("upper", unit, slots(names["upper"], "VDD"), "IIN", ["X1", "X2", "VB"], "VDD")
+    lower = Row("lower", unit, slots(names["lower"], "VDD"), "IIN", ["X1", "X2"], "VDD")
     middle = Row("cascode", cascode, slots(names["cascode"], "VDD"), "VB", ["X1", "X2", "IIN", "IOUT"], "VDD")
     feeder = Row("feed", feed, slots(names["feed"], "VDD"), "IIN", ["D6"], "VDD")
     bottom = Row("turn", turn, slots(names["turn"], "VSS"), "D6", ["D6", "VB"], "VSS")
-    rows = (top, middle, feeder, bottom)
+    rows = (upper, lower, middle, feeder, bottom)
 
-    # Place the mirror row on top, with the cascode row under it left of M5 and the feed row right of M5
-    top.place(ROW_MARGIN, 0.0)
-    centre = top.centre_of("M5")
-    lower_edge = top.rail_y - RAIL_HALF_HEIGHT - ROW_GAP
-    middle.place(centre - VB_CHANNEL_HALF - ROW_MARGIN - middle.width, lower_edge - middle.gate_bus_high)
-    feeder.place(centre + VB_CHANNEL_HALF + ROW_MARGIN, lower_edge - feeder.gate_bus_high)
-    middle.well_top = feeder.well_top = top.bottom
-
-    # Place the NMOS row under the feed row, as far below the feed row's rail as the PMOS rows are below the mirror's
-    lower_edge = feeder.rail_y - RAIL_HALF_HEIGHT - ROW_GAP
-    bottom.place(feeder.x, lower_edge - bottom.gate_bus_high)
-
-    # Give the mirror row a second rail where its diffusion reaches too far from the rail below
-    # The rows under the mirror row have its rail close above them, but nothing is above the NMOS row.
-    if top.reach > LATCHUP_REACH:
-        top.add_top_rail()
+    # Give the rows with nothing above them a second rail where their diffusion reaches too far from the rail below
+    # The lower mirror row and the feed row have a rail close above them, but nothing is above the NMOS row.
+    for row in (upper, middle):
+        if row.reach > LATCHUP_REACH:
+            row.add_top_rail()
     if bottom.reach > LATCHUP_REACH:
         raise LayoutError(f"mirror.turn_w: the NMOS row's diffusion reaches {bottom.reach:.2f} um from its tap rail, "
                           f"over the {LATCHUP_REACH:g} um that this writer keeps under LU.2")
 
-    # Widen the mirror row's rail over the lower rows, so that the rails of both PMOS rows can strap up to it
-    top.widened = [middle.left, feeder.right, bottom.right]
+    # Stack the two mirror rows, with the lower row's gate bus just under the upper row's rail
+    upper.place(ROW_MARGIN, 0.0)
+    lower.place(ROW_MARGIN, upper.rail_y - RAIL_HALF_HEIGHT - ROW_GAP - lower.gate_bus_high)
+    lower.well_top = upper.bottom
 
-    # Link the rows on metal3, spreading the cascode row's three links over its width
-    # The feed row's IIN link ends at the feed row's gate bus and its D6 link starts at the bus below,
-    # so the two can share the middle of the feed row.
-    spread = [middle.centres()[round(quarter * (len(middle.slots) - 1) / 4)] for quarter in (1, 2, 3)]
-    feed_centre = feeder.centres()[len(feeder.slots) // 2]
-    links = [Link("IIN", spread[0]), Link("X1", spread[1]), Link("X2", spread[2]), Link("VB", centre),
-             Link("IIN", feed_centre), Link("D6", feed_centre)]
-    iin, x1, x2, vb, feed_iin, d6 = links
-    iin.gate(top)
-    iin.via(middle)
-    for link in (x1, x2):
-        link.via(top)
-        link.via(middle)
-    vb.via(top)
-    vb.gate(middle)
-    vb.via(bottom)
-    feed_iin.gate(top)
-    feed_iin.gate(feeder)
+    # Leave a channel right of the mirror rows for the links of X1, X2 and VB
+    channel = [upper.right + (index + 0.5) * LINK_PITCH for index in range(3)]
+    side = upper.right + len(channel) * LINK_PITCH
+
+    # Stack the cascode, feed and turn rows in a column right of the channel
+    # The tops of the cascode and upper mirror diffusions line up, so that the tracks between the two
+    # can run at one height over both.
+    middle.place(side + ROW_MARGIN, upper.y + (unit.w - cascode.w) / 2)
+    feeder.place(side + ROW_MARGIN, middle.rail_y - RAIL_HALF_HEIGHT - ROW_GAP - feeder.gate_bus_high)
+    feeder.well_top = middle.bottom
+    bottom.place(side + ROW_MARGIN, feeder.rail_y - RAIL_HALF_HEIGHT - ROW_GAP - bottom.gate_bus_high)
+
+    # Join the two mirror rows, IIN over their right dummies and the rest in the channel
+    iin = Link("IIN", upper.centres()[-1])
+    x1, x2, vb = (Link(net, x) for net, x in zip(("X1", "X2", "VB"), channel))
+    for row in (upper, lower):
+        iin.gate(row)
+        x1.via(row)
+        x2.via(row)
+    vb.via(upper)
+
+    # Link the rows of the column, IIN and D6 at the middle of the feed row and the rest spread over the cascode row
+    # The IIN link ends at the feed row's gate bus and the D6 link starts at the bus below, so the two can share a place.
+    feed_x = feeder.centres()[len(feeder.slots) // 2]
+    free = [x for x in middle.centres() if abs(x - feed_x) >= LINK_PITCH]
+    spread = [free[len(free) * quarter // 4] for quarter in (1, 2, 3)]
+    side_iin, d6 = Link("IIN", feed_x), Link("D6", feed_x)
+    side_x1, side_x2, side_vb = (Link(net, x) for net, x in zip(("X1", "X2", "VB"), spread))
+    side_iin.via(middle)
+    side_iin.gate(feeder)
+    side_x1.via(middle)
+    side_x2.via(middle)
+    side_vb.gate(middle)
+    side_vb.via(bottom)
     d6.via(feeder)
     d6.gate(bottom)
     d6.via(bottom)
+    links = [iin, x1, x2, vb, side_iin, side_x1, side_x2, side_vb, d6]
 
-    # Draw the rows and links
+    # Run one metal2 track per net from the mirror rows to the column, over the diffusion of both
+    # The diffusion is the only height free of metal2 along the whole way.
+    band_bottom = max(upper.diffusion[0], middle.diffusion[0])
+    band_top = min(upper.diffusion[1], middle.diffusion[1])
+    pairs = [(iin, side_iin), (x1, side_x1), (x2, side_x2), (vb, side_vb)]
+    heights = [band_top - TRACK_INSET - index * BUS_PITCH for index in range(len(pairs))]
+    if heights[-1] - VIA2_PAD / 2 < band_bottom:
+        key = "unit_w" if unit.w < cascode.w else "cascode_w"
+        raise LayoutError(f"mirror.{key}: the {len(pairs)} tracks between the mirror rows and the cascode row need "
+                          f"diffusion at least {band_top - heights[-1] + VIA2_PAD / 2:.2f} um wide in both")
+    tracks = [Track(start, end, y) for (start, end), y in zip(pairs, heights)]
+
+    # Draw the rows, links and tracks
     script = Script()
     for row in rows:
         row.draw(script)
-    for link in links:
-        link.draw(script)
+    for wire in links + tracks:
+        wire.draw(script)
 
-    # Strap the rails of the cascode row at its left end and the feed row at its right end up to the mirror row's rail
+    # Strap the VDD rails, the lower mirror row's at both ends and the feed row's at its right end
     script.say("Strap the VDD rails")
-    for row, strap in ((middle, middle.left + RAIL_INSET + RAIL_HALF_HEIGHT),
-                       (feeder, feeder.right - RAIL_INSET - RAIL_HALF_HEIGHT)):
-        script.rect("m1", strap - RAIL_HALF_HEIGHT, row.rail_y, strap + RAIL_HALF_HEIGHT, top.rail_y)
+    lower.strap(script, upper.rail_y, ends=(0, 1))
+    feeder.strap(script, middle.rail_y, ends=(1,))
+
+    # Join the rails of the upper mirror row and the cascode row by a strap down the middle of the channel
+    # Each metal1 rail ends inside its tap, so the stubs reach in past both ends. The strap keeps to the channel,
+    # which holds no other metal1, as the rails can lie far apart.
+    reach_in = RAIL_INSET + 2 * RAIL_HALF_HEIGHT
+    strap = (upper.right + side) / 2
+    script.rect("m1", upper.right - reach_in, upper.rail_y - RAIL_HALF_HEIGHT,
+                strap + RAIL_HALF_HEIGHT, upper.rail_y + RAIL_HALF_HEIGHT)
+    script.rect("m1", strap - RAIL_HALF_HEIGHT, middle.rail_y - RAIL_HALF_HEIGHT,
+                side + reach_in, middle.rail_y + RAIL_HALF_HEIGHT)
+    script.rect("m1", strap - RAIL_HALF_HEIGHT, min(upper.rail_y, middle.rail_y) - RAIL_HALF_HEIGHT,
+                strap + RAIL_HALF_HEIGHT, max(upper.rail_y, middle.rail_y) + RAIL_HALF_HEIGHT)
+
+    # Fill the channel with n-well, so that the wells of the four PMOS rows make one
+    script.say("Join the n-wells")
+    script.rect("nwell", upper.right, max(lower.bottom, feeder.bottom), side, min(upper.top, middle.top))
 
     # Label the ports
     script.say("Label the ports")
-    script.label("IIN", "m1", top.centres()[1], top.gate_bus_y)
+    script.label("IIN", "m1", upper.centres()[1], upper.gate_bus_y)
     script.label("IOUT", "m2", min(middle.landings["IOUT"]), middle.bus_y("IOUT"))
-    script.label("VB", "m3", centre, (middle.gate_bus_y + bottom.bus_y("VB")) / 2)
-    script.label("VDD", "m1", top.x, top.rail_y)
+    script.label("VB", "m3", side_vb.x, (middle.gate_bus_y + bottom.bus_y("VB")) / 2)
+    script.label("VDD", "m1", upper.x, upper.rail_y)
     script.label("VSS", "m1", bottom.x, bottom.rail_y)
     return script, {row.name: row for row in rows}
 
