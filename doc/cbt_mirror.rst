@@ -87,15 +87,17 @@ Ports
 Layout
 ------
 
-``make layout`` runs ``caybiastune.layout``, which writes a Magic Tcl script from the design file and runs Magic on it. The devices come from the kit's own generators in Magic. The cell has four rows, each with one dummy at each end. Dummies have every terminal on their rail, so that LVS drops them.
+``make layout`` runs ``caybiastune.layout``, which writes a Magic Tcl script from the design file and runs Magic on it. The devices come from the kit's own generators in Magic. The cell has five rows of unit devices, each with one dummy at each end. Dummies have every terminal on their rail, so that LVS drops them. The table gives the rows for the committed design.
 
 .. list-table:: Rows, left to right
    :header-rows: 1
 
    * - row
      - sequence
-   * - mirror
-     - dummy, M1 M2 four times, M5, M2 M1 four times, dummy
+   * - upper mirror
+     - dummy, M1 M2 M1 M2, M5, M2 M1 M2 M1, dummy
+   * - lower mirror
+     - dummy, M2 M1 M2 M1, dummy, M1 M2 M1 M2, dummy
    * - cascode
      - dummy, M3 M4 M3 M4 M4 M3 M4 M3, dummy
    * - feed
@@ -103,9 +105,11 @@ Layout
    * - turn-round
      - dummy, M7 M8 M8 M7, dummy
 
-Each row is mirrored about its centre, so every device's centroid lies at the centre of its row. M6 has a row of its own because it no longer shares the unit of M1. The cascode row sits under the mirror row on the left of M5, and the feed row sits under it on the right of M5, with the turn-round row under the feed row. VB runs down the gap between the cascode row and the two rows on the right. The n-wells of the cascode and feed rows join the mirror row's well. The cell measures 397.66 by 27.02 um, 10,745 um2.
+The two mirror rows form one array of M1 and M2, with M5 at the centre of the upper row and a dummy under it. The rows are cross-coupled. Each column holds one unit of M1 and one of M2, and each row holds half the units of each, so the centroids of M1 and M2 both lie at the centre of the array. With 4 or 8 units, the right half of each row mirrors the left half, so each row is also common-centroid on its own. With 6 units the right half is mirrored with M1 and M2 swapped, which keeps three of each in a row. Each row's centroid is then off its centre, but the centroid over both rows is not. The writer refuses an odd ``units`` with an error that names ``mirror.units``. The cascode, feed and turn-round rows are each mirrored about their centre, so every device's centroid lies at the centre of its row. M6 has a row of its own because it no longer shares the unit of M1.
 
-Each PMOS row has an n-well tap rail on VDD under it, and the NMOS row has a substrate tap rail on VSS. The VDD rails are strapped together in metal1. If you make the mirror unit wider than about 12 um, the mirror row also gets a tap rail above its gate line, so that no diffusion lies more than 14 um from a tap, inside the 15 um of LU.3. The cell has no guard ring. The guard ring is drawn with ``cbt_bias``.
+The lower mirror row sits under the upper one, with its gate line just below the upper row's tap rail. To the right of the mirror rows, a channel 2.4 um wide holds the metal3 links that join the X1, X2 and VB lines of the mirror rows. IIN joins the gate lines of both mirror rows through a link over their right-hand dummies. The cascode, feed and turn-round rows stand in a column right of the channel, with the top of the cascode diffusion level with the top of the upper mirror diffusion. Four metal2 tracks carry IIN, X1, X2 and VB from the links of the mirror rows to the links of the column. They run at the height of the diffusion, the only height that is free of metal2 all the way. The n-wells of the four PMOS rows join through the channel, and the NMOS row lies under the feed row, clear of the n-well. The cell measures 263.34 by 26.01 um, 6,849 um2. If you make the mirror unit narrower than about 10 um and keep the other sizes, the column is taller than the mirror rows and sets the height of the cell.
+
+Each PMOS row has an n-well tap rail on VDD under it, and the NMOS row has a substrate tap rail on VSS. The VDD rails are strapped together in metal1. If you make the mirror unit wider than about 12 um, the upper mirror row also gets a tap rail above its gate line, so that no diffusion lies more than 14 um from a tap, inside the 15 um of LU.3. The lower mirror row needs no such rail, because the upper row's rail lies just above it. A cascode unit wider than about 12 um gets the same rail. The cell has no guard ring. The guard ring is drawn with ``cbt_bias``.
 
 Bench
 -----
