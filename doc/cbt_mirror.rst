@@ -220,7 +220,7 @@ The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signo
 Results
 -------
 
-The figures below come from ``bash .ci/run`` on a clean clone of commit f41fdbe, which ran ``signoff run signoff/cbt_sky130.toml`` on the extracted netlist at all nine corner points. The same run passed DRC (Magic and KLayout), LVS (37 devices and 5 ports) and extraction (218.7 fF of wiring) for ``cbt_mirror``. The run at commit ae157bf, with the same design and layout writer, gave the same figures.
+The figures below come from ``signoff run signoff/cbt_sky130.toml -j 2 -v`` at commit f901377, on the extracted netlist. The same run passed DRC (Magic and KLayout), LVS (30 devices and 5 ports) and extraction (1,152 fF of wiring) for ``cbt_mirror``, and both faults of the mismatch row were caught. It took 151 s on 2 cores, against the 20 minutes that one sign-off run may take.
 
 .. list-table:: Worst figure at each corner point, extracted netlist
    :header-rows: 1
@@ -229,18 +229,40 @@ The figures below come from ``bash .ci/run`` on a clean clone of commit f41fdbe,
      - copy_error_pct at -40, 27, 85 C
      - compliance_v at -40, 27, 85 C
    * - tt
-     - 0.0088, 0.039, 0.063
-     - 0.091, 0.103, 0.111
+     - 0.0055, 0.025, 0.047
+     - 0.097, 0.109, 0.116
    * - ss
-     - 0.0067, 0.037, 0.061
-     - 0.091, 0.103, 0.112
+     - 0.0065, 0.023, 0.045
+     - 0.097, 0.109, 0.115
    * - ff
-     - 0.011, 0.041, 0.065
-     - 0.091, 0.103, 0.111
+     - 0.0047, 0.027, 0.049
+     - 0.098, 0.110, 0.116
 
-Both rows are met. The worst copy error is 0.065 % at ff and 85 C against the limit of 2 %, and the worst compliance is 0.112 V at ss and 85 C against the limit of 0.35 V. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage. The copy error row has no mismatch in it. Mismatch enters through the Monte Carlo row of ``cbt_core``, which is not built yet.
+.. list-table:: Row copy_error_mismatch, 40 samples at tt, extracted netlist
+   :header-rows: 1
 
-Two tests compare the bench with an independent figure, at tt and 27 C on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py`` at commit f41fdbe.
+   * - temperature
+     - worst copy_error_pct (%)
+     - samples over 2 %
+     - sigma of the signed error at code 0 and 63 (%)
+   * - -40 C
+     - 1.337
+     - 0
+     - 0.51, 0.51
+   * - 27 C
+     - 1.288
+     - 0
+     - 0.50, 0.41
+   * - 85 C
+     - 1.242
+     - 0
+     - 0.49, 0.39
+
+All three rows are met. The worst copy error is 0.049 % at ff and 85 C, the worst compliance is 0.116 V at ff and 85 C against the limit of 0.35 V, and the worst sample of the mismatch row is 1.337 % at -40 C against the limit of 2 %. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage.
+
+The spreads of this run lie 8 to 13 % above the hand model's prediction, and a spread from 40 samples is itself uncertain by about 11 %. Taken at face value, the spread of 0.51 % leaves 3.8 sigma of reserve at the bench's operating point, where the nominal error is under 0.05 %, and 3.4 sigma at the worst nominal error of the whole output range. The kit draws new samples whenever the layout's instance order changes, so the row stands on that reserve and not on this draw.
+
+Several tests compare the benches and the hand model with an independent figure, at tt and 27 C unless the table says otherwise, on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py tests/test_matching.py`` at commit f901377.
 
 .. list-table::
    :header-rows: 1
@@ -249,13 +271,27 @@ Two tests compare the bench with an independent figure, at tt and 27 C on the sc
      - comparison
      - result
    * - ``test_copy_error_of_unequal_output``
-     - the mirror with 9 units in M2 against 8 in M1, where the hand calculation gives 9/8 - 1 = 12.5 %
+     - the mirror bench on a mirror with 9 units in M2 against 8 in M1, where the hand calculation gives 9/8 - 1 = 12.5 %
      - 12.41 %, within 0.3 % as the test asks
    * - ``test_compliance_against_ngspice_measure``
      - compliance at code 63 from the post script against ngspice's own ``meas`` on a 0.5 mV sweep
-     - 0.1032 V against 0.1031 V, within 2 mV as the test asks
+     - 0.1092 V against 0.1092 V, within 2 mV as the test asks
+   * - ``test_match_bench_sees_an_unequal_output``
+     - the match bench on the same unequal mirror, without mismatch
+     - 12.41 % against 12.5 %
+   * - ``test_nominal_error_of_an_unequal_mirror``
+     - the largest nominal error over the output range on the same unequal mirror
+     - 12.56 % against 12.5 %
+   * - ``test_fit_recovers_the_kit_constant``
+     - A_VT fitted from 200 pairs of W = 2 um, L = 2 um against the kit's constant times sqrt(2)
+     - 8.45 against 8.28 mV um, within 10 % as the test asks
+   * - ``test_prediction_against_match_bench``
+     - predicted sigma at 85 C against 40 samples of the match bench
+     - 0.444 against 0.475 % at code 0, 0.341 against 0.366 % at code 63, within 25 % as the test asks
 
 Open items
 ----------
 
 The window bench, which holds VB inside the hand model's window, comes with the hand model and the device fits. The power-up bench of DR-8 comes with ``cbt_bias``. Both are rows of ``signoff/pending``.
+
+The output range over which the sizing rule takes the nominal copy error is an assumption until ``cbt_gm`` sets the output's operating voltage. When it does, the mirror and match benches move their operating point there, and ``caybiastune matching sky130`` is run again.
