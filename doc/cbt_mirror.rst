@@ -8,7 +8,7 @@ Circuit
 
 M1 and M2 are the mirror pair and M3 and M4 their cascodes, biased from VB. The gates of M1 and M2 sit on IIN, the drain of M3, which gives the wide-swing connection. M5 is the VB diode. It is one unit of the size of the units that make up M1. M6 sits on the same gate as M1 and feeds M5 with a copy of I_T through the NMOS turn-round M7 and M8. M5 then runs at ``units`` times the current density of a unit of M1, and more, and VB sits far enough beyond VG to hold M1 in saturation. VB follows the tuning current across the decade, and it has no loop through itself.
 
-M6 is a short device with the aspect ratio of the whole of M1, not a copy built of M1's units, because M1's units are now large. At L = 2 um it copies 1.17 to 1.41 times I_T over the corners, temperatures and codes, which only raises VB a little. M5, M6, M7 and M8 set VB alone, so their mismatch moves VB by a few millivolts and leaves the copy error alone.
+M6 is a short device with the aspect ratio of the whole of M1, not a copy built of M1's units, because M1's units are now large. At L = 2 um it copies somewhat more than I_T, because the short device has a lower threshold, and that only raises VB a little. The extra current counts in the VB branch of the supply budget. M5, M6, M7 and M8 set VB alone, so their mismatch moves VB by a few millivolts and leaves the copy error alone.
 
 Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``. M1 and M2 are sized for the mismatch row, as the section Matching describes. The other sizes come from operating-point and sweep simulations at tt and 27 C, and the optimiser will size the cell again.
 
