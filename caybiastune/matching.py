@@ -180,14 +180,19 @@ def value_rows(text, count, where):
     return rows
 
 
-def mirror_slopes(kit_name, root=".", temps=TEMPERATURES, codes=CODES, folder=None):
-    """{(temp, code): gm/ID of M1 in 1/V} from the committed cell netlist at tt, output at VDD/2."""
+def mirror_inputs(kit_name, root):
+    """(kit, cell netlist, unit current in A, offset units) for a deck of the committed mirror."""
     kit = kits.kit(kit_name)
     design = designs.load(kit.name, root)
     cell = Path(root, "cells", kit.name, "cbt_mirror.spice")
     if not cell.is_file():
         raise MatchingError(f"{cell}: no cell netlist; run caybiastune netlist {kit.name}")
-    unit, offset = design["dac"]["unit_current_na"] * 1e-9, design["dac"]["offset_units"]
+    return kit, cell, design["dac"]["unit_current_na"] * 1e-9, design["dac"]["offset_units"]
+
+
+def mirror_slopes(kit_name, root=".", temps=TEMPERATURES, codes=CODES, folder=None):
+    """{(temp, code): gm/ID of M1 in 1/V} from the committed cell netlist at tt, output at VDD/2."""
+    kit, cell, unit, offset = mirror_inputs(kit_name, root)
     lines = ["* gm/ID of M1", *kit.model_lines("tt"), f".option {SPICE_OPTIONS}", cell.read_text(),
              f"Vsupply vdd 0 {kit.vdd}", "Iin iin 0 0", f"Vhead vdd iout {kit.vdd / 2}", "Xdut iin iout vb vdd 0 cbt_mirror",
              ".control", "set wr_vecnames", "set appendwrite"]
@@ -240,12 +245,7 @@ def bench_errors(kit_name, root=".", temp=27, seeds=range(1, SAMPLES + 1), folde
 
 def nominal_errors(kit_name, root=".", corners=CORNERS, temps=TEMPERATURES, codes=(0, 63), folder=None):
     """{(corner, temp, code): largest nominal copy error in %} over the output range, without mismatch."""
-    kit = kits.kit(kit_name)
-    design = designs.load(kit.name, root)
-    cell = Path(root, "cells", kit.name, "cbt_mirror.spice")
-    if not cell.is_file():
-        raise MatchingError(f"{cell}: no cell netlist; run caybiastune netlist {kit.name}")
-    unit, offset = design["dac"]["unit_current_na"] * 1e-9, design["dac"]["offset_units"]
+    kit, cell, unit, offset = mirror_inputs(kit_name, root)
     highest = kit.vdd - HIGHEST_HEADROOM_BELOW_VDD
     found = {}
     with tempfile.TemporaryDirectory(prefix="caybiastune-nominal-") as scratch:

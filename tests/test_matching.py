@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from caybiastune import design, figures, kits, matching
+from conftest import with_extra_output_unit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -160,13 +161,6 @@ def test_prediction_against_match_bench():
         measured = statistics.stdev(pair[index] for pair in errors.values())
         print(f"code {code}: predicted {predicted:.3f} %, bench {measured:.3f} %")
         assert matching.agrees(predicted, measured)
-
-
-def with_extra_output_unit(text):
-    """The mirror with one more M2 unit than M1."""
-    first = re.search(r"(?m)^XM2_1 .*$", text)[0]
-    units = len(re.findall(r"(?m)^XM2_\d+ ", text))
-    return text.replace(first, first + "\n" + first.replace("XM2_1", f"XM2_{units + 1}", 1), 1), units
 
 
 def test_match_bench_sees_an_unequal_output(tmp_path):

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from caybiastune import design, figures, kits
+from conftest import with_extra_output_unit
 
 ROOT = Path(__file__).resolve().parents[1]
 NGSPICE = shutil.which("ngspice")
@@ -32,13 +33,6 @@ def bench_body():
     """The committed mirror bench less its title and .end."""
     lines = (ROOT / "benches" / "sky130" / "mirror.sp").read_text().splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-
-
-def with_extra_output_unit(text):
-    """The mirror with one more M2 unit than M1."""
-    first = re.search(r"(?m)^XM2_1 .*$", text)[0]
-    units = len(re.findall(r"(?m)^XM2_\d+ ", text))
-    return text.replace(first, first + "\n" + first.replace("XM2_1", f"XM2_{units + 1}", 1), 1), units
 
 
 def test_copy_error_of_unequal_output(tmp_path):
