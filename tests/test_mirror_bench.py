@@ -43,7 +43,7 @@ def test_copy_error_of_unequal_output(tmp_path):
 
     # Expect (n + 1) / n - 1, with the plain mirror's error well under the tolerance
     expected = 100 / units
-    print(f"copy error {found['copy_error_pct']} % against {expected:.3f} % by hand")
+    print(f"copy error {found['copy_error_pct']} % against {expected:.3f} % from (n + 1) / n - 1")
     assert float(found["copy_error_pct"]) == pytest.approx(expected, abs=0.3)
 
 
