@@ -30,6 +30,7 @@ STEP = 1.01
 # Seconds that one ngspice run may take
 NGSPICE_TIMEOUT_S = 600
 
+# Temperatures and corners of the specification
 TEMPERATURES = (-40, 27, 85)
 CORNERS = ("tt", "ss", "ff")
 
@@ -42,6 +43,8 @@ RESERVE_SIGMAS = 3.5
 LOWEST_HEADROOM = 0.35
 HIGHEST_HEADROOM_BELOW_VDD = 0.1
 HEADROOM_STEP = 0.05
+
+# Points of the prediction, and the options of the sign-off's [spice] table
 CODES = (0, 32, 63)
 SPICE_OPTIONS = "abstol=1e-16 reltol=1e-5"
 
