@@ -48,6 +48,12 @@ def read_blocks(path, columns):
     return blocks
 
 
+def require_codes(path, found, what):
+    """Fail unless found holds every code."""
+    if missing := sorted(set(range(CODES)) - set(found)):
+        raise FigureError(f"{path}: no {what} for code {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+
+
 def mirror_sweeps(path):
     """{code: (input current, [(headroom, output current)] rising from 0 to the operating headroom)} from the mirror bench.
 
@@ -94,8 +100,7 @@ def mirror_sweeps(path):
         operating[code] = top
 
     # Check each whole sweep
-    if missing := sorted(set(range(CODES)) - set(sweeps)):
-        raise FigureError(f"{path}: no sweep for code {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    require_codes(path, sweeps, "sweep")
     for code, (current, points) in sorted(sweeps.items()):
         if len(points) < 10:
             raise FigureError(f"{path}: code {code}: a sweep of {len(points)} points is too short")
@@ -162,8 +167,7 @@ def match_points(path):
         if current <= 0:
             raise FigureError(f"{path}: code {code:g} has an input current of {current:g} A, which must be above zero")
         points[int(code)] = (current, output)
-    if missing := sorted(set(range(CODES)) - set(points)):
-        raise FigureError(f"{path}: no point for code {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    require_codes(path, points, "point")
     return points
 
 

@@ -219,6 +219,11 @@ def mirror_slopes(kit_name, root=".", temps=TEMPERATURES, codes=CODES, folder=No
     return found
 
 
+def bench_body(path):
+    """The lines of a committed bench deck between its title and .end, to follow other cards."""
+    return [line for line in Path(path).read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+
+
 def bench_errors(kit_name, root=".", temp=27, seeds=range(1, SAMPLES + 1), folder=None):
     """{seed: (signed error at code 0, at code 63) in %} from the committed match bench at tt with mismatch."""
     kit = kits.kit(kit_name)
@@ -228,8 +233,7 @@ def bench_errors(kit_name, root=".", temp=27, seeds=range(1, SAMPLES + 1), folde
         if not path.is_file():
             raise MatchingError(f"{path}: missing; run caybiastune netlist {kit.name}")
 
-    # Keep the bench's own lines between its title and .end
-    body = [line for line in bench.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    body = bench_body(bench)
     models = kit.model_lines("tt", mismatch=True)
     found = {}
     with tempfile.TemporaryDirectory(prefix="caybiastune-match-") as scratch:

@@ -167,8 +167,7 @@ def test_match_bench_sees_an_unequal_output(tmp_path):
     print("running the match bench on a mirror with one M2 unit more than M1, without mismatch")
     kit = kits.kit("sky130")
     netlist, units = with_extra_output_unit((ROOT / "cells" / "sky130" / "cbt_mirror.spice").read_text())
-    body = [line for line in (ROOT / "benches" / "sky130" / "match.sp").read_text().splitlines()[1:]
-            if line.strip().lower() != ".end"]
+    body = matching.bench_body(ROOT / "benches" / "sky130" / "match.sp")
     deck = "\n".join(["* match bench", *kit.model_lines("tt"), f".option {matching.SPICE_OPTIONS}", ".temp 27",
                       netlist, *body, ".end"]) + "\n"
     matching.run_ngspice(deck, tmp_path, ["match.dat"])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from caybiastune import design, figures, kits
+from caybiastune import design, figures, kits, matching
 from conftest import with_extra_output_unit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,8 +31,7 @@ def run_deck(folder, netlist, body):
 
 def bench_body():
     """The committed mirror bench less its title and .end."""
-    lines = (ROOT / "benches" / "sky130" / "mirror.sp").read_text().splitlines()
-    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    return "\n".join(matching.bench_body(ROOT / "benches" / "sky130" / "mirror.sp"))
 
 
 def test_copy_error_of_unequal_output(tmp_path):
