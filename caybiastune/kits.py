@@ -23,6 +23,11 @@ class Kit:
     vdd: float
     length_scale: str
     max_segment_l: float
+    spiceinit: tuple = ()
+
+    def spiceinit_lines(self):
+        """Lines that a run folder's .spiceinit needs for this kit, with $PDK_ROOT filled in."""
+        return [os.path.expandvars(line) for line in self.spiceinit]
 
     def library_line(self, corner, mismatch=False):
         """The .lib line that loads one process corner, with the mismatch models where asked."""
@@ -72,6 +77,8 @@ KITS = {
         vdd=1.2,
         length_scale="u",
         max_segment_l=20.0,
+        # The PSP models of the kit are compiled OSDI modules that ngspice loads at start-up.
+        spiceinit=("osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",),
     ),
 }
 

@@ -2,16 +2,13 @@
 
 import argparse
 import math
-import os
-import shutil
 import statistics
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from . import design as designs
-from . import figures, kits
+from . import figures, kits, ngspice
 
 # Pairs in one fit run, and the fixed seed of its draw
 FIT_PAIRS = 200
@@ -26,9 +23,6 @@ SAMPLES = 40
 
 # Relative current step that gives ID/gm
 STEP = 1.01
-
-# Seconds that one ngspice run may take
-NGSPICE_TIMEOUT_S = 600
 
 # Temperatures and corners of the specification
 TEMPERATURES = (-40, 27, 85)
@@ -51,36 +45,6 @@ SPICE_OPTIONS = "abstol=1e-16 reltol=1e-5"
 
 class MatchingError(ValueError):
     """A fit or prediction that can't be made: a missing tool, a failed run or an output that can't be read."""
-
-
-def run_ngspice(deck, folder, outputs):
-    """Run one deck in folder with one thread, and return the text of each output file."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise MatchingError("ngspice is not on the PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_TIMEOUT_S, env=environment)
-    except subprocess.TimeoutExpired:
-        raise MatchingError(f"ngspice took over {NGSPICE_TIMEOUT_S} s in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    failed = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or failed:
-        raise MatchingError(f"ngspice failed in {folder} (exit {done.returncode}): {(failed or log.splitlines()[-3:])[:3]}")
-    texts = {}
-    for name in outputs:
-        path = folder / name
-        if not path.is_file():
-            raise MatchingError(f"ngspice wrote no {path}")
-        texts[name] = path.read_text()
-    return texts
 
 
 def solve_pair(weak_difference, strong_difference, weak_slope, strong_slope):
@@ -140,10 +104,10 @@ def fit(kit_name, kind, w, l, segments=1, pairs=FIT_PAIRS, seed=FIT_SEED, temp=2
         raise MatchingError(f"device kind {kind!r} is not pfet or nfet")
     deck, count = fit_deck(kit, kind, w, l, segments, pairs, seed, temp)
     with tempfile.TemporaryDirectory(prefix="caybiastune-fit-") as scratch:
-        text = run_ngspice(deck, folder or scratch, ["fit.dat"])["fit.dat"]
+        text = ngspice.run(deck, folder or scratch, ["fit.dat"], kit)["fit.dat"]
 
     # Read the four operating points, one block each
-    blocks = value_rows(text, count, "fit.dat")
+    blocks = ngspice.value_rows(text, count, "fit.dat")
     if len(blocks) != 4:
         raise MatchingError(f"fit.dat: {len(blocks)} operating points, where the fit writes four")
     sign = -1 if kind == "pfet" else 1
@@ -162,25 +126,6 @@ def fit(kit_name, kind, w, l, segments=1, pairs=FIT_PAIRS, seed=FIT_SEED, temp=2
     root_area = math.sqrt(w * l * segments)
     return {"a_vt_mv_um": 1e3 * spread(thresholds, "dVt") * root_area,
             "a_beta_pct_um": 100 * spread(betas, "dbeta/beta") * root_area, "pairs": count // 2}
-
-
-def value_rows(text, count, where):
-    """Rows of count values from a wrdata file of operating points, without the scale column and headers."""
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-
-        # Skip the header that wr_vecnames writes before each point
-        if not words or len(words) > 1 and words[1].startswith("v("):
-            continue
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise MatchingError(f"{where}:{number}: not a row of numbers: {line.strip()[:80]}") from None
-        if len(values) != count or not all(map(math.isfinite, values)):
-            raise MatchingError(f"{where}:{number}: expected {count} finite values, found {len(values)}")
-        rows.append(values)
-    return rows
 
 
 def mirror_inputs(kit_name, root):
@@ -206,8 +151,8 @@ def mirror_slopes(kit_name, root=".", temps=TEMPERATURES, codes=CODES, folder=No
                           "wrdata slopes.dat v(iin)"]
     lines += [".endc", ".end"]
     with tempfile.TemporaryDirectory(prefix="caybiastune-slopes-") as scratch:
-        text = run_ngspice("\n".join(lines) + "\n", folder or scratch, ["slopes.dat"])["slopes.dat"]
-    gates = [row[0] for row in value_rows(text, 1, "slopes.dat")]
+        text = ngspice.run("\n".join(lines) + "\n", folder or scratch, ["slopes.dat"], kit)["slopes.dat"]
+    gates = [row[0] for row in ngspice.value_rows(text, 1, "slopes.dat")]
     if len(gates) != 2 * len(temps) * len(codes):
         raise MatchingError(f"slopes.dat: {len(gates)} operating points, expected {2 * len(temps) * len(codes)}")
     found, index = {}, 0
@@ -241,7 +186,7 @@ def bench_errors(kit_name, root=".", temp=27, seeds=range(1, SAMPLES + 1), folde
             run = Path(folder or scratch, f"seed_{seed}")
             deck = "\n".join([f"* match bench, seed {seed}", *models, f".option seed={seed} {SPICE_OPTIONS}",
                               f".temp {temp}", cell.read_text(), *body, ".end"]) + "\n"
-            run_ngspice(deck, run, ["match.dat"])
+            ngspice.run(deck, run, ["match.dat"], kit)
             try:
                 lines = dict(line.split(" = ") for line in figures.match(run))
             except figures.FigureError as error:
@@ -267,7 +212,7 @@ def nominal_errors(kit_name, root=".", corners=CORNERS, temps=TEMPERATURES, code
                               f"dc vhead {LOWEST_HEADROOM} {highest:.4f} {HEADROOM_STEP}",
                               f"let error = 100 * abs(-i(vhead) / {current:.6e} - 1)", "wrdata nominal.dat error"]
             lines += [".endc", ".end"]
-            text = run_ngspice("\n".join(lines) + "\n", Path(folder or scratch, corner), ["nominal.dat"])["nominal.dat"]
+            text = ngspice.run("\n".join(lines) + "\n", Path(folder or scratch, corner), ["nominal.dat"], kit)["nominal.dat"]
 
             # Split the file into one sweep a temperature and code
             sweeps = [[]]
@@ -277,7 +222,7 @@ def nominal_errors(kit_name, root=".", corners=CORNERS, temps=TEMPERATURES, code
                     if sweeps[-1]:
                         sweeps.append([])
                     continue
-                sweeps[-1] += value_rows(line, 1, "nominal.dat")
+                sweeps[-1] += ngspice.value_rows(line, 1, "nominal.dat")
             points = [(temp, code) for temp in temps for code in codes]
             if len(sweeps) != len(points) or any(len(sweep) < 2 for sweep in sweeps):
                 raise MatchingError(f"nominal.dat at {corner}: {len(sweeps)} sweeps, expected {len(points)}")
@@ -360,7 +305,7 @@ def main(argv=None):
         print(f"matching: sweeping the nominal copy error over headroom {LOWEST_HEADROOM} V to VDD - "
               f"{HIGHEST_HEADROOM_BELOW_VDD} V at {', '.join(CORNERS)}", flush=True)
         nominal = nominal_errors(arguments.kit)
-    except (kits.KitError, designs.DesignError, MatchingError) as error:
+    except (kits.KitError, designs.DesignError, MatchingError, ngspice.NgspiceError) as error:
         print(f"matching: error: {error}", file=sys.stderr)
         return 1
 

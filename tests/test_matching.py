@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from caybiastune import design, figures, kits, matching
+from caybiastune import design, figures, kits, matching, ngspice
 from conftest import with_extra_output_unit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,40 +73,6 @@ def test_spread_needs_two_values():
         matching.spread([0.1], "one sample")
 
 
-def test_value_rows_skip_headers_and_read_points():
-    print("reading two operating points with their headers")
-    text = "vdd v(a) v(b)\n 0 1.0 2.0\nvdd v(a) v(b)\n 0 1.5 2.5\n"
-    assert matching.value_rows(text, 2, "fit.dat") == [[1.0, 2.0], [1.5, 2.5]]
-
-
-@pytest.mark.parametrize("text, message", [("vdd v(a) v(b)\n 0 1.0 x\n", "not a row of numbers"),
-                                           ("vdd v(a) v(b)\n 0 1.0\n", "expected 2 finite values"),
-                                           ("vdd v(a) v(b)\n 0 1.0 nan\n", "expected 2 finite values")])
-def test_value_rows_refuse_garbled_lines(text, message):
-    print(f"checking a garbled row: {message}")
-    with pytest.raises(matching.MatchingError, match=message):
-        matching.value_rows(text, 2, "fit.dat")
-
-
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    print("checking a run without ngspice on the PATH")
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(matching.MatchingError, match="ngspice is not on the PATH"):
-        matching.run_ngspice("* empty\n.end\n", tmp_path, ["out.dat"])
-
-
-def test_failed_run_fails(tmp_path):
-    print("checking a deck that ngspice can't run")
-    with pytest.raises(matching.MatchingError, match="ngspice"):
-        matching.run_ngspice("* broken\nXbad a b nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path, ["out.dat"])
-
-
-def test_run_without_its_output_fails(tmp_path):
-    print("checking a run that writes no output file")
-    with pytest.raises(matching.MatchingError, match="wrote no"):
-        matching.run_ngspice("* nothing\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path, ["out.dat"])
-
-
 def test_unknown_device_kind_fails():
     print("checking a device kind that is not pfet or nfet")
     with pytest.raises(matching.MatchingError, match="not pfet or nfet"):
@@ -119,7 +85,7 @@ def test_written_out_section_loads_the_same_models(tmp_path):
     circuit = ["V1 d 0 1.8", "I1 0 g 1u", f"X1 g g d d {kit.pfet} W=2 L=2", ".control", "op", "print v(g)", ".endc", ".end"]
     gates = []
     for name, models in (("library", [kit.library_line("tt")]), ("cards", kit.model_lines("tt"))):
-        matching.run_ngspice("\n".join(["* models", *models, *circuit]) + "\n", tmp_path / name, [])
+        ngspice.run("\n".join(["* models", *models, *circuit]) + "\n", tmp_path / name, [])
         gates.append(float(re.search(r"v\(g\) = (\S+)", (tmp_path / name / "deck.log").read_text())[1]))
     assert gates[0] == gates[1]
 
@@ -170,7 +136,7 @@ def test_match_bench_sees_an_unequal_output(tmp_path):
     body = matching.bench_body(ROOT / "benches" / "sky130" / "match.sp")
     deck = "\n".join(["* match bench", *kit.model_lines("tt"), f".option {matching.SPICE_OPTIONS}", ".temp 27",
                       netlist, *body, ".end"]) + "\n"
-    matching.run_ngspice(deck, tmp_path, ["match.dat"])
+    ngspice.run(deck, tmp_path, ["match.dat"])
     found = dict(line.split(" = ") for line in figures.match(tmp_path))
     expected = 100 / units
     print(f"copy error {found['copy_error_pct']} % against {expected:.2f} %")
