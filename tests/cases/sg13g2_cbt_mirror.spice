@@ -1,6 +1,6 @@
 * cbt_mirror test case for SG13G2, written by hand for the hand-model study
 * It stands in for the SG13G2 cell until that is rendered from its template, and is not a signed-off design.
-* M1 and M2 run at an inversion coefficient near 1 at the top code, M5 at four times the density of M1.
+* M1 and M2 are four units each. M5 is one unit, fed a whole copy of I_T by M6, so it runs at four times the density of M1.
 .subckt cbt_mirror IIN IOUT VB VDD VSS
 XM1_1 X1 IIN VDD VDD sg13_lv_pmos w=1u l=20u
 XM1_2 X1 IIN VDD VDD sg13_lv_pmos w=1u l=20u
