@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kits, matching, netlist
+from . import agreement, design, kits, matching, netlist
 
 
 def main(argv=None):
@@ -15,7 +15,14 @@ def main(argv=None):
     spread = commands.add_parser("matching", help="fit the mismatch constants and hold the mirror's predicted spread "
                                                   "against the match bench")
     spread.add_argument("kit")
+    edges = commands.add_parser("agreement", help="find the edges of the VB window by sweeps of the mirror and hold the "
+                                                  "hand model against them")
+    agreement.add_arguments(edges)
     arguments = parser.parse_args(argv)
+
+    # Run the agreement study
+    if arguments.command == "agreement":
+        return agreement.study(arguments)
 
     # Run the matching study
     if arguments.command == "matching":
