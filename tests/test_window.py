@@ -1,0 +1,93 @@
+"""Window bench"""
+
+import pytest
+
+from caybiastune import figures, handmodel, window
+
+HEADER = "v-sweep iin gate bias"
+
+
+def window_file(tmp_path, rows=None, header=HEADER):
+    """A window.dat of 64 codes, VG 0.8 V and VB 0.9 V unless rows are given."""
+    rows = rows if rows is not None else [(code, 0.5e-9 * (5 + code), 0.8, 0.9) for code in range(64)]
+    path = tmp_path / "window.dat"
+    path.write_text("\n".join([header, *(" ".join(f"{value:.6e}" for value in row) for row in rows)]) + "\n")
+    return path
+
+
+def edges(lower, upper):
+    return handmodel.Window(lower, upper, 0, 0, 0, 0, 0, 0, 0)
+
+
+def test_points_read_every_code(tmp_path):
+    print("reading a window bench output of 64 codes")
+    points = window.window_points(window_file(tmp_path))
+    assert len(points) == 64
+    assert points[63] == pytest.approx((34e-9, 0.8, 0.9))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows[:-1], "no point for code 63"),
+    (lambda rows: rows + [rows[0]], "out of range or repeated"),
+    (lambda rows: [(0, -1e-9, 0.8, 0.9)] + rows[1:], "above zero"),
+])
+def test_points_refuse_incomplete_output(tmp_path, change, message):
+    print(f"checking a damaged window bench output: {message}")
+    rows = [(code, 0.5e-9 * (5 + code), 0.8, 0.9) for code in range(64)]
+    with pytest.raises(figures.FigureError, match=message):
+        window.window_points(window_file(tmp_path, change(rows)))
+
+
+def test_points_refuse_garbled_and_missing_output(tmp_path):
+    print("checking a garbled line and a missing file")
+    path = window_file(tmp_path)
+    path.write_text(path.read_text().replace("8.000000e-01", "0.8x", 1))
+    with pytest.raises(figures.FigureError, match="not a row of numbers"):
+        window.window_points(path)
+    with pytest.raises(figures.FigureError, match="can't be read"):
+        window.window_points(tmp_path / "none.dat")
+    with pytest.raises(figures.FigureError, match="before the header"):
+        window.window_points(window_file(tmp_path, header="v-sweep iin gate"))
+
+
+@pytest.mark.parametrize("order", [(0, 63), (63, 0)])
+def test_margin_takes_the_smallest_code_in_either_order(order):
+    print(f"reducing unequal margins given in the order {order}")
+    found = {order[0]: (1.06, edges(1.0, 2.0)), order[1]: (1.03, edges(1.0, 2.0))}
+    lines = dict(line.split(" = ") for line in window.reduce_margins(found))
+    assert float(lines["vb_margin_mv"]) == pytest.approx(30)
+    assert lines["vb_margin_code"] == str(order[1])
+    assert lines["vb_margin_upper"] == "0"
+
+
+def test_margin_reports_the_upper_edge_and_both_reserves():
+    print("reducing a margin that binds at the upper edge")
+    found = {0: (1.2, edges(1.0, 1.25)), 1: (1.1, edges(1.0, 2.0))}
+    lines = dict(line.split(" = ") for line in window.reduce_margins(found))
+    assert float(lines["vb_margin_mv"]) == pytest.approx(50)
+    assert lines["vb_margin_code"] == "0" and lines["vb_margin_upper"] == "1"
+    assert float(lines["lower_margin_mv"]) == pytest.approx(100)
+    assert float(lines["upper_margin_mv"]) == pytest.approx(50)
+
+
+def test_margin_below_the_window_is_negative():
+    print("checking that VB below the lower edge gives a negative margin")
+    lines = dict(line.split(" = ") for line in window.reduce_margins({5: (0.98, edges(1.0, 2.0))}))
+    assert float(lines["vb_margin_mv"]) == pytest.approx(-20)
+
+
+def test_tie_takes_the_lowest_code():
+    print("reducing equal margins")
+    found = {9: (1.05, edges(1.0, 2.0)), 4: (1.05, edges(1.0, 2.0))}
+    assert "vb_margin_code = 4" in window.reduce_margins(found)
+
+
+def test_no_codes_fail():
+    with pytest.raises(figures.FigureError, match="no codes"):
+        window.reduce_margins({})
+
+
+def test_bench_outside_signoff_fails(tmp_path, capsys):
+    print("checking that the bench refuses to run without signoff's variables")
+    assert window.main(["sky130", str(tmp_path / "window.sp")]) == 1
+    assert "not set" in capsys.readouterr().err
