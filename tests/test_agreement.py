@@ -298,3 +298,11 @@ def test_one_point_of_each_kit(kit_name, netlist, tmp_path):
     assert row.vg < row.lower_sweep < row.upper_sweep
     assert 0.02 < row.vdsat_m1 < row.lower_sweep - row.vg + 0.1
     assert 0.02 < row.vdsat_m3 < 0.2
+
+
+def test_real_hand_model_without_fits_fails(tmp_path, monkeypatch):
+    print("checking the committed hand model against a fits file that is not there")
+    monkeypatch.setattr(agreement, "sweep_rows", lambda *arguments, **options: ({}, [made_up_row(None, None)]))
+    assert agreement.study(study_arguments(tmp_path, fits=str(tmp_path / "none.json"))) == 1
+    with pytest.raises(agreement.AgreementError, match="no fits"):
+        agreement.with_hand_edges([made_up_row(None, None)], {}, tmp_path / "none.json")
