@@ -49,7 +49,9 @@ VDSAT_PROBES = {
     "sg13g2": "@n.xdut.{device}.n{model}[vdss]",
 }
 
-# Series resistance between the VB source and VB while it is forced, and while VB is left to M5 and M8
+# Resistance from the VB source to VB while it is forced, and while VB is left to M5 and M8
+# The source drives VB through a resistor that the run raises to release VB, so that the free operating point
+# for the hand model's VG shares the corner's one run. The sweep reads V(VB) itself, not the source.
 FORCED_OHMS = 1.0
 FREE_OHMS = 1e15
 
