@@ -1,6 +1,7 @@
 """Process kits"""
 
 import dataclasses
+import math
 import os
 import re
 import tomllib
@@ -23,6 +24,8 @@ class Kit:
     vdd: float
     length_scale: str
     max_segment_l: float
+    fit_density_a: tuple
+    fit_points_per_decade: int
     spiceinit: tuple = ()
 
     def spiceinit_lines(self):
@@ -46,6 +49,12 @@ class Kit:
         library, section = self.library_line(corner, mismatch).split()[1:]
         return list(_section_cards(Path(library), section))
 
+    def fit_densities(self):
+        """The log-spaced grid of drain current per square, in A, on which the device fits are reported."""
+        low, high = self.fit_density_a
+        steps = round(math.log10(high / low) * self.fit_points_per_decade)
+        return [float(f"{low * 10 ** (step / self.fit_points_per_decade):.6g}") for step in range(steps + 1)]
+
     def size(self, microns):
         """A length in the unit that the kit's models take."""
         return f"{microns:g}{self.length_scale}"
@@ -65,6 +74,10 @@ KITS = {
         length_scale="",
         # The combined library has no bin above L = 20 um.
         max_segment_l=20.0,
+        # Drain current per square of the device fits, a decade beyond the mirror's 0.16 nA in M3 at code 0
+        # and about 0.1 uA in M5 and M8 at code 63
+        fit_density_a=(1e-11, 1e-6),
+        fit_points_per_decade=6,
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -77,6 +90,11 @@ KITS = {
         vdd=1.2,
         length_scale="u",
         max_segment_l=20.0,
+        # Drain current per square of the device fits, a decade higher at the top than on SKY130 because the
+        # SG13G2 mirror runs up to an inversion coefficient of 1 to 2. The lv nmos diode already passes about
+        # 0.4 nA per square at a gate of 1 mV at ff and 85 C, so the grid starts at 1 nA per square.
+        fit_density_a=(1e-9, 1e-5),
+        fit_points_per_decade=6,
         # The PSP models of the kit are compiled OSDI modules that ngspice loads at start-up.
         spiceinit=("osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",),
     ),
