@@ -1,0 +1,289 @@
+"""Device fits"""
+
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from caybiastune import cli, fit, kits, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+SKY130 = kits.kit("sky130")
+PFET = (SKY130.pfet, 10.0, 20.0)
+
+# Thermal voltage at 27 C in V, and a slope factor
+THERMAL = 0.025852
+SLOPE = 1.5
+
+# Coarser gate step of the synthetic runs, to keep them short
+COARSE_STEP = 0.002
+
+
+def square_law(gates, threshold, beta):
+    """Drain currents of beta/2 (V - Vt)^2, zero below the threshold."""
+    return [beta / 2 * (gate - threshold) ** 2 if gate > threshold else 0.0 for gate in gates]
+
+
+def smooth_law(gate, threshold, beta=1e-4):
+    """Drain current from weak to strong inversion, as in the EKV interpolation."""
+    width = 2 * SLOPE * THERMAL
+    return 2 * SLOPE * beta * THERMAL ** 2 * math.log1p(math.exp((gate - threshold) / width)) ** 2
+
+
+def sweep_text(gates, vsbs, index):
+    """A wrdata file of one synthetic sweep, with a threshold that rises with VSB."""
+    lines = [f" v-sweep v(drive{index}) v(body) i(vmeter{index})"]
+    for vsb in vsbs:
+        for gate in gates:
+            lines.append(f" {gate:.10e} {gate:.10e} {vsb:.10e} {smooth_law(gate, 0.6 + 0.3 * vsb):.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def fake_run(damage=None):
+    """A stand-in for ngspice.run that writes synthetic sweeps, damaged by damage(corner, name, text) where it says."""
+    def run(deck, folder, outputs, kit=None):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        corner = re.search(r"at (\w+)", deck.splitlines()[0])[1]
+        texts = {}
+        for name in outputs:
+            text = sweep_text(fit.gate_steps(kit, COARSE_STEP), fit.source_bulk_steps(kit), int(name[-5]))
+            text = damage(corner, name, text) if damage else text
+            if text is None:
+                raise ngspice.NgspiceError(f"ngspice wrote no {folder / name}")
+            (folder / name).write_text(text)
+            texts[name] = text
+        return texts
+    return run
+
+
+def test_square_law_gives_vt_and_beta_exactly():
+    print("fitting beta/2 (V - Vt)^2 with Vt = 0.5 V and beta = 100 uA/V2 at 1 uA")
+    gates = fit.gate_steps(SKY130)
+    currents = square_law(gates, 0.5, 1e-4)
+    vgs, vt, beta, residual = fit.tangent(gates, currents, 1e-6, fit.rising_start(currents))
+    assert vt == pytest.approx(0.5, abs=1e-9)
+    assert beta == pytest.approx(1e-4, rel=1e-9)
+    assert vgs == pytest.approx(0.5 + math.sqrt(2e-2), abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_beta_is_stored_per_square():
+    print("fitting a square law of 0.5 squares at 2 uA per square")
+    gates = fit.gate_steps(SKY130)
+    tables = fit.fit_sweep(gates, [square_law(gates, 0.5, 1e-4)], [0.0], [2e-6], 0.5, "square law")
+    assert tables["beta_a_per_v2"] == [[pytest.approx(2e-4, rel=1e-5)]]
+    assert tables["vt_v"] == [[pytest.approx(0.5, abs=1e-5)]]
+    assert tables["vgs_v"] == [[pytest.approx(0.5 + math.sqrt(2e-2), abs=1e-5)]]
+
+
+def test_exponential_gives_two_n_ut():
+    print(f"fitting I0 exp(V / (n UT)) with n = {SLOPE} at 27 C")
+    gates = fit.gate_steps(SKY130)
+    currents = [1e-15 * math.exp(gate / (SLOPE * THERMAL)) for gate in gates]
+    for target in (1e-10, 1e-8):
+        vgs, vt, beta, residual = fit.tangent(gates, currents, target, fit.rising_start(currents))
+        print(f"at {target:g} A: 2 I_D / gm = {1e3 * (vgs - vt):.2f} mV against 2 n UT = {2e3 * SLOPE * THERMAL:.2f} mV")
+
+        # Allow 1 %, since the window's centre can sit half a step and the band's asymmetry away from the target
+        assert vgs - vt == pytest.approx(2 * SLOPE * THERMAL, rel=1e-2)
+        assert vgs == pytest.approx(SLOPE * THERMAL * math.log(target / 1e-15), abs=2e-4)
+
+
+def rippled(amplitude):
+    """A square law sampled every 100 mV up to 1 V, its sqrt(I_D) rippled up and down by a share amplitude.
+
+    The steps are coarse so that the ripple keeps the current rising and the window on the same five points.
+    """
+    gates = [0.1 * step for step in range(11)]
+    currents = square_law(gates, 0.5, 1e-4)
+    return gates, [current * (1 + amplitude * (-1) ** step) ** 2 for step, current in enumerate(currents)]
+
+
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_residual_at_the_bound(share, passes):
+    # Scale the ripple to the bound, since the misfit of a fixed window is linear in it
+    gates, currents = rippled(0.01)
+    unit = fit.tangent(gates, currents, 1.2e-6, fit.rising_start(currents))[3] / 0.01
+    gates, currents = rippled(share * fit.RESIDUAL_BOUND / unit)
+    print(f"fitting a rippled square law whose residual is {share} of the bound {fit.RESIDUAL_BOUND}")
+    assert fit.tangent(gates, currents, 1.2e-6, fit.rising_start(currents))[3] == pytest.approx(
+        share * fit.RESIDUAL_BOUND, rel=1e-9)
+
+    # Fit it against the bound
+    if passes:
+        fit.fit_sweep(gates, [currents], [0.0], [1.2e-6], 1.0, "rippled")
+    else:
+        with pytest.raises(fit.FitError, match=r"rippled, VSB 0 V, 1.2e-06 A per square: residual .* over the bound"):
+            fit.fit_sweep(gates, [currents], [0.0], [1.2e-6], 1.0, "rippled")
+
+
+@pytest.mark.parametrize("density", [1e-3, 1e-13])
+def test_density_outside_the_sweep_fails(density):
+    print(f"fitting {density:g} A per square on a sweep that reaches neither")
+    gates = fit.gate_steps(SKY130)
+    currents = [smooth_law(gate, 0.3) for gate in gates]
+    with pytest.raises(fit.FitError, match="outside the steadily rising sweep"):
+        fit.fit_sweep(gates, [currents], [0.0], [density], 1.0, "sky130 tt, 27 C, pfet")
+
+
+@pytest.mark.parametrize("currents, expected", [([2, 4, 7, 10, 12, 13, 14, 30], [7, 10, 12, 13, 14]),
+                                                ([100 / 30, 100 / 14, 100 / 13, 100 / 12, 10, 100 / 7, 25, 50],
+                                                 [100 / 14, 100 / 13, 100 / 12, 10, 100 / 7])])
+def test_short_window_grows_toward_the_nearer_point(currents, expected):
+    print(f"growing a window of one point at 10 in {[round(value, 2) for value in currents]}")
+    first, end = fit.window(currents, 10)
+    assert currents[first:end] == expected
+
+
+def test_rising_start_skips_a_floor():
+    print("finding where a sweep starts to rise after a flat floor")
+    assert fit.rising_start([0.0, 1e-15, 1e-15, 2e-15, 3e-15]) == 2
+
+
+def document_with(residuals):
+    """A fits document of two devices with one residual each."""
+    devices = [{"model": "pfet", "w": w, "l": 1.0, "fits": {"tt": {"27": {"residual": [[value]]}}}}
+               for w, value in zip((1.0, 2.0), residuals)]
+    return {"kit": "sky130", "vsb_v": [0.0], "density_a": [1e-9], "devices": devices}
+
+
+@pytest.mark.parametrize("residuals, width", [((1e-4, 3e-4), "W=2 um"), ((3e-4, 1e-4), "W=1 um")])
+def test_largest_residual_in_both_orders(residuals, width):
+    print(f"finding the largest of the residuals {residuals}")
+    value, where = fit.largest_residual(document_with(residuals))
+    assert value == 3e-4
+    assert width in where
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace(text.splitlines()[5], " 0.008 0.008 0 x", 1), "not a row of numbers"),
+    (lambda text: "\n".join(text.splitlines()[:-3]) + "\n", "points, where the sweep has"),
+    (lambda text: text.replace(" 4.0000000000e-03 4.0000000000e-03", " 4.5000000000e-03 4.5000000000e-03", 1),
+     "point 3 is at VGS 0.0045 V"),
+    (lambda text: None, "ngspice wrote no")], ids=["garbled", "short", "off the grid", "missing"])
+def test_damaged_sweep_names_kit_corner_temperature_and_device(tmp_path, monkeypatch, damage, message):
+    print(f"reading a damaged sweep of the pfet at 27 C: {message}")
+    name = fit.output_name(27, 2)
+    monkeypatch.setattr(ngspice, "run", fake_run(lambda corner, output, text: damage(text) if output == name else text))
+    with pytest.raises(fit.FitError) as error:
+        fit.run_corner(SKY130, "tt", [(SKY130.nfet, 1.0, 4.0), PFET], tmp_path, temps=(-40, 27), step=COARSE_STEP)
+    print(f"error: {error.value}")
+    assert f"sky130 tt, 27 C, {SKY130.pfet} W=10 um L=20 um" in str(error.value)
+    assert message in str(error.value)
+
+
+def test_old_file_kept_when_a_corner_fails(project, monkeypatch):
+    print("fitting sky130 with a garbled sweep at ss, over an old fits file")
+    netlist = Path("cells/sky130/cbt_mirror.spice")
+    (project / netlist).parent.mkdir(parents=True)
+    (project / netlist).write_text((ROOT / netlist).read_text())
+    old = project / "fits" / "sky130.json"
+    old.parent.mkdir()
+    old.write_text("old fits\n")
+
+    # Garble one sweep of one corner
+    def damage(corner, name, text):
+        return text.replace(text.splitlines()[1], " 0 0 0 garbled", 1) if corner == "ss" else text
+    monkeypatch.setattr(ngspice, "run", fake_run(damage))
+    with pytest.raises(fit.FitError, match=r"sky130 ss, -40 C, sky130_fd_pr__nfet_01v8 W=1 um L=4 um"):
+        fit.fit_kit("sky130", root=project, commit="test", temps=(-40,), step=COARSE_STEP)
+    assert old.read_text() == "old fits\n"
+    assert [path.name for path in old.parent.iterdir()] == ["sky130.json"]
+
+
+def test_fits_file_layout(project, monkeypatch):
+    print("fitting sky130 from synthetic sweeps and checking the file's layout")
+    netlist = Path("cells/sky130/cbt_mirror.spice")
+    (project / netlist).parent.mkdir(parents=True)
+    (project / netlist).write_text((ROOT / netlist).read_text())
+    monkeypatch.setattr(ngspice, "run", fake_run())
+    out, _ = fit.fit_kit("sky130", root=project, command="caybiastune fit sky130", commit="abc1234", temps=(27, 85),
+                         step=COARSE_STEP)
+    document = json.loads(out.read_text())
+    assert [document[key] for key in ("kit", "command", "commit", "netlist")] == [
+        "sky130", "caybiastune fit sky130", "abc1234", "cells/sky130/cbt_mirror.spice"]
+    assert document["density_a"] == SKY130.fit_densities()
+    assert document["vsb_v"][:3] == [0.0, 0.05, 0.1] and document["vsb_v"][-1] == 1.05
+    assert [(device["model"], device["w"], device["l"]) for device in document["devices"]] == [
+        (SKY130.nfet, 1.0, 4.0), (SKY130.pfet, 8.0, 2.0), PFET]
+
+    # Check the shape of every table
+    for device in document["devices"]:
+        assert list(device["fits"]) == ["tt", "ss", "ff"]
+        for temps in device["fits"].values():
+            assert list(temps) == ["27", "85"]
+            for tables in temps.values():
+                assert sorted(tables) == sorted(fit.TABLES)
+                assert all(len(table) == 22 and all(len(row) == 31 for row in table) for table in tables.values())
+
+    # Check the synthetic threshold, which rises by 0.3 V a volt of VSB
+    tables = document["devices"][2]["fits"]["tt"]["27"]
+    assert tables["vt_v"][20][-1] - tables["vt_v"][0][-1] == pytest.approx(0.3, abs=0.01)
+
+
+def test_ngspice_sweeps_of_both_kits(tmp_path):
+    print("sweeping the SKY130 pfet W=10 L=20 at tt and 27 C")
+    sweeps = fit.run_corner(SKY130, "tt", [PFET], tmp_path / "sky130", temps=(27,))
+    tables = fit.fit_sweep(fit.gate_steps(SKY130), sweeps[(27, PFET)], fit.source_bulk_steps(SKY130), [1e-9], 0.5, "pfet")
+    swing = tables["vgs_v"][0][0] - tables["vt_v"][0][0]
+    body = tables["vt_v"][16][0] - tables["vt_v"][0][0]
+    print(f"at 1 nA per square: 2 I_D / gm = {1e3 * swing:.1f} mV, Vt rises {1e3 * body:.1f} mV at VSB 0.8 V")
+    assert 0.09 < swing < 0.105
+    assert 0.15 < body < 0.22
+
+    # Sweep both SG13G2 devices, which need the kit's OSDI models
+    kit = kits.kit("sg13g2")
+    devices = [(kit.nfet, 1.0, 4.0), (kit.pfet, 1.0, 20.0)]
+    print("sweeping the SG13G2 lv nmos and lv pmos at tt and 27 C")
+    sweeps = fit.run_corner(kit, "tt", devices, tmp_path / "sg13g2", temps=(27,))
+    for device in devices:
+        tables = fit.fit_sweep(fit.gate_steps(kit), sweeps[(27, device)], fit.source_bulk_steps(kit), [1e-7], device[1] / device[2],
+                               device[0])
+        print(f"{device[0]} at 0.1 uA per square: VGS {tables['vgs_v'][0][0]:.3f} V, Vt {tables['vt_v'][0][0]:.3f} V")
+        assert 0.1 < tables["vgs_v"][0][0] < 0.7
+        assert tables["vt_v"][-1][0] > tables["vt_v"][0][0]
+
+
+def test_failed_run_names_where_it_stopped(tmp_path):
+    print("running a sweep of a device that the kit does not have")
+    with pytest.raises(fit.FitError, match=r"sky130 tt, 27 C, nosuchfet W=1 um L=1 um: ngspice failed"):
+        fit.run_corner(SKY130, "tt", [("nosuchfet", 1.0, 1.0)], tmp_path, temps=(27,))
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("fitting from a netlist that is not there")
+    with pytest.raises(fit.FitError, match="can't be read"):
+        fit.fit_kit("sky130", "cells/sky130/none.spice", root=tmp_path, commit="test")
+
+
+def test_commit_marks_changes_outside_the_fits(tmp_path):
+    print("reading the commit of a clean tree, one with new fits, and one with a changed source")
+    def git(*words):
+        subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "source.py").write_text("one\n")
+    git("add", "source.py")
+    git("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "source")
+    clean = fit.source_commit(tmp_path)
+    assert re.fullmatch(r"[0-9a-f]{7,}", clean)
+    (tmp_path / "fits").mkdir()
+    (tmp_path / "fits" / "sky130.json").write_text("{}\n")
+    assert fit.source_commit(tmp_path) == clean
+    (tmp_path / "source.py").write_text("two\n")
+    assert fit.source_commit(tmp_path) == clean + "-dirty"
+
+
+def test_commit_outside_a_repository_fails(tmp_path):
+    print("reading the commit of a folder that is no repository")
+    with pytest.raises(fit.FitError, match="can't tell the commit"):
+        fit.source_commit(tmp_path)
+
+
+def test_unknown_kit_on_the_command_line(capsys):
+    print("checking caybiastune fit nokit")
+    assert cli.main(["fit", "nokit"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
