@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kits, matching, netlist
+from . import design, fit, kits, matching, netlist
 
 
 def main(argv=None):
@@ -15,7 +15,14 @@ def main(argv=None):
     spread = commands.add_parser("matching", help="fit the mismatch constants and hold the mirror's predicted spread "
                                                   "against the match bench")
     spread.add_argument("kit")
+    sweep = commands.add_parser("fit", help="sweep the mirror's devices and fit Vt, beta and the body effect into fits/KIT.json")
+    sweep.add_argument("kit")
+    sweep.add_argument("--netlist", help="mirror netlist whose devices are fitted (default: cells/KIT/cbt_mirror.spice)")
     arguments = parser.parse_args(argv)
+
+    # Fit the devices
+    if arguments.command == "fit":
+        return fit.main([arguments.kit, *(["--netlist", arguments.netlist] if arguments.netlist else [])])
 
     # Run the matching study
     if arguments.command == "matching":
