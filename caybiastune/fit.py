@@ -343,12 +343,14 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
     }
 
     # Write a temporary file and put it in place
+    # The temporary file is made readable to all, as a file written in place would be.
     out = Path(root, "fits", f"{kit.name}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     handle = tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=f".{kit.name}-", suffix=".json", delete=False)
     try:
         with handle:
             handle.write(layout(document) + "\n")
+        os.chmod(handle.name, 0o644)
         os.replace(handle.name, out)
     except OSError as error:
         Path(handle.name).unlink(missing_ok=True)
