@@ -42,7 +42,7 @@ Then two commands cover everything.
 
 `caybiastune matching sky130` fits the mismatch constants of the mirror's unit device, predicts the spread of the mirror's copy error, and holds it against 40 samples of the match bench and against the sizing rule. It takes about a minute on one core, and `doc/cbt_mirror.rst` shows its output.
 
-`caybiastune fit KIT [--netlist PATH]` sweeps each device size of the mirror netlist as a lone diode at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD. At each current density of the kit's grid it fits VGS, Vt, beta per square and the residual of the fit, and writes them to `fits/KIT.json` with the command and commit that made them. The hand model reads that file. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another, so for SG13G2, which has no cell yet, you run `caybiastune fit sg13g2 --netlist tests/cases/sg13g2_cbt_mirror.spice`. A failed sweep or a fit outside its bound stops the command with the kit, corner, temperature and device, and leaves the old file in place.
+`caybiastune fit KIT [--netlist PATH]` sweeps each device size of the mirror netlist as a lone diode at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD. At each current density of the kit's grid it fits VGS, Vt, beta per square and the residual of the fit, and writes them to `fits/KIT.json` with the command and commit that made them. The hand model reads that file. A kit takes under ten seconds, with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another, so for SG13G2, which has no cell yet, you run `caybiastune fit sg13g2 --netlist tests/cases/sg13g2_cbt_mirror.spice`. A failed sweep or a fit outside its bound stops the command with the kit, corner, temperature and device, and leaves the old file in place.
 
 After you change `design/<kit>.toml` or a template, run `make update` to render the committed netlists in `cells/<kit>/` and `benches/<kit>/`, and commit them. The sign-off compares them with the ones that `make` rebuilds.
 
