@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import agreement, design, kits, matching, netlist
+from . import agreement, design, fit, kits, matching, netlist
 
 
 def main(argv=None):
@@ -18,11 +18,18 @@ def main(argv=None):
     edges = commands.add_parser("agreement", help="find the edges of the VB window by sweeps of the mirror and hold the "
                                                   "hand model against them")
     agreement.add_arguments(edges)
+    sweep = commands.add_parser("fit", help="sweep the mirror's devices and fit Vt, beta and the body effect into fits/KIT.json")
+    sweep.add_argument("kit")
+    sweep.add_argument("--netlist", help="mirror netlist whose devices are fitted (default: cells/KIT/cbt_mirror.spice)")
     arguments = parser.parse_args(argv)
 
     # Run the agreement study
     if arguments.command == "agreement":
         return agreement.study(arguments)
+
+    # Fit the devices
+    if arguments.command == "fit":
+        return fit.main([arguments.kit, *(["--netlist", arguments.netlist] if arguments.netlist else [])])
 
     # Run the matching study
     if arguments.command == "matching":
