@@ -8,7 +8,7 @@ from pathlib import Path
 from . import devices, handmodel, kits, ngspice
 from .figures import CODES, FigureError, read_blocks, require_codes
 
-COLUMNS = ["v-sweep", "iin", "gate", "bias"]
+COLUMNS = ["v-sweep", "input", "gate", "bias"]
 
 
 def window_points(path):

@@ -4,7 +4,7 @@ import pytest
 
 from caybiastune import figures, handmodel, window
 
-HEADER = "v-sweep iin gate bias"
+HEADER = "v-sweep input gate bias"
 
 
 def window_file(tmp_path, rows=None, header=HEADER):
@@ -47,7 +47,7 @@ def test_points_refuse_garbled_and_missing_output(tmp_path):
     with pytest.raises(figures.FigureError, match="can't be read"):
         window.window_points(tmp_path / "none.dat")
     with pytest.raises(figures.FigureError, match="before the header"):
-        window.window_points(window_file(tmp_path, header="v-sweep iin gate"))
+        window.window_points(window_file(tmp_path, header="v-sweep input gate"))
 
 
 @pytest.mark.parametrize("order", [(0, 63), (63, 0)])
