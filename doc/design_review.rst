@@ -19,17 +19,17 @@ Findings of the design review
      - A VB diode fed with a fraction of I_T sits at a lower current density than M1, so VB falls below VG and the window margin is negative at every code.
      - high
      - M1 is ``units`` parallel unit devices and M5 one unit, fed with a whole copy of I_T by M6 on VG through the NMOS turn-round M7 and M8. VB has no loop through itself.
-     - In part. The structure is in ``templates/sky130/cbt_mirror.spice.j2`` and ``test_units_are_repeated_instances``. The mirror bench runs this cell at all 64 codes and nine corner points. The window bench, which holds VB inside the window, is not built yet.
+     - In part. The structure is in ``templates/sky130/cbt_mirror.spice.j2`` and ``test_units_are_repeated_instances``. On SKY130 the window bench holds VB inside the hand model's window at all 64 codes and nine corner points, on the extracted netlist (page Hand model of the VB window). SG13G2 has no cell and no window bench yet.
    * - DR-2
      - The lower edge binds at code 0 when cold and slow, and on SG13G2 the upper edge binds at code 63 when hot and fast.
      - high
      - The optimiser holds both edges at every corner and temperature, and the SG13G2 mirror runs at an inversion coefficient of 1 to 2 at code 63.
-     - Not covered yet. It needs the window bench and the optimiser.
+     - In part. On SKY130 the window bench checks both edges at every code, corner and temperature, and the lower edge binds at code 0 and -40 C. The SG13G2 cell and the optimiser are not built yet.
    * - DR-3
      - The window ignored the body effect of M3 and used square-law edges in weak inversion.
      - high
      - Vt and beta are fitted locally at each code's current density, with the body effect, and Vt3 is taken at M3's source-bulk voltage at each edge.
-     - Not covered yet. It needs the device fits, the hand model and its agreement study.
+     - In part. ``caybiastune fit`` fits Vt, beta and the body effect locally on both kits, and ``caybiastune.handmodel`` takes Vt3 at each edge's source-bulk voltage. The agreement study runs at codes 0, 32 and 63 and every corner on both kits, and half its edges miss 30 mV, up to 50 mV. They are listed on the page Hand model of the VB window.
    * - DR-4
      - At ff and 85 C the DAC's off switches leak into the output at code 0 and pull the tuning ratio below 10.
      - high
@@ -49,7 +49,7 @@ Findings of the design review
      - Halving M3 moves only the computed lower edge, by 7 to 46 mV, so a design with more reserve still passes, and a window script that reads the design file sees nothing.
      - medium
      - The window bench reads M1 and M3 from the netlist under test, and the fault entry states the shift against the reserve.
-     - Not covered yet. It needs the window bench and the ``m3_halved`` fault.
+     - The window bench reads M1 and M3 from the netlist under test, and the ``m3_halved`` fault runs in every sign-off. Its result and the shift against the reserve are on the page Hand model of the VB window.
    * - DR-8
      - A self-biased branch can rest in a zero-current state that an operating point from 0 V does not show.
      - medium
@@ -109,7 +109,7 @@ The mirror's nominal copy error was small, but a mismatch probe of the first cel
      - In weak inversion BSIM's VDSAT lies far below the drain-source voltage that keeps a device saturated, so hand window edges held against it miss by 62 to 94 mV.
      - high
      - The saturation edge by sweep is the drain-source voltage at which the drain current is 2 % below its saturation line, at the device's operating VGS and source-bulk voltage.
-     - Not covered yet. It needs the device fits, the window bench and the hand-model agreement study.
+     - The agreement study takes its edges at the 2 % knee and prints BSIM's VDSAT beside them, 31 to 53 mV on SKY130 against knees of 93 to 112 mV (page Hand model of the VB window).
    * - DR-12
      - The 160 Monte Carlo runs of the new rows were not in the CI budget.
      - high
