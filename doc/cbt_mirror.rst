@@ -8,7 +8,7 @@ Circuit
 
 M1 and M2 are the mirror pair and M3 and M4 their cascodes, biased from VB. The gates of M1 and M2 sit on IIN, the drain of M3, which gives the wide-swing connection. M5 is the VB diode. It is one unit of the size of the units that make up M1. M6 sits on the same gate as M1 and feeds M5 with a copy of I_T through the NMOS turn-round M7 and M8. M5 then runs at ``units`` times the current density of a unit of M1, and more, and VB sits far enough beyond VG to hold M1 in saturation. VB follows the tuning current across the decade, and it has no loop through itself.
 
-M6 is a short device with the aspect ratio of the whole of M1, not a copy built of M1's units, because M1's units are now large. At L = 2 um it copies somewhat more than I_T, because the short device has a lower threshold, and that only raises VB a little. The extra current counts in the VB branch of the supply budget. M5, M6, M7 and M8 set VB alone, so their mismatch moves VB by a few millivolts and leaves the copy error alone.
+M6 is a short device with twice the aspect ratio of the whole of M1, not a copy built of M1's units, because M1's units are large. At L = 2 um it copies about 2.5 times I_T, 84 nA at code 63, ff and 85 C. The short device's lower threshold adds to the ratio of the aspect ratios. The extra current lifts VB by about n UT ln 2 over a plain copy, which the VB window needs (page Hand model of the VB window), and it counts in the VB branch of the supply budget. M5, M6, M7 and M8 set VB alone, so their mismatch moves VB by a few millivolts and leaves the copy error alone.
 
 Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``. M1 and M2 are sized for the mismatch row, as the section Matching describes. The other sizes come from operating-point and sweep simulations at tt and 27 C, and the optimiser will size the cell again.
 
@@ -49,7 +49,7 @@ Every multiple is a repeated instance of a kit device, never an ``m=``. A device
      - copy of I_T for the VB diode
      - pfet_01v8
      - 1
-     - 8 / 2
+     - 16 / 2
    * - M7
      - turn-round diode
      - nfet_01v8
@@ -91,7 +91,7 @@ Matching
 
 The row ``copy_error_mismatch`` holds the copy error within 2 % in each of 40 fixed-seed mismatch samples at -40, 27 and 85 C. At these currents M1 and M2 run in weak inversion, where the copy error is the threshold mismatch of the pair times gm/I_D. In the SKY130 models the mismatch of a pfet_01v8 is a threshold shift alone, scaled by 1 / sqrt(W L) of each instance.
 
-The sizing rule keeps 3.5 sigma of reserve between the worst nominal copy error and the limit. The output voltage that ``cbt_gm`` will give the mirror is not known yet, so the nominal error is taken over a headroom from 0.35 V, the compliance limit, up to VDD - 0.1 V, at tt, ss and ff and -40, 27 and 85 C. That worst nominal error is 0.261 %, at ff, 85 C and code 0 with the output 0.1 V above VSS. The largest predicted sigma of 0.454 % then leaves a reserve of 3.83 sigma, which meets the rule with 1,600 um2 of gate in each of M1 and M2. The first mirror, with 32 um2 a device, had a sigma of about 3.4 %.
+The sizing rule keeps 3.5 sigma of reserve between the worst nominal copy error and the limit. The output voltage that ``cbt_gm`` will give the mirror is not known yet, so the nominal error is taken over a headroom from 0.35 V, the compliance limit, up to VDD - 0.1 V, at tt, ss and ff and -40, 27 and 85 C. That worst nominal error is 0.248 %, at ff, 85 C and code 0 with the output 0.1 V above VSS. The largest predicted sigma of 0.454 % then leaves a reserve of 3.86 sigma, which meets the rule with 1,600 um2 of gate in each of M1 and M2. The first mirror, with 32 um2 a device, had a sigma of about 3.4 %.
 
 ``caybiastune matching sky130`` (``caybiastune/matching.py``) makes the study in three steps.
 
@@ -99,7 +99,7 @@ The sizing rule keeps 3.5 sigma of reserve between the worst nominal copy error 
 2. It takes gm/I_D of M1 at codes 0, 32 and 63 from operating points of the cell netlist, and predicts sigma = gm/I_D * A_VT / sqrt(W L) of the whole of M1, with the beta term added in quadrature.
 3. It runs the committed match bench at seeds 1 to 40 and each temperature, takes the spread of the signed error at codes 0 and 63, and sweeps the nominal error over the output range for the rule.
 
-These figures come from ``caybiastune matching sky130`` at commit a11ce50, which took 58 s on one core.
+These figures come from ``caybiastune matching sky130`` at commit 4ce8386, which took 51 s on one core.
 
 .. list-table:: Matching constants of a pfet_01v8 pair, from 200 pairs of W = 10 um, L = 20 um
    :header-rows: 1
@@ -124,34 +124,34 @@ These figures come from ``caybiastune matching sky130`` at commit a11ce50, which
      - bench sigma (%)
    * - -40 C
      - 0
-     - 21.56
+     - 21.55
      - 0.454
-     - 0.483
+     - 0.484
    * - -40 C
      - 63
-     - 21.56
+     - 21.57
      - 0.454
      - 0.484
    * - 27 C
      - 0
-     - 21.23
+     - 21.22
      - 0.447
      - 0.477
    * - 27 C
      - 63
-     - 17.40
+     - 17.41
      - 0.366
-     - 0.392
+     - 0.393
    * - 85 C
      - 0
      - 21.11
      - 0.444
-     - 0.475
+     - 0.476
    * - 85 C
      - 63
      - 16.19
      - 0.341
-     - 0.366
+     - 0.367
 
 The prediction lies 6 to 7 % under the bench everywhere, inside the 25 % that ``test_prediction_against_match_bench`` asks at 85 C. A gm/I_D near 21 /V at code 0 is the weak-inversion value of the pfet_01v8, so the bottom code sets the area. The study runs without the kit's ``hsa`` mode, which gives other single draws than the sign-off, and its decks load the corner's cards written out in full, which takes about 0.3 s against about 4 s through ``.lib``.
 
@@ -217,10 +217,12 @@ The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signo
    * - ``signed_error_code0_pct``, ``signed_error_code63_pct``
      - 100 (I_out / I_in - 1) at codes 0 and 63, for the spread against the hand model
 
+The ``window`` bench (``benches/sky130/window.sp``) serves the row ``vb_window``. It sweeps the code with IOUT at VDD/2 and writes VG and VB at each code, and the command ``caybiastune.window`` holds VB against the hand model's window. The page Hand model of the VB window describes it.
+
 Results
 -------
 
-The figures below come from ``signoff run signoff/cbt_sky130.toml -j 2 -v`` at commit f901377, on the extracted netlist. The same run passed DRC (Magic and KLayout), LVS (30 devices and 5 ports) and extraction (1,152 fF of wiring) for ``cbt_mirror``, and both faults of the mismatch row were caught. It took 151 s on 2 cores, against the 20 minutes that one sign-off run may take.
+The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2 -v`` at commit b8c4f30, on the extracted netlist. The same run passed DRC (Magic and KLayout), LVS (31 devices and 5 ports) and extraction (1,159 fF of wiring) for ``cbt_mirror``. It took 184 s on 2 cores, against the 20 minutes that one sign-off run may take. Both faults of the mismatch row were caught. The faults of the window row are on the page Hand model of the VB window.
 
 .. list-table:: Worst figure at each corner point, extracted netlist
    :header-rows: 1
@@ -228,15 +230,19 @@ The figures below come from ``signoff run signoff/cbt_sky130.toml -j 2 -v`` at c
    * - corner
      - copy_error_pct at -40, 27, 85 C
      - compliance_v at -40, 27, 85 C
+     - vb_margin_mv at -40, 27, 85 C
    * - tt
-     - 0.0055, 0.025, 0.047
-     - 0.097, 0.109, 0.116
+     - 0.0053, 0.024, 0.046
+     - 0.106, 0.118, 0.124
+     - 85.4, 100.2, 108.3
    * - ss
-     - 0.0065, 0.023, 0.045
-     - 0.097, 0.109, 0.115
+     - 0.0063, 0.023, 0.044
+     - 0.105, 0.117, 0.124
+     - 82.5, 97.1, 105.5
    * - ff
-     - 0.0047, 0.027, 0.049
-     - 0.098, 0.110, 0.116
+     - 0.0045, 0.026, 0.047
+     - 0.107, 0.119, 0.125
+     - 88.2, 103.3, 111.4
 
 .. list-table:: Row copy_error_mismatch, 40 samples at tt, extracted netlist
    :header-rows: 1
@@ -246,21 +252,21 @@ The figures below come from ``signoff run signoff/cbt_sky130.toml -j 2 -v`` at c
      - samples over 2 %
      - sigma of the signed error at code 0 and 63 (%)
    * - -40 C
-     - 1.337
-     - 0
-     - 0.51, 0.51
-   * - 27 C
      - 1.288
      - 0
-     - 0.50, 0.41
-   * - 85 C
+     - 0.45, 0.45
+   * - 27 C
      - 1.242
      - 0
-     - 0.49, 0.39
+     - 0.44, 0.36
+   * - 85 C
+     - 1.197
+     - 0
+     - 0.43, 0.34
 
-All three rows are met. The worst copy error is 0.049 % at ff and 85 C, the worst compliance is 0.116 V at ff and 85 C against the limit of 0.35 V, and the worst sample of the mismatch row is 1.337 % at -40 C against the limit of 2 %. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage.
+All four rows are met. The worst copy error is 0.047 % at ff and 85 C, the worst compliance is 0.125 V at ff and 85 C against the limit of 0.35 V, the worst sample of the mismatch row is 1.288 % at -40 C against the limit of 2 %, and VB stays at least 82.5 mV inside the window, at ss and -40 C, against the 50 mV of ``vb_window``. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage. It rose by about 8 mV over the first sign-off of this cell, because the larger M6 copy lifts VB and with it M2's drain-source voltage.
 
-The spreads of this run lie 8 to 13 % above the hand model's prediction, and a spread from 40 samples is itself uncertain by about 11 %. Taken at face value, the spread of 0.51 % leaves 3.8 sigma of reserve at the bench's operating point, where the nominal error is under 0.05 %, and 3.4 sigma at the worst nominal error of the whole output range. The kit draws new samples whenever the layout's instance order changes, so the row stands on that reserve and not on this draw.
+The spreads of this run lie within 3 % of the hand model's prediction. The kit draws new samples whenever the layout's instance order changes, and the earlier layout of the same M1 and M2 gave spreads 8 to 13 % above the prediction. The row therefore stands on the reserve of the sizing rule, 3.86 sigma, and not on this draw.
 
 Several tests compare the benches and the hand model with an independent figure, at tt and 27 C unless the table says otherwise, on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py tests/test_matching.py`` at commit f901377.
 
@@ -292,6 +298,6 @@ Several tests compare the benches and the hand model with an independent figure,
 Open items
 ----------
 
-The window bench, which holds VB inside the hand model's window, comes with the hand model and the device fits. The power-up bench of DR-8 comes with ``cbt_bias``. Both are rows of ``signoff/pending``.
+The power-up bench of DR-8 comes with ``cbt_bias``, and it is a row of ``signoff/pending``. The hand model's window edges miss the sweep's by more than 30 mV at 21 of the 54 SKY130 edges of the agreement study, as the page Hand model of the VB window lists. The ``m3_halved`` fault is a listed miss, since the design's reserve in the window is larger than the shift that the fault gives.
 
 The output range over which the sizing rule takes the nominal copy error is an assumption until ``cbt_gm`` sets the output's operating voltage. When it does, the mirror and match benches move their operating point there, and ``caybiastune matching sky130`` is run again.

@@ -6,7 +6,7 @@ caybiastune sizes, trims and proves a tunable nanoamp bias cell and the triode t
 
 | cell | contents | state in this tree |
 |---|---|---|
-| `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | SKY130 netlist, layout, mirror bench and match bench |
+| `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | SKY130 netlist, layout, mirror, match and window benches |
 | `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches | not built yet |
 | `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | not built yet |
 | `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | not built yet |
@@ -44,6 +44,8 @@ Then two commands cover everything.
 
 `caybiastune fit KIT [--netlist PATH]` sweeps each device size of the mirror netlist as a lone diode at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD. At each current density of the kit's grid it fits VGS, Vt, beta per square and the residual of the fit, and writes them to `fits/KIT.json` with the command and commit that made them. The hand model reads that file. A kit takes under ten seconds, with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another, so for SG13G2, which has no cell yet, you run `caybiastune fit sg13g2 --netlist tests/cases/sg13g2_cbt_mirror.spice`. A failed sweep or a fit outside its bound stops the command with the kit, corner, temperature and device, and leaves the old file in place.
 
+`caybiastune agreement KIT [--netlist PATH]` finds the edges of the VB window by sweeps of the mirror and of lone devices, at codes 0, 32 and 63 and every corner and temperature, and holds the hand model's edges against them. It prints a table with BSIM's own VDSAT beside each edge and lists every edge that misses by more than 30 mV. It takes a few seconds a kit. `doc/handmodel.rst` describes the hand model, the fits, the window bench and the study.
+
 After you change `design/<kit>.toml` or a template, run `make update` to render the committed netlists in `cells/<kit>/` and `benches/<kit>/`, and commit them. The sign-off compares them with the ones that `make` rebuilds.
 
 ## Sign-off
@@ -56,10 +58,11 @@ The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the l
 
 | folder | contents |
 |---|---|
-| `caybiastune/` | the Python package: kits, design files, netlist rendering, layout writer, bench post scripts |
+| `caybiastune/` | the Python package: kits, design files, netlist rendering, layout writer, device fits, hand model, bench post scripts |
 | `design/` | sizes of each kit, the input of every netlist and layout |
 | `templates/` | jinja2 templates, one per cell per kit, and the bench templates |
 | `cells/<kit>/` | rendered cell netlists, committed |
+| `fits/` | device fits of each kit, written by `caybiastune fit` |
 | `benches/<kit>/` | rendered bench decks, committed |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
 | `tests/` | short tests, with project-written inputs in `tests/cases/` |
