@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import devices, handmodel, kits, ngspice
+from . import devices, handmodel, kits, matching, ngspice
 from .figures import CODES, FigureError, read_blocks, require_codes
 
 COLUMNS = ["v-sweep", "input", "gate", "bias"]
@@ -75,7 +75,7 @@ def run(kit_name, bench, environment, fits_path=None):
     fits = handmodel.load_fits(fits_path or Path("fits", f"{kit.name}.json"))
 
     # Put the header and the netlist in front of the bench's cards
-    body = [line for line in Path(bench).read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    body = matching.bench_body(bench)
     deck = "\n".join([f"* window bench at {corner}, {temp:g} C", f".include {environment['SIGNOFF_HEADER']}",
                       f".include {environment['SIGNOFF_NETLIST']}", *body, ".end"]) + "\n"
     ngspice.run(deck, folder, ["window.dat"], kit)

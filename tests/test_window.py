@@ -1,8 +1,12 @@
 """Window bench"""
 
+from pathlib import Path
+
 import pytest
 
-from caybiastune import figures, handmodel, window
+from caybiastune import agreement, figures, handmodel, kits, window
+
+ROOT = Path(__file__).resolve().parents[1]
 
 HEADER = "v-sweep input gate bias"
 
@@ -91,3 +95,24 @@ def test_bench_outside_signoff_fails(tmp_path, capsys):
     print("checking that the bench refuses to run without signoff's variables")
     assert window.main(["sky130", str(tmp_path / "window.sp")]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_bench_against_the_sweep_edge(tmp_path):
+    print("running the window bench outside signoff at tt, 27 C, and holding it against the sweep's lower edge")
+    root = ROOT
+    kit = kits.kit("sky130")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* tt", *kit.model_lines("tt"), ".option abstol=1e-16 reltol=1e-5", ".temp 27"]) + "\n")
+    environment = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header), "SIGNOFF_PROCESS": "tt",
+                   "SIGNOFF_TEMP": "27", "SIGNOFF_NETLIST": str(root / "cells" / "sky130" / "cbt_mirror.spice")}
+    lines = dict(line.split(" = ") for line in window.run("sky130", root / "benches" / "sky130" / "window.sp", environment,
+                                                         root / "fits" / "sky130.json"))
+    print(lines)
+
+    # Read VB at code 0 and the sweep's lower edge there
+    points = window.window_points(tmp_path / "run" / "window.dat")
+    _, rows = agreement.sweep_rows("sky130", root=root, corners=("tt",), temps=(27,), codes=(0,), folder=tmp_path / "sweep")
+    sweep_margin = 1e3 * (points[0][2] - rows[0].lower_sweep)
+    print(f"hand margin {lines['vb_margin_mv']} mV at code {lines['vb_margin_code']}, sweep margin at code 0 {sweep_margin:.1f} mV")
+    assert lines["vb_margin_upper"] == "0"
+    assert 0 <= sweep_margin - float(lines["lower_margin_mv"]) <= 30

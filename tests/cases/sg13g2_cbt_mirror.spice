@@ -1,4 +1,4 @@
-* cbt_mirror test case for SG13G2, written by hand for the hand-model study
+* cbt_mirror test case for SG13G2, sized for the hand-model study and not rendered from a template
 * It stands in for the SG13G2 cell until that is rendered from its template, and is not a signed-off design.
 * M1 and M2 are four units each. M5 is one unit, fed a whole copy of I_T by M6, so it runs at four times the density of M1.
 .subckt cbt_mirror IIN IOUT VB VDD VSS
