@@ -45,13 +45,13 @@ Device fits
    * - SKY130
      - ``caybiastune fit sky130``
      - 10 pA to 1 uA
-     - 8.3 s on three cores
+     - 8.8 s on three cores
    * - SG13G2
      - ``caybiastune fit sg13g2 --netlist tests/cases/sg13g2_cbt_mirror.spice``
      - 1 nA to 10 uA
      - 6.9 s on three cores
 
-Both files were made at commit 4b376b3. SG13G2 has no cell yet, so its fits describe the test-case mirror in ``tests/cases/``. The SG13G2 grid starts at 1 nA a square, because the sg13_lv_nmos diode already carries about 0.4 nA a square with 1 mV on its gate at ff and 85 C.
+``fits/sky130.json`` was made at commit 87c82f0 and ``fits/sg13g2.json`` at commit 4b376b3. SG13G2 has no cell yet, so its fits describe the test-case mirror in ``tests/cases/``. The SG13G2 grid starts at 1 nA a square, because the sg13_lv_nmos diode already carries about 0.4 nA a square with 1 mV on its gate at ff and 85 C.
 
 A few figures of the SKY130 pfet_01v8 (W = 10 um, L = 20 um, tt, 27 C) show what the fits hold. 2 I_D / gm is 94 mV at 0.68 nA a square and 114 mV at 6.8 nA a square, which are the densities of M1 at codes 0 and 63. Vt rises by 27 mV at a source-bulk voltage of 0.1 V and by about 185 mV at 0.8 V.
 
@@ -101,15 +101,15 @@ The mirror of the matching issue held VB only 50.7 mV above the lower edge at ss
    * - M3 and M4 8 units of 8/2 um (commit 0a5c922)
      - 77.7 mV
      - ss, -40 C
-     - The doubled drain of M4 doubles the output's leakage. The nominal copy error at ff, 85 C and code 0, output 0.1 V above VSS, rose from 0.261 % to 0.422 %, and the matching reserve fell to 3.48 sigma, under the 3.5 that DR-13 keeps. Rejected.
+     - The nominal copy error at ff, 85 C and code 0, output 0.1 V above VSS, rose from 0.261 % to 0.422 %, and the matching reserve fell to 3.48 sigma, under the 3.5 that DR-13 keeps. The error's slope over the output voltage doubled with the drain area of M4, which points to the drain leakage of M4. Rejected.
    * - M6 one 16/2 um device (commit 535e9f2)
      - 79.4 mV
      - ss, -40 C
      - M6 copies about 2.5 times I_T. The copy error and the matching reserve (3.86 sigma) stay as they were. The tall feed row raised the cell from 6,849 to 8,864 um2.
    * - M6 two 8/2 um units (commit dc484f3)
-     - the same circuit
-     -
-     - The feed row keeps the height of the cascode row, and the cell stays at 6,849 um2. This is the design.
+     - 82.5 mV
+     - ss, -40 C
+     - The same aspect ratio as one 16/2 um device, but the narrower units copy a little more and give 3 mV more margin. The feed row keeps the height of the cascode row, and the cell stays at 6,849 um2. This is the design.
 
 A larger M6 copy puts M5 at a higher current density, which lifts VB by about n UT ln 2 over a plain copy. It costs about 50 nA more in the VB branch at code 63 (84 nA at ff and 85 C, where the architecture's budget carries 34 nA), which the 1 uA row has room for. A wider M3 lowers VGS3 by the same amount at no cost in current, but it widens M4 too, since the two must match.
 

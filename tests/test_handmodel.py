@@ -143,3 +143,23 @@ def test_table_of_the_wrong_shape_fails():
     fits = handmodel.Fits(json.loads(json.dumps(table)), "hand")
     with pytest.raises(handmodel.HandModelError, match="does not match the grid"):
         handmodel.window(fits, "tt", 27, 10e-9, mirror(), 1.2)
+
+
+def test_source_bulk_voltage_just_past_the_fits_fails():
+    print("checking a source-bulk voltage just past the fitted range, and one just inside")
+    fits = handmodel.Fits(fits_table(), "hand")
+    top = fits.source_bulk[-1]
+    fits.point(KIT.pfet, 2.0, 8.0, "tt", 27, 1e-9, top)
+    with pytest.raises(handmodel.HandModelError, match="source-bulk voltage"):
+        fits.point(KIT.pfet, 2.0, 8.0, "tt", 27, 1e-9, top + 1e-3)
+
+
+@pytest.mark.parametrize("widths", [(4.0, 16.0), (16.0, 4.0)])
+def test_nearest_fitted_width_in_either_order(widths):
+    print(f"picking the fitted width nearest 6 um from {widths}")
+    table = fits_table()
+    first = table["devices"][1]
+    table["devices"][1:] = [dict(first, w=width) for width in widths]
+    fits = handmodel.Fits(table, "hand")
+    assert fits.device(KIT.pfet, 2.0, 6.0)["w"] == 4.0
+    assert fits.device(KIT.pfet, 2.0, 12.0)["w"] == 16.0
