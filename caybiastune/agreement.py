@@ -37,17 +37,9 @@ FIRST_GUESS_V = 0.1
 SETTLED_V = 0.001
 MOST_ROUNDS = 8
 
-# Input current of the SG13G2 test case
-# These are the hand budget's I_u and N0. They stand until design/sg13g2.toml exists, and then the design file rules.
-SG13G2_UNIT_CURRENT_A = 0.4e-9
-SG13G2_OFFSET_UNITS = 5
-
-# The simulator's own saturation voltage of one segment, by kit
-# PSP has no vdsat. Its vdss is the drain-source saturation voltage of the same model.
-VDSAT_PROBES = {
-    "sky130": "@m.xdut.{device}.m{model}[vdsat]",
-    "sg13g2": "@n.xdut.{device}.n{model}[vdss]",
-}
+# Offset units N0 of the architecture's hand budget, for a kit without a design file
+# The kit's hand-budget I_u goes with it. Both stand until design/<kit>.toml exists, and then the design file rules.
+BUDGET_OFFSET_UNITS = 5
 
 # Resistance from the VB source to VB while it is forced, and while VB is left to M5 and M8
 # The source drives VB through a resistor that the run raises to release VB, so that the free operating point
@@ -93,7 +85,7 @@ class Sweep:
 
 @dataclasses.dataclass(frozen=True)
 class Row:
-    """One point of the study, with the edges by sweep and by hand in V from the rail."""
+    """One point of the study, with the edges by sweep and by the hand model in V from the rail."""
     corner: str
     temp: int
     code: int
@@ -240,9 +232,9 @@ def read_free_gate(text, where):
 
 
 def unit_current(kit, root="."):
-    """(unit current in A, offset units) of the kit's DAC."""
-    if kit.name == "sg13g2" and not Path(root, "design", "sg13g2.toml").is_file():
-        return SG13G2_UNIT_CURRENT_A, SG13G2_OFFSET_UNITS
+    """(unit current in A, offset units) of the kit's DAC, from the hand budget where the kit has no design file."""
+    if not Path(root, "design", f"{kit.name}.toml").is_file():
+        return kit.budget_unit_current_na * 1e-9, BUDGET_OFFSET_UNITS
     design = designs.load(kit.name, root)
     return design["dac"]["unit_current_na"] * 1e-9, design["dac"]["offset_units"]
 
@@ -263,9 +255,7 @@ def describe(role):
 
 def probe(kit, role):
     """The operating-point vector of the saturation voltage of the drain-end segment of a role's first stack."""
-    if kit.name not in VDSAT_PROBES:
-        raise AgreementError(f"kit {kit.name} has no known saturation-voltage parameter")
-    return VDSAT_PROBES[kit.name].format(device=role.stacks[0][0].name.lower(), model=kit.pfet.lower())
+    return kit.vdsat_probe.format(device=role.stacks[0][0].name.lower(), model=kit.pfet.lower())
 
 
 def mirror_deck(kit, corner, cell, roles, points):

@@ -26,6 +26,8 @@ class Kit:
     max_segment_l: float
     fit_density_a: tuple
     fit_points_per_decade: int
+    vdsat_probe: str
+    budget_unit_current_na: float
     spiceinit: tuple = ()
 
     def spiceinit_lines(self):
@@ -78,6 +80,10 @@ KITS = {
         # and about 0.1 uA in M5 and M8 at code 63
         fit_density_a=(1e-11, 1e-6),
         fit_points_per_decade=6,
+        # BSIM's own saturation voltage of one segment of a device in the mirror under test
+        vdsat_probe="@m.xdut.{device}.m{model}[vdsat]",
+        # I_u of the architecture's hand budget, used only where the kit has no design file yet
+        budget_unit_current_na=0.5,
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -95,6 +101,9 @@ KITS = {
         # 0.4 nA per square at a gate of 1 mV at ff and 85 C, so the grid starts at 1 nA per square.
         fit_density_a=(1e-9, 1e-5),
         fit_points_per_decade=6,
+        # PSP has no vdsat. Its vdss is the drain-source saturation voltage of the same model.
+        vdsat_probe="@n.xdut.{device}.n{model}[vdss]",
+        budget_unit_current_na=0.4,
         # The PSP models of the kit are compiled OSDI modules that ngspice loads at start-up.
         spiceinit=("osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",),
     ),

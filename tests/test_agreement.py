@@ -36,7 +36,7 @@ def made_up_sweep(lower_knee=0.7, upper_knee=1.6):
 
 def test_saturation_voltage_hand_case():
     expected = KNEE * math.log(50)
-    print(f"finding the 2 % point of a made-up device, {1e3 * expected:.2f} mV by hand")
+    print(f"finding the 2 % point of a made-up device, {1e3 * expected:.2f} mV from its closed form")
     vds, current = made_up_device()
     assert agreement.saturation_voltage(vds, current, 1.8) == pytest.approx(expected, abs=3e-4)
 
