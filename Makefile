@@ -3,7 +3,7 @@
 KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
 CAYBIASTUNE := .venv/bin/caybiastune
-RENDERED := sky130
+RENDERED := $(KITS)
 
 .PHONY: all netlists layout update test signoff clean
 
@@ -25,7 +25,7 @@ update:
 # Run the tests, then the sign-off
 test:
 	$(PYTHON) -m pytest -q
-	signoff run signoff/cbt_sky130.toml -j 4
+	@for kit in $(KITS); do echo "make: signing off $$kit"; signoff run signoff/cbt_$$kit.toml -j 4 || exit 1; done
 
 clean:
 	rm -rf build

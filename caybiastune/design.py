@@ -12,7 +12,13 @@ class DesignError(ValueError):
 
 # Keys of each section, with their kind
 SCHEMA = {
-    "dac": {"unit_current_na": float, "offset_units": int},
+    "dac": {
+        "reference_current_na": float, "unit_current_na": float, "offset_units": int,
+        "source_w": float, "source_l": float, "source_segments": int,
+        "switch_w": float, "switch_l": float,
+        "inverter_nmos_w": float, "inverter_pmos_w": float, "inverter_l": float,
+        "keep_units": int, "dump_units": int, "dump_w": float, "dump_l": float, "dump_segments": int,
+    },
     "mirror": {
         "units": int, "unit_w": float, "unit_l": float, "unit_segments": int,
         "cascode_units": int, "cascode_w": float, "cascode_l": float, "cascode_segments": int,
@@ -48,10 +54,19 @@ def load(kit_name, root="."):
         design[section] = {key: _value(path, f"{section}.{key}", given.get(key), kind) for key, kind in keys.items()}
 
     # Keep every segment inside the model bins
-    for key, length in design["mirror"].items():
-        if key.endswith("_l") and length > kit.max_segment_l:
-            raise DesignError(f"{path}: mirror.{key}: {length} um is longer than the {kit.max_segment_l} um segment that the "
-                              f"{kit.name} models take; use more segments")
+    for section in SCHEMA:
+        for key, length in design[section].items():
+            if key.endswith("_l") and length > kit.max_segment_l:
+                raise DesignError(f"{path}: {section}.{key}: {length} um is longer than the {kit.max_segment_l} um segment that the "
+                                  f"{kit.name} models take; use more segments")
+
+    # Make IREF a whole number of reference units
+    dac = design["dac"]
+    units = dac["reference_current_na"] / dac["unit_current_na"]
+    if abs(units - round(units)) > 1e-9 * units:
+        raise DesignError(f"{path}: dac.reference_current_na: {dac['reference_current_na']:g} nA is not a whole number of "
+                          f"{dac['unit_current_na']:g} nA units")
+    dac["reference_units"] = round(units)
     return design
 
 

@@ -11,6 +11,11 @@ CODES = 64
 COPY_ERROR_AT_COMPLIANCE = 0.02
 MIRROR_COLUMNS = ["v-sweep", "iout", "iin", "code", "operating"]
 MATCH_COLUMNS = ["v-sweep", "iout", "iin"]
+DAC_COLUMNS = ["v-sweep", "output", "unit", "offset"]
+
+# Branches of cbt_bias that the power-up bench writes, voltages first and the output current last
+POWERUP_VOLTAGES = ["reference", "mirror_gate", "dump", "input_cascode", "output_cascode", "turn_round", "vb"]
+POWERUP_CODES = [0, CODES - 1]
 
 # The last point may sit a few rounding errors off the operating headroom that the bench wrote.
 END_TOLERANCE_V = 1e-6
@@ -186,7 +191,135 @@ def match(folder):
     ]
 
 
-BENCHES = {"mirror": mirror, "match": match}
+def dac_points(path):
+    """(unit current, offset units, {code: output current}) from the dac bench."""
+    blocks = read_blocks(path, DAC_COLUMNS)
+    if len(blocks) != 1:
+        raise FigureError(f"{path}: {len(blocks)} sweeps, where the dac bench writes one")
+    units = {row[2] for row in blocks[0]}
+    offsets = {row[3] for row in blocks[0]}
+    if len(units) != 1 or len(offsets) != 1:
+        raise FigureError(f"{path}: the unit current and the offset units must be the same at every code")
+    unit, offset = units.pop(), offsets.pop()
+    if unit <= 0 or offset != int(offset) or offset < 1:
+        raise FigureError(f"{path}: a unit current of {unit:g} A and {offset:g} offset units can't make a DAC")
+    currents = {}
+    for code, output, _, _ in blocks[0]:
+        if code != int(code) or not 0 <= code < CODES or int(code) in currents:
+            raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+        if output <= 0:
+            raise FigureError(f"{path}: code {code:g} has an output current of {output:g} A, which must be above zero")
+        currents[int(code)] = output
+    require_codes(path, currents, "point")
+    return unit, int(offset), currents
+
+
+def off_current(offset, currents):
+    """Current at code 0 beyond the offset group's share of the DAC's straight line, in A.
+
+    The line through codes 0 and 63 gives the unit current that the binary groups steer. What code 0
+    carries beyond N0 of those units is what the off switches let through, together with any leakage
+    that does not grow with the code.
+    """
+    top = CODES - 1
+    step = (currents[top] - currents[0]) / top
+    return currents[0] - offset * step
+
+
+def dac(folder):
+    """Lines 'name = value' of the dac bench from the run folder, after a table of every code."""
+    unit, offset, currents = dac_points(Path(folder, "dac.dat"))
+    errors = {code: 100 * (current / (unit * (offset + code)) - 1) for code, current in currents.items()}
+    error_code, error_value = worst({code: abs(value) for code, value in errors.items()})
+
+    # Show every code against I_u (N0 + code)
+    table = [f"code {code}: {1e9 * current:.5g} nA against {1e9 * unit * (offset + code):.5g} nA, {errors[code]:+.3f} %"
+             for code, current in sorted(currents.items())]
+    return table + [
+        f"dac_error_pct = {error_value:.6g}",
+        f"dac_error_code = {error_code}",
+        f"code0_na = {1e9 * currents[0]:.6g}",
+        f"code63_na = {1e9 * currents[CODES - 1]:.6g}",
+        f"off_current_na = {1e9 * abs(off_current(offset, currents)):.6g}",
+    ]
+
+
+def powerup_points(path):
+    """{(phase, code): {branch: value}} from the power-up bench, phase 'op' or 'end'."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"{path}: can't be read: {error}") from None
+    wanted = [*POWERUP_VOLTAGES, "output", "ideal"]
+    points = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+
+        # Read one line of a phase, a code and name-value pairs
+        if len(words) != 2 + 2 * len(wanted) or words[0] not in ("op", "end"):
+            raise FigureError(f"{path}:{number}: expected a phase, a code and {len(wanted)} named values, found {line.strip()[:80]}")
+        names = words[2::2]
+        if names != wanted:
+            raise FigureError(f"{path}:{number}: expected the branches {' '.join(wanted)}, found {' '.join(names)}")
+        try:
+            code = int(words[1])
+            values = [float(word) for word in words[3::2]]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a code and numbers: {line.strip()[:80]}") from None
+        if not all(map(math.isfinite, values)):
+            raise FigureError(f"{path}:{number}: a value is not finite")
+        if (words[0], code) in points:
+            raise FigureError(f"{path}:{number}: {words[0]} at code {code} is repeated")
+        points[words[0], code] = dict(zip(names, values))
+
+    # Require both phases at both codes
+    for phase in ("op", "end"):
+        for code in POWERUP_CODES:
+            if (phase, code) not in points:
+                raise FigureError(f"{path}: no {phase} line for code {code}")
+    if extra := sorted(set(points) - {(phase, code) for phase in ("op", "end") for code in POWERUP_CODES}):
+        raise FigureError(f"{path}: unexpected {extra[0][0]} line for code {extra[0][1]}")
+    return points
+
+
+def powerup(folder):
+    """Lines 'name = value' of the power-up bench from the run folder, after each branch's end against its operating point."""
+    points = powerup_points(Path(folder, "powerup.txt"))
+    table = []
+    node_errors = {}
+    current_errors = {}
+    operating_errors = {}
+    for code in POWERUP_CODES:
+        operating, end = points["op", code], points["end", code]
+        if operating["output"] == 0 or operating["ideal"] <= 0:
+            raise FigureError(f"code {code}: the operating point carries no output current, so nothing can settle to it")
+
+        # Compare each branch at the end of the ramp with its operating point
+        for branch in POWERUP_VOLTAGES:
+            node_errors[branch, code] = abs(end[branch] - operating[branch])
+            table.append(f"code {code} {branch}: {end[branch]:.6g} V after the ramp, {operating[branch]:.6g} V at the operating point")
+        current_errors[code] = 100 * abs(end["output"] / operating["output"] - 1)
+        operating_errors[code] = 100 * abs(abs(operating["output"]) / operating["ideal"] - 1)
+        table.append(f"code {code} output: {1e9 * abs(end['output']):.6g} nA after the ramp, {1e9 * abs(operating['output']):.6g} nA "
+                     f"at the operating point, {1e9 * operating['ideal']:.6g} nA ideal")
+
+    # Take the worst branch and code
+    (branch, node_code), node_value = worst(node_errors)
+    current_code, current_value = worst(current_errors)
+    operating_code, operating_value = worst(operating_errors)
+    table.append(f"worst branch: {branch} at code {node_code}")
+    return table + [
+        f"node_error_mv = {1e3 * node_value:.6g}",
+        f"current_error_pct = {current_value:.6g}",
+        f"current_error_code = {current_code}",
+        f"operating_error_pct = {operating_value:.6g}",
+        f"operating_error_code = {operating_code}",
+    ]
+
+
+BENCHES = {"mirror": mirror, "match": match, "dac": dac, "powerup": powerup}
 
 
 def main(argv=None):
