@@ -245,42 +245,57 @@ def dac(folder):
 
 
 def powerup_points(path):
-    """{(phase, code): {branch: value}} from the power-up bench, phase 'op' or 'end'."""
+    """{(phase, code): {branch: value}} from the power-up bench, phase 'op' or 'end'.
+
+    Each phase starts with a line 'op CODE' or 'end CODE', and ngspice's print follows with a line
+    'name = value' for each branch, the name led by the name of its plot."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise FigureError(f"{path}: can't be read: {error}") from None
     wanted = [*POWERUP_VOLTAGES, "output", "ideal"]
     points = {}
+    current = None
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words:
             continue
 
-        # Read one line of a phase, a code and name-value pairs
-        if len(words) != 2 + 2 * len(wanted) or words[0] not in ("op", "end"):
-            raise FigureError(f"{path}:{number}: expected a phase, a code and {len(wanted)} named values, found {line.strip()[:80]}")
-        names = words[2::2]
-        if names != wanted:
-            raise FigureError(f"{path}:{number}: expected the branches {' '.join(wanted)}, found {' '.join(names)}")
-        try:
-            code = int(words[1])
-            values = [float(word) for word in words[3::2]]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a code and numbers: {line.strip()[:80]}") from None
-        if not all(map(math.isfinite, values)):
-            raise FigureError(f"{path}:{number}: a value is not finite")
-        if (words[0], code) in points:
-            raise FigureError(f"{path}:{number}: {words[0]} at code {code} is repeated")
-        points[words[0], code] = dict(zip(names, values))
+        # Start a phase
+        if words[0] in ("op", "end"):
+            if len(words) != 2 or not words[1].isdigit():
+                raise FigureError(f"{path}:{number}: expected a phase and a code, found {line.strip()[:80]}")
+            current = (words[0], int(words[1]))
+            if current in points:
+                raise FigureError(f"{path}:{number}: {current[0]} at code {current[1]} is repeated")
+            points[current] = {}
+            continue
 
-    # Require both phases at both codes
+        # Read one value of the phase
+        if current is None:
+            raise FigureError(f"{path}:{number}: a value before the first phase line")
+        if len(words) != 3 or words[1] != "=":
+            raise FigureError(f"{path}:{number}: expected 'name = value', found {line.strip()[:80]}")
+        name = words[0].rsplit(".", 1)[-1]
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number: {line.strip()[:80]}") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{path}:{number}: {name} is not finite")
+        if name not in wanted or name in points[current]:
+            raise FigureError(f"{path}:{number}: {name} is unexpected or repeated")
+        points[current][name] = value
+
+    # Require every branch of both phases at both codes
     for phase in ("op", "end"):
         for code in POWERUP_CODES:
             if (phase, code) not in points:
-                raise FigureError(f"{path}: no {phase} line for code {code}")
+                raise FigureError(f"{path}: no {phase} phase for code {code}")
+            if missing := [name for name in wanted if name not in points[phase, code]]:
+                raise FigureError(f"{path}: the {phase} phase of code {code} has no {missing[0]}")
     if extra := sorted(set(points) - {(phase, code) for phase in ("op", "end") for code in POWERUP_CODES}):
-        raise FigureError(f"{path}: unexpected {extra[0][0]} line for code {extra[0][1]}")
+        raise FigureError(f"{path}: unexpected {extra[0][0]} phase for code {extra[0][1]}")
     return points
 
 

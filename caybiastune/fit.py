@@ -22,7 +22,6 @@ TEMPERATURES = (-40, 27, 85)
 GATE_STEP = 0.001
 
 # Reverse source-bulk bias, from 0 to this share of VDD in steps of VSB_STEP V
-VSB_SHARE = 0.6
 VSB_STEP = 0.05
 
 # Window of a local fit, as a share of the target current, and its fewest points
@@ -61,8 +60,8 @@ def label(kit, corner, temp, geometry):
 
 
 def source_bulk_steps(kit):
-    """Reverse source-bulk biases in V, from 0 to VSB_SHARE of VDD."""
-    count = int(VSB_SHARE * kit.vdd / VSB_STEP + 1e-9)
+    """Reverse source-bulk biases in V, from 0 to the kit's share of VDD."""
+    count = int(kit.fit_vsb_share * kit.vdd / VSB_STEP + 1e-9)
     return [round(step * VSB_STEP, 6) for step in range(count + 1)]
 
 

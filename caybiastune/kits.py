@@ -18,6 +18,8 @@ class Kit:
     signoff_kit: str
     nfet: str
     pfet: str
+    switch_nfet: str
+    switch_pfet: str
     model_library: str
     corner_sections: dict
     mismatch_sections: dict
@@ -26,6 +28,7 @@ class Kit:
     max_segment_l: float
     fit_density_a: tuple
     fit_points_per_decade: int
+    fit_vsb_share: float
     vdsat_probe: str
     budget_unit_current_na: float
     spiceinit: tuple = ()
@@ -68,6 +71,8 @@ KITS = {
         signoff_kit="sky130",
         nfet="sky130_fd_pr__nfet_01v8",
         pfet="sky130_fd_pr__pfet_01v8",
+        switch_nfet="sky130_fd_pr__nfet_01v8",
+        switch_pfet="sky130_fd_pr__pfet_01v8",
         model_library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         corner_sections={"tt": "tt", "ss": "ss", "ff": "ff"},
         mismatch_sections={"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"},
@@ -80,6 +85,8 @@ KITS = {
         # and about 0.1 uA in M5 and M8 at code 63
         fit_density_a=(1e-11, 1e-6),
         fit_points_per_decade=6,
+        # Reverse source-bulk biases of the fits up to this share of VDD, beyond M3 at either edge
+        fit_vsb_share=0.6,
         # BSIM's own saturation voltage of one segment of a device in the mirror under test
         vdsat_probe="@m.xdut.{device}.m{model}[vdsat]",
         # I_u of the architecture's hand budget, used only where the kit has no design file yet
@@ -88,19 +95,26 @@ KITS = {
     "sg13g2": Kit(
         name="sg13g2",
         signoff_kit="ihp-sg13g2",
-        nfet="sg13_lv_nmos",
-        pfet="sg13_lv_pmos",
-        model_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+        # The bias devices are the thick-oxide ones. At the mirror's nanoamps a thin-oxide sg13_lv_pmos
+        # loses about 0.3 pA per um2 of gate to tunnelling, 4 % of 2 nA for the first mirror, and an
+        # sg13_lv_nmos diode sits below saturation at ff and 85 C. The thin-oxide devices switch.
+        nfet="sg13_hv_nmos",
+        pfet="sg13_hv_pmos",
+        switch_nfet="sg13_lv_nmos",
+        switch_pfet="sg13_lv_pmos",
+        model_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib",
         corner_sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
         mismatch_sections={"tt": "mos_tt_mismatch", "ss": "mos_ss_mismatch", "ff": "mos_ff_mismatch"},
         vdd=1.2,
         length_scale="u",
         max_segment_l=20.0,
-        # Drain current per square of the device fits, a decade higher at the top than on SKY130 because the
-        # SG13G2 mirror runs up to an inversion coefficient of 1 to 2. The lv nmos diode already passes about
-        # 0.4 nA per square at a gate of 1 mV at ff and 85 C, so the grid starts at 1 nA per square.
-        fit_density_a=(1e-9, 1e-5),
+        # Drain current per square of the device fits, a decade beyond M3 at code 0 and beyond M1 at code 63.
+        # The top stays at 0.1 uA per square, because a 2/5 um sg13_hv_pmos at a source-bulk voltage of
+        # 0.7 V reaches only 0.34 uA per square at ss and -40 C within the supply.
+        fit_density_a=(1e-11, 1e-7),
         fit_points_per_decade=6,
+        # M3 sits 0.7 V above its well at the upper edge at ss and -40 C, so the fits reach 0.7 VDD.
+        fit_vsb_share=0.7,
         # PSP has no vdsat. Its vdss is the drain-source saturation voltage of the same model.
         vdsat_probe="@n.xdut.{device}.n{model}[vdss]",
         budget_unit_current_na=0.4,

@@ -12,7 +12,6 @@ import caybiastune
 from caybiastune import agreement, devices, kits, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-SG13G2_CASE = ROOT / "tests" / "cases" / "sg13g2_cbt_mirror.spice"
 
 # Knee of the made-up device current, whose 2 % point lies at KNEE ln 50
 KNEE = 0.025
@@ -287,7 +286,7 @@ def test_sky130_lone_device_knee(tmp_path):
     assert 0.08 < knee < 0.11
 
 
-@pytest.mark.parametrize("kit_name, netlist", [("sky130", None), ("sg13g2", SG13G2_CASE)])
+@pytest.mark.parametrize("kit_name, netlist", [("sky130", None), ("sg13g2", None)])
 def test_one_point_of_each_kit(kit_name, netlist, tmp_path):
     print(f"sweeping {kit_name} at tt, 27 C, code 0")
     roles, rows = agreement.sweep_rows(kit_name, netlist, root=ROOT, corners=("tt",), temps=(27,), codes=(0,),

@@ -238,7 +238,7 @@ def test_ngspice_sweeps_of_both_kits(tmp_path):
     # Sweep both SG13G2 devices, which need the kit's OSDI models
     kit = kits.kit("sg13g2")
     devices = [(kit.nfet, 1.0, 4.0), (kit.pfet, 1.0, 20.0)]
-    print("sweeping the SG13G2 lv nmos and lv pmos at tt and 27 C")
+    print("sweeping the SG13G2 hv nmos and hv pmos at tt and 27 C")
     sweeps = fit.run_corner(kit, "tt", devices, tmp_path / "sg13g2", temps=(27,))
     for device in devices:
         tables = fit.fit_sweep(fit.gate_steps(kit), sweeps[(27, device)], fit.source_bulk_steps(kit), [1e-7], device[1] / device[2],
