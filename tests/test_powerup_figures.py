@@ -1,0 +1,110 @@
+"""Power-up bench reductions"""
+
+import pytest
+
+from caybiastune import figures
+
+OPERATING = {"reference": 0.456, "mirror_gate": 1.039, "dump": 0.920, "input_cascode": 1.622, "output_cascode": 1.621,
+             "turn_round": 0.434, "vb": 0.879}
+
+
+def phase(name, code, moved=None, output_scale=1.0, plot="op1"):
+    """The lines of one phase as ngspice's print writes them, each branch moved by the given volts."""
+    moved = moved or {}
+    lines = [f"{name} {code}"]
+    for branch, value in OPERATING.items():
+        lines.append(f"{plot}.{branch} = {value + moved.get(branch, 0.0):.10e}")
+    ideal = 0.5e-9 * (5 + code)
+    lines.append(f"{plot}.output = {-ideal * 1.01 * output_scale:.10e}")
+    lines.append(f"const.ideal = {ideal:.10e}")
+    return lines
+
+
+def write(tmp_path, end=None, skip=None, extra=None):
+    """A powerup.txt with both phases at codes 0 and 63, the end phases changed as given."""
+    end = end or {}
+    lines = []
+    for code in figures.POWERUP_CODES:
+        lines += phase("op", code)
+        if (skip or ()) != ("end", code):
+            lines += phase("end", code, plot="tran1", **end.get(code, {}))
+    lines += extra or []
+    (tmp_path / "powerup.txt").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def values(folder):
+    return dict(line.split(" = ") for line in figures.powerup(folder) if " = " in line)
+
+
+def test_settled_branches(tmp_path):
+    print("checking a bias cell that ends on its operating point")
+    found = values(write(tmp_path))
+    assert float(found["node_error_mv"]) == 0
+    assert float(found["current_error_pct"]) == 0
+    assert float(found["operating_error_pct"]) == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("moved_mv", [1.001, 0.999])
+def test_node_either_side_of_one_millivolt(tmp_path, moved_mv):
+    print(f"checking VB {moved_mv} mV off its operating point at code 63")
+    found = values(write(tmp_path, {63: {"moved": {"vb": moved_mv * 1e-3}}}))
+    assert float(found["node_error_mv"]) == pytest.approx(moved_mv, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale", [1.01001, 0.98999])
+def test_current_just_past_one_percent(tmp_path, scale):
+    print(f"checking an output current {100 * (scale - 1):+.3f} % off its operating point at code 0")
+    found = values(write(tmp_path, {0: {"output_scale": scale}}))
+    assert float(found["current_error_pct"]) == pytest.approx(100 * abs(scale - 1), rel=1e-4)
+    assert found["current_error_code"] == "0"
+
+
+@pytest.mark.parametrize("first, second", [(0, 63), (63, 0)])
+def test_worst_branch_in_both_orders(tmp_path, first, second):
+    print(f"checking the dump node 5 mV off at code {first} against VB 4 mV off at code {second}")
+    lines = figures.powerup(write(tmp_path, {first: {"moved": {"dump": -5e-3}}, second: {"moved": {"vb": 4e-3}}}))
+    assert f"worst branch: dump at code {first}" in lines
+    assert float(dict(line.split(" = ") for line in lines if " = " in line)["node_error_mv"]) == pytest.approx(5, rel=1e-6)
+
+
+def test_zero_current_state_fails(tmp_path):
+    print("checking an operating point that carries no output current")
+    folder = write(tmp_path)
+    path = folder / "powerup.txt"
+    path.write_text(path.read_text().replace(f"op1.output = {-0.5e-9 * 5 * 1.01:.10e}", "op1.output = 0"))
+    with pytest.raises(figures.FigureError, match="carries no output current"):
+        figures.powerup(folder)
+
+
+def test_missing_file_fails(tmp_path):
+    print("checking a run folder with no powerup.txt")
+    with pytest.raises(figures.FigureError, match="can't be read"):
+        figures.powerup(tmp_path)
+
+
+def test_missing_phase_fails(tmp_path):
+    print("checking a run whose ramp at code 63 never ended")
+    with pytest.raises(figures.FigureError, match="no end phase for code 63"):
+        figures.powerup(write(tmp_path, skip=("end", 63)))
+
+
+def test_missing_branch_fails(tmp_path):
+    print("checking a phase without the turn-round node")
+    folder = write(tmp_path)
+    path = folder / "powerup.txt"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if line != f"tran1.turn_round = {0.434:.10e}") + "\n")
+    with pytest.raises(figures.FigureError, match="has no turn_round"):
+        figures.powerup(folder)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("tran1.vb = nan", "not a number|not finite"),
+    ("Error: no such vector", "expected 'name = value'"),
+    ("end zero", "expected a phase and a code"),
+    ("op 0", "repeated"),
+])
+def test_garbled_line_fails(tmp_path, line, message):
+    print(f"checking a powerup.txt that ends in {line!r}")
+    with pytest.raises(figures.FigureError, match=message):
+        figures.powerup(write(tmp_path, extra=[line]))
