@@ -22,11 +22,37 @@ def test_unknown_kit_on_the_command_line(capsys):
     assert "sg13g2, sky130" in capsys.readouterr().err
 
 
-def test_design_file_loads():
-    print("loading design/sky130.toml")
-    loaded = design.load("sky130", ROOT)
+@pytest.mark.parametrize("kit_name, references", [("sky130", 20), ("sg13g2", 25)])
+def test_design_file_loads(kit_name, references):
+    print(f"loading design/{kit_name}.toml")
+    loaded = design.load(kit_name, ROOT)
     assert loaded["mirror"]["units"] >= 1
     assert loaded["dac"]["offset_units"] >= 1
+
+    # Count IREF over I_u as the reference units
+    assert loaded["dac"]["reference_units"] == references
+
+
+def test_sg13g2_cells_take_thick_oxide_bias_devices():
+    print("checking the device of each part of the SG13G2 DAC and mirror")
+    texts = netlist.render("sg13g2", ROOT)
+    dac = texts[Path("cells", "sg13g2", "cbt_dac.spice")]
+    mirror = texts[Path("cells", "sg13g2", "cbt_mirror.spice")]
+    models = {line.split()[0]: line.split()[5] for line in (dac + mirror).splitlines() if line.startswith("X")}
+    assert models["XR_1"] == models["XU5_32"] == models["XKEEP_1"] == "sg13_hv_nmos"
+    assert models["XD_1"] == models["XM1_1"] == models["XM3_1"] == "sg13_hv_pmos"
+    assert models["XM8_1"] == "sg13_hv_nmos"
+    assert models["XSO5"] == models["XSD5"] == models["XIN5"] == "sg13_lv_nmos"
+    assert models["XIP5"] == "sg13_lv_pmos"
+
+
+def test_dac_has_every_unit_as_its_own_instance():
+    print("counting the unit sources of the SKY130 DAC")
+    text = netlist.render("sky130", ROOT)[Path("cells", "sky130", "cbt_dac.spice")]
+    loaded = design.load("sky130", ROOT)["dac"]
+    units = {line.split()[0].rsplit("_s", 1)[0] for line in text.splitlines() if re.match(r"X(OFF|U\d|KEEP)_", line)}
+    assert len(units) == loaded["offset_units"] + 63 + loaded["keep_units"]
+    assert not re.search(r"(?im)\bm\s*=", text)
 
 
 def edited(text, pattern, replacement):
@@ -47,6 +73,9 @@ def edited(text, pattern, replacement):
     ((r"^feed_l = .*$", "feed_l = 21.0"), "mirror.feed_l"),
     ((r"^(turn_units = .*)$", r"\1\nturn_spare = 1"), "mirror.turn_spare"),
     ((r"^\[dac\]$", "[dac_missing]"), "[dac]"),
+    ((r"^source_l = .*$", "source_l = 20.5"), "dac.source_l"),
+    ((r"^keep_units = .*$", "keep_units = 0"), "dac.keep_units"),
+    ((r"^reference_current_na = .*$", "reference_current_na = 10.2"), "dac.reference_current_na"),
     ((r"^kit = \"sky130\"$", "kit = \"nokit\""), "kit"),
 ])
 def test_incomplete_design_names_file_and_key(project, change, key):
