@@ -10,7 +10,7 @@ M1 and M2 are the mirror pair and M3 and M4 their cascodes, biased from VB. The 
 
 M6 is a short device with twice the aspect ratio of the whole of M1, not a copy built of M1's units, because M1's units are large. At L = 2 um it copies about 2.5 times I_T, 84 nA at code 63, ff and 85 C. The short device's lower threshold adds to the ratio of the aspect ratios. The extra current lifts VB by about n UT ln 2 over a plain copy, which the VB window needs (page Hand model of the VB window), and it counts in the VB branch of the supply budget. M5, M6, M7 and M8 set VB alone, so their mismatch moves VB by a few millivolts and leaves the copy error alone.
 
-Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``. M1 and M2 are sized for the mismatch row, as the section Matching describes. The other sizes come from operating-point and sweep simulations at tt and 27 C, and the optimiser will size the cell again.
+Every multiple is a repeated instance of a kit device, never an ``m=``. A device longer than one segment is a series stack of equal segments. The sizes below come from ``design/sky130.toml``, and the cell body that both kits' templates extend is ``templates/cells/cbt_mirror.spice.j2``. M1 and M2 are sized for the mismatch row, as the section Matching describes. The other sizes come from operating-point and sweep simulations at tt and 27 C, and the optimiser will size the cell again.
 
 .. list-table:: Devices on SKY130
    :header-rows: 1
@@ -61,6 +61,91 @@ Every multiple is a repeated instance of a kit device, never an ``m=``. A device
      - 2
      - 1 / 4
 
+The SG13G2 mirror has the same circuit, built of thick-oxide devices throughout. Its sizes come from ``design/sg13g2.toml``. They were set by sweeps of the window and mirror benches on the schematic, and M1 and M2 are not yet sized for the mismatch row.
+
+.. list-table:: Devices on SG13G2
+   :header-rows: 1
+
+   * - device
+     - function
+     - kit device
+     - units
+     - W/L of a unit (um)
+   * - M1
+     - mirror input
+     - sg13_hv_pmos
+     - 4
+     - 2 / 20
+   * - M2
+     - mirror output
+     - sg13_hv_pmos
+     - 4
+     - 2 / 20
+   * - M3
+     - input cascode
+     - sg13_hv_pmos
+     - 2
+     - 4 / 2
+   * - M4
+     - output cascode
+     - sg13_hv_pmos
+     - 2
+     - 4 / 2
+   * - M5
+     - VB diode
+     - sg13_hv_pmos
+     - 1
+     - 2 / 20
+   * - M6
+     - copy of I_T for the VB diode
+     - sg13_hv_pmos
+     - 2
+     - 2 / 5
+   * - M7
+     - turn-round diode
+     - sg13_hv_nmos
+     - 1
+     - 1 / 4
+   * - M8
+     - VB sink
+     - sg13_hv_nmos
+     - 1
+     - 1 / 4
+
+M6 has four times the aspect ratio of a unit, so it copies about twice I_T, and M5 runs at eight times the current density of a unit of M1.
+
+The thin-oxide sg13_lv_pmos and sg13_lv_nmos failed in three ways at these currents. The window of the hand model is Vt1 - sqrt(b1/b3)(VG - Vt1) wide, and at ff and 85 C the local Vt1 of an sg13_lv_pmos is only 0.07 V at 10 nA a square and 0.15 V at 0.1 uA a square. Its gate loses about 0.28 pA per um2 to tunnelling at 27 C and 0.46 pA per um2 at 85 C, which the input current pays and the output does not. An sg13_lv_nmos diode at 2 nA sits at 17 mV at ff and 85 C, below saturation, so the turn-round M8 sank 6.9 nA where M7 carried 1.9 nA. The table lists the attempts in the order they were made. Each row comes from ``signoff sim signoff/cbt_sg13g2.toml window mirror --corner tt,ss,ff --at temp=-40,27,85 --schematic`` with the sizes written into ``design/sg13g2.toml`` and fitted again, on a tree that was not committed, except the last row, which is the committed design.
+
+.. list-table:: Sizing attempts on SG13G2, worst over the nine corner points
+   :header-rows: 1
+
+   * - devices and sizes
+     - vb_margin_mv
+     - copy_error_pct
+   * - thin oxide, M1 4 x 1/20, M3 2 x 2/2, M6 4 x 1/20, M7 and M8 1/4 (the first test case)
+     - -100.6 at ff, 85 C, upper edge
+     - 1.44
+   * - thin oxide, M1 2 x 0.5/120, M3 2 x 2/20, M6 1 x 0.5/120
+     - -46.5 at ss, 27 C, lower edge
+     - 5.49
+   * - the same with M6 2 x 0.5/120
+     - -38.5 at ff, 85 C, upper edge, with M8 sinking 3.7 times M7's current; no figure at tt, -40 C, where the window bench found no operating point
+     - 6.53, and 99.99 at tt, -40 C, where the mirror bench found a false operating point
+   * - the same with thick-oxide M7 and M8
+     - 14.2 at ff, -40 C, lower edge
+     - 6.87
+   * - the same with M6 3 x 0.5/120
+     - 33.6 at ff, 85 C, upper edge
+     - 7.86
+   * - the same with M6 4 x 0.5/120
+     - -39.6 at ff, 85 C, upper edge
+     - 8.86
+   * - thick oxide throughout, the sizes of the table above
+     - 60.3 at ss, -40 C, lower edge
+     - 0.0088
+
+With the thin-oxide pair of 2 x 0.5/120 um the copy error at code 0 is the gate current of M1, M2 and M6, about 85 pA of 2 nA. The thick-oxide devices draw no gate current in the kit's models, and their threshold of about 0.5 V widens the window at ff and 85 C. The switches and inverters of the DAC stay thin-oxide.
+
 Ports
 -----
 
@@ -81,7 +166,7 @@ Ports
      - cascode bias, brought out so that the window bench can read it and the division mirrors of ``cbt_gm`` can share it
    * - VDD
      - supply
-     - 1.8 V on SKY130
+     - 1.8 V on SKY130, 1.2 V on SG13G2
    * - VSS
      - supply
      - ground, for the NMOS turn-round
@@ -199,7 +284,7 @@ The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/be
    * - ``copy_error_code``, ``compliance_code``
      - the code that gave each figure
 
-Until the transconductor sets the output's operating voltage, IOUT is held at VDD/2, and the bench prints a line that says so.
+Until the transconductor sets the output's operating voltage, IOUT is held at VDD/2, and the bench prints a line that says so. The input source starts at the code-0 current before the first sweep, because the mirror has no operating point at zero input current, and on SG13G2 at -40 C ngspice found none.
 
 The bench puts its points where a figure is decided, because signoff runs SKY130 in the kit's ``hsa`` mode, which makes a DC sweep about ten times slower. The two pieces take 82 points a code, where the first bench took 361 at a step of VDD/720. On the schematic, ``signoff sim signoff/cbt_sky130.toml mirror --corner tt --at temp=27 --schematic -j 1`` took 18.6 s at commit 969b959, before the change, and 5.9 s at commit 9f0405c, after it. The nine corner points, with ``--corner tt,ss,ff -j 2``, took 80.7 s before and 21.9 s after. At the nine corner points the compliance moved by at most 0.08 mV and the worst code stayed the same. The copy error moved by less than 1e-5 %, as it does when the old bench only halves its step.
 
@@ -268,6 +353,47 @@ All four rows are met. The worst copy error is 0.047 % at ff and 85 C, the worst
 
 The spreads of this run lie within 3 % of the hand model's prediction. The kit draws new samples whenever the layout's instance order changes, and the earlier layout of the same M1 and M2 gave spreads 8 to 13 % above the prediction. The row therefore stands on the reserve of the sizing rule, 3.86 sigma, and not on this draw.
 
+
+On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 2edda28, on the schematic, since the SG13G2 cells have no layout in this release. The run took 91 s on 2 cores, and the SKY130 run at the same commit took 186 s with the same figures as above. The ``m3_halved`` fault of SG13G2 was caught, since halving M3 pulls VB under the 50 mV margin.
+
+.. list-table:: SG13G2, worst figure at each corner point, schematic
+   :header-rows: 1
+
+   * - corner
+     - copy_error_pct at -40, 27, 85 C
+     - compliance_v at -40, 27, 85 C
+     - vb_margin_mv at -40, 27, 85 C
+   * - tt
+     - 4.3e-05, 5.3e-05, 0.0061
+     - 0.081, 0.101, 0.118
+     - 62.3, 71.5, 78.5
+   * - ss
+     - 7.4e-05, 3.8e-05, 0.0039
+     - 0.082, 0.102, 0.119
+     - 60.3, 69.7, 76.9
+   * - ff
+     - 2.9e-05, 0.0001, 0.0088
+     - 0.081, 0.101, 0.118
+     - 64.2, 73.7, 81.5
+
+.. list-table:: SG13G2, row copy_error_mismatch, 40 samples at tt, schematic
+   :header-rows: 1
+
+   * - temperature
+     - worst copy_error_pct (%)
+     - samples over 2 %
+   * - -40 C
+     - 3.136
+     - 8
+   * - 27 C
+     - 2.405
+     - 4
+   * - 85 C
+     - 1.972
+     - 0
+
+``copy_error``, ``compliance`` and ``vb_window`` are met on the schematic. The copy error stays under 0.01 % and the compliance under 0.12 V, and VB stays at least 60.3 mV inside the window, at ss, -40 C and code 0. ``copy_error_mismatch`` is not met. 12 of the 120 samples exceed 2 %, the worst 3.136 % at -40 C, because M1 and M2 have 160 um2 of gate each and are not yet sized for matching. The row stays open in ``signoff/pending`` with that figure.
+
 Several tests compare the benches and the hand model with an independent figure, at tt and 27 C unless the table says otherwise, on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py tests/test_matching.py`` at commit f901377.
 
 .. list-table::
@@ -298,6 +424,6 @@ Several tests compare the benches and the hand model with an independent figure,
 Open items
 ----------
 
-The power-up bench of DR-8 comes with ``cbt_bias``, and it is a row of ``signoff/pending``. The hand model's window edges miss the sweep's by more than 30 mV at 21 of the 54 SKY130 edges of the agreement study, as the page Hand model of the VB window lists. The ``m3_halved`` fault is a listed miss, since the design's reserve in the window is larger than the shift that the fault gives.
+The hand model's window edges miss the sweep's by more than 30 mV at 21 of the 54 SKY130 edges and 3 of the 54 SG13G2 edges of the agreement study, as the page Hand model of the VB window lists. The SKY130 ``m3_halved`` fault is a listed miss, since the design's reserve in the window is larger than the shift that the fault gives. The SG13G2 mirror misses ``copy_error_mismatch`` until it is sized for matching, and it has no layout in this release.
 
 The output range over which the sizing rule takes the nominal copy error is an assumption until ``cbt_gm`` sets the output's operating voltage. When it does, the mirror and match benches move their operating point there, and ``caybiastune matching sky130`` is run again.

@@ -19,22 +19,22 @@ Findings of the design review
      - A VB diode fed with a fraction of I_T sits at a lower current density than M1, so VB falls below VG and the window margin is negative at every code.
      - high
      - M1 is ``units`` parallel unit devices and M5 one unit, fed with a whole copy of I_T by M6 on VG through the NMOS turn-round M7 and M8. VB has no loop through itself.
-     - In part. The structure is in ``templates/sky130/cbt_mirror.spice.j2`` and ``test_units_are_repeated_instances``. On SKY130 the window bench holds VB inside the hand model's window at all 64 codes and nine corner points, on the extracted netlist (page Hand model of the VB window). SG13G2 has no cell and no window bench yet.
+     - In part. The structure is in ``templates/cells/cbt_mirror.spice.j2`` and ``test_units_are_repeated_instances``. The window bench holds VB inside the hand model's window at all 64 codes and nine corner points, on the extracted netlist on SKY130 and on the schematic on SG13G2 (pages Hand model of the VB window and cbt_mirror). ``test_bench_against_the_sweep_edge`` holds the bench's margin against the sweep at code 0 on SKY130, and the same at code 63 is not built yet.
    * - DR-2
      - The lower edge binds at code 0 when cold and slow, and on SG13G2 the upper edge binds at code 63 when hot and fast.
      - high
      - The optimiser holds both edges at every corner and temperature, and the SG13G2 mirror runs at an inversion coefficient of 1 to 2 at code 63.
-     - In part. On SKY130 the window bench checks both edges at every code, corner and temperature, and the lower edge binds at code 0 and -40 C. The SG13G2 cell and the optimiser are not built yet.
+     - In part. On both kits the window bench checks both edges at every code, corner and temperature. The lower edge binds at code 0 and -40 C on both. On SG13G2 the thin-oxide mirror left no window at ff and 85 C, so its mirror is built of thick-oxide devices, whose upper edge lies 240 mV or more from VB (page cbt_mirror). The optimiser is not built yet.
    * - DR-3
      - The window ignored the body effect of M3 and used square-law edges in weak inversion.
      - high
      - Vt and beta are fitted locally at each code's current density, with the body effect, and Vt3 is taken at M3's source-bulk voltage at each edge.
-     - In part. ``caybiastune fit`` fits Vt, beta and the body effect locally on both kits, and ``caybiastune.handmodel`` takes Vt3 at each edge's source-bulk voltage. The agreement study runs at codes 0, 32 and 63 and every corner on both kits, and half its edges miss 30 mV, up to 50 mV. They are listed on the page Hand model of the VB window.
+     - In part. ``caybiastune fit`` fits Vt, beta and the body effect locally on both kits, and ``caybiastune.handmodel`` takes Vt3 at each edge's source-bulk voltage. The agreement study runs at codes 0, 32 and 63 and every corner on both kits. 21 of the 54 SKY130 edges miss 30 mV, up to 46.5 mV, and 3 of the 54 SG13G2 edges. They are listed on the page Hand model of the VB window.
    * - DR-4
      - At ff and 85 C the DAC's off switches leak into the output at code 0 and pull the tuning ratio below 10.
      - high
      - A current-steering DAC with a dump node near the output voltage, and a budget of 1 nA of off-state current at code 0.
-     - Not covered yet. It needs ``cbt_dac``, its bench and the tune bench.
+     - In part. ``cbt_dac`` steers every unit to OUT or to a dump node on both kits, and the dac bench prints the off-state current at code 0 at every corner point through the stretch row ``dac_off_current``. At ff and 85 C it is 0.0186 nA on SKY130 and 0.0184 nA on SG13G2 against the 1 nA budget (page cbt_dac). ``test_off_switches_leak_less_than_the_estimate`` probes the six off switches themselves. The tune bench comes with ``cbt_core``.
    * - DR-5
      - A single transconductor in unity feedback has no input node and sees only the error signal.
      - medium
@@ -54,7 +54,7 @@ Findings of the design review
      - A self-biased branch can rest in a zero-current state that an operating point from 0 V does not show.
      - medium
      - VB is fed by M6 from outside the cascode, and a power-up transient ramps VDD from 0.
-     - In part. M6 feeds M5 from VG in ``templates/sky130/cbt_mirror.spice.j2``, so VB has no loop through the cascode. The power-up bench is not built yet.
+     - In part. M6 feeds M5 from VG in ``templates/cells/cbt_mirror.spice.j2``, so VB has no loop through the cascode. The power-up bench ramps ``cbt_bias`` from zero at codes 0 and 63 at every corner point of both kits, and every branch ends within 0.005 mV and its output current within 0.17 % of the operating point (page cbt_bias). The branches of ``cbt_gm`` come with the power-up bench of ``cbt_core``.
    * - DR-9
      - Rejected. ``reset`` does not reload the kit deck, so a session loads each corner once.
      - none

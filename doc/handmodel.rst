@@ -32,7 +32,7 @@ The mirror runs in weak inversion at most codes, where a square law with fixed V
 Device fits
 -----------
 
-``caybiastune fit KIT`` sweeps every device geometry of the mirror netlist alone, as a diode, at tt, ss and ff and at -40, 27 and 85 C. It steps the reverse source-bulk voltage from 0 to 0.6 VDD in 50 mV steps, and it writes Vt, beta per square and the residual of each tangent on a fixed grid of current per square into ``fits/KIT.json``. Each file names the command and commit that made it.
+``caybiastune fit KIT`` sweeps every device geometry of the mirror netlist alone, as a diode, at tt, ss and ff and at -40, 27 and 85 C. It steps the reverse source-bulk voltage from 0 in 50 mV steps, to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2, and it writes Vt, beta per square and the residual of each tangent on a fixed grid of current per square into ``fits/KIT.json``. Each file names the command and commit that made it.
 
 .. list-table::
    :header-rows: 1
@@ -47,15 +47,15 @@ Device fits
      - 10 pA to 1 uA
      - 8.8 s on three cores
    * - SG13G2
-     - ``caybiastune fit sg13g2 --netlist tests/cases/sg13g2_cbt_mirror.spice``
-     - 1 nA to 10 uA
-     - 6.9 s on three cores
+     - ``caybiastune fit sg13g2``
+     - 10 pA to 0.1 uA
+     - 10.7 s on three cores
 
-``fits/sky130.json`` was made at commit 87c82f0 and ``fits/sg13g2.json`` at commit 4b376b3. SG13G2 has no cell yet, so its fits describe the test-case mirror in ``tests/cases/``. The SG13G2 grid starts at 1 nA a square, because the sg13_lv_nmos diode already carries about 0.4 nA a square with 1 mV on its gate at ff and 85 C.
+``fits/sky130.json`` was made at commit 87c82f0 and ``fits/sg13g2.json`` at commit 41a95e3. The SG13G2 mirror is built of thick-oxide sg13_hv_pmos and sg13_hv_nmos devices, and those are the devices that its fits describe. Its grid stops at 0.1 uA a square, since a 2 / 5 um sg13_hv_pmos with 0.7 V of source-bulk voltage reaches only 0.34 uA a square at ss and -40 C with its gate at VDD. Its source-bulk steps go on to 0.7 VDD, because M3 sits 0.7 V above its well at the upper edge at ss and -40 C.
 
 A few figures of the SKY130 pfet_01v8 (W = 10 um, L = 20 um, tt, 27 C) show what the fits hold. 2 I_D / gm is 94 mV at 0.68 nA a square and 114 mV at 6.8 nA a square, which are the densities of M1 at codes 0 and 63. Vt rises by 27 mV at a source-bulk voltage of 0.1 V and by about 185 mV at 0.8 V.
 
-The residual bound is 0.05 of sqrt(I_D). It is loose because of the SG13G2 nmos at its lowest densities, where the diode is not in saturation and its tangent fits worse (largest residual 0.017). Wherever the gate is above 0.15 V, the largest residual on both kits is 4.7e-4. The mirror's NMOS devices M7 and M8 do not enter the window, and the model reads only the PMOS fits.
+The residual bound is 0.05 of sqrt(I_D). It was set for the first SG13G2 fits of the thin-oxide sg13_lv_nmos, whose diode is not in saturation at its lowest densities (largest residual 0.017). The largest residual is now 4.7e-4 on SKY130 and 7.5e-4 on SG13G2. The mirror's NMOS devices M7 and M8 do not enter the window, and the model reads only the PMOS fits.
 
 Window bench
 ------------
@@ -127,7 +127,7 @@ Each table gives BSIM's own VDSAT of one M1 segment at the lower edge and of one
 Results
 ~~~~~~~
 
-The tables below are the output of ``caybiastune agreement sky130`` and ``caybiastune agreement sg13g2 --netlist tests/cases/sg13g2_cbt_mirror.spice`` at commit b8c4f30, each 3 s on three cores. Voltages are in V from the rail, differences in mV, hand minus sweep.
+The SKY130 table below is the output of ``caybiastune agreement sky130`` at commit b8c4f30, 3 s on three cores, and the SG13G2 table that of ``caybiastune agreement sg13g2``. Voltages are in V from the rail, differences in mV, hand minus sweep.
 
 SKY130, ``cells/sky130/cbt_mirror.spice``:
 
@@ -163,44 +163,46 @@ ff     85     32   0.8012       0.7759        25.3          0.0489          1.44
 ff     85     63   0.8408       0.8076        33.2          0.0504          1.5063       1.4828        23.5          0.0529
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 
-SG13G2, the test case ``tests/cases/sg13g2_cbt_mirror.spice``:
+SG13G2, ``cells/sg13g2/cbt_mirror.spice``, at commit 2edda28 in 3 s on three cores:
 
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 corner temp_c code lower_hand_v lower_sweep_v lower_diff_mv vdsat_bsim_m1_v upper_hand_v upper_sweep_v upper_diff_mv vdsat_bsim_m3_v
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
-tt     -40    0    0.3252       0.3490        -23.8         0.0798          0.5779       0.5460        31.9          0.0793
-tt     -40    32   0.3893       0.4086        -19.3         0.0865          0.6872       0.6517        35.4          0.0802
-tt     -40    63   0.4159       0.4316        -15.7         0.0920          0.7244       0.6850        39.4          0.0810
-tt     27     0    0.2706       0.3001        -29.5         0.1024          0.4272       0.3896        37.6          0.1019
-tt     27     32   0.3499       0.3730        -23.1         0.1091          0.5691       0.5301        39.0          0.1027
-tt     27     63   0.3821       0.4003        -18.2         0.1148          0.6162       0.5761        40.1          0.1035
-tt     85     0    0.2142       0.2494        -35.2         0.1219          0.2721       0.2316        40.5          0.1214
-tt     85     32   0.3072       0.3336        -26.5         0.1286          0.4443       0.4019        42.4          0.1222
-tt     85     63   0.3440       0.3649        -20.9         0.1345          0.5009       0.4580        42.9          0.1230
-ss     -40    0    0.3721       0.3963        -24.2         0.0798          0.6815       0.6498        31.7          0.0791
-ss     -40    32   0.4367       0.4561        -19.3         0.0867          0.7915       0.7552        36.3          0.0800
-ss     -40    63   0.4638       0.4791        -15.3         0.0922          0.8286       0.7884        40.2          0.0808
-ss     27     0    0.3185       0.3479        -29.4         0.1024          0.5324       0.4951        37.3          0.1017
-ss     27     32   0.3981       0.4211        -23.0         0.1094          0.6746       0.6353        39.2          0.1026
-ss     27     63   0.4307       0.4485        -17.8         0.1152          0.7218       0.6813        40.5          0.1034
-ss     85     0    0.2625       0.2966        -34.2         0.1219          0.3794       0.3377        41.7          0.1213
-ss     85     32   0.3562       0.3822        -25.9         0.1290          0.5520       0.5089        43.1          0.1221
-ss     85     63   0.3933       0.4136        -20.3         0.1350          0.6083       0.5650        43.3          0.1229
-ff     -40    0    0.2758       0.2994        -23.6         0.0798          0.4676       0.4361        31.5          0.0795
-ff     -40    32   0.3393       0.3588        -19.5         0.0863          0.5776       0.5422        35.4          0.0803
-ff     -40    63   0.3659       0.3816        -15.8         0.0916          0.6148       0.5757        39.1          0.0811
-ff     27     0    0.2204       0.2503        -29.9         0.1023          0.3152       0.2780        37.2          0.1020
-ff     27     32   0.2994       0.3227        -23.3         0.1088          0.4573       0.4188        38.5          0.1028
-ff     27     63   0.3314       0.3498        -18.4         0.1143          0.5048       0.4649        40.0          0.1036
-ff     85     0    0.1655       0.2080        -42.6         0.1218          0.1649       0.1271        37.7          0.1216
-ff     85     32   0.2557       0.2833        -27.5         0.1283          0.3310       0.2892        41.7          0.1223
-ff     85     63   0.2926       0.3140        -21.3         0.1339          0.3876       0.3450        42.6          0.1231
+tt     -40    0    0.6708       0.6762        -5.4          0.0799          1.4372       1.4173        19.9          0.0787
+tt     -40    32   0.7565       0.7470        9.5           0.0870          1.5881       1.5698        18.3          0.0797
+tt     -40    63   0.7943       0.7743        20.1          0.0928          1.6395       1.6228        16.7          0.0806
+tt     27     0    0.5791       0.5840        -4.9          0.1024          1.1600       1.1376        22.4          0.1013
+tt     27     32   0.6849       0.6735        11.4          0.1096          1.3586       1.3370        21.6          0.1022
+tt     27     63   0.7299       0.7069        23.1          0.1156          1.4241       1.4046        19.5          0.1031
+tt     85     0    0.4889       0.4916        -2.7          0.1220          0.8810       0.8587        22.4          0.1209
+tt     85     32   0.6127       0.5986        14.2          0.1293          1.1268       1.1040        22.8          0.1217
+tt     85     63   0.6649       0.6375        27.4          0.1356          1.2074       1.1857        21.6          0.1226
+ss     -40    0    0.7233       0.7276        -4.3          0.0799          1.5654       1.5459        19.5          0.0788
+ss     -40    32   0.8107       0.7993        11.4          0.0872          1.7182       none          none          none
+ss     -40    63   0.8494       0.8271        22.3          0.0931          1.7703       none          none          none
+ss     27     0    0.6304       0.6342        -3.8          0.1025          1.2854       1.2633        22.1          0.1013
+ss     27     32   0.7381       0.7249        13.2          0.1099          1.4862       1.4651        21.1          0.1023
+ss     27     63   0.7845       0.7588        25.7          0.1160          1.5531       1.5337        19.4          0.1032
+ss     85     0    0.5391       0.5406        -1.5          0.1220          1.0043       0.9819        22.4          0.1209
+ss     85     32   0.6654       0.6489        16.4          0.1296          1.2523       1.2298        22.5          0.1218
+ss     85     63   0.7191       0.6885        30.6          0.1360          1.3335       1.3127        20.8          0.1227
+ff     -40    0    0.6186       0.6249        -6.3          0.0798          1.3101       1.2900        20.0          0.0787
+ff     -40    32   0.7028       0.6947        8.0           0.0868          1.4592       1.4404        18.8          0.0797
+ff     -40    63   0.7394       0.7216        17.8          0.0924          1.5097       1.4926        17.1          0.0805
+ff     27     0    0.5276       0.5339        -6.3          0.1024          1.0363       1.0133        23.0          0.1013
+ff     27     32   0.6314       0.6223        9.1           0.1094          1.2324       1.2102        22.2          0.1022
+ff     27     63   0.6755       0.6551        20.4          0.1153          1.2975       1.2769        20.6          0.1030
+ff     85     0    0.4377       0.4426        -4.9          0.1219          0.7597       0.7366        23.0          0.1209
+ff     85     32   0.5601       0.5483        11.8          0.1291          1.0028       0.9795        23.3          0.1217
+ff     85     63   0.6109       0.5866        24.3          0.1352          1.0819       1.0601        21.8          0.1225
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
+
+At ss and -40 C the upper edge at codes 32 and 63 lies more than 0.5 V beyond VDD, past the end of the study's sweep of VB, and the table gives none for it.
 
 Misses
 ~~~~~~
 
-An edge that lies more than 30 mV from its sweep is a listed miss. SKY130 has 21 of 54 edges beyond 30 mV, the largest 46.5 mV, and the SG13G2 test case has 30 of 54, the largest 43.3 mV. The tables above give every figure. The row ``caybiastune:handmodel:agreement`` of ``signoff/pending`` stays open, and ``tests/test_window_agreement.py`` keeps the two misses at tt, 27 C as expected failures.
+An edge that lies more than 30 mV from its sweep is a listed miss. SKY130 has 21 of 54 edges beyond 30 mV, the largest 46.5 mV. SG13G2 has 3 of 54, the lower edge at code 63, ss and 85 C by 30.6 mV and the two upper edges at ss and -40 C that the sweep does not reach. The tables above give every figure. The row ``caybiastune:handmodel:agreement`` of ``signoff/pending`` stays open, and ``tests/test_window_agreement.py`` keeps the two misses at tt, 27 C as expected failures.
 
 The misses come from the model's saturation voltage. In weak inversion the 2 % knee lies near 4 UT whatever the slope factor n, while 2 I_D / gm is 2 n UT. The two agree only where n is near 2, as for M1 of the SKY130 mirror with its source on its bulk. These SKY130 cases at tt and 27 C show the parts.
 
@@ -221,7 +223,7 @@ The misses come from the model's saturation voltage. In weak inversion the 2 % k
      - 33.9 mV
      - M1 moves toward moderate inversion, where 2 I_D / gm (119 mV) grows faster than the knee (95 mV), which gives 23.5 mV. M3's VGS in the diode fit lies 10.4 mV above its VGS at the edge.
 
-On SKY130 the lower edge binds, and there the model reads high, so the window bench understates the margin by up to 34 mV. The upper edge lies 460 mV or more away. On the SG13G2 test case the upper edge reads 32 to 43 mV high, which overstates the upper margin, and at code 0 and 85 C the lower edge reads 34 to 43 mV low. The SG13G2 mirror, where the upper edge binds at the top code, must keep that much more reserve until the model is refined.
+On SKY130 the lower edge binds, and there the model reads high, so the window bench understates the margin by up to 34 mV. The upper edge lies 460 mV or more away. On SG13G2 the lower edge binds as well, and the model reads it 1.5 to 6.3 mV low at code 0, where the margin is smallest, so the window bench overstates that margin by at most 6.3 mV. At codes 32 and 63 it reads high by 8 to 31 mV. The upper edge reads 17 to 23 mV high, and in the window bench it lies 240 mV or more from VB. The first SG13G2 test case, built of thin-oxide devices, missed at 30 of 54 edges. This study does not say why the thick-oxide mirror agrees so much better.
 
 Faults
 ------

@@ -6,9 +6,9 @@ caybiastune sizes, trims and proves a tunable nanoamp bias cell and the triode t
 
 | cell | contents | state in this tree |
 |---|---|---|
-| `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | SKY130 netlist, layout, mirror, match and window benches |
-| `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches | not built yet |
-| `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | not built yet |
+| `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | netlists of both kits, SKY130 layout, mirror, match and window benches |
+| `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches, dump node | netlists of both kits, dac bench |
+| `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | netlists of both kits, power-up bench |
 | `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | not built yet |
 | `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | not built yet |
 
@@ -38,11 +38,11 @@ Then two commands cover everything.
 | command | what it does |
 |---|---|
 | `make` | renders every netlist from its template and design file into `build/`, and draws every layout with Magic into `build/` |
-| `make test` | runs the tests, then `signoff run signoff/cbt_sky130.toml` |
+| `make test` | runs the tests, then `signoff run` for SKY130 and for SG13G2 |
 
 `caybiastune matching sky130` fits the mismatch constants of the mirror's unit device, predicts the spread of the mirror's copy error, and holds it against 40 samples of the match bench and against the sizing rule. It takes about a minute on one core, and `doc/cbt_mirror.rst` shows its output.
 
-`caybiastune fit KIT [--netlist PATH]` sweeps each device size of the mirror netlist as a lone diode at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD. At each current density of the kit's grid it fits VGS, Vt, beta per square and the residual of the fit, and writes them to `fits/KIT.json` with the command and commit that made them. The hand model reads that file. A kit takes under ten seconds, with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another, so for SG13G2, which has no cell yet, you run `caybiastune fit sg13g2 --netlist tests/cases/sg13g2_cbt_mirror.spice`. A failed sweep or a fit outside its bound stops the command with the kit, corner, temperature and device, and leaves the old file in place.
+`caybiastune fit KIT [--netlist PATH]` sweeps each device size of the mirror netlist as a lone diode at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2. At each current density of the kit's grid it fits VGS, Vt, beta per square and the residual of the fit, and writes them to `fits/KIT.json` with the command and commit that made them. The hand model reads that file. A kit takes about ten seconds, with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another. A failed sweep or a fit outside its bound stops the command with the kit, corner, temperature and device, and leaves the old file in place.
 
 `caybiastune agreement KIT [--netlist PATH]` finds the edges of the VB window by sweeps of the mirror and of lone devices, at codes 0, 32 and 63 and every corner and temperature, and holds the hand model's edges against them. It prints a table with BSIM's own VDSAT beside each edge and lists every edge that misses by more than 30 mV. It takes a few seconds a kit. `doc/handmodel.rst` describes the hand model, the fits, the window bench and the study.
 
@@ -52,7 +52,9 @@ After you change `design/<kit>.toml` or a template, run `make update` to render 
 
 `signoff run signoff/cbt_<kit>.toml` is the sign-off. It runs DRC, LVS and extraction, simulates every bench on the extracted netlists at the locked corners and temperatures, and compares the specification table with the locked copy. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason. That file lists every row, cell and fault that is not built or not met yet, and no release is cut while it holds a row.
 
-The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change.
+The SG13G2 cells have no layout in this release, so their sign-off simulates the schematics, and each row of the specification stays open until the layouts come. The same holds on SKY130 for `cbt_dac` and `cbt_bias`, which are not laid out yet.
+
+The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds three stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA, and `powerup_nodes` and `powerup_current` show that the bias cell reaches its operating point from zero.
 
 ## Layout of the tree
 
@@ -60,7 +62,7 @@ The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the l
 |---|---|
 | `caybiastune/` | the Python package: kits, design files, netlist rendering, layout writer, device fits, hand model, bench post scripts |
 | `design/` | sizes of each kit, the input of every netlist and layout |
-| `templates/` | jinja2 templates, one per cell per kit, and the bench templates |
+| `templates/` | jinja2 templates, one per cell per kit in `templates/<kit>/`, the cell bodies that they extend in `templates/cells/`, and the bench templates in `templates/benches/` |
 | `cells/<kit>/` | rendered cell netlists, committed |
 | `fits/` | device fits of each kit, written by `caybiastune fit` |
 | `benches/<kit>/` | rendered bench decks, committed |
