@@ -53,6 +53,21 @@ def read_blocks(path, columns):
     return blocks
 
 
+def single_sweep(path, columns, bench):
+    """The rows of the one DC sweep that a bench writes."""
+    blocks = read_blocks(path, columns)
+    if len(blocks) != 1:
+        raise FigureError(f"{path}: {len(blocks)} sweeps, where the {bench} bench writes one")
+    return blocks[0]
+
+
+def code_of(path, code, seen):
+    """A swept code as a whole number, which must be in range and new."""
+    if code != int(code) or not 0 <= code < CODES or int(code) in seen:
+        raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+    return int(code)
+
+
 def require_codes(path, found, what):
     """Fail unless found holds every code."""
     if missing := sorted(set(range(CODES)) - set(found)):
@@ -162,16 +177,12 @@ def mirror(folder):
 
 def match_points(path):
     """{code: (input current, output current)} from the match bench, one operating point a code."""
-    blocks = read_blocks(path, MATCH_COLUMNS)
-    if len(blocks) != 1:
-        raise FigureError(f"{path}: {len(blocks)} sweeps, where the match bench writes one")
     points = {}
-    for code, output, current in blocks[0]:
-        if code != int(code) or not 0 <= code < CODES or int(code) in points:
-            raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+    for code, output, current in single_sweep(path, MATCH_COLUMNS, "match"):
+        code = code_of(path, code, points)
         if current <= 0:
-            raise FigureError(f"{path}: code {code:g} has an input current of {current:g} A, which must be above zero")
-        points[int(code)] = (current, output)
+            raise FigureError(f"{path}: code {code} has an input current of {current:g} A, which must be above zero")
+        points[code] = (current, output)
     require_codes(path, points, "point")
     return points
 
@@ -193,23 +204,20 @@ def match(folder):
 
 def dac_points(path):
     """(unit current, offset units, {code: output current}) from the dac bench."""
-    blocks = read_blocks(path, DAC_COLUMNS)
-    if len(blocks) != 1:
-        raise FigureError(f"{path}: {len(blocks)} sweeps, where the dac bench writes one")
-    units = {row[2] for row in blocks[0]}
-    offsets = {row[3] for row in blocks[0]}
+    rows = single_sweep(path, DAC_COLUMNS, "dac")
+    units = {row[2] for row in rows}
+    offsets = {row[3] for row in rows}
     if len(units) != 1 or len(offsets) != 1:
         raise FigureError(f"{path}: the unit current and the offset units must be the same at every code")
     unit, offset = units.pop(), offsets.pop()
     if unit <= 0 or offset != int(offset) or offset < 1:
         raise FigureError(f"{path}: a unit current of {unit:g} A and {offset:g} offset units can't make a DAC")
     currents = {}
-    for code, output, _, _ in blocks[0]:
-        if code != int(code) or not 0 <= code < CODES or int(code) in currents:
-            raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+    for code, output, _, _ in rows:
+        code = code_of(path, code, currents)
         if output <= 0:
-            raise FigureError(f"{path}: code {code:g} has an output current of {output:g} A, which must be above zero")
-        currents[int(code)] = output
+            raise FigureError(f"{path}: code {code} has an output current of {output:g} A, which must be above zero")
+        currents[code] = output
     require_codes(path, currents, "point")
     return unit, int(offset), currents
 

@@ -6,23 +6,19 @@ import sys
 from pathlib import Path
 
 from . import devices, handmodel, kits, matching, ngspice
-from .figures import CODES, FigureError, read_blocks, require_codes
+from .figures import FigureError, code_of, require_codes, single_sweep
 
 COLUMNS = ["v-sweep", "input", "gate", "bias"]
 
 
 def window_points(path):
     """{code: (input current, VG, VB)} from the window bench, voltages from the rail."""
-    blocks = read_blocks(path, COLUMNS)
-    if len(blocks) != 1:
-        raise FigureError(f"{path}: {len(blocks)} sweeps, where the window bench writes one")
     points = {}
-    for code, current, gate, bias in blocks[0]:
-        if code != int(code) or not 0 <= code < CODES or int(code) in points:
-            raise FigureError(f"{path}: code {code:g} is out of range or repeated")
+    for code, current, gate, bias in single_sweep(path, COLUMNS, "window"):
+        code = code_of(path, code, points)
         if current <= 0:
-            raise FigureError(f"{path}: code {code:g} has an input current of {current:g} A, which must be above zero")
-        points[int(code)] = (current, gate, bias)
+            raise FigureError(f"{path}: code {code} has an input current of {current:g} A, which must be above zero")
+        points[code] = (current, gate, bias)
     require_codes(path, points, "point")
     return points
 
