@@ -96,8 +96,9 @@ KITS = {
         name="sg13g2",
         signoff_kit="ihp-sg13g2",
         # The bias devices are the thick-oxide ones. At the mirror's nanoamps a thin-oxide sg13_lv_pmos
-        # loses about 0.3 pA per um2 of gate to tunnelling, 4 % of 2 nA for the first mirror, and an
-        # sg13_lv_nmos diode sits below saturation at ff and 85 C. The thin-oxide devices switch.
+        # loses about 0.3 pA per um2 of gate to tunnelling, about 4 % of 2 nA on the 420 um2 of gate that a
+        # thin-oxide mirror had on its gate line, and an sg13_lv_nmos diode sits below saturation at ff and
+        # 85 C. The thin-oxide devices switch.
         nfet="sg13_hv_nmos",
         pfet="sg13_hv_pmos",
         switch_nfet="sg13_lv_nmos",

@@ -95,7 +95,7 @@ At codes 0 and 63 the bench writes the operating point at full supply and the st
    * - ``operating_error_pct``
      - largest 100 abs(I_op / (I_u (N0 + code)) - 1) of the output current at the operating point, which shows that the operating point itself carries the tuning current
 
-An operating point with no output current stops the post script with an error, since then nothing can be compared with it. The sign-off runs the bench through two stretch rows of the project's own, ``powerup_nodes`` with a bar of 1 mV and ``powerup_current`` with a bar of 1 %, at every corner point. They gate nothing. The bench relies on the sign-off's ``abstol = 1e-16`` and ``reltol = 1e-5``. With ngspice's default tolerances the output current at the end of the ramp read 10 % off its operating point at code 0, tt and 27 C on SKY130, while every node agreed within 0.1 mV.
+An operating point with no output current stops the post script with an error, since then nothing can be compared with it. The sign-off runs the bench through three stretch rows of the project's own at every corner point, ``powerup_nodes`` with a bar of 1 mV, ``powerup_current`` with a bar of 1 % and ``powerup_operating`` with a bar of 5 %. They gate nothing. The third is there because a cell that rested with no current both at its operating point and after the ramp would meet the first two. The run at commit 2edda28 below came before ``powerup_operating`` was added, and its post script already printed the figure. The bench relies on the sign-off's ``abstol = 1e-16`` and ``reltol = 1e-5``. With ngspice's default tolerances the output current at the end of the ramp read 10 % off its operating point at code 0, tt and 27 C on SKY130, while every node agreed within 0.1 mV.
 
 Results
 -------

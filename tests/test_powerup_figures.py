@@ -108,3 +108,16 @@ def test_garbled_line_fails(tmp_path, line, message):
     print(f"checking a powerup.txt that ends in {line!r}")
     with pytest.raises(figures.FigureError, match=message):
         figures.powerup(write(tmp_path, extra=[line]))
+
+
+def test_tiny_current_in_both_phases_reads_as_operating_error(tmp_path):
+    print("checking a bias cell that rests near zero current both at its operating point and after the ramp")
+    folder = write(tmp_path)
+    path = folder / "powerup.txt"
+    text = path.read_text()
+    for code in figures.POWERUP_CODES:
+        text = text.replace(f"output = {-0.5e-9 * (5 + code) * 1.01:.10e}", "output = -1.0000000000e-15")
+    path.write_text(text)
+    found = values(folder)
+    assert float(found["current_error_pct"]) == 0
+    assert float(found["operating_error_pct"]) == pytest.approx(100, abs=0.01)

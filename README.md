@@ -54,7 +54,7 @@ After you change `design/<kit>.toml` or a template, run `make update` to render 
 
 The SG13G2 cells have no layout in this release, so their sign-off simulates the schematics, and each row of the specification stays open until the layouts come. The same holds on SKY130 for `cbt_dac` and `cbt_bias`, which are not laid out yet.
 
-The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds three stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA, and `powerup_nodes` and `powerup_current` show that the bias cell reaches its operating point from zero.
+The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds four stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the bias cell reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current.
 
 ## Layout of the tree
 
