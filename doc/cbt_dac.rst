@@ -12,7 +12,7 @@ Circuit
 
 Bit k steers a group of 2^k unit sources. Each group sinks through a pair of NMOS switches, one to OUT and one to the dump node DUMP, whose gates an inverter drives from D_k in opposite senses. A unit therefore conducts at every code, either from OUT or from DUMP, and no unit node ever falls to ground. A PMOS diode holds DUMP near the voltage of OUT, so a switch that is off sees a few tens of millivolts across it and a gate about a volt below its source. A DAC that switched its units off would instead leave each off switch with its full drain voltage and its gate at its source. Six such switches leak more than 1 nA into the output at ff and 85 C, enough to pull the tuning ratio below 10 (DR-4).
 
-The offset group sinks through a switch whose gate is on VDD, so that its units see the same drain voltage as the units of the binary groups. One more unit, the keep-alive group, always sinks from DUMP through a switch on VDD. Without it the dump diode carries no current at code 63, DUMP floats, and a DC sweep of the DAC at ss and -40 C on SG13G2 found a false solution with 262 nA flowing out of the output.
+The offset group sinks through a switch whose gate is on VDD, so that its units see the same drain voltage as the units of the binary groups. One more unit, the keep-alive group, always sinks from DUMP through a switch on VDD. Without it the dump diode carries no current at code 63 and DUMP floats. A DC sweep of the first SG13G2 DAC, which had no keep-alive unit, found a false solution at code 63, ss and -40 C, with 262 nA flowing out of the output.
 
 Every unit source and reference unit is its own instance of a kit device. A unit of SKY130 is a stack of two segments, and the netlist writes each segment as a device.
 

@@ -228,7 +228,7 @@ On SKY130 the lower edge binds, and there the model reads high, so the window be
 Faults
 ------
 
-Two faults of the specification guard the window. Each is a patch in ``tests/faults/`` that signoff applies to a copy of the project.
+Two faults of the specification guard the window. Each is a patch in ``tests/faults/`` that signoff applies to a copy of the project. ``m3_halved`` runs on both kits, with a patch of each kit's design file.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +240,12 @@ Two faults of the specification guard the window. Each is a patch in ``tests/fau
    * - ``sqrt_ratio_inverted``
      - the lower edge takes sqrt(b3/b1)
      - caught. The hand-model test with b1 different from b3 fails.
-   * - ``m3_halved``
+   * - ``m3_halved``, SKY130
      - the cascodes drawn at 4 um in place of 8 um
      - a listed miss. ``vb_window`` stays met at 50.5 mV.
+   * - ``m3_halved``, SG13G2
+     - the cascodes drawn at 2 um in place of 4 um
+     - caught. ``vb_window/schematic`` falls from 60.3 mV to 39.0 mV at ss and -40 C, in the sign-off run at commit 2edda28.
 
 Halving M3 doubles its current density, so VGS3 and with it the lower edge rise by about n UT ln 2, while VB and VG do not move. DR-7 gives the shift as (sqrt(2) - 1) sqrt(b1/b3) (VG - Vt1), 34.1 mV at code 0, ss and -40 C with the fitted values there, and the hand model itself, evaluated with ``caybiastune.handmodel.window`` at the schematic's VG, moves the lower edge by 28.6 mV at that point. In the sign-off run at commit b8c4f30 the smallest margin fell from 82.5 mV (ss, -40 C, code 17) to 50.5 mV (ss, -40 C, code 29), a rise of about 32 mV. The design's reserve over the 50 mV limit is 32.5 mV, which is larger, so the row stays met by 0.5 mV and the fault is a listed miss in ``signoff/pending``.
 
