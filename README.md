@@ -67,5 +67,5 @@ The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the l
 | `fits/` | device fits of each kit, written by `caybiastune fit` |
 | `benches/<kit>/` | rendered bench decks, committed |
 | `signoff/` | sign-off configurations, the locked limits and the open items |
-| `tests/` | short tests, with project-written inputs in `tests/cases/` |
+| `tests/` | short tests, and the planted faults of the sign-off in `tests/faults/` |
 | `doc/` | cell pages and the design review table |
