@@ -11,14 +11,20 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = kits.kit("sky130")
 
 
-def run_bench(folder, corner="tt", temp=27, extra=()):
-    """The dac bench's figures from the committed SKY130 cells, with extra bench cards before the control block."""
+def dac_deck(corner, temp, extra=(), control=None):
+    """The committed SKY130 dac bench with its cells, extra cards before the control block, and its own
+    control block where one is given."""
     cells = [(ROOT / "cells" / "sky130" / f"{name}.spice").read_text() for name in ("cbt_dac", "cbt_mirror")]
     body = matching.bench_body(ROOT / "benches" / "sky130" / "dac.sp")
     start = body.index(".control")
-    deck = "\n".join([f"* dac bench at {corner}, {temp} C", *KIT.model_lines(corner), f".option {matching.SPICE_OPTIONS}",
-                      f".temp {temp}", *cells, *body[:start], *extra, *body[start:], ".end"]) + "\n"
-    ngspice.run(deck, folder, ["dac.dat"], KIT)
+    ending = body[start:] if control is None else [".control", *control, ".endc"]
+    return "\n".join([f"* dac bench at {corner}, {temp} C", *KIT.model_lines(corner), f".option {matching.SPICE_OPTIONS}",
+                      f".temp {temp}", *cells, *body[:start], *extra, *ending, ".end"]) + "\n"
+
+
+def run_bench(folder, corner="tt", temp=27, extra=()):
+    """The dac bench's figures and points from the committed SKY130 cells."""
+    ngspice.run(dac_deck(corner, temp, extra), folder, ["dac.dat"], KIT)
     return dict(line.split(" = ") for line in figures.dac(folder) if " = " in line), figures.dac_points(folder / "dac.dat")
 
 
@@ -52,11 +58,7 @@ def test_off_switches_leak_less_than_the_estimate(tmp_path):
     print("running the SKY130 dac bench at ff, 85 C and probing the output switches at code 0")
     figures_found, _ = run_bench(tmp_path / "bench", "ff", 85)
     probes = " ".join(f"@m.xdac.xso{bit}.msky130_fd_pr__nfet_01v8[id]" for bit in range(6))
-    cells = [(ROOT / "cells" / "sky130" / f"{name}.spice").read_text() for name in ("cbt_dac", "cbt_mirror")]
-    body = matching.bench_body(ROOT / "benches" / "sky130" / "dac.sp")
-    start = body.index(".control")
-    deck = "\n".join(["* output switches at code 0", *KIT.model_lines("ff"), f".option {matching.SPICE_OPTIONS}", ".temp 85",
-                      *cells, *body[:start], ".control", "op", f"print {probes} > switches.txt", ".endc", ".end"]) + "\n"
+    deck = dac_deck("ff", 85, control=["op", f"print {probes} > switches.txt"])
     ngspice.run(deck, tmp_path / "switches", ["switches.txt"], KIT)
     text = (tmp_path / "switches" / "switches.txt").read_text()
     currents = [abs(float(value)) for value in re.findall(r"=\s*(\S+)", text)]
