@@ -9,7 +9,8 @@ import time
 from pathlib import Path
 
 from . import design as designs
-from . import devices, kits, ngspice
+from . import devices, kits, knee, ngspice
+from .knee import crossing
 
 # Points of the study
 CORNERS = ("tt", "ss", "ff")
@@ -19,16 +20,14 @@ CODES = (0, 32, 63)
 # Largest distance between a hand edge and a sweep edge, in mV
 TOLERANCE_MV = 30.0
 
-# Share of the current below the saturation line at a device's saturation voltage
-SATURATION_LOSS = 0.02
-
 # Steps of the lone-device sweep and of the VB sweep, in V
 DEVICE_STEP_V = 0.001
 VB_STEP_V = 0.002
 
 # Reach of the VB sweep past the rail
-# The upper edge of the SKY130 mirror can lie beyond the rail, and a gate below ground is fine in simulation.
-VB_BEYOND_RAIL_V = 0.5
+# The upper edge can lie beyond the rail, up to 1.75 V from it on SG13G2 at ss and -40 C, and a gate below
+# ground is fine in simulation (DR-20).
+VB_BEYOND_RAIL_V = 0.8
 
 # Saturation voltage that places the first lone-device sweep of each edge
 FIRST_GUESS_V = 0.1
@@ -101,58 +100,18 @@ class Row:
 
 def interpolate(xs, ys, x):
     """ys at x, on the straight line between the two points that bracket it."""
-    if len(xs) < 2 or not xs[0] <= x <= xs[-1]:
-        raise AgreementError(f"{x:g} V lies outside the sweep")
-    for index in range(1, len(xs)):
-        if xs[index] >= x:
-            low, high = index - 1, index
-            break
-    share = (x - xs[low]) / (xs[high] - xs[low])
-    return ys[low] + share * (ys[high] - ys[low])
-
-
-def crossing(xs, ys, level, rising):
-    """The first x at which ys passes level in the given sense, interpolated, or None where it never does."""
-    for index in range(1, len(xs)):
-        before, after = ys[index - 1] - level, ys[index] - level
-        if (before < 0 <= after) if rising else (before > 0 >= after):
-            return xs[index - 1] + (xs[index] - xs[index - 1]) * before / (before - after)
-    return None
-
-
-def saturation_voltage(vds, current, vdd, loss=SATURATION_LOSS):
-    """The VDS below which the current lies more than loss under its saturation line, or None.
-
-    The line runs through the current at VDD/2 and at VDD/3, so that the output conductance is not read as
-    a missing saturation. None means that the current is within loss of the line from the first point on.
-    """
-    if len(vds) != len(current) or len(vds) < 3:
-        raise AgreementError(f"a device sweep needs matching VDS and current points, found {len(vds)} and {len(current)}")
-    if any(high <= low for low, high in zip(vds, vds[1:])):
-        raise AgreementError("the VDS of a device sweep must rise at every point")
-    far, near = vdd / 2, vdd / 3
-    if vds[-1] < far - 1e-9:
-        raise AgreementError(f"a device sweep must reach VDD/2 = {far:g} V, it stops at {vds[-1]:g} V")
-
-    # Draw the saturation line
-    far_current = interpolate(vds, current, min(far, vds[-1]))
-    near_current = interpolate(vds, current, near)
-    slope = (far_current - near_current) / (far - near)
-    if not near_current > 0:
-        raise AgreementError(f"a device sweep carries {near_current:g} A at VDD/3, where a current is needed")
-
-    # Find where the shortfall first falls to the loss
-    shortfall = [1 - value / (near_current + slope * (voltage - near)) for voltage, value in zip(vds, current)]
-    return crossing(vds, shortfall, loss, rising=False)
+    try:
+        return knee.interpolate(xs, ys, x)
+    except knee.KneeError as error:
+        raise AgreementError(str(error)) from None
 
 
 def lone_saturation(vds, current, vdd, where):
-    """saturation_voltage of one lone-device sweep, which must have one."""
-    found = saturation_voltage(vds, current, vdd)
-    if found is None:
-        raise AgreementError(f"{where}: the current lies within {100 * SATURATION_LOSS:g} % of its line from 0 V, "
-                             "so the device has no saturation voltage")
-    return found
+    """The knee of one lone-device sweep, which must have one."""
+    try:
+        return knee.knee(vds, current, vdd)
+    except knee.KneeError as error:
+        raise AgreementError(f"{where}: {error}") from None
 
 
 def bias_of(sweep, role, vb):

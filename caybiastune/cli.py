@@ -18,7 +18,7 @@ def main(argv=None):
     edges = commands.add_parser("agreement", help="find the edges of the VB window by sweeps of the mirror and hold the "
                                                   "hand model against them")
     agreement.add_arguments(edges)
-    sweep = commands.add_parser("fit", help="sweep the mirror's devices and fit Vt, beta and the body effect into fits/KIT.json")
+    sweep = commands.add_parser("fit", help="fit the mirror's devices on their saturation knees, and the triode pair, into fits/KIT.json")
     sweep.add_argument("kit")
     sweep.add_argument("--netlist", help="mirror netlist whose devices are fitted (default: cells/KIT/cbt_mirror.spice)")
     arguments = parser.parse_args(argv)

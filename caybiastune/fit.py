@@ -13,13 +13,16 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import devices, kits, ngspice
+from . import devices, kits, knee, ngspice
 
 # Temperatures of the specification
 TEMPERATURES = (-40, 27, 85)
 
-# Gate sweep step in V, from 0 to VDD
+# Gate sweep step in V, and its start below zero
+# The sweep starts at -0.3 V because the thin-oxide sg13_lv_nmos carries more than the grid's lowest density
+# at VGS = 0 at ff and 27 C.
 GATE_STEP = 0.001
+GATE_START = -0.3
 
 # Reverse source-bulk bias, from 0 to this share of VDD in steps of VSB_STEP V
 VSB_STEP = 0.05
@@ -45,8 +48,21 @@ GMIN = 1e-15
 DIGITS = 6
 RESIDUAL_DIGITS = 3
 
+# Drain-source step of the knee sweeps in V, from 0 to VDD/2
+DRAIN_STEP = 0.001
+
+# Gate step about VCM that gives dI_D/dVGS of a triode device, and the drain step of its sweep, in V
+TRIODE_GATE_STEP = 0.002
+TRIODE_DRAIN_STEP = 0.00025
+
 # Tables of each device, temperature and corner, indexed [vsb][density]
-TABLES = ("vgs_v", "vt_v", "beta_a_per_v2", "residual")
+# vdssat_v is the 2 % knee, and vt_v and beta_a_per_v2 stand on it. two_id_over_gm_v and residual come from
+# the tangent of sqrt(I_D), which the matching prediction reads for gm/I_D.
+TABLES = ("vgs_v", "vdssat_v", "vt_v", "beta_a_per_v2", "two_id_over_gm_v", "residual")
+TANGENT_TABLES = ("vgs_v", "two_id_over_gm_v", "residual")
+
+# Tables of each triode device, temperature and corner, indexed [vds]
+TRIODE_TABLES = ("id_a_per_square", "beta_a_per_v2", "vt_v")
 
 
 class FitError(ValueError):
@@ -59,6 +75,27 @@ def label(kit, corner, temp, geometry):
     return f"{kit.name} {corner}, {temp} C, {model} W={w:g} um L={l:g} um"
 
 
+def is_pmos(kit, model):
+    """Whether a kit device is a PMOS."""
+    return model in (kit.pfet, kit.switch_pfet)
+
+
+def fitted_geometries(kit, netlist, root, where):
+    """Sorted (model, w, l) of every device of the mirror netlist, and of the DAC's devices of the kit's
+    dac_fitted_models, sizes in um."""
+    found = set(devices.geometries(netlist, kit, where))
+    if kit.dac_fitted_models:
+        path = Path(root, "cells", kit.name, "cbt_dac.spice")
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise FitError(f"{path}: can't be read: {error}") from None
+        microns_per_unit = 1e6 if kit.length_scale == "u" else 1.0
+        dac = devices.transistors(text, kit.dac_fitted_models, microns_per_unit, str(path), name="cbt_dac")[1]
+        found |= {(device.model, device.w, device.l) for device in dac}
+    return sorted(found)
+
+
 def source_bulk_steps(kit):
     """Reverse source-bulk biases in V, from 0 to the kit's share of VDD."""
     count = int(kit.fit_vsb_share * kit.vdd / VSB_STEP + 1e-9)
@@ -66,9 +103,9 @@ def source_bulk_steps(kit):
 
 
 def gate_steps(kit, step=GATE_STEP):
-    """Gate-source voltages of a sweep in V, from 0 to VDD."""
-    count = round(kit.vdd / step)
-    return [round(index * step, 9) for index in range(count + 1)]
+    """Gate-source voltages of a sweep in V, from GATE_START to VDD."""
+    count = round((kit.vdd - GATE_START) / step)
+    return [round(GATE_START + index * step, 9) for index in range(count + 1)]
 
 
 def output_name(temp, index):
@@ -79,23 +116,24 @@ def output_name(temp, index):
 def sweep_deck(kit, corner, geometries, temps=TEMPERATURES, step=GATE_STEP):
     """One corner's deck, and its sweeps as (output name, temperature, geometry) in run order.
 
-    Each device is a lone diode with its own gate drive and ammeter, and all share one body source. A
-    sweep drives one device while the others sit at zero bias.
+    Each device is a lone device with its drain at VDD/2, the far end of the knee's saturation line, its own
+    gate drive and ammeter, and all share one body source. A sweep drives one device while the others sit
+    at zero gate bias.
     """
     vsbs = source_bulk_steps(kit)
-    lines = [f"* device fit sweeps of {kit.name} at {corner}", *kit.model_lines(corner), f".option gmin={GMIN:g}",
-             f"Vdd vdd 0 {kit.vdd}", "Vbody body 0 0"]
+    lines = [f"* device fit sweeps of {kit.name} at {corner}", *kit.model_lines(corner, thin_oxide=True), f".option gmin={GMIN:g}",
+             f"Vdd vdd 0 {kit.vdd}", f"Vhalf half 0 {kit.vdd / 2}", "Vbody body 0 0"]
     for index, (model, w, l) in enumerate(geometries, 1):
         size = f"W={kit.size(w)} L={kit.size(l)}"
         lines.append(f"Vdrive{index} drive{index} 0 0")
 
-        # Hang a PMOS diode from VDD with its bulk VSB above, or an NMOS diode from 0 with its bulk VSB below
-        if model == kit.pfet:
-            lines += [f"Egate{index} feed{index} 0 vdd drive{index} 1", f"Vmeter{index} gate{index} feed{index} 0",
-                      f"Ebulk{index} bulk{index} body vdd 0 1", f"X{index} gate{index} gate{index} vdd bulk{index} {model} {size}"]
+        # Hang a PMOS from VDD with its bulk VSB above, or an NMOS from 0 with its bulk VSB below
+        if is_pmos(kit, model):
+            lines += [f"Egate{index} gate{index} 0 vdd drive{index} 1", f"Vmeter{index} leg{index} half 0",
+                      f"Ebulk{index} bulk{index} body vdd 0 1", f"X{index} leg{index} gate{index} vdd bulk{index} {model} {size}"]
         else:
-            lines += [f"Egate{index} feed{index} 0 drive{index} 0 1", f"Vmeter{index} feed{index} gate{index} 0",
-                      f"Ebulk{index} bulk{index} 0 0 body 1", f"X{index} gate{index} gate{index} 0 bulk{index} {model} {size}"]
+            lines += [f"Egate{index} gate{index} 0 drive{index} 0 1", f"Vmeter{index} half leg{index} 0",
+                      f"Ebulk{index} bulk{index} 0 0 body 1", f"X{index} leg{index} gate{index} 0 bulk{index} {model} {size}"]
 
     # Sweep each device over gate and body at each temperature
     # Every plot is destroyed after it is written, so that a sweep that makes none writes no file.
@@ -106,7 +144,7 @@ def sweep_deck(kit, corner, geometries, temps=TEMPERATURES, step=GATE_STEP):
         for index, geometry in enumerate(geometries, 1):
             name = output_name(temp, index)
             sweeps.append((name, temp, geometry))
-            lines += [f"dc vdrive{index} 0 {kit.vdd} {step} vbody 0 {vsbs[-1]} {VSB_STEP}",
+            lines += [f"dc vdrive{index} {GATE_START} {kit.vdd} {step} vbody 0 {vsbs[-1]} {VSB_STEP}",
                       f"wrdata {name} v(drive{index}) v(body) i(vmeter{index})", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", sweeps
@@ -222,43 +260,272 @@ def rounded(value, digits=DIGITS):
     return float(f"{value:.{digits}g}")
 
 
-def fit_sweep(gates, currents, vsbs, densities, squares, where, bound=RESIDUAL_BOUND):
-    """{table: rows [vsb][density]} of one device at one temperature, beta per square."""
-    tables = {name: [] for name in TABLES}
+def gate_at(gates, currents, target, start=0):
+    """The VGS at which a rising sweep carries the target current, interpolated in log current."""
+    if not currents[start] <= target <= currents[-1]:
+        raise FitError(f"the current {target:.4g} A is outside the steadily rising sweep, "
+                       f"{currents[start]:.4g} A to {currents[-1]:.4g} A")
+    index = max(bisect.bisect_left(currents, target, start), start + 1)
+    low, high = math.log(currents[index - 1]), math.log(currents[index])
+    return gates[index - 1] + (gates[index] - gates[index - 1]) * (math.log(target) - low) / (high - low)
+
+
+def tangent_sweep(gates, currents, vsbs, densities, squares, where, bound=RESIDUAL_BOUND):
+    """{table: rows [vsb][density]} of the gate sweeps of one device at one temperature.
+
+    vgs_v is the device's VGS at each density with its drain at VDD/2. two_id_over_gm_v and residual come
+    from the tangent.
+    """
+    tables = {name: [] for name in TANGENT_TABLES}
     for vsb, sweep in zip(vsbs, currents):
         start = rising_start(sweep)
-        rows = {name: [] for name in TABLES}
+        rows = {name: [] for name in TANGENT_TABLES}
         for density in densities:
             try:
-                vgs, vt, beta, residual = tangent(gates, sweep, density * squares, start)
+                _, vt, _, residual = tangent(gates, sweep, density * squares, start)
                 if residual > bound:
                     raise FitError(f"residual {residual:.3g} is over the bound {bound:g}")
+                vgs = gate_at(gates, sweep, density * squares, start)
             except FitError as error:
                 raise FitError(f"{where}, VSB {vsb:g} V, {density:.4g} A per square: {error}") from None
-            rows["vgs_v"].append(rounded(vgs))
-            rows["vt_v"].append(rounded(vt))
-            rows["beta_a_per_v2"].append(rounded(beta / squares))
+            rows["vgs_v"].append(vgs)
+            rows["two_id_over_gm_v"].append(rounded(vgs - vt))
             rows["residual"].append(rounded(residual, RESIDUAL_DIGITS))
-        for name in TABLES:
+        for name in TANGENT_TABLES:
             tables[name].append(rows[name])
     return tables
 
 
-def fit_corner(kit, corner, geometries, folder, temps=TEMPERATURES, step=GATE_STEP, bound=RESIDUAL_BOUND):
-    """{geometry: {temp: tables}} of one corner."""
-    began = time.monotonic()
-    print(f"fit: {kit.name} {corner}: sweeping {len(geometries)} devices at {', '.join(map(str, temps))} C", flush=True)
-    sweeps = run_corner(kit, corner, geometries, folder, temps, step)
-    swept = time.monotonic()
+def drain_steps(kit, step=DRAIN_STEP):
+    """Drain-source voltages of a knee sweep in V, from 0 to VDD/2."""
+    count = round(kit.vdd / 2 / step)
+    return [round(index * step, 9) for index in range(count + 1)]
 
-    # Fit every sweep
+
+def knee_name(temp, step):
+    """The wrdata file of one temperature and source-bulk step of a knee run."""
+    return f"knee_{'m' if temp < 0 else ''}{abs(temp)}_{step}.dat"
+
+
+def knee_deck(kit, corner, geometry, gate_tables, temps, step=DRAIN_STEP):
+    """One device's knee deck, and its sweeps as (output name, temperature, source-bulk step) in run order.
+
+    The deck holds one lone device a density, all on one drain source. For each temperature and source-bulk
+    step it sets each gate to the device's VGS at that density and sweeps VDS from 0 to VDD/2.
+    gate_tables[temp] is the vgs_v table of that temperature, [vsb][density].
+    """
+    model, w, l = geometry
+    vsbs = source_bulk_steps(kit)
+    count = len(gate_tables[temps[0]][0])
+    size = f"W={kit.size(w)} L={kit.size(l)}"
+    lines = [f"* knee sweeps of {model} W={w:g} L={l:g} at {corner}", *kit.model_lines(corner, thin_oxide=True), f".option gmin={GMIN:g}"]
+
+    # Hang PMOS devices from VDD and NMOS devices from 0, the bulk VSB beyond the source
+    if is_pmos(kit, model):
+        lines += [f"Vrail rail 0 {kit.vdd}", "Vdrain rail drain 0", "Vbulk bulk rail 0"]
+        lines += [card for index in range(1, count + 1) for card in (
+            f"Vgate{index} rail gate{index} 0", f"Vmeter{index} leg{index} drain 0",
+            f"X{index} leg{index} gate{index} rail bulk {model} {size}")]
+    else:
+        lines += ["Vdrain drain 0 0", "Vbulk 0 bulk 0"]
+        lines += [card for index in range(1, count + 1) for card in (
+            f"Vgate{index} gate{index} 0 0", f"Vmeter{index} drain leg{index} 0",
+            f"X{index} leg{index} gate{index} 0 bulk {model} {size}")]
+
+    # Sweep the drains at every temperature and source-bulk step
+    meters = " ".join(f"i(vmeter{index})" for index in range(1, count + 1))
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", "set numdgt=10"]
+    sweeps = []
+    for temp in temps:
+        lines.append(f"set temp = {temp}")
+        for number, vsb in enumerate(vsbs):
+            name = knee_name(temp, number)
+            sweeps.append((name, temp, number))
+            lines.append(f"alter vbulk dc = {vsb}")
+            lines += [f"alter vgate{index} dc = {gate:.9f}" for index, gate in enumerate(gate_tables[temp][number], 1)]
+            lines += [f"dc vdrain 0 {kit.vdd / 2} {step}", f"wrdata {name} {meters}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", sweeps
+
+
+def read_knee_sweep(text, drains, count, where):
+    """Drain currents of one knee sweep in A, one list a density, checked point by point against the drain grid."""
+    try:
+        rows = ngspice.value_rows(text, count, where)
+    except ngspice.NgspiceError as error:
+        raise FitError(str(error)) from None
+    if len(rows) != len(drains):
+        raise FitError(f"{where}: {len(rows)} points, where the sweep has {len(drains)}")
+    scale = [float(line.split()[0]) for line in text.splitlines() if line.split() and line.split()[0] != "v-sweep"]
+    for number, (drain, expected) in enumerate(zip(scale, drains)):
+        if abs(drain - expected) > 1e-6:
+            raise FitError(f"{where}: point {number + 1} is at VDS {drain:g} V, where the sweep puts {expected:g} V")
+    return [list(column) for column in zip(*rows)]
+
+
+def knee_tables(drains, sweeps, gates, vsbs, densities, vdd, where):
+    """{vdssat_v, vt_v, beta_a_per_v2} rows [vsb][density], beta per square.
+
+    sweeps[vsb][density] is the drain current over drains, at the gate gates[vsb][density].
+    """
+    tables = {name: [] for name in ("vdssat_v", "vt_v", "beta_a_per_v2")}
+    for vsb, currents, row_gates in zip(vsbs, sweeps, gates):
+        rows = {name: [] for name in tables}
+        for density, current, gate in zip(densities, currents, row_gates):
+            try:
+                saturation = knee.knee(drains, [abs(value) for value in current], vdd)
+            except knee.KneeError as error:
+                raise FitError(f"{where}, VSB {vsb:g} V, {density:.4g} A per square: {error}") from None
+            rows["vdssat_v"].append(rounded(saturation))
+            rows["vt_v"].append(rounded(gate - saturation))
+            rows["beta_a_per_v2"].append(rounded(2 * density / saturation ** 2))
+        for name in tables:
+            tables[name].append(rows[name])
+    return tables
+
+
+def knee_corner(kit, corner, geometry, gate_tables, folder, temps=TEMPERATURES, step=DRAIN_STEP):
+    """{temp: knee tables} of one device at one corner, from one ngspice run."""
+    deck, sweeps = knee_deck(kit, corner, geometry, gate_tables, temps, step)
+    drains, vsbs, densities = drain_steps(kit, step), source_bulk_steps(kit), kit.fit_densities()
+    try:
+        texts = ngspice.run(deck, folder, [name for name, _, _ in sweeps], kit)
+    except ngspice.NgspiceError as error:
+        missing = [temp for name, temp, _ in sweeps if not Path(folder, name).is_file()]
+        raise FitError(f"{label(kit, corner, (missing or temps)[0], geometry)}, knee sweeps: {error}") from None
+
+    # Read every sweep and find the knees
+    found = {}
+    for temp in temps:
+        where = label(kit, corner, temp, geometry)
+        currents = [read_knee_sweep(texts[knee_name(temp, number)], drains, len(densities),
+                                    f"{where}: {knee_name(temp, number)}") for number in range(len(vsbs))]
+        found[temp] = knee_tables(drains, currents, gate_tables[temp], vsbs, densities, kit.vdd, where)
+    return found
+
+
+def triode_label(kit, corner, temp, device):
+    """The kit, corner, temperature and triode device of a sweep, for messages."""
+    model, w, l, segments = device
+    return f"{kit.name} {corner}, {temp} C, {model} W={w:g} um L={segments} x {l:g} um"
+
+
+def triode_name(temp, side):
+    """The wrdata file of one temperature and gate step of a triode run."""
+    return f"triode_{'m' if temp < 0 else ''}{abs(temp)}_{side}.dat"
+
+
+def triode_drains(kit, step=TRIODE_DRAIN_STEP):
+    """Drain-source voltages of a triode sweep in V, from 0 past the top of the kit's VDS grid."""
+    count = math.ceil(1.05 * kit.triode_vds_v[1] / step)
+    return [round(index * step, 9) for index in range(count + 1)]
+
+
+def triode_deck(kit, corner, device, temps, step=TRIODE_DRAIN_STEP):
+    """A deck of one triode stack, its gate at VCM and a step either side, sweeping VDS at each temperature."""
+    model, w, l, segments = device
+    common = kit.vdd / 2
+    drains = triode_drains(kit, step)
+    lines = [f"* triode sweeps of {model} W={w:g} L={segments}x{l:g} at {corner}", *kit.model_lines(corner, thin_oxide=True),
+             f".option gmin={GMIN:g}", f"Vgate gate 0 {common}", "Vdrain drain 0 0", "Vmeter drain leg0 0"]
+
+    # Chain the segments from the drain to the source on the bulk
+    for index in range(segments):
+        source = "0" if index == segments - 1 else f"leg{index + 1}"
+        lines.append(f"X{index} leg{index} gate {source} 0 {model} W={kit.size(w)} L={kit.size(l)}")
+    lines += [".control", "set wr_vecnames", "set wr_singlescale", "set numdgt=10"]
+    sweeps = []
+    for temp in temps:
+        lines.append(f"set temp = {temp}")
+        for side, gate in ((-1, common - TRIODE_GATE_STEP), (0, common), (1, common + TRIODE_GATE_STEP)):
+            name = triode_name(temp, side)
+            sweeps.append((name, temp, side))
+            lines += [f"alter vgate dc = {gate:.6f}", f"dc vdrain 0 {drains[-1]} {step}", f"wrdata {name} i(vmeter)",
+                      "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", sweeps
+
+
+def triode_tables(drains, currents, grid, common, squares, where):
+    """{id_a_per_square, beta_a_per_v2, vt_v} at each VDS of the grid, from the sweeps at VCM and a step either side.
+
+    beta = (dI_D/dVGS) / VDS and Vt = VCM - I_D / (beta VDS) - VDS / 2, the triode law at fixed VDS.
+    """
+    low, middle, high = (currents[side] for side in (-1, 0, 1))
+    if any(not later > earlier for earlier, later in zip(middle[1:], middle[2:])):
+        raise FitError(f"{where}: the drain current does not rise with VDS at every step, so the device is not in triode")
+    tables = {name: [] for name in TRIODE_TABLES}
+    for vds in grid:
+        current = knee.interpolate(drains, middle, vds)
+        slope = (knee.interpolate(drains, high, vds) - knee.interpolate(drains, low, vds)) / (2 * TRIODE_GATE_STEP)
+        if not (current > 0 and slope > 0):
+            raise FitError(f"{where}: at VDS {vds:g} V the current {current:.4g} A or its slope {slope:.4g} A/V is not above zero")
+        beta = slope / vds
+        tables["id_a_per_square"].append(rounded(current / squares))
+        tables["beta_a_per_v2"].append(rounded(beta / squares))
+        tables["vt_v"].append(rounded(common - current / (beta * vds) - vds / 2))
+    return tables
+
+
+def triode_corner(kit, corner, device, folder, temps=TEMPERATURES, step=TRIODE_DRAIN_STEP):
+    """{temp: triode tables} of one triode device at one corner, from one ngspice run."""
+    model, w, l, segments = device
+    deck, sweeps = triode_deck(kit, corner, device, temps, step)
+    drains = triode_drains(kit, step)
+    try:
+        texts = ngspice.run(deck, folder, [name for name, _, _ in sweeps], kit)
+    except ngspice.NgspiceError as error:
+        missing = [temp for name, temp, _ in sweeps if not Path(folder, name).is_file()]
+        raise FitError(f"{triode_label(kit, corner, (missing or temps)[0], device)}, triode sweeps: {error}") from None
+    found = {}
+    for temp in temps:
+        where = triode_label(kit, corner, temp, device)
+        currents = {}
+        for side in (-1, 0, 1):
+            name = triode_name(temp, side)
+            currents[side] = read_knee_sweep(texts[name], drains, 1, f"{where}: {name}")[0]
+        found[temp] = triode_tables(drains, currents, kit.triode_vds(), kit.vdd / 2, w / (l * segments), where)
+    return found
+
+
+def fit_corner(kit, corner, geometries, folder, temps=TEMPERATURES, step=GATE_STEP, bound=RESIDUAL_BOUND,
+               triodes=(), drain_step=DRAIN_STEP):
+    """({geometry: {temp: tables}}, {triode device: {temp: tables}}) of one corner.
+
+    One gate run gives each device's VGS and tangent at every density, then one knee run a device finds the
+    saturation voltage at those VGS, and one run a triode device gives its triode fit.
+    """
+    began = time.monotonic()
+    print(f"fit: {kit.name} {corner}: sweeping the gates of {len(geometries)} devices at {', '.join(map(str, temps))} C", flush=True)
+    sweeps = run_corner(kit, corner, geometries, Path(folder, "gates"), temps, step)
+
+    # Take the VGS and the tangent at every density
     gates, vsbs, densities = gate_steps(kit, step), source_bulk_steps(kit), kit.fit_densities()
     found = {geometry: {} for geometry in geometries}
     for (temp, geometry), currents in sweeps.items():
         _, w, l = geometry
-        found[geometry][temp] = fit_sweep(gates, currents, vsbs, densities, w / l, label(kit, corner, temp, geometry), bound)
-    print(f"fit: {kit.name} {corner}: swept in {swept - began:.1f} s, fitted in {time.monotonic() - swept:.1f} s", flush=True)
-    return found
+        found[geometry][temp] = tangent_sweep(gates, currents, vsbs, densities, w / l, label(kit, corner, temp, geometry), bound)
+    swept = time.monotonic()
+
+    # Find the knee of every device at those VGS
+    for index, geometry in enumerate(geometries):
+        print(f"fit: {kit.name} {corner}: knees of {geometry[0]} W={geometry[1]:g} L={geometry[2]:g}", flush=True)
+        knees = knee_corner(kit, corner, geometry, {temp: found[geometry][temp]["vgs_v"] for temp in temps},
+                            Path(folder, f"knees_{index}"), temps, drain_step)
+        for temp in temps:
+            tables = found[geometry][temp] | knees[temp]
+            tables["vgs_v"] = [[rounded(value) for value in row] for row in tables["vgs_v"]]
+            found[geometry][temp] = {name: tables[name] for name in TABLES}
+    kneed = time.monotonic()
+
+    # Fit the triode devices
+    triode = {}
+    for index, device in enumerate(triodes):
+        print(f"fit: {kit.name} {corner}: triode sweeps of {device[0]} W={device[1]:g} L={device[3]}x{device[2]:g}", flush=True)
+        triode[device] = triode_corner(kit, corner, device, Path(folder, f"triode_{index}"), temps)
+    print(f"fit: {kit.name} {corner}: gates in {swept - began:.1f} s, knees in {kneed - swept:.1f} s, "
+          f"triode devices in {time.monotonic() - kneed:.1f} s", flush=True)
+    return found, triode
 
 
 def largest_residual(document):
@@ -302,8 +569,9 @@ def layout(value, depth=0):
 
 
 def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners=None, temps=TEMPERATURES,
-            step=GATE_STEP, bound=RESIDUAL_BOUND, folder=None):
-    """Sweep and fit every device of the mirror netlist, and write fits/<kit>.json under root.
+            step=GATE_STEP, bound=RESIDUAL_BOUND, folder=None, triodes=None, drain_step=DRAIN_STEP):
+    """Sweep and fit every device of the mirror netlist, its twins and the kit's triode devices, and write
+    fits/<kit>.json under root.
 
     The file is written whole only after every corner has succeeded, so a failure leaves the old one.
     """
@@ -314,18 +582,19 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
         text = path.read_text()
     except OSError as error:
         raise FitError(f"{path}: can't be read: {error}") from None
-    geometries = devices.geometries(text, kit, str(path))
+    geometries = fitted_geometries(kit, text, root, str(path))
     corners = list(corners or kit.corner_sections)
+    triodes = kit.triode_devices if triodes is None else triodes
     commit = commit or source_commit(root)
 
     # Run the corners side by side
-    found = {}
+    found, triode = {}, {}
     with tempfile.TemporaryDirectory(prefix="caybiastune-fit-") as scratch:
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             runs = {corner: pool.submit(fit_corner, kit, corner, geometries, Path(folder or scratch, corner), temps, step,
-                                        bound) for corner in corners}
+                                        bound, triodes, drain_step) for corner in corners}
             for corner, future in runs.items():
-                found[corner] = future.result()
+                found[corner], triode[corner] = future.result()
 
     # Assemble the document
     document = {
@@ -334,11 +603,16 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
         "commit": commit,
         "netlist": str(netlist),
         "residual_bound": bound,
+        "saturation_loss": knee.SATURATION_LOSS,
         "density_a": kit.fit_densities(),
         "vsb_v": source_bulk_steps(kit),
         "devices": [{"model": model, "w": w, "l": l,
                      "fits": {corner: {str(temp): found[corner][(model, w, l)][temp] for temp in temps} for corner in corners}}
                     for model, w, l in geometries],
+        "triode": [{"model": model, "w": w, "l": l, "segments": segments, "vgs_v": kit.vdd / 2, "vds_v": kit.triode_vds(),
+                    "fits": {corner: {str(temp): triode[corner][(model, w, l, segments)][temp] for temp in temps}
+                             for corner in corners}}
+                   for model, w, l, segments in triodes],
     }
 
     # Write a temporary file and put it in place
@@ -360,8 +634,9 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="caybiastune fit",
-                                     description="Sweeps the mirror's devices and fits Vt, beta and the body effect "
-                                                 "at each current density, corner and temperature.")
+                                     description="Sweeps the mirror's devices and fits Vt and beta on each one's 2 % "
+                                                 "saturation knee at each current density, source-bulk voltage, corner "
+                                                 "and temperature, and the kit's triode pair at VCM.")
     parser.add_argument("kit")
     parser.add_argument("--netlist", help="mirror netlist whose devices are fitted (default: cells/KIT/cbt_mirror.spice)")
     arguments = parser.parse_args(argv)

@@ -87,8 +87,8 @@ class Fits:
             raise HandModelError(f"{self.where}: the {name} table at {corner}, {temp} C does not match the grid")
         return rows
 
-    def point(self, model, length, width, corner, temp, density, source_bulk):
-        """(Vt, beta per square) at a current per square and a reverse source-bulk voltage.
+    def values(self, model, length, width, corner, temp, density, source_bulk, names):
+        """The named tables at a current per square and a reverse source-bulk voltage.
 
         The tables are interpolated linearly in log current and in source-bulk voltage.
         """
@@ -101,11 +101,15 @@ class Fits:
             raise HandModelError(f"{self.where}: {where}: a source-bulk voltage of {source_bulk:.3f} V lies outside "
                                  f"0 to {self.source_bulk[-1]:g} V")
         values = []
-        for name in ("vt_v", "beta_a_per_v2"):
+        for name in names:
             rows = self.table(device, corner, temp, name)
             values.append(bilinear(self.source_bulk, [math.log(value) for value in self.densities], rows,
                                    source_bulk, math.log(density)))
         return tuple(values)
+
+    def point(self, model, length, width, corner, temp, density, source_bulk):
+        """(Vt, beta per square) at a current per square and a reverse source-bulk voltage."""
+        return self.values(model, length, width, corner, temp, density, source_bulk, ("vt_v", "beta_a_per_v2"))
 
 
 def bracket(grid, value):
@@ -189,3 +193,18 @@ def margin(vb, edges):
     """(margin in V, 'lower' or 'upper') of VB inside a window, the smaller of its two distances."""
     below, above = vb - edges.lower, edges.upper - vb
     return (below, "lower") if below <= above else (above, "upper")
+
+
+def halved_cascode_shift(fits, corner, temp, current, roles, gate_voltage):
+    """The rise of the lower edge in V when M3 is drawn at half its width, at one input current.
+
+    Halving M3 doubles its current density, and the lower edge VDSsat1 + VGS3 rises by the rise of VGS3,
+    taken from the fits at M3's source-bulk voltage at the lower edge (DR-18).
+    """
+    cascode = roles["M3"]
+    edges = window(fits, corner, temp, current, roles, gate_voltage)
+    length, width = one_length(cascode), cascode.stacks[0][0].w
+    density = current / cascode.squares
+    found = [fits.values(cascode.model, length, width, corner, temp, share * density, edges.vsb3_lower, ("vgs_v",))[0]
+             for share in (1, 2)]
+    return found[1] - found[0]

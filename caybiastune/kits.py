@@ -31,6 +31,11 @@ class Kit:
     fit_vsb_share: float
     vdsat_probe: str
     budget_unit_current_na: float
+    triode_devices: tuple = ()
+    triode_vds_v: tuple = (1e-3, 0.22)
+    triode_points_per_decade: int = 12
+    dac_fitted_models: tuple = ()
+    thin_oxide_library: str = ""
     spiceinit: tuple = ()
 
     def spiceinit_lines(self):
@@ -45,20 +50,29 @@ class Kit:
         path = os.path.expandvars(self.model_library)
         return f".lib {path} {sections[corner]}"
 
-    def model_lines(self, corner, mismatch=False):
-        """The cards of one corner's library section, written out with whole paths.
+    def model_lines(self, corner, mismatch=False, thin_oxide=False):
+        """The cards of one corner's library section, written out with whole paths, and the thin-oxide ones where asked.
 
         ngspice takes about 4 s to load a SKY130 section through .lib and about 0.3 s to load the same
         cards written out, so decks that run many times load them this way.
         """
         library, section = self.library_line(corner, mismatch).split()[1:]
-        return list(_section_cards(Path(library), section))
+        cards = list(_section_cards(Path(library), section))
+        if thin_oxide and self.thin_oxide_library:
+            cards += _section_cards(Path(os.path.expandvars(self.thin_oxide_library)), section)
+        return cards
 
     def fit_densities(self):
         """The log-spaced grid of drain current per square, in A, on which the device fits are reported."""
         low, high = self.fit_density_a
         steps = round(math.log10(high / low) * self.fit_points_per_decade)
         return [float(f"{low * 10 ** (step / self.fit_points_per_decade):.6g}") for step in range(steps + 1)]
+
+    def triode_vds(self):
+        """The log-spaced grid of drain-source voltage, in V, on which the triode fits are reported."""
+        low, high = self.triode_vds_v
+        steps = math.floor(math.log10(high / low) * self.triode_points_per_decade + 1e-9)
+        return [float(f"{low * 10 ** (step / self.triode_points_per_decade):.6g}") for step in range(steps + 1)]
 
     def size(self, microns):
         """A length in the unit that the kit's models take."""
@@ -91,6 +105,10 @@ KITS = {
         vdsat_probe="@m.xdut.{device}.m{model}[vdsat]",
         # I_u of the architecture's hand budget, used only where the kit has no design file yet
         budget_unit_current_na=0.5,
+        # The planned triode pair and replica, five segments of 20 um, fitted in triode with the gate at VCM
+        # The VDS grid runs from 1 mV to 0.215 V, past the largest VDS1 of 90 mV, which takes the density of the
+        # pair to about 11 uA a square at tt and 27 C. The pair saturates near 0.28 V at ss and -40 C.
+        triode_devices=(("sky130_fd_pr__nfet_01v8", 0.5, 20.0, 5),),
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -119,6 +137,10 @@ KITS = {
         # PSP has no vdsat. Its vdss is the drain-source saturation voltage of the same model.
         vdsat_probe="@n.xdut.{device}.n{model}[vdss]",
         budget_unit_current_na=0.4,
+        # The specification names the thin-oxide devices, which only the DAC's switches and inverters use, so
+        # the fits take them at the DAC's sizes. Their models sit in a library of their own.
+        dac_fitted_models=("sg13_lv_nmos", "sg13_lv_pmos"),
+        thin_oxide_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
         # The PSP models of the kit are compiled OSDI modules that ngspice loads at start-up.
         spiceinit=("osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",),
     ),

@@ -50,6 +50,17 @@ def reduce_margins(found):
     ]
 
 
+def halved_cascode_line(points, found, fits, corner, temp, roles):
+    """The line 'name = value' of the lower edge's rise for a halved M3, at the code of least lower margin.
+
+    It states the shift that the fault m3_halved must make against the reserve of lower_margin_mv (DR-18).
+    """
+    code = min(sorted(found), key=lambda key: found[key][0] - found[key][1].lower)
+    current, gate, _ = points[code]
+    shift = handmodel.halved_cascode_shift(fits, corner, temp, current, roles, gate)
+    return f"halved_cascode_shift_mv = {1e3 * shift:.6g}"
+
+
 def run(kit_name, bench, environment, fits_path=None):
     """Run the window bench on the sign-off's netlist and header, and return its lines."""
     kit = kits.kit(kit_name)
@@ -77,8 +88,9 @@ def run(kit_name, bench, environment, fits_path=None):
     ngspice.run(deck, folder, ["window.dat"], kit)
 
     # Hold VB against the window at every code
-    found = windows(window_points(folder / "window.dat"), fits, corner, temp, roles)
-    return reduce_margins(found)
+    points = window_points(folder / "window.dat")
+    found = windows(points, fits, corner, temp, roles)
+    return reduce_margins(found) + [halved_cascode_line(points, found, fits, corner, temp, roles)]
 
 
 def main(argv=None):

@@ -13,17 +13,6 @@ from caybiastune import agreement, devices, kits, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Knee of the made-up device current, whose 2 % point lies at KNEE ln 50
-KNEE = 0.025
-SLOPE = 0.3
-
-
-def made_up_device(knee=KNEE, slope=SLOPE, vdd=1.8):
-    """(VDS, current) of a device whose current is 1 nA (1 - exp(-VDS/knee)) (1 + slope VDS), in 1 mV steps."""
-    vds = [index * 0.001 for index in range(round(vdd / 2 / 0.001) + 1)]
-    return vds, [1e-9 * (1 - math.exp(-v / knee)) * (1 + slope * v) for v in vds]
-
-
 def made_up_sweep(lower_knee=0.7, upper_knee=1.6):
     """A mirror sweep whose VSD1 rises from lower_knee and whose VSD3 falls to zero at upper_knee, in 2 mV steps."""
     vb = tuple(index * 0.002 for index in range(1151))
@@ -33,53 +22,12 @@ def made_up_sweep(lower_knee=0.7, upper_knee=1.6):
                            vdsat1=tuple(0.04 for _ in vb), vdsat3=tuple(0.05 for _ in vb))
 
 
-def test_saturation_voltage_hand_case():
-    expected = KNEE * math.log(50)
-    print(f"finding the 2 % point of a made-up device, {1e3 * expected:.2f} mV from its closed form")
-    vds, current = made_up_device()
-    assert agreement.saturation_voltage(vds, current, 1.8) == pytest.approx(expected, abs=3e-4)
-
-
-def test_saturation_voltage_doubles_with_the_knee():
-    print("checking that a knee twice as wide gives twice the saturation voltage")
-    vds, current = made_up_device(knee=2 * KNEE)
-    assert agreement.saturation_voltage(vds, current, 1.8) == pytest.approx(2 * KNEE * math.log(50), abs=3e-4)
-
-
-def test_saturation_voltage_follows_the_line_not_the_level():
-    print("checking that a steep output conductance does not move the 2 % point")
-    flat = agreement.saturation_voltage(*made_up_device(slope=0.0), 1.8)
-    steep = agreement.saturation_voltage(*made_up_device(slope=2.0), 1.8)
-    assert steep == pytest.approx(flat, abs=3e-4)
-
-
-def test_saturation_voltage_on_the_line_from_the_start_is_none():
-    print("checking a current that lies on its line from 0 V")
+def test_lone_saturation_without_a_knee_fails():
+    print("checking a lone device whose current lies on its line from 0 V")
     vds = [index * 0.001 for index in range(901)]
     current = [1e-9 * (1 + 0.3 * v) for v in vds]
-    assert agreement.saturation_voltage(vds, current, 1.8) is None
-    with pytest.raises(agreement.AgreementError, match="no saturation voltage"):
+    with pytest.raises(agreement.AgreementError, match="made-up device: .*no saturation voltage"):
         agreement.lone_saturation(vds, current, 1.8, "made-up device")
-
-
-def test_saturation_voltage_needs_the_sweep_to_reach_half_the_supply():
-    print("checking a device sweep that stops short of VDD/2")
-    vds, current = made_up_device()
-    with pytest.raises(agreement.AgreementError, match="must reach VDD/2"):
-        agreement.saturation_voltage(vds[:500], current[:500], 1.8)
-
-
-@pytest.mark.parametrize("ys, rising, expected", [((0, 2, 0, 4, 0), True, 0.5), ((0, 4, 0, 2, 0), True, 0.25),
-                                                  ((2, 0, 4, 0, 2), False, 0.5), ((4, 0, 2, 0, 4), False, 0.75)])
-def test_crossing_takes_the_first(ys, rising, expected):
-    print(f"checking the first {'rising' if rising else 'falling'} crossing of 1 in {ys}")
-    assert agreement.crossing(range(len(ys)), ys, 1, rising) == pytest.approx(expected)
-
-
-def test_crossing_without_one_is_none():
-    print("checking a curve that never reaches the level")
-    assert agreement.crossing([0, 1, 2], [0.0, 0.5, 0.9], 1, rising=True) is None
-    assert agreement.crossing([0, 1, 2], [0.0, 0.5, 0.9], 1, rising=False) is None
 
 
 def test_edges_of_a_made_up_sweep_are_not_swapped():
@@ -138,8 +86,9 @@ def test_settle_refuses_a_short_measurement():
 
 
 def test_read_sweep_takes_voltages_from_the_rail():
-    print("reading a three-point sweep")
-    rows = [f"{index * 0.002:.3f} 1.8 0.9 {1.8 - index * 0.002:.3f} 1.7 0.04 0.05" for index in range(1151)]
+    points = round((1.8 + agreement.VB_BEYOND_RAIL_V) / agreement.VB_STEP_V) + 1
+    print(f"reading a sweep of {points} points, to {agreement.VB_BEYOND_RAIL_V} V beyond the far rail")
+    rows = [f"{index * 0.002:.3f} 1.8 0.9 {1.8 - index * 0.002:.3f} 1.7 0.04 0.05" for index in range(points)]
     sweep = agreement.read_sweep("v-sweep v(vdd) v(iin) v(vb) v(xdut.x1) @m1 @m3\n" + "\n".join(rows), 1.8, "sweep.dat")
     assert sweep.vb[1] == pytest.approx(0.002)
     assert sweep.vg[0] == pytest.approx(0.9)

@@ -25,7 +25,9 @@ def fits_table(beta_square=BETA_SQUARE, threshold=square_law_threshold):
     densities = [1e-11 * 10 ** (index / 2) for index in range(11)]
     source_bulk = [round(0.05 * index, 2) for index in range(25)]
     tables = {"vt_v": [[threshold(vsb)] * len(densities) for vsb in source_bulk],
-              "beta_a_per_v2": [[beta_square] * len(densities) for _ in source_bulk]}
+              "beta_a_per_v2": [[beta_square] * len(densities) for _ in source_bulk],
+              "vgs_v": [[threshold(vsb) + math.sqrt(2 * density / beta_square) for density in densities]
+                        for vsb in source_bulk]}
     return {"kit": "sky130", "density_a": densities, "vsb_v": source_bulk,
             "devices": [{"model": KIT.pfet, "w": w, "l": l, "fits": {"tt": {"27": tables}}} for w, l in ((10.0, 20.0), (8.0, 2.0))]}
 
@@ -42,11 +44,11 @@ def mirror(first_units=8, cascode_units=4, cascode_w=8):
 def test_lower_edge_hand_case_unequal_betas():
     print("holding the lower edge against a hand calculation with b1 four times b3")
     fits = handmodel.Fits(fits_table(), "hand")
-    roles = mirror(first_units=8, cascode_units=1, cascode_w=10)
+    roles = mirror(first_units=8, cascode_units=1, cascode_w=2)
 
-    # M1 is 8 x 10/20 = 4 squares and M3 10/2 = 5 squares, so b1/b3 = 0.8
+    # M1 is 8 x 10/20 = 4 squares and M3 2/2 = 1 square, so b1/b3 = 4, as DR-19 asks
     edges = handmodel.window(fits, "tt", 27, 10e-9, roles, 1.2)
-    b1, b3 = 4 * BETA_SQUARE, 5 * BETA_SQUARE
+    b1, b3 = 4 * BETA_SQUARE, 1 * BETA_SQUARE
     overdrive = 1.2 - THRESHOLD
     expected = (1 + math.sqrt(b1 / b3)) * overdrive + square_law_threshold(overdrive)
     assert edges.b1 == pytest.approx(b1) and edges.b3 == pytest.approx(b3)
@@ -55,7 +57,26 @@ def test_lower_edge_hand_case_unequal_betas():
 
     # Check that the inverted ratio would miss by more than the tolerance
     inverted = (1 + math.sqrt(b3 / b1)) * overdrive + square_law_threshold(overdrive)
-    assert abs(inverted - expected) > 1e-2
+    assert abs(inverted - expected) > 0.1
+
+
+def test_halved_cascode_shift_hand_case():
+    print("holding the lower edge's rise for a halved M3 against the square law's VGS at twice the density")
+    fits = handmodel.Fits(fits_table(), "hand")
+    roles = mirror(first_units=8, cascode_units=4, cascode_w=8)
+
+    # M3 is 4 x 8/2 = 16 squares, so 20 nA gives 1.25 nA a square, and VGS3 rises by (sqrt(2) - 1) sqrt(2 I / beta)
+    # VG is the square law's own gate voltage of M1, 4 squares at 20 nA.
+    gate = THRESHOLD + math.sqrt(2 * 20e-9 / (4 * BETA_SQUARE))
+    shift = handmodel.halved_cascode_shift(fits, "tt", 27, 20e-9, roles, gate)
+    expected = (math.sqrt(2) - 1) * math.sqrt(2 * 20e-9 / 16 / BETA_SQUARE)
+    print(f"shift {1e3 * shift:.3f} mV against {1e3 * expected:.3f} mV by hand")
+    assert shift == pytest.approx(expected, rel=0.02)
+
+    # Check it against the hand model's own lower edge with M3 drawn at half its width
+    halved = handmodel.window(fits, "tt", 27, 20e-9, mirror(first_units=8, cascode_units=4, cascode_w=4), gate)
+    whole = handmodel.window(fits, "tt", 27, 20e-9, roles, gate)
+    assert halved.lower - whole.lower == pytest.approx(shift, rel=0.05)
 
 
 def test_upper_edge_takes_vt3_at_the_settled_source():

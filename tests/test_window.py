@@ -64,6 +64,18 @@ def test_margin_takes_the_smallest_code_in_either_order(order):
     assert lines["vb_margin_upper"] == "0"
 
 
+@pytest.mark.parametrize("order", [(0, 63), (63, 0)])
+def test_halved_cascode_shift_at_the_code_of_least_lower_margin(order, monkeypatch):
+    print(f"taking the halved-cascode shift at the code nearest the lower edge, codes given in the order {order}")
+    monkeypatch.setattr(handmodel, "halved_cascode_shift", lambda fits, corner, temp, current, roles, gate: current)
+
+    # Put the upper edge nearer at the first code, so that the lower edge alone must pick the second
+    found = {order[0]: (1.06, edges(1.0, 1.07)), order[1]: (1.03, edges(1.0, 2.0))}
+    points = {code: (code * 1e-3, 0.8, found[code][0]) for code in order}
+    line = window.halved_cascode_line(points, found, None, "tt", 27, None)
+    assert line == f"halved_cascode_shift_mv = {order[1]:g}"
+
+
 def test_margin_reports_the_upper_edge_and_both_reserves():
     print("reducing a margin that binds at the upper edge")
     found = {0: (1.2, edges(1.0, 1.25)), 1: (1.1, edges(1.0, 2.0))}
