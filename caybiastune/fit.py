@@ -31,9 +31,9 @@ VSB_STEP = 0.05
 WINDOW = 0.1
 FEWEST_POINTS = 5
 
-# Largest residual that a local fit may leave, three times the largest that the kits give
-# That largest is 0.0166, from the SG13G2 lv nmos diode at 1 nA per square, ff and 85 C, whose gate then sits at
-# 3 mV, far from saturation. Every fit with a gate above 0.15 V stays below 5e-4.
+# Largest residual that the tangent of a local fit may leave
+# It was set at three times the 0.0166 of the first SG13G2 fits, taken from thin-oxide diodes below saturation.
+# With the drain held at VDD/2 the largest residual of either kit is now 1.1e-3.
 RESIDUAL_BOUND = 0.05
 
 # ngspice runs at once, each with one thread, because other work shares the cores
@@ -384,15 +384,20 @@ def knee_tables(drains, sweeps, gates, vsbs, densities, vdd, where):
     return tables
 
 
+def run_sweeps(kit, deck, folder, sweeps, where):
+    """The output texts of a knee or triode deck, or an error named by where(temp) of the first output missing."""
+    try:
+        return ngspice.run(deck, folder, [name for name, _, _ in sweeps], kit)
+    except ngspice.NgspiceError as error:
+        missing = [temp for name, temp, _ in sweeps if not Path(folder, name).is_file()]
+        raise FitError(f"{where((missing or [sweeps[0][1]])[0])}: {error}") from None
+
+
 def knee_corner(kit, corner, geometry, gate_tables, folder, temps=TEMPERATURES, step=DRAIN_STEP):
     """{temp: knee tables} of one device at one corner, from one ngspice run."""
     deck, sweeps = knee_deck(kit, corner, geometry, gate_tables, temps, step)
     drains, vsbs, densities = drain_steps(kit, step), source_bulk_steps(kit), kit.fit_densities()
-    try:
-        texts = ngspice.run(deck, folder, [name for name, _, _ in sweeps], kit)
-    except ngspice.NgspiceError as error:
-        missing = [temp for name, temp, _ in sweeps if not Path(folder, name).is_file()]
-        raise FitError(f"{label(kit, corner, (missing or temps)[0], geometry)}, knee sweeps: {error}") from None
+    texts = run_sweeps(kit, deck, folder, sweeps, lambda temp: f"{label(kit, corner, temp, geometry)}, knee sweeps")
 
     # Read every sweep and find the knees
     found = {}
@@ -472,11 +477,7 @@ def triode_corner(kit, corner, device, folder, temps=TEMPERATURES, step=TRIODE_D
     model, w, l, segments = device
     deck, sweeps = triode_deck(kit, corner, device, temps, step)
     drains = triode_drains(kit, step)
-    try:
-        texts = ngspice.run(deck, folder, [name for name, _, _ in sweeps], kit)
-    except ngspice.NgspiceError as error:
-        missing = [temp for name, temp, _ in sweeps if not Path(folder, name).is_file()]
-        raise FitError(f"{triode_label(kit, corner, (missing or temps)[0], device)}, triode sweeps: {error}") from None
+    texts = run_sweeps(kit, deck, folder, sweeps, lambda temp: f"{triode_label(kit, corner, temp, device)}, triode sweeps")
     found = {}
     for temp in temps:
         where = triode_label(kit, corner, temp, device)

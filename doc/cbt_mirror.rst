@@ -307,7 +307,7 @@ The ``window`` bench (``benches/sky130/window.sp``) serves the row ``vb_window``
 Results
 -------
 
-The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2 -v`` at commit b8c4f30, on the extracted netlist. The same run passed DRC (Magic and KLayout), LVS (31 devices and 5 ports) and extraction (1,159 fF of wiring) for ``cbt_mirror``. It took 184 s on 2 cores, against the 20 minutes that one sign-off run may take. Both faults of the mismatch row were caught. The faults of the window row are on the page Hand model of the VB window.
+The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2 -v`` at commit b8c4f30, on the extracted netlist. The same run passed DRC (Magic and KLayout), LVS (31 devices and 5 ports) and extraction (1,159 fF of wiring) for ``cbt_mirror``. It took 184 s on 2 cores, against the 20 minutes that one sign-off run may take. Both faults of the mismatch row were caught. The faults of the window row are on the page Hand model of the VB window. The column vb_margin_mv comes from ``signoff run signoff/cbt_sky130.toml -j 4`` at commit 3d165a9, on the same extracted netlist, with the hand model on the knee fits of commit 84747a5. That run gives a worst copy error of 0.0474 % and a worst compliance of 0.1247 V, both at ff and 85 C, as the run at b8c4f30 did.
 
 .. list-table:: Worst figure at each corner point, extracted netlist
    :header-rows: 1
@@ -319,15 +319,15 @@ The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml
    * - tt
      - 0.0053, 0.024, 0.046
      - 0.106, 0.118, 0.124
-     - 85.4, 100.2, 108.3
+     - 93.3, 98.5, 99.4
    * - ss
      - 0.0063, 0.023, 0.044
      - 0.105, 0.117, 0.124
-     - 82.5, 97.1, 105.5
+     - 90.6, 95.6, 96.4
    * - ff
      - 0.0045, 0.026, 0.047
      - 0.107, 0.119, 0.125
-     - 88.2, 103.3, 111.4
+     - 96.0, 101.4, 102.3
 
 .. list-table:: Row copy_error_mismatch, 40 samples at tt, extracted netlist
    :header-rows: 1
@@ -349,12 +349,12 @@ The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml
      - 0
      - 0.43, 0.34
 
-All four rows are met. The worst copy error is 0.047 % at ff and 85 C, the worst compliance is 0.125 V at ff and 85 C against the limit of 0.35 V, the worst sample of the mismatch row is 1.288 % at -40 C against the limit of 2 %, and VB stays at least 82.5 mV inside the window, at ss and -40 C, against the 50 mV of ``vb_window``. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage. It rose by about 8 mV over the first sign-off of this cell, because the larger M6 copy lifts VB and with it M2's drain-source voltage.
+All four rows are met. The worst copy error is 0.047 % at ff and 85 C, the worst compliance is 0.125 V at ff and 85 C against the limit of 0.35 V, the worst sample of the mismatch row is 1.288 % at -40 C against the limit of 2 %, and VB stays at least 90.6 mV inside the window, at ss and -40 C, against the 50 mV of ``vb_window``. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage. It rose by about 8 mV over the first sign-off of this cell, because the larger M6 copy lifts VB and with it M2's drain-source voltage.
 
 The spreads of this run lie within 3 % of the hand model's prediction. The kit draws new samples whenever the layout's instance order changes, and the earlier layout of the same M1 and M2 gave spreads 8 to 13 % above the prediction. The row therefore stands on the reserve of the sizing rule, 3.86 sigma, and not on this draw.
 
 
-On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 2edda28, on the schematic, since the SG13G2 cells have no layout in this release. The run took 91 s on 2 cores, and the SKY130 run at the same commit took 186 s with the same figures as above. The ``m3_halved`` fault of SG13G2 was caught, since halving M3 pulls VB under the 50 mV margin.
+On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 2edda28, on the schematic, since the SG13G2 cells have no layout in this release. The run took 91 s on 2 cores, and the SKY130 run at the same commit took 186 s with the same figures as above. The ``m3_halved`` fault of SG13G2 was caught, since halving M3 pulls VB under the 50 mV margin. The column vb_margin_mv below comes from the run with the knee fits at commit 3d165a9, and the other columns from the run at 2edda28.
 
 .. list-table:: SG13G2, worst figure at each corner point, schematic
    :header-rows: 1
@@ -366,15 +366,15 @@ On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_s
    * - tt
      - 4.3e-05, 5.3e-05, 0.0061
      - 0.081, 0.101, 0.118
-     - 62.3, 71.5, 78.5
+     - 56.8, 66.6, 75.9
    * - ss
      - 7.4e-05, 3.8e-05, 0.0039
      - 0.082, 0.102, 0.119
-     - 60.3, 69.7, 76.9
+     - 56.0, 65.9, 75.3
    * - ff
      - 2.9e-05, 0.0001, 0.0088
      - 0.081, 0.101, 0.118
-     - 64.2, 73.7, 81.5
+     - 57.9, 67.4, 76.6
 
 .. list-table:: SG13G2, row copy_error_mismatch, 40 samples at tt, schematic
    :header-rows: 1
@@ -392,7 +392,7 @@ On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_s
      - 1.972
      - 0
 
-``copy_error``, ``compliance`` and ``vb_window`` are met on the schematic. The copy error stays under 0.01 % and the compliance under 0.12 V, and VB stays at least 60.3 mV inside the window, at ss, -40 C and code 0. ``copy_error_mismatch`` is not met. 12 of the 120 samples exceed 2 %, the worst 3.136 % at -40 C, because M1 and M2 have 160 um2 of gate each and are not yet sized for matching. The row stays open in ``signoff/pending`` with that figure.
+``copy_error``, ``compliance`` and ``vb_window`` are met on the schematic. The copy error stays under 0.01 % and the compliance under 0.12 V, and VB stays at least 56.0 mV inside the window, at ss, -40 C and code 0, with the knee fits (``signoff run signoff/cbt_sg13g2.toml -j 3`` at commit 3d165a9). The tangent fit read 60.3 mV there. ``copy_error_mismatch`` is not met. 12 of the 120 samples exceed 2 %, the worst 3.136 % at -40 C, because M1 and M2 have 160 um2 of gate each and are not yet sized for matching. The row stays open in ``signoff/pending`` with that figure.
 
 Several tests compare the benches and the hand model with an independent figure, at tt and 27 C unless the table says otherwise, on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py tests/test_matching.py`` at commit f901377.
 
@@ -424,6 +424,6 @@ Several tests compare the benches and the hand model with an independent figure,
 Open items
 ----------
 
-The hand model's window edges miss the sweep's by more than 30 mV at 21 of the 54 SKY130 edges and 3 of the 54 SG13G2 edges of the agreement study, as the page Hand model of the VB window lists. The SKY130 ``m3_halved`` fault is a listed miss, since the design's reserve in the window is larger than the shift that the fault gives. The SG13G2 mirror misses ``copy_error_mismatch`` until it is sized for matching, and it has no layout in this release.
+The SKY130 ``m3_halved`` fault is a listed miss, since the design's reserve in the window is larger than the shift that the fault gives. The SG13G2 mirror misses ``copy_error_mismatch`` until it is sized for matching, and it has no layout in this release.
 
 The output range over which the sizing rule takes the nominal copy error is an assumption until ``cbt_gm`` sets the output's operating voltage. When it does, the mirror and match benches move their operating point there, and ``caybiastune matching sky130`` is run again.

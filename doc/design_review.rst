@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table tracks each finding of the design review, each case of the second review of the plan, and each finding of the review of the mirror's matching. For each one you find the failing case, its severity, the fix in the design, and the test or run that covers it. A row whose cover is not built yet says so, and it stands on ``signoff/pending`` under ``caybiastune:design_review``.
+This table tracks each finding of the design review, each case of the second review of the plan, each finding of the review of the mirror's matching and each finding of the review of the fits behind the hand model. For each one you find the failing case, its severity, the fix in the design, and the test or run that covers it. A row whose cover is not built yet says so, and it stands on ``signoff/pending`` under ``caybiastune:design_review``.
 
 Findings of the design review
 -----------------------------
@@ -24,12 +24,12 @@ Findings of the design review
      - The lower edge binds at code 0 when cold and slow, and on SG13G2 the upper edge binds at code 63 when hot and fast.
      - high
      - The optimiser holds both edges at every corner and temperature, and the SG13G2 mirror runs at an inversion coefficient of 1 to 2 at code 63.
-     - In part. On both kits the window bench checks both edges at every code, corner and temperature. The lower edge binds at code 0 and -40 C on both. On SG13G2 the thin-oxide mirror left no window at ff and 85 C, so its mirror is built of thick-oxide devices, whose upper edge lies 240 mV or more from VB (page cbt_mirror). The optimiser is not built yet.
+     - In part. On both kits the window bench checks both edges at every code, corner and temperature. The lower edge binds at code 0 and -40 C on both. On SG13G2 the thin-oxide mirror left no window at ff and 85 C, so its mirror is built of thick-oxide devices, whose upper edge lies 216 mV or more from VB (page cbt_mirror). The optimiser is not built yet.
    * - DR-3
      - The window ignored the body effect of M3 and used square-law edges in weak inversion.
      - high
      - Vt and beta are fitted locally at each code's current density, with the body effect, and Vt3 is taken at M3's source-bulk voltage at each edge.
-     - In part. ``caybiastune fit`` fits Vt, beta and the body effect locally on both kits, and ``caybiastune.handmodel`` takes Vt3 at each edge's source-bulk voltage. The agreement study runs at codes 0, 32 and 63 and every corner on both kits. 21 of the 54 SKY130 edges miss 30 mV, up to 46.5 mV, and 3 of the 54 SG13G2 edges. They are listed on the page Hand model of the VB window.
+     - ``caybiastune fit`` fits Vt and beta locally on both kits at every source-bulk step, on the saturation knee since DR-16, and ``caybiastune.handmodel`` takes Vt3 at each edge's source-bulk voltage. The agreement study at codes 0, 32 and 63 and every corner and temperature puts all 54 edges of each kit within 30 mV, the largest 11.6 mV on SKY130 and 1.1 mV on SG13G2 (page Hand model of the VB window). ``test_hand_edge_within_30_mv_of_the_sweep`` holds four SKY130 edges in every test run.
    * - DR-4
      - At ff and 85 C the DAC's off switches leak into the output at code 0 and pull the tuning ratio below 10.
      - high
@@ -49,7 +49,7 @@ Findings of the design review
      - Halving M3 moves only the computed lower edge, by 7 to 46 mV, so a design with more reserve still passes, and a window script that reads the design file sees nothing.
      - medium
      - The window bench reads M1 and M3 from the netlist under test, and the fault entry states the shift against the reserve.
-     - The window bench reads M1 and M3 from the netlist under test, and the ``m3_halved`` fault runs in every sign-off. Its result and the shift against the reserve are on the page Hand model of the VB window.
+     - The window bench reads M1 and M3 from the netlist under test, and the ``m3_halved`` fault runs in every sign-off on both kits. The bench prints the shift as ``halved_cascode_shift_mv``. On SG13G2 the fault is caught, and on SKY130 it is a listed miss, 28.1 mV of shift against 40.6 mV of reserve (page Hand model of the VB window).
    * - DR-8
      - A self-biased branch can rest in a zero-current state that an operating point from 0 V does not show.
      - medium
@@ -109,7 +109,7 @@ The mirror's nominal copy error was small, but a mismatch probe of the first cel
      - In weak inversion BSIM's VDSAT lies far below the drain-source voltage that keeps a device saturated, so hand window edges held against it miss by 62 to 94 mV.
      - high
      - The saturation edge by sweep is the drain-source voltage at which the drain current is 2 % below its saturation line, at the device's operating VGS and source-bulk voltage.
-     - The agreement study takes its edges at the 2 % knee and prints BSIM's VDSAT beside them, 31 to 53 mV on SKY130 against knees of 93 to 112 mV (page Hand model of the VB window).
+     - The agreement study takes its edges at the 2 % knee and prints BSIM's VDSAT beside them, 31 to 53 mV on SKY130 against knees of 93 to 112 mV (page Hand model of the VB window). The fits find their knees with the same finder, ``caybiastune/knee.py``, which ``tests/test_knee.py`` holds against a square law, where the knee lies at 0.859 of the overdrive.
    * - DR-12
      - The 160 Monte Carlo runs of the new rows were not in the CI budget.
      - high
@@ -130,3 +130,43 @@ The mirror's nominal copy error was small, but a mismatch probe of the first cel
      - medium
      - Benches put their points where a figure is decided.
      - The mirror bench's sweep and its run times before and after, on the ``cbt_mirror`` page.
+
+Findings of the review of the fits
+----------------------------------
+
+The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30 mV, because the fit took VG - Vt as the tangent's 2 I_D / gm. The fits now stand on the saturation knee, and the findings below came from that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-16
+     - In weak inversion 2 I_D / gm is 2 n UT while the 2 % knee stays near 4 UT, so hand edges on the tangent missed the sweep by up to 46.5 mV.
+     - high
+     - Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2, from the knee of a lone device at the code's density and source-bulk voltage. The tangent stays in the fits as gm/I_D.
+     - The agreement study on both kits, every edge within 30 mV. ``test_knee_tables_take_vt_and_beta_from_the_knee`` holds Vt and beta against a square law by hand, and ``test_ngspice_sweeps_of_both_kits`` the knee of a real SKY130 unit between 90 and 105 mV.
+   * - DR-17
+     - The knee anchor gives the triode pair a beta 19.5 to 25.9 % above its triode slope at VDS1 = 32 mV.
+     - medium
+     - The pair and replica are fitted in triode at VGS = VCM over a VDS grid that reaches their density.
+     - ``test_triode_tables_against_the_triode_law`` holds the triode fit against beta (VGS - Vt - VDS/2) VDS by hand, and ``test_triode_fit_of_the_sky130_pair`` the SKY130 pair against 1.107 uA/V^2 at 32 mV. The gm bench against the hand formula comes with ``cbt_gm``.
+   * - DR-18
+     - The shift of the halved cascode, stated as (sqrt(2) - 1) sqrt(b1/b3)(VG - Vt1), overstates what the knee fit gives.
+     - medium
+     - The shift is the rise of VGS3 at twice M3's density, from the fits, against the design's reserve.
+     - The window bench prints it as ``halved_cascode_shift_mv``, and ``test_halved_cascode_shift_hand_case`` holds it against a square law by hand. The ``m3_halved`` entries of both kits state it in ``signoff/pending`` or on the page Hand model of the VB window. The fits give 28.1 mV on SKY130, where DR-18 expected about 15 mV, because the halved 4 um cascode is read with the fits of the 8 um device.
+   * - DR-19
+     - With the knee fit, sqrt(b1/b3) stays near 1 whatever the sizes, so the agreement study can hardly see an inverted square-root ratio.
+     - low
+     - Only the hand model's unit test catches it, on a case with b1/b3 of 4 or more.
+     - The ``sqrt_ratio_inverted`` fault against ``test_lower_edge_hand_case_unequal_betas``, whose case has b1/b3 = 4.
+   * - DR-20
+     - The VB sweep ended 0.5 V beyond the far rail, before the SG13G2 upper edge at ss, -40 C, code 63.
+     - low
+     - The sweep runs to 0.8 V beyond the far rail.
+     - The agreement study on SG13G2 places that edge at 1.754 V from the rail. ``test_read_sweep_takes_voltages_from_the_rail`` reads a sweep of that length.

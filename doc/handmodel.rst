@@ -27,42 +27,101 @@ The window is that of the wide-swing cascode mirror in the Gm-C low-pass filter 
 
 ``caybiastune.handmodel`` writes these three expressions in sympy and turns them into plain functions for the numbers. The thesis leaves out the body effect of M3. Here M3 shares the well of M1, so Vt3 is taken at M3's own source-bulk voltage at each edge. At the lower edge M3's source sits VG - Vt1 below the rail. At the upper edge it sits M3's overdrive, sqrt(b1/b3) (VG - Vt1), below VG, and the model settles that voltage by iteration because b3 moves with it.
 
-The mirror runs in weak inversion at most codes, where a square law with fixed Vt and beta does not hold. The model therefore takes Vt and beta locally, at each device's current density at the code. From the tangent of sqrt(I_D) against VGS, VG - Vt becomes 2 I_D / gm and beta becomes gm^2 / (2 I_D). The densities come from the sizes of M1 and M3 in the netlist, I_T divided by each device's W/L.
+The mirror runs in weak inversion at most codes, where a square law with fixed Vt and beta does not hold. The model therefore takes Vt and beta locally, at each device's current density at the code and at its source-bulk voltage, and anchors them on the device's saturation knee. A lone device at that density has its VGS and its saturation voltage VDSsat, the knee of the section Agreement with ngspice. The fit sets VG - Vt = VDSsat, so Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2. With that choice the lower edge reduces to VDSsat1 + VGS3 and the upper edge to VG + VGS3 - VDSsat3, which are the edges that a sweep of VB finds, and the square-root ratio carries M3's knee, sqrt(b1/b3) VDSsat1 = VDSsat3. The densities come from the sizes of M1 and M3 in the netlist, I_T divided by each device's W/L.
+
+The tangent of sqrt(I_D) against VGS, with VG - Vt = 2 I_D / gm, must not stand in for the knee. In weak inversion 2 I_D / gm falls to 2 n UT, while the 2 % knee stays near 4 UT. With the tangent, 21 of the 54 SKY130 edges missed the sweep by more than 30 mV (DR-16). The tangent's 2 I_D / gm stays in the fits file as the gm/I_D of the matching prediction.
 
 Device fits
 -----------
 
-``caybiastune fit KIT`` sweeps every device geometry of the mirror netlist alone, as a diode, at tt, ss and ff and at -40, 27 and 85 C. It steps the reverse source-bulk voltage from 0 in 50 mV steps, to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2, and it writes Vt, beta per square and the residual of each tangent on a fixed grid of current per square into ``fits/KIT.json``. Each file names the command and commit that made it.
+``caybiastune fit KIT`` fits every device geometry of the mirror netlist alone, at tt, ss and ff and at -40, 27 and 85 C. It steps the reverse source-bulk voltage from 0 in 50 mV steps, to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2. Each corner takes three kinds of ngspice run, each with one model load and one thread.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 34 24 26
+   :widths: 22 78
+
+   * - run
+     - what it gives
+   * - gate sweep
+     - Each device with its drain at VDD/2, its gate swept from -0.3 V to VDD. The VGS at each density of the kit's grid, read in log current, and the tangent's 2 I_D / gm with its residual.
+   * - knee sweep
+     - One lone device a density, each gate at the VGS just found, the drains swept together from 0 to VDD/2 in 1 mV steps. The knee VDSsat of each, and from it Vt and beta per square.
+   * - triode sweep
+     - The kit's triode devices, with the gate at VCM and 2 mV either side, the drain swept to 0.23 V. beta = (dI_D/dVGS) / VDS and Vt = VCM - I_D / (beta VDS) - VDS / 2 at each VDS of a log grid from 1 mV to 0.215 V.
+
+The fits file holds these tables for each device, corner and temperature, indexed by source-bulk step and density, or by VDS for a triode device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - table
+     - contents
+   * - ``vgs_v``
+     - VGS at the density, drain at VDD/2
+   * - ``vdssat_v``
+     - the 2 % knee
+   * - ``vt_v``, ``beta_a_per_v2``
+     - Vt = VGS - VDSsat, and beta = 2 I_D / VDSsat^2 per square, which the hand model reads
+   * - ``two_id_over_gm_v``, ``residual``
+     - the tangent's 2 I_D / gm and the rms misfit of its line over sqrt(I_D), for the matching prediction
+   * - ``id_a_per_square``, ``beta_a_per_v2``, ``vt_v`` under ``triode``
+     - the triode fit of the pair and replica at each VDS
+
+The gate sweep starts at -0.3 V, because a thin-oxide sg13_lv_nmos carries more than the grid's lowest density with its gate at its source at ff and 27 C. A knee above 0.6 of VDD/3 (0.36 V on SKY130, 0.24 V on SG13G2) stops the fit, because a device still in triode at VDD/3 draws its saturation line through two triode points and shows a false knee just below VDD/3. The largest knee in the fits is 0.239 V, of the SKY130 cascode device at 1 uA a square and 85 C, and 0.200 V on SG13G2, of the sg13_lv_pmos switch at ss and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 22 36
 
    * - kit
-     - command
+     - devices
      - current per square
      - run time
    * - SKY130
-     - ``caybiastune fit sky130``
+     - the mirror's pfet_01v8 and nfet_01v8, and the triode pair nfet_01v8 W = 0.5 um, five segments of 20 um
      - 10 pA to 1 uA
-     - 8.8 s on three cores
+     - 44 s, three corners side by side
    * - SG13G2
-     - ``caybiastune fit sg13g2``
+     - the mirror's sg13_hv_pmos and sg13_hv_nmos, and the DAC's sg13_lv_nmos and sg13_lv_pmos switches and inverters
      - 10 pA to 0.1 uA
-     - 10.7 s on three cores
+     - 89 s, three corners side by side
 
-``fits/sky130.json`` was made at commit 87c82f0 and ``fits/sg13g2.json`` at commit 41a95e3. The SG13G2 mirror is built of thick-oxide sg13_hv_pmos and sg13_hv_nmos devices, and those are the devices that its fits describe. Its grid stops at 0.1 uA a square, since a 2 / 5 um sg13_hv_pmos with 0.7 V of source-bulk voltage reaches only 0.34 uA a square at ss and -40 C with its gate at VDD. Its source-bulk steps go on to 0.7 VDD, because M3 sits 0.7 V above its well at the upper edge at ss and -40 C.
+Both files were made at commit 84747a5 by ``caybiastune fit sky130`` and ``caybiastune fit sg13g2``, run at the same time on six of eight cores. The specification names the thin-oxide devices of SG13G2, which only the DAC's switches and inverters use, so they are fitted at the DAC's sizes. Their models sit in the kit's thin-oxide library, which the fit loads beside the thick-oxide one. The SG13G2 grid stops at 0.1 uA a square, since a 2 / 5 um sg13_hv_pmos with 0.7 V of source-bulk voltage reaches only 0.34 uA a square at ss and -40 C with its gate at VDD.
 
-A few figures of the SKY130 pfet_01v8 (W = 10 um, L = 20 um, tt, 27 C) show what the fits hold. 2 I_D / gm is 94 mV at 0.68 nA a square and 114 mV at 6.8 nA a square, which are the densities of M1 at codes 0 and 63. Vt rises by 27 mV at a source-bulk voltage of 0.1 V and by about 185 mV at 0.8 V.
+A few figures of one M1 unit of the SKY130 mirror (pfet_01v8, W = 10 um, L = 20 um, tt) show what the fits hold. At code 0, 0.63 nA a square, the knee and 2 I_D / gm agree, 92.6 and 93.6 mV at 27 C. At code 63, 8.5 nA a square, M1 moves toward moderate inversion, and 2 I_D / gm grows to 116 mV while the knee stays at 95 mV. Vt rises by about 185 mV at a source-bulk voltage of 0.8 V.
 
-The residual bound is 0.05 of sqrt(I_D). It was set for the first SG13G2 fits of the thin-oxide sg13_lv_nmos, whose diode is not in saturation at its lowest densities (largest residual 0.017). The largest residual is now 4.7e-4 on SKY130 and 7.5e-4 on SG13G2. The mirror's NMOS devices M7 and M8 do not enter the window, and the model reads only the PMOS fits.
+The triode fit of the SKY130 pair gives beta = 1.107 uA/V^2 at VDS1 = 31.6 mV, tt and 27 C, which is the figure of DR-17. Over the nine corner points beta at that VDS runs from 0.778 uA/V^2 (ss, 85 C) to 1.801 uA/V^2 (ff, -40 C), and Vt from 0.478 V to 0.621 V. At 0.215 V the pair carries 8.4 to 14.3 uA a square, which covers the pair's density at the top code.
+
+The residual bound of the tangent is 0.05 of sqrt(I_D). The largest residual is now 4.7e-4 on SKY130 and 1.1e-3 on SG13G2.
 
 Window bench
 ------------
 
 The ``window`` bench prints ``vb_margin_mv``, the smallest distance of VB from either edge over all 64 codes, for the row ``vb_window`` (at least 50 mV).
 
-signoff runs it as a command, ``.venv/bin/python -m caybiastune.window sky130 benches/sky130/window.sp``, once for each corner point. The command puts signoff's model header and the netlist under test in front of the cards of ``benches/sky130/window.sp``, which sweep the code with the output at VDD/2 and write VG and VB at each code. It then reads the sizes of M1 and M3 from that same netlist, by how the devices connect, since an extracted netlist renumbers them. A change to the drawn cascode therefore reaches the figure, as DR-7 asks. The corner's fits come from ``fits/sky130.json``.
+signoff runs it as a command, ``.venv/bin/python -m caybiastune.window KIT benches/KIT/window.sp``, once for each corner point. The command puts signoff's model header and the netlist under test in front of the cards of ``benches/sky130/window.sp``, which sweep the code with the output at VDD/2 and write VG and VB at each code. It then reads the sizes of M1 and M3 from that same netlist, by how the devices connect, since an extracted netlist renumbers them. A change to the drawn cascode therefore reaches the figure, as DR-7 asks. The corner's fits come from ``fits/KIT.json``.
+
+With the knee fits, the sign-off runs at commit 3d165a9 give these worst margins. The lower edge binds at code 0 at every corner point of both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 40
+
+   * - kit
+     - netlist
+     - worst ``vb_margin_mv``
+     - range over the nine corner points
+   * - SKY130
+     - extracted
+     - 90.6 mV at ss, -40 C
+     - 90.6 to 102.3 mV, the upper edge 400 mV or more from VB
+   * - SG13G2
+     - schematic
+     - 56.0 mV at ss, -40 C
+     - 56.0 to 76.6 mV, the upper edge 216 mV or more from VB
+
+With the tangent fit the SKY130 margin read 82.5 mV and the SG13G2 one 60.3 mV. The knee fit moved the SKY130 lower edge down by 8 to 25 mV and the SG13G2 one up by up to 6 mV, which is what the agreement study found of the tangent.
 
 .. list-table::
    :header-rows: 1
@@ -78,13 +137,15 @@ signoff runs it as a command, ``.venv/bin/python -m caybiastune.window sky130 be
      - 1 where the upper edge binds there, else 0
    * - ``lower_margin_mv``, ``upper_margin_mv``
      - smallest distance to each edge on its own
+   * - ``halved_cascode_shift_mv``
+     - the rise of the lower edge if M3 were drawn at half its width, from the fits at the code of least lower margin, which the fault ``m3_halved`` must beat
 
 The command runs ngspice without signoff's ``.spiceinit``, so it does not use the kit's ``hsa`` mode. The bench takes operating points only, which agree between the two modes.
 
 Resizing for the window
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The mirror of the matching issue held VB only 50.7 mV above the lower edge at ss and -40 C, on the schematic, which is inside the row by 0.7 mV. The lower edge binds at every corner point, and the upper edge stays 460 mV or more away. VB had to rise against M1's drain, and the two usual levers were tried. Each figure below comes from ``signoff sim signoff/cbt_sky130.toml window --corner tt,ss,ff --at temp=-40,27,85 --schematic`` at the commit named, and the matching reserve from ``caybiastune matching sky130``.
+The mirror of the matching issue held VB only 50.7 mV above the lower edge at ss and -40 C, on the schematic, which is inside the row by 0.7 mV. The lower edge binds at every corner point, and the upper edge stays 460 mV or more away. VB had to rise against M1's drain, and the two usual levers were tried. The margins of this table were taken with the tangent fit of that time. Each figure below comes from ``signoff sim signoff/cbt_sky130.toml window --corner tt,ss,ff --at temp=-40,27,85 --schematic`` at the commit named, and the matching reserve from ``caybiastune matching sky130``.
 
 .. list-table::
    :header-rows: 1
@@ -120,110 +181,86 @@ Agreement with ngspice
 
 ``caybiastune agreement KIT`` finds the two edges by simulation and holds the hand model against them at codes 0, 32 and 63 at every corner and temperature.
 
-A device's saturation voltage is the drain-source voltage at which its drain current, at its operating VGS and source-bulk voltage, lies 2 % below its saturation line. The line runs through the currents at VDS = VDD/2 and VDD/3, so the output conductance does not read as a missing saturation. The study finds it with a DC sweep of a lone device of the same geometry. It then forces VB with a source, sweeps it past both edges, and takes the lower edge where M1's drain-source voltage equals M1's saturation voltage and the upper edge where the same holds for M3. Each edge is settled by sweeping the lone device again at the voltages found there. The hand model gets the VG of the mirror with VB left to M5 and M8.
+A device's saturation voltage is the drain-source voltage at which its drain current, at its operating VGS and source-bulk voltage, lies 2 % below its saturation line. The line runs through the currents at VDS = VDD/2 and VDD/3, so the output conductance does not read as a missing saturation. The study finds it with a DC sweep of a lone device of the same geometry, with the same finder as the fits (``caybiastune/knee.py``). It then forces VB with a source, sweeps it from the rail to 0.8 V beyond the far rail (DR-20), and takes the lower edge where M1's drain-source voltage equals M1's saturation voltage and the upper edge where the same holds for M3. Each edge is settled by sweeping the lone device again at the voltages found there. The hand model gets the VG of the mirror with VB left to M5 and M8.
 
 Each table gives BSIM's own VDSAT of one M1 segment at the lower edge and of one M3 segment at the upper edge, beside the edges. The study does not use it. In weak inversion it reads 31 to 53 mV on SKY130, where the device has lost far more than 2 % of its current, while the 2 % knee of the same device lies near 93 to 112 mV. PSP, the SG13G2 model, has no VDSAT, and the column gives its ``vdss`` instead.
 
 Results
 ~~~~~~~
 
-The SKY130 table below is the output of ``caybiastune agreement sky130`` at commit b8c4f30, 3 s on three cores, and the SG13G2 table that of ``caybiastune agreement sg13g2``. Voltages are in V from the rail, differences in mV, hand minus sweep.
+The tables below are the output of ``caybiastune agreement sky130`` and ``caybiastune agreement sg13g2`` at commit 3d165a9, with the knee fits of commit 84747a5, each in 3 s on three cores. Voltages are in V from the rail, differences in mV, hand minus sweep.
 
 SKY130, ``cells/sky130/cbt_mirror.spice``:
 
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 corner temp_c code lower_hand_v lower_sweep_v lower_diff_mv vdsat_bsim_m1_v upper_hand_v upper_sweep_v upper_diff_mv vdsat_bsim_m3_v
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
-tt     -40    0    0.9759       0.9571        18.8          0.0308          1.8775       1.8458        31.7          0.0343
-tt     -40    32   1.0657       1.0449        20.8          0.0325          2.0620       2.0426        19.4          0.0350
-tt     -40    63   1.0943       1.0748        19.5          0.0340          2.1213       2.1033        18.0          0.0355
-tt     27     0    0.8193       0.8121        7.2           0.0396          1.5382       1.4941        44.1          0.0436
-tt     27     32   0.9299       0.8986        31.3          0.0413          1.7260       1.7038        22.1          0.0444
-tt     27     63   0.9638       0.9300        33.8          0.0429          1.7896       1.7749        14.7          0.0450
-tt     85     0    0.6948       0.6965        -1.7          0.0471          1.2642       1.2177        46.5          0.0515
-tt     85     32   0.8129       0.7872        25.6          0.0489          1.4636       1.4328        30.8          0.0523
-tt     85     63   0.8525       0.8190        33.5          0.0505          1.5297       1.5066        23.1          0.0529
-ss     -40    0    0.9873       0.9683        19.0          0.0308          1.9004       1.8690        31.3          0.0343
-ss     -40    32   1.0772       1.0562        21.0          0.0325          2.0849       2.0659        19.1          0.0350
-ss     -40    63   1.1058       1.0861        19.6          0.0341          2.1453       2.1265        18.8          0.0355
-ss     27     0    0.8307       0.8233        7.4           0.0396          1.5615       1.5175        44.0          0.0436
-ss     27     32   0.9415       0.9099        31.6          0.0413          1.7490       1.7274        21.5          0.0444
-ss     27     63   0.9755       0.9414        34.1          0.0429          1.8126       1.7985        14.1          0.0450
-ss     85     0    0.7059       0.7077        -1.8          0.0471          1.2875       1.2413        46.2          0.0515
-ss     85     32   0.8245       0.7986        26.0          0.0489          1.4869       1.4566        30.4          0.0524
-ss     85     63   0.8640       0.8304        33.6          0.0505          1.5532       1.5304        22.8          0.0530
-ff     -40    0    0.9646       0.9459        18.7          0.0308          1.8541       1.8225        31.6          0.0343
-ff     -40    32   1.0543       1.0336        20.7          0.0325          2.0392       2.0193        19.9          0.0350
-ff     -40    63   1.0829       1.0635        19.4          0.0340          2.0985       2.0800        18.5          0.0355
-ff     27     0    0.8079       0.8009        6.9           0.0396          1.5149       1.4707        44.2          0.0436
-ff     27     32   0.9183       0.8873        31.1          0.0413          1.7025       1.6803        22.2          0.0444
-ff     27     63   0.9528       0.9186        34.1          0.0428          1.7661       1.7513        14.8          0.0449
-ff     85     0    0.6833       0.6852        -1.9          0.0471          1.2403       1.1940        46.3          0.0514
-ff     85     32   0.8012       0.7759        25.3          0.0489          1.4400       1.4090        31.0          0.0523
-ff     85     63   0.8408       0.8076        33.2          0.0504          1.5063       1.4828        23.5          0.0529
+tt     -40    0    0.9686       0.9571        11.5          0.0308          1.8483       1.8458        2.5           0.0343
+tt     -40    32   1.0551       1.0449        10.2          0.0325          2.0454       2.0426        2.9           0.0350
+tt     -40    63   1.0860       1.0748        11.2          0.0340          2.1058       2.1033        2.5           0.0355
+tt     27     0    0.8210       0.8121        8.9           0.0396          1.4949       1.4941        0.8           0.0436
+tt     27     32   0.9076       0.8986        9.0           0.0413          1.7053       1.7038        1.5           0.0444
+tt     27     63   0.9403       0.9300        10.4          0.0429          1.7760       1.7749        1.1           0.0450
+tt     85     0    0.7040       0.6965        7.5           0.0471          1.2173       1.2177        -0.3          0.0515
+tt     85     32   0.7947       0.7872        7.5           0.0489          1.4331       1.4328        0.3           0.0523
+tt     85     63   0.8281       0.8190        9.1           0.0505          1.5066       1.5066        0.0           0.0529
+ss     -40    0    0.9798       0.9683        11.6          0.0308          1.8716       1.8690        2.6           0.0343
+ss     -40    32   1.0665       1.0562        10.3          0.0325          2.0688       2.0659        2.9           0.0350
+ss     -40    63   1.0974       1.0861        11.2          0.0341          2.1291       2.1265        2.6           0.0355
+ss     27     0    0.8322       0.8233        8.9           0.0396          1.5184       1.5175        0.9           0.0436
+ss     27     32   0.9190       0.9099        9.1           0.0413          1.7290       1.7274        1.6           0.0444
+ss     27     63   0.9518       0.9414        10.4          0.0429          1.7997       1.7985        1.2           0.0450
+ss     85     0    0.7153       0.7077        7.5           0.0471          1.2411       1.2413        -0.2          0.0515
+ss     85     32   0.8061       0.7986        7.6           0.0489          1.4570       1.4566        0.4           0.0524
+ss     85     63   0.8395       0.8304        9.2           0.0505          1.5305       1.5304        0.1           0.0530
+ff     -40    0    0.9573       0.9459        11.4          0.0308          1.8249       1.8225        2.4           0.0343
+ff     -40    32   1.0438       1.0336        10.2          0.0325          2.0221       2.0193        2.8           0.0350
+ff     -40    63   1.0746       1.0635        11.1          0.0340          2.0824       2.0800        2.4           0.0355
+ff     27     0    0.8098       0.8009        8.8           0.0396          1.4714       1.4707        0.7           0.0436
+ff     27     32   0.8963       0.8873        9.0           0.0413          1.6817       1.6803        1.4           0.0444
+ff     27     63   0.9289       0.9186        10.3          0.0428          1.7523       1.7513        1.0           0.0449
+ff     85     0    0.6927       0.6852        7.4           0.0471          1.1936       1.1940        -0.4          0.0514
+ff     85     32   0.7833       0.7759        7.5           0.0489          1.4093       1.4090        0.3           0.0523
+ff     85     63   0.8166       0.8076        9.1           0.0504          1.4827       1.4828        -0.1          0.0529
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 
-SG13G2, ``cells/sg13g2/cbt_mirror.spice``, at commit 2edda28 in 3 s on three cores:
+SG13G2, ``cells/sg13g2/cbt_mirror.spice``:
 
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 corner temp_c code lower_hand_v lower_sweep_v lower_diff_mv vdsat_bsim_m1_v upper_hand_v upper_sweep_v upper_diff_mv vdsat_bsim_m3_v
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
-tt     -40    0    0.6708       0.6762        -5.4          0.0799          1.4372       1.4173        19.9          0.0787
-tt     -40    32   0.7565       0.7470        9.5           0.0870          1.5881       1.5698        18.3          0.0797
-tt     -40    63   0.7943       0.7743        20.1          0.0928          1.6395       1.6228        16.7          0.0806
-tt     27     0    0.5791       0.5840        -4.9          0.1024          1.1600       1.1376        22.4          0.1013
-tt     27     32   0.6849       0.6735        11.4          0.1096          1.3586       1.3370        21.6          0.1022
-tt     27     63   0.7299       0.7069        23.1          0.1156          1.4241       1.4046        19.5          0.1031
-tt     85     0    0.4889       0.4916        -2.7          0.1220          0.8810       0.8587        22.4          0.1209
-tt     85     32   0.6127       0.5986        14.2          0.1293          1.1268       1.1040        22.8          0.1217
-tt     85     63   0.6649       0.6375        27.4          0.1356          1.2074       1.1857        21.6          0.1226
-ss     -40    0    0.7233       0.7276        -4.3          0.0799          1.5654       1.5459        19.5          0.0788
-ss     -40    32   0.8107       0.7993        11.4          0.0872          1.7182       none          none          none
-ss     -40    63   0.8494       0.8271        22.3          0.0931          1.7703       none          none          none
-ss     27     0    0.6304       0.6342        -3.8          0.1025          1.2854       1.2633        22.1          0.1013
-ss     27     32   0.7381       0.7249        13.2          0.1099          1.4862       1.4651        21.1          0.1023
-ss     27     63   0.7845       0.7588        25.7          0.1160          1.5531       1.5337        19.4          0.1032
-ss     85     0    0.5391       0.5406        -1.5          0.1220          1.0043       0.9819        22.4          0.1209
-ss     85     32   0.6654       0.6489        16.4          0.1296          1.2523       1.2298        22.5          0.1218
-ss     85     63   0.7191       0.6885        30.6          0.1360          1.3335       1.3127        20.8          0.1227
-ff     -40    0    0.6186       0.6249        -6.3          0.0798          1.3101       1.2900        20.0          0.0787
-ff     -40    32   0.7028       0.6947        8.0           0.0868          1.4592       1.4404        18.8          0.0797
-ff     -40    63   0.7394       0.7216        17.8          0.0924          1.5097       1.4926        17.1          0.0805
-ff     27     0    0.5276       0.5339        -6.3          0.1024          1.0363       1.0133        23.0          0.1013
-ff     27     32   0.6314       0.6223        9.1           0.1094          1.2324       1.2102        22.2          0.1022
-ff     27     63   0.6755       0.6551        20.4          0.1153          1.2975       1.2769        20.6          0.1030
-ff     85     0    0.4377       0.4426        -4.9          0.1219          0.7597       0.7366        23.0          0.1209
-ff     85     32   0.5601       0.5483        11.8          0.1291          1.0028       0.9795        23.3          0.1217
-ff     85     63   0.6109       0.5866        24.3          0.1352          1.0819       1.0601        21.8          0.1225
+tt     -40    0    0.6762       0.6762        0.0           0.0799          1.4166       1.4173        -0.7          0.0787
+tt     -40    32   0.7465       0.7470        -0.5          0.0870          1.5692       1.5698        -0.6          0.0797
+tt     -40    63   0.7741       0.7743        -0.2          0.0928          1.6221       1.6228        -0.7          0.0806
+tt     27     0    0.5840       0.5840        -0.0          0.1024          1.1367       1.1376        -0.9          0.1013
+tt     27     32   0.6730       0.6735        -0.5          0.1096          1.3362       1.3370        -0.7          0.1022
+tt     27     63   0.7067       0.7069        -0.2          0.1156          1.4037       1.4046        -0.9          0.1031
+tt     85     0    0.4916       0.4916        -0.0          0.1220          0.8575       0.8587        -1.1          0.1209
+tt     85     32   0.5979       0.5986        -0.6          0.1293          1.1031       1.1040        -0.9          0.1217
+tt     85     63   0.6372       0.6375        -0.3          0.1356          1.1846       1.1857        -1.1          0.1226
+ss     -40    0    0.7276       0.7276        0.0           0.0799          1.5452       1.5459        -0.7          0.0788
+ss     -40    32   0.7989       0.7993        -0.5          0.0872          1.6999       1.7005        -0.6          0.0798
+ss     -40    63   0.8269       0.8271        -0.2          0.0931          1.7537       1.7544        -0.7          0.0807
+ss     27     0    0.6342       0.6342        0.0           0.1025          1.2624       1.2633        -0.9          0.1013
+ss     27     32   0.7244       0.7249        -0.5          0.1099          1.4643       1.4651        -0.7          0.1023
+ss     27     63   0.7586       0.7588        -0.2          0.1160          1.5328       1.5337        -0.9          0.1032
+ss     85     0    0.5407       0.5406        0.0           0.1220          0.9807       0.9819        -1.1          0.1209
+ss     85     32   0.6483       0.6489        -0.6          0.1296          1.2289       1.2298        -0.9          0.1218
+ss     85     63   0.6882       0.6885        -0.3          0.1360          1.3116       1.3127        -1.1          0.1227
+ff     -40    0    0.6249       0.6249        -0.0          0.0798          1.2893       1.2900        -0.7          0.0787
+ff     -40    32   0.6943       0.6947        -0.5          0.0868          1.4399       1.4404        -0.6          0.0797
+ff     -40    63   0.7214       0.7216        -0.2          0.0924          1.4919       1.4926        -0.7          0.0805
+ff     27     0    0.5339       0.5339        -0.0          0.1024          1.0123       1.0133        -0.9          0.1013
+ff     27     32   0.6218       0.6223        -0.5          0.1094          1.2095       1.2102        -0.8          0.1022
+ff     27     63   0.6549       0.6551        -0.2          0.1153          1.2760       1.2769        -0.9          0.1030
+ff     85     0    0.4426       0.4426        -0.1          0.1219          0.7355       0.7366        -1.1          0.1209
+ff     85     32   0.5477       0.5483        -0.6          0.1291          0.9786       0.9795        -0.9          0.1217
+ff     85     63   0.5863       0.5866        -0.3          0.1352          1.0590       1.0601        -1.1          0.1225
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 
-At ss and -40 C the upper edge at codes 32 and 63 lies more than 0.5 V beyond VDD, past the end of the study's sweep of VB, and the table gives none for it.
+Every edge of both kits lies within 30 mV of its sweep, and the sweep places every edge, also the SG13G2 upper edges at ss and -40 C, 1.75 V from the rail at code 63. On SKY130 the lower edge reads 7.4 to 11.6 mV high and the upper edge -0.4 to +2.9 mV. On SG13G2 both edges lie within 1.1 mV. The SKY130 figures agree with the reviewer's check by simulation in the third round of the design review, +5 to +12 mV at the lower edge and +0.2 to +2.5 mV at the upper edge. This study did not break the lower edge's offset down further.
 
-Misses
-~~~~~~
-
-An edge that lies more than 30 mV from its sweep is a listed miss. SKY130 has 21 of 54 edges beyond 30 mV, the largest 46.5 mV. SG13G2 has 3 of 54, the lower edge at code 63, ss and 85 C by 30.6 mV and the two upper edges at ss and -40 C that the sweep does not reach. The tables above give every figure. The row ``caybiastune:handmodel:agreement`` of ``signoff/pending`` stays open, and ``tests/test_window_agreement.py`` keeps the two misses at tt, 27 C as expected failures.
-
-The misses come from the model's saturation voltage. In weak inversion the 2 % knee lies near 4 UT whatever the slope factor n, while 2 I_D / gm is 2 n UT. The two agree only where n is near 2, as for M1 of the SKY130 mirror with its source on its bulk. These SKY130 cases at tt and 27 C show the parts.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 16 66
-
-   * - edge
-     - hand - sweep
-     - where it comes from
-   * - upper, code 0
-     - 44.1 mV
-     - 2 I_D / gm of M3 is 79 mV, against a knee of 112 mV, so Vt3 = VGS3 - 2 I_D / gm reads high by 32 mV. The rest comes from M3's source-bulk voltage, which the model puts 36 mV deeper than the sweep finds.
-   * - lower, code 0
-     - 7.2 mV
-     - 2 I_D / gm of M1 is 96 mV against a knee of 93 mV, and M3's VGS in the diode fit lies 3.5 mV above its VGS at the edge.
-   * - lower, code 63
-     - 33.9 mV
-     - M1 moves toward moderate inversion, where 2 I_D / gm (119 mV) grows faster than the knee (95 mV), which gives 23.5 mV. M3's VGS in the diode fit lies 10.4 mV above its VGS at the edge.
-
-On SKY130 the lower edge binds, and there the model reads high, so the window bench understates the margin by up to 34 mV. The upper edge lies 460 mV or more away. On SG13G2 the lower edge binds as well, and the model reads it 1.5 to 6.3 mV low at code 0, where the margin is smallest, so the window bench overstates that margin by at most 6.3 mV. At codes 32 and 63 it reads high by 8 to 31 mV. The upper edge reads 17 to 23 mV high, and in the window bench it lies 240 mV or more from VB. The first SG13G2 test case, built of thin-oxide devices, missed at 30 of 54 edges. This study does not say why the thick-oxide mirror agrees so much better.
+With the tangent fit, the same study at commit b8c4f30 put 21 of 54 SKY130 edges and 3 of 54 SG13G2 edges outside 30 mV, the largest 46.5 mV at the SKY130 upper edge, tt, 85 C, code 0. No edge is a listed miss any more, and ``tests/test_window_agreement.py`` holds the four SKY130 edges at tt and 27 C, codes 0 and 63, within 30 mV.
 
 Faults
 ------
@@ -239,15 +276,36 @@ Two faults of the specification guard the window. Each is a patch in ``tests/fau
      - result
    * - ``sqrt_ratio_inverted``
      - the lower edge takes sqrt(b3/b1)
-     - caught. The hand-model test with b1 different from b3 fails.
+     - caught. The hand-model test on a case with b1/b3 = 4 fails.
    * - ``m3_halved``, SKY130
      - the cascodes drawn at 4 um in place of 8 um
-     - a listed miss. ``vb_window`` stays met at 50.5 mV.
+     - a listed miss. ``vb_window`` stays met at 60.6 mV.
    * - ``m3_halved``, SG13G2
      - the cascodes drawn at 2 um in place of 4 um
-     - caught. ``vb_window/schematic`` falls from 60.3 mV to 39.0 mV at ss and -40 C, in the sign-off run at commit 2edda28.
+     - caught. ``vb_window/schematic`` falls from 56.0 mV to 34.5 mV at ss and -40 C.
 
-Halving M3 doubles its current density, so VGS3 and with it the lower edge rise by about n UT ln 2, while VB and VG do not move. DR-7 gives the shift as (sqrt(2) - 1) sqrt(b1/b3) (VG - Vt1), 34.1 mV at code 0, ss and -40 C with the fitted values there, and the hand model itself, evaluated with ``caybiastune.handmodel.window`` at the schematic's VG, moves the lower edge by 28.6 mV at that point. In the sign-off run at commit b8c4f30 the smallest margin fell from 82.5 mV (ss, -40 C, code 17) to 50.5 mV (ss, -40 C, code 29), a rise of about 32 mV. The design's reserve over the 50 mV limit is 32.5 mV, which is larger, so the row stays met by 0.5 mV and the fault is a listed miss in ``signoff/pending``.
+In weak inversion the knee hardly depends on the width, so the fitted sqrt(b1/b3) stays near 1 whatever the sizes, and the sizes act through VGS3. An inverted ratio therefore moves the edges by a few tens of millivolts at most points, which the agreement study could not tell from a fit error. Only the hand model's unit test, on a case with b1/b3 = 4, catches it (DR-19).
 
-The design was not moved toward the limit to catch the fault. The feed device of two 8/2 um units gives about 3 mV more margin on the extracted netlist than the single 16/2 um device, under which the same fault was caught at 47.3 mV, and it was chosen for its smaller cell. DR-7 foresaw this case.
+Halving M3 doubles its current density, so the lower edge VDSsat1 + VGS3 rises by the rise of VGS3 at twice M3's density. The window bench prints that rise from the fits, at M3's source-bulk voltage at the lower edge and at the code of least lower margin, as ``halved_cascode_shift_mv`` (DR-18). These figures come from ``signoff run signoff/cbt_sky130.toml -j 4`` and ``signoff run signoff/cbt_sg13g2.toml -j 3`` at commit 3d165a9.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 22 22 24
+
+   * - kit
+     - binding point
+     - rise of VGS3 from the fits
+     - reserve over 50 mV
+     - margin with the fault
+   * - SKY130
+     - ss, -40 C, code 0
+     - 28.1 mV
+     - 40.6 mV (margin 90.6 mV)
+     - 60.6 mV at code 45, met
+   * - SG13G2
+     - ss, -40 C, code 0
+     - 21.0 mV
+     - 6.0 mV (margin 56.0 mV)
+     - 34.5 mV at code 0, failed
+
+On SKY130 the reserve is larger than the shift, so the row stays met, and the fault stands as a listed miss in ``signoff/pending``. VB is not moved toward the limit to catch it. DR-18 put the SKY130 shift at about 15 mV. That is what a sweep of the halved mirror gives, 14.2 mV at ss, -40 C, code 0 (``caybiastune agreement sky130 --netlist`` on the netlist rendered from the fault's patch). The fits hold no 4 um cascode, so the hand model reads the halved M3 with the fits of the 8 um device. A 4 um wide pfet_01v8 at L = 2 um sits about 15 mV lower in VGS than an 8 um one at the same current per square (a fit of both at ss and -40 C, VSB 0.1 V), so the hand model's edge of the halved mirror rises by 28.9 mV where the sweep's rises by 14.2 mV, and it reads 26 mV high there. The fault's effect on the row is the hand model's 28 mV, since the window bench reads the committed fits.
