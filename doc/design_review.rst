@@ -149,17 +149,17 @@ The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30
      - In weak inversion 2 I_D / gm is 2 n UT while the 2 % knee stays near 4 UT, so hand edges on the tangent missed the sweep by up to 46.5 mV.
      - high
      - Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2, from the knee of a lone device at the code's density and source-bulk voltage. The tangent stays in the fits as gm/I_D.
-     - The agreement study on both kits, every edge within 30 mV. ``test_knee_tables_take_vt_and_beta_from_the_knee`` holds Vt and beta against a square law by hand, and ``test_ngspice_sweeps_of_both_kits`` the knee of a real SKY130 unit between 90 and 105 mV.
+     - The agreement study on both kits, every edge within 30 mV. ``test_knee_tables_take_vt_and_beta_from_the_knee`` holds Vt and beta against the closed form of a square law, and ``test_ngspice_sweeps_of_both_kits`` the knee of a real SKY130 unit between 90 and 105 mV.
    * - DR-17
      - The knee anchor gives the triode pair a beta 19.5 to 25.9 % above its triode slope at VDS1 = 32 mV.
      - medium
      - The pair and replica are fitted in triode at VGS = VCM over a VDS grid that reaches their density.
-     - ``test_triode_tables_against_the_triode_law`` holds the triode fit against beta (VGS - Vt - VDS/2) VDS by hand, and ``test_triode_fit_of_the_sky130_pair`` the SKY130 pair against 1.107 uA/V^2 at 32 mV. The gm bench against the hand formula comes with ``cbt_gm``.
+     - ``test_triode_tables_against_the_triode_law`` holds the triode fit against the closed form beta (VGS - Vt - VDS/2) VDS, and ``test_triode_fit_of_the_sky130_pair`` the SKY130 pair against 1.107 uA/V^2 at 32 mV. The gm bench against the hand formula comes with ``cbt_gm``.
    * - DR-18
      - The shift of the halved cascode, stated as (sqrt(2) - 1) sqrt(b1/b3)(VG - Vt1), overstates what the knee fit gives.
      - medium
      - The shift is the rise of VGS3 at twice M3's density, from the fits, against the design's reserve.
-     - The window bench prints it as ``halved_cascode_shift_mv``, and ``test_halved_cascode_shift_hand_case`` holds it against a square law by hand. The ``m3_halved`` entries of both kits state it in ``signoff/pending`` or on the page Hand model of the VB window. The fits give 28.1 mV on SKY130, where DR-18 expected about 15 mV, because the halved 4 um cascode is read with the fits of the 8 um device.
+     - The window bench prints it as ``halved_cascode_shift_mv``, and ``test_halved_cascode_shift_hand_case`` holds it against the closed form of a square law. The ``m3_halved`` entries of both kits state it in ``signoff/pending`` or on the page Hand model of the VB window. The fits give 28.1 mV on SKY130, where DR-18 expected about 15 mV, because the halved 4 um cascode is read with the fits of the 8 um device.
    * - DR-19
      - With the knee fit, sqrt(b1/b3) stays near 1 whatever the sizes, so the agreement study can hardly see an inverted square-root ratio.
      - low

@@ -70,7 +70,7 @@ def test_halved_cascode_shift_hand_case():
     gate = THRESHOLD + math.sqrt(2 * 20e-9 / (4 * BETA_SQUARE))
     shift = handmodel.halved_cascode_shift(fits, "tt", 27, 20e-9, roles, gate)
     expected = (math.sqrt(2) - 1) * math.sqrt(2 * 20e-9 / 16 / BETA_SQUARE)
-    print(f"shift {1e3 * shift:.3f} mV against {1e3 * expected:.3f} mV by hand")
+    print(f"shift {1e3 * shift:.3f} mV against {1e3 * expected:.3f} mV from the closed form")
     assert shift == pytest.approx(expected, rel=0.02)
 
     # Check it against the hand model's own lower edge with M3 drawn at half its width

@@ -35,14 +35,14 @@ def square_law(overdrive=OVERDRIVE, slope=0.0, vdd=1.8):
 
 def test_square_law_with_a_flat_line():
     expected = SQUARE_LAW_KNEE * OVERDRIVE
-    print(f"finding the 2 % knee of a square law with Vov = {OVERDRIVE} V, {1e3 * expected:.2f} mV by hand")
+    print(f"finding the 2 % knee of a square law with Vov = {OVERDRIVE} V, {1e3 * expected:.2f} mV from its closed form")
     assert knee.knee(*square_law(), 1.8) == pytest.approx(expected, abs=1e-4)
     assert SQUARE_LAW_KNEE == pytest.approx(0.859, abs=1e-3)
 
 
 def test_square_law_with_a_sloped_line():
     expected = SQUARE_LAW_KNEE * OVERDRIVE
-    print(f"finding the 2 % knee of a square law whose saturation current rises 50 % a volt, {1e3 * expected:.2f} mV by hand")
+    print(f"finding the 2 % knee of a square law whose saturation current rises 50 % a volt, {1e3 * expected:.2f} mV from its closed form")
     assert knee.knee(*square_law(slope=0.5), 1.8) == pytest.approx(expected, abs=1e-4)
 
 
