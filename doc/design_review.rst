@@ -34,7 +34,7 @@ Findings of the design review
      - At ff and 85 C the DAC's off switches leak into the output at code 0 and pull the tuning ratio below 10.
      - high
      - A current-steering DAC with a dump node near the output voltage, and a budget of 1 nA of off-state current at code 0.
-     - In part. ``cbt_dac`` steers every unit to OUT or to a dump node on both kits, and the dac bench prints the off-state current at code 0 at every corner point through the stretch row ``dac_off_current``. At ff and 85 C it is 0.0186 nA on SKY130 and 0.0184 nA on SG13G2 against the 1 nA budget (page cbt_dac). ``test_off_switches_leak_less_than_the_estimate`` probes the six off switches themselves. The tune bench comes with ``cbt_core``.
+     - In part. ``cbt_dac`` steers every unit to OUT or to a dump node on both kits, and the dac bench prints the off-state current at code 0 at every corner point through the stretch row ``dac_off_current``. At ff and 85 C it is 0.0187 nA on SKY130 and 0.0184 nA on SG13G2 against the 1 nA budget (page cbt_dac). ``test_off_switches_leak_less_than_the_estimate`` probes the six off switches themselves. The tune bench comes with ``cbt_core``.
    * - DR-5
      - A single transconductor in unity feedback has no input node and sees only the error signal.
      - medium
@@ -159,7 +159,7 @@ The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30
      - The shift of the halved cascode, stated as (sqrt(2) - 1) sqrt(b1/b3)(VG - Vt1), overstates what the knee fit gives.
      - medium
      - The shift is the rise of VGS3 at twice M3's density, from the fits, against the design's reserve.
-     - The window bench prints it as ``halved_cascode_shift_mv``, and ``test_halved_cascode_shift_hand_case`` holds it against the closed form of a square law. The ``m3_halved`` entries of both kits state it in ``signoff/pending`` or on the page Hand model of the VB window. The fits give 28.1 mV on SKY130, where DR-18 expected about 15 mV, because the halved 4 um cascode is read with the fits of the 8 um device.
+     - In part. The window bench prints it as ``halved_cascode_shift_mv``, and ``test_halved_cascode_shift_hand_case`` holds it against the closed form of a square law. The ``m3_halved`` entries of both kits state it in ``signoff/pending`` or on the page Hand model of the VB window. The fits give 28.1 mV on SKY130, where DR-18 expected about 15 mV, because the halved 4 um cascode is read with the fits of the 8 um device. That reading of a width the fits lack stays open in ``signoff/pending``.
    * - DR-19
      - With the knee fit, sqrt(b1/b3) stays near 1 whatever the sizes, so the agreement study can hardly see an inverted square-root ratio.
      - low
