@@ -12,7 +12,7 @@ def main(argv=None):
     render = commands.add_parser("netlist", help="render the cell and bench netlists of a kit from its design file")
     render.add_argument("kit")
     render.add_argument("--out", help="folder under which cells/ and benches/ are written (default: the project's root)")
-    spread = commands.add_parser("matching", help="fit the mismatch constants and hold the mirror's predicted spread "
+    spread = commands.add_parser("matching", help="predict the mirror's copy error spread from the device fits and hold it "
                                                   "against the match bench")
     spread.add_argument("kit")
     edges = commands.add_parser("agreement", help="find the edges of the VB window by sweeps of the mirror and hold the "

@@ -13,7 +13,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import devices, kits, knee, ngspice
+from . import devices, kits, knee, matching, ngspice
 
 # Temperatures of the specification
 TEMPERATURES = (-40, 27, 85)
@@ -529,6 +529,27 @@ def fit_corner(kit, corner, geometries, folder, temps=TEMPERATURES, step=GATE_ST
     return found, triode
 
 
+def mismatch_devices(geometries):
+    """(model, w, l) of each model's largest fitted geometry by gate area, the largest width on a tie."""
+    largest = {}
+    for model, w, l in geometries:
+        if model not in largest or (w * l, w) > (largest[model][1] * largest[model][2], largest[model][1]):
+            largest[model] = (model, w, l)
+    return [largest[model] for model in sorted(largest)]
+
+
+def fit_mismatch(kit, geometry, seed=matching.FIT_SEED, pairs=matching.FIT_PAIRS):
+    """The pair mismatch constants of one device from a fixed-seed Monte Carlo run at tt and 27 C."""
+    model, w, l = geometry
+    print(f"fit: {kit.name}: mismatch of {pairs} pairs of {model} W={w:g} L={l:g}, seed {seed}", flush=True)
+    try:
+        constants = matching.fit(kit.name, model, w, l, pairs=pairs, seed=seed)
+    except (matching.MatchingError, ngspice.NgspiceError) as error:
+        raise FitError(f"{kit.name} {model} W={w:g} um L={l:g} um, seed {seed}: {error}") from None
+    return {"model": model, "w": w, "l": l, "corner": "tt", "temp_c": 27, "seed": seed, "pairs": constants["pairs"],
+            "a_vt_mv_um": rounded(constants["a_vt_mv_um"]), "a_beta_pct_um": rounded(constants["a_beta_pct_um"])}
+
+
 def largest_residual(document):
     """(residual, where) of the largest residual of a fits document, the first in file order on a tie."""
     best = None
@@ -571,8 +592,8 @@ def layout(value, depth=0):
 
 def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners=None, temps=TEMPERATURES,
             step=GATE_STEP, bound=RESIDUAL_BOUND, folder=None, triodes=None, drain_step=DRAIN_STEP):
-    """Sweep and fit every device of the mirror netlist, its twins and the kit's triode devices, and write
-    fits/<kit>.json under root.
+    """Sweep and fit every device of the mirror netlist, the DAC's devices of the kit's dac_fitted_models and the
+    kit's triode devices, fit the pair mismatch of each model, and write fits/<kit>.json under root.
 
     The file is written whole only after every corner has succeeded, so a failure leaves the old one.
     """
@@ -594,8 +615,10 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
         with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             runs = {corner: pool.submit(fit_corner, kit, corner, geometries, Path(folder or scratch, corner), temps, step,
                                         bound, triodes, drain_step) for corner in corners}
+            pairs = [pool.submit(fit_mismatch, kit, geometry) for geometry in mismatch_devices(geometries)]
             for corner, future in runs.items():
                 found[corner], triode[corner] = future.result()
+            mismatch = [future.result() for future in pairs]
 
     # Assemble the document
     document = {
@@ -614,6 +637,7 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
                     "fits": {corner: {str(temp): triode[corner][(model, w, l, segments)][temp] for temp in temps}
                              for corner in corners}}
                    for model, w, l, segments in triodes],
+        "mismatch": mismatch,
     }
 
     # Write a temporary file and put it in place

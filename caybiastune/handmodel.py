@@ -61,6 +61,7 @@ class Fits:
             self.densities = [float(value) for value in table["density_a"]]
             self.source_bulk = [float(value) for value in table["vsb_v"]]
             self.devices = table["devices"]
+            self.mismatch = table.get("mismatch", [])
         except (KeyError, TypeError, ValueError) as error:
             raise HandModelError(f"{where}: not a fits file: {error!r}") from None
         if len(self.densities) < 2 or self.densities != sorted(self.densities) or min(self.densities) <= 0:

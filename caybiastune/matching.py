@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from . import design as designs
-from . import figures, kits, ngspice
+from . import devices, figures, handmodel, kits, ngspice
 
 # Pairs in one fit run, and the fixed seed of its draw
 FIT_PAIRS = 200
@@ -67,10 +67,17 @@ def spread(values, what):
     return statistics.stdev(values)
 
 
-def fit_deck(kit, kind, w, l, segments, pairs, seed, temp):
+def is_pmos(kit, model):
+    """Whether a kit device is a PMOS, or an error where the kit has no such device."""
+    if model not in (kit.pfet, kit.nfet, kit.switch_pfet, kit.switch_nfet):
+        raise MatchingError(f"kit {kit.name} has no device {model!r}")
+    return model in (kit.pfet, kit.switch_pfet)
+
+
+def fit_deck(kit, model, w, l, segments, pairs, seed, temp):
     """A deck of diode-connected pairs, each device fed its own current from one control voltage."""
-    model = kit.pfet if kind == "pfet" else kit.nfet
-    lines = [f"* mismatch fit of {model}, {pairs} pairs", *kit.model_lines("tt", mismatch=True),
+    kind = "pfet" if is_pmos(kit, model) else "nfet"
+    lines = [f"* mismatch fit of {model}, {pairs} pairs", *kit.model_lines("tt", mismatch=True, thin_oxide=True),
              f".option seed={seed} {SPICE_OPTIONS}", f".temp {temp}", f"Vdd vdd 0 {kit.vdd}", "Vctrl ctrl 0 0"]
     nodes = []
     for pair in range(pairs):
@@ -97,12 +104,11 @@ def fit_deck(kit, kind, w, l, segments, pairs, seed, temp):
     return "\n".join(lines) + "\n", len(nodes)
 
 
-def fit(kit_name, kind, w, l, segments=1, pairs=FIT_PAIRS, seed=FIT_SEED, temp=27, folder=None):
+def fit(kit_name, model, w, l, segments=1, pairs=FIT_PAIRS, seed=FIT_SEED, temp=27, folder=None):
     """{a_vt_mv_um, a_beta_pct_um, pairs} of a kit device, pair constants of the tt mismatch models."""
     kit = kits.kit(kit_name)
-    if kind not in ("pfet", "nfet"):
-        raise MatchingError(f"device kind {kind!r} is not pfet or nfet")
-    deck, count = fit_deck(kit, kind, w, l, segments, pairs, seed, temp)
+    deck, count = fit_deck(kit, model, w, l, segments, pairs, seed, temp)
+    kind = "pfet" if is_pmos(kit, model) else "nfet"
     with tempfile.TemporaryDirectory(prefix="caybiastune-fit-") as scratch:
         text = ngspice.run(deck, folder or scratch, ["fit.dat"], kit)["fit.dat"]
 
@@ -267,32 +273,64 @@ def largest(values):
     return max(sorted(values.items()), key=lambda item: item[1])
 
 
-def predict(kit_name, root="."):
-    """Pair constants of the mirror unit, and {(temp, code): predicted sigma in %}."""
-    kit = kits.kit(kit_name)
-    design = designs.load(kit.name, root)
-    mirror = design["mirror"]
-    constants = fit(kit.name, "pfet", mirror["unit_w"], mirror["unit_l"], mirror["unit_segments"])
-    slopes = mirror_slopes(kit.name, root)
-    area = gate_area_um2(design)
-    sigmas = {point: predicted_sigma_pct(slope, constants["a_vt_mv_um"], constants["a_beta_pct_um"], area)
+def fitted_mismatch(fits, model):
+    """The pair constants of a model, from the mismatch entries of the device fits."""
+    entries = [entry for entry in fits.mismatch if isinstance(entry, dict) and entry.get("model") == model]
+    if not entries:
+        raise MatchingError(f"{fits.where}: no mismatch fit of {model}; run caybiastune fit {fits.kit}")
+    try:
+        return {name: float(entries[0][name]) for name in ("a_vt_mv_um", "a_beta_pct_um", "pairs")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise MatchingError(f"{fits.where}: the mismatch fit of {model} is garbled: {error!r}") from None
+
+
+def fits_slopes(fits, role, unit, offset, corners=CORNERS, temps=TEMPERATURES, codes=CODES):
+    """{(corner, temp, code): gm/ID of a mirror device in 1/V}, 2 over the fits' 2 I_D / gm at its density."""
+    found = {}
+    try:
+        length, width = handmodel.one_length(role), role.stacks[0][0].w
+        for corner in corners:
+            for temp in temps:
+                for code in codes:
+                    density = unit * (offset + code) / role.squares
+                    overdrive, = fits.values(role.model, length, width, corner, temp, density, 0.0, ("two_id_over_gm_v",))
+                    found[(corner, temp, code)] = 2 / overdrive
+    except handmodel.HandModelError as error:
+        raise MatchingError(str(error)) from None
+    return found
+
+
+def predict(kit_name, root=".", corners=CORNERS, temps=TEMPERATURES, codes=CODES):
+    """Pair constants of M1, and {(corner, temp, code): gm/ID} and {(corner, temp, code): predicted sigma in %}.
+
+    The sizes of M1 come from the committed cell netlist, and gm/ID and the pair constants from the device fits.
+    """
+    kit, cell, unit, offset = mirror_inputs(kit_name, root)
+    try:
+        first = devices.read_mirror(cell, kit)["M1"]
+        fits = handmodel.load_fits(Path(root, "fits", f"{kit.name}.json"))
+    except (devices.NetlistError, handmodel.HandModelError) as error:
+        raise MatchingError(str(error)) from None
+    constants = fitted_mismatch(fits, first.model)
+    slopes = fits_slopes(fits, first, unit, offset, corners, temps, codes)
+    sigmas = {point: predicted_sigma_pct(slope, constants["a_vt_mv_um"], constants["a_beta_pct_um"], first.gate_area)
               for point, slope in slopes.items()}
     return constants, slopes, sigmas
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m caybiastune.matching",
-                                     description="Fits the pair mismatch constants, predicts the mirror's copy error spread "
+                                     description="Predicts the mirror's copy error spread from the device fits "
                                                  "and holds it against the match bench.")
     parser.add_argument("kit")
     arguments = parser.parse_args(argv)
 
     try:
-        # Fit and predict
-        print(f"matching: fitting {FIT_PAIRS} pairs of the mirror unit at tt and 27 C, seed {FIT_SEED}", flush=True)
+        # Predict from the device fits
+        print(f"matching: predicting the spread from fits/{arguments.kit}.json", flush=True)
         constants, slopes, sigmas = predict(arguments.kit)
         print(f"matching: A_VT = {constants['a_vt_mv_um']:.3f} mV um, A_beta = {constants['a_beta_pct_um']:.4f} % um "
-              f"for a pair, from {constants['pairs']} pairs", flush=True)
+              f"for a pair of M1's device, from {constants['pairs']:.0f} pairs", flush=True)
 
         # Run the match bench over the samples
         measured = {}
@@ -310,13 +348,13 @@ def main(argv=None):
         return 1
 
     # Print the comparison
-    print("temp_c code gm_id_per_v predicted_sigma_pct bench_sigma_pct")
-    for (temp, code), sigma in sigmas.items():
-        bench = f"{measured[(temp, code)]:.3f}" if (temp, code) in measured else "-"
-        print(f"{temp} {code} {slopes[(temp, code)]:.2f} {sigma:.3f} {bench}")
+    print("corner temp_c code gm_id_per_v predicted_sigma_pct bench_sigma_pct")
+    for (corner, temp, code), sigma in sigmas.items():
+        bench = f"{measured[(temp, code)]:.3f}" if corner == "tt" and (temp, code) in measured else "-"
+        print(f"{corner} {temp} {code} {slopes[(corner, temp, code)]:.2f} {sigma:.3f} {bench}")
     point, sigma = largest(sigmas)
-    print(f"matching: largest predicted sigma {sigma:.3f} % at {point[0]} C, code {point[1]}")
-    outside = [point for point, value in measured.items() if not agrees(sigmas[point], value)]
+    print(f"matching: largest predicted sigma {sigma:.3f} % at {point[0]}, {point[1]} C, code {point[2]}")
+    outside = [point for point, value in measured.items() if not agrees(sigmas[("tt", *point)], value)]
     print(f"matching: {len(measured) - len(outside)} of {len(measured)} bench spreads within 25 % of the prediction")
 
     # Print the sizing rule

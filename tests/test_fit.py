@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from caybiastune import cli, fit, kits, ngspice
+from caybiastune import cli, fit, kits, matching, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 SKY130 = kits.kit("sky130")
@@ -73,6 +73,11 @@ def synthetic(kit, deck, name):
         side = int(name.rsplit("_", 1)[1][:-4])
         return triode_text(fit.triode_drains(kit), kit.vdd / 2 + side * fit.TRIODE_GATE_STEP)
     return sweep_text(fit.gate_steps(kit, COARSE_STEP), fit.source_bulk_steps(kit), int(name[-5]))
+
+
+def fake_mismatch(kit_name, model, w, l, pairs=200, seed=11):
+    """A stand-in for matching.fit with fixed constants."""
+    return {"a_vt_mv_um": 8.0 if "pfet" in model else 6.0, "a_beta_pct_um": 0.25, "pairs": pairs}
 
 
 def fake_run(damage=None):
@@ -304,6 +309,7 @@ def test_old_file_kept_when_a_corner_fails(project, monkeypatch):
     def damage(corner, name, text):
         return text.replace(text.splitlines()[1], " 0 0 0 garbled", 1) if corner == "ss" else text
     monkeypatch.setattr(ngspice, "run", fake_run(damage))
+    monkeypatch.setattr(matching, "fit", fake_mismatch)
     with pytest.raises(fit.FitError, match=r"sky130 ss, -40 C, sky130_fd_pr__nfet_01v8 W=1 um L=4 um"):
         fit.fit_kit("sky130", root=project, commit="test", temps=(-40,), step=COARSE_STEP)
     assert old.read_text() == "old fits\n"
@@ -316,6 +322,7 @@ def test_fits_file_layout(project, monkeypatch):
     (project / netlist).parent.mkdir(parents=True)
     (project / netlist).write_text((ROOT / netlist).read_text())
     monkeypatch.setattr(ngspice, "run", fake_run())
+    monkeypatch.setattr(matching, "fit", fake_mismatch)
     out, _ = fit.fit_kit("sky130", root=project, command="caybiastune fit sky130", commit="abc1234", temps=(27, 85),
                          step=COARSE_STEP)
     document = json.loads(out.read_text())
@@ -340,6 +347,10 @@ def test_fits_file_layout(project, monkeypatch):
     assert tables["vt_v"][20][-1] - tables["vt_v"][0][-1] == pytest.approx(0.3, abs=0.01)
     assert tables["vdssat_v"][0][0] == pytest.approx(KNEE, abs=1e-4)
     assert tables["vt_v"][0][0] == pytest.approx(tables["vgs_v"][0][0] - KNEE, abs=1e-5)
+
+    # Check the mismatch constants of each model, taken at its largest geometry
+    assert [(entry["model"], entry["w"], entry["l"], entry["a_vt_mv_um"], entry["seed"]) for entry in document["mismatch"]] == [
+        (SKY130.nfet, 1.0, 4.0, 6.0, matching.FIT_SEED), (SKY130.pfet, 10.0, 20.0, 8.0, matching.FIT_SEED)]
 
     # Check the triode fit of the pair against the synthetic law
     triode, = document["triode"]
@@ -432,3 +443,21 @@ def test_unknown_kit_on_the_command_line(capsys):
     print("checking caybiastune fit nokit")
     assert cli.main(["fit", "nokit"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("geometries, expected", [
+    ([("p", 10.0, 20.0), ("p", 8.0, 2.0), ("n", 1.0, 4.0)], [("n", 1.0, 4.0), ("p", 10.0, 20.0)]),
+    ([("p", 8.0, 2.0), ("p", 10.0, 20.0), ("p", 20.0, 10.0)], [("p", 20.0, 10.0)])], ids=["largest area", "tie"])
+def test_mismatch_device_is_the_largest_of_each_model(geometries, expected):
+    print(f"picking the mismatch device of each model from {geometries}")
+    assert fit.mismatch_devices(geometries) == expected
+    assert fit.mismatch_devices(list(reversed(geometries))) == expected
+
+
+def test_failed_mismatch_run_names_kit_device_and_seed(monkeypatch):
+    print("fitting the mismatch of a pair whose run fails")
+    def failed(*arguments, **options):
+        raise ngspice.NgspiceError("ngspice failed: timestep too small")
+    monkeypatch.setattr(matching, "fit", failed)
+    with pytest.raises(fit.FitError, match=rf"sky130 {SKY130.pfet} W=10 um L=20 um, seed 11: ngspice failed"):
+        fit.fit_mismatch(SKY130, PFET)

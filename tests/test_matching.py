@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from caybiastune import design, figures, kits, matching, ngspice
+from caybiastune import design, devices, figures, handmodel, kits, matching, ngspice
 from conftest import with_extra_output_unit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,9 +73,9 @@ def test_spread_needs_two_values():
         matching.spread([0.1], "one sample")
 
 
-def test_unknown_device_kind_fails():
-    print("checking a device kind that is not pfet or nfet")
-    with pytest.raises(matching.MatchingError, match="not pfet or nfet"):
+def test_unknown_device_fails():
+    print("checking a device that the kit does not have")
+    with pytest.raises(matching.MatchingError, match="kit sky130 has no device 'resistor'"):
         matching.fit("sky130", "resistor", 1, 1)
 
 
@@ -106,7 +106,7 @@ def kit_constant():
 
 def test_fit_recovers_the_kit_constant():
     print("fitting 200 pairs of pfet_01v8 at W = 2 um, L = 2 um")
-    constants = matching.fit("sky130", "pfet", 2.0, 2.0)
+    constants = matching.fit("sky130", kits.kit("sky130").pfet, 2.0, 2.0)
     expected = kit_constant() * math.sqrt(2)
     print(f"fitted A_VT {constants['a_vt_mv_um']:.3f} mV um against the kit's {expected:.3f} mV um for a pair")
     assert constants["a_vt_mv_um"] == pytest.approx(expected, rel=0.1)
@@ -115,15 +115,13 @@ def test_fit_recovers_the_kit_constant():
     assert constants["a_beta_pct_um"] < 0.1 * constants["a_vt_mv_um"]
 
 
-def test_prediction_against_match_bench():
-    print("holding the predicted sigma at 85 C against 40 samples of the match bench")
-    mirror = design.load("sky130", ROOT)["mirror"]
-    constants = matching.fit("sky130", "pfet", mirror["unit_w"], mirror["unit_l"], mirror["unit_segments"])
-    slopes = matching.mirror_slopes("sky130", ROOT, temps=(85,), codes=(0, 63))
-    errors = matching.bench_errors("sky130", ROOT, temp=85)
-    area = matching.gate_area_um2(design.load("sky130", ROOT))
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_prediction_against_match_bench(kit_name):
+    print(f"holding the predicted sigma of {kit_name} at tt and 85 C, from the fits, against 40 samples of the match bench")
+    _, _, sigmas = matching.predict(kit_name, ROOT, corners=("tt",), temps=(85,), codes=(0, 63))
+    errors = matching.bench_errors(kit_name, ROOT, temp=85)
     for index, code in ((0, 0), (1, 63)):
-        predicted = matching.predicted_sigma_pct(slopes[(85, code)], constants["a_vt_mv_um"], constants["a_beta_pct_um"], area)
+        predicted = sigmas[("tt", 85, code)]
         measured = statistics.stdev(pair[index] for pair in errors.values())
         print(f"code {code}: predicted {predicted:.3f} %, bench {measured:.3f} %")
         assert matching.agrees(predicted, measured)
@@ -172,3 +170,33 @@ def test_unknown_kit_on_the_command_line(capsys):
     from caybiastune import cli
     assert cli.main(["matching", "nokit"]) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_fitted_gm_over_id_against_the_cell(kit_name):
+    print(f"holding gm/ID of M1 from the {kit_name} fits against operating points of the cell at tt")
+    kit, cell, unit, offset = matching.mirror_inputs(kit_name, ROOT)
+    first = devices.read_mirror(cell, kit)["M1"]
+    fits = handmodel.load_fits(ROOT / "fits" / f"{kit_name}.json")
+    fitted = matching.fits_slopes(fits, first, unit, offset, corners=("tt",), codes=(0, 63))
+    simulated = matching.mirror_slopes(kit_name, ROOT, codes=(0, 63))
+    for (corner, temp, code), slope in fitted.items():
+        print(f"{temp} C, code {code}: fits {slope:.2f} /V, cell {simulated[(temp, code)]:.2f} /V")
+        assert slope == pytest.approx(simulated[(temp, code)], rel=0.05)
+
+
+def fits_with(mismatch):
+    """Device fits that hold only the given mismatch entries."""
+    return handmodel.Fits({"kit": "sky130", "density_a": [1e-9, 1e-8], "vsb_v": [0, 0.1], "devices": [],
+                           "mismatch": mismatch}, "fits.json")
+
+
+@pytest.mark.parametrize("mismatch, message", [
+    ([], "no mismatch fit of pfet"),
+    ([{"model": "nfet", "a_vt_mv_um": 6, "a_beta_pct_um": 0.1, "pairs": 200}], "no mismatch fit of pfet"),
+    ([{"model": "pfet", "a_vt_mv_um": "x", "a_beta_pct_um": 0.1, "pairs": 200}], "garbled"),
+    ([{"model": "pfet", "a_beta_pct_um": 0.1, "pairs": 200}], "garbled")], ids=["none", "other model", "not a number", "missing"])
+def test_missing_or_garbled_mismatch_fit_fails(mismatch, message):
+    print(f"reading the pfet's mismatch constants from fits that give {mismatch}")
+    with pytest.raises(matching.MatchingError, match=message):
+        matching.fitted_mismatch(fits_with(mismatch), "pfet")
