@@ -75,32 +75,32 @@ The SG13G2 mirror has the same circuit, built of thick-oxide devices throughout.
      - mirror input
      - sg13_hv_pmos
      - 6
-     - 16 / 20
+     - 8 / 20, two segments
    * - M2
      - mirror output
      - sg13_hv_pmos
      - 6
-     - 16 / 20
+     - 8 / 20, two segments
    * - M3
      - input cascode
      - sg13_hv_pmos
      - 2
-     - 32 / 2
+     - 12 / 2
    * - M4
      - output cascode
      - sg13_hv_pmos
      - 2
-     - 32 / 2
+     - 12 / 2
    * - M5
      - VB diode
      - sg13_hv_pmos
      - 1
-     - 16 / 20
+     - 8 / 20, two segments
    * - M6
      - copy of I_T for the VB diode
      - sg13_hv_pmos
      - 2
-     - 24 / 5
+     - 6 / 5
    * - M7
      - turn-round diode
      - sg13_hv_nmos
@@ -112,9 +112,9 @@ The SG13G2 mirror has the same circuit, built of thick-oxide devices throughout.
      - 1
      - 1 / 4
 
-M6 has twice the aspect ratio of the whole of M1, so it copies about twice I_T, and M5 runs at twelve times the current density of a unit of M1. M1 and M2 are sized for the mismatch row, as the section Matching describes, and M3, M4 and M6 grew with them, so that every device of the window keeps the current density it had before.
+M6 has twice the aspect ratio of the whole of M1, so it copies about twice I_T, and M5 runs at twelve times the current density of a unit of M1. M1 and M2 are sized for the mismatch row, as the section Matching describes. Each has 1,920 um2 of gate, built as units of two 8/20 um segments, so that the matched area does not push M1 far deeper into weak inversion, where the SG13G2 window closes at ff and 85 C. The SG13G2 mirror has no layout in this release. Its devices hold 4,324 um2 of gate, 3,840 um2 of it in M1 and M2.
 
-The thin-oxide sg13_lv_pmos and sg13_lv_nmos failed in three ways at these currents. The window of the hand model is Vt1 - sqrt(b1/b3)(VG - Vt1) wide, and at ff and 85 C the local Vt1 of an sg13_lv_pmos is only 0.07 V at 10 nA a square and 0.15 V at 0.1 uA a square. Its gate loses about 0.28 pA per um2 to tunnelling at 27 C and 0.46 pA per um2 at 85 C, which the input current pays and the output does not. An sg13_lv_nmos diode at 2 nA sits at 17 mV at ff and 85 C, below saturation, so the turn-round M8 sank 6.9 nA where M7 carried 1.9 nA. The table lists the attempts in the order they were made. Each row comes from ``signoff sim signoff/cbt_sg13g2.toml window mirror --corner tt,ss,ff --at temp=-40,27,85 --schematic`` with the sizes written into ``design/sg13g2.toml`` and fitted again, on a tree that was not committed, except the last row, which is the committed design.
+The thin-oxide sg13_lv_pmos and sg13_lv_nmos failed in three ways at these currents. The window of the hand model is Vt1 - sqrt(b1/b3)(VG - Vt1) wide, and at ff and 85 C the local Vt1 of an sg13_lv_pmos is only 0.07 V at 10 nA a square and 0.15 V at 0.1 uA a square. Its gate loses about 0.28 pA per um2 to tunnelling at 27 C and 0.46 pA per um2 at 85 C, which the input current pays and the output does not. An sg13_lv_nmos diode at 2 nA sits at 17 mV at ff and 85 C, below saturation, so the turn-round M8 sank 6.9 nA where M7 carried 1.9 nA. The table lists the attempts in the order they were made. Each row comes from ``signoff sim signoff/cbt_sg13g2.toml window mirror --corner tt,ss,ff --at temp=-40,27,85 --schematic`` with the sizes written into ``design/sg13g2.toml`` and fitted again. The first six rows were run on trees that were not committed. The rows that follow them name their commit, and their matching figures come from ``signoff sim signoff/cbt_sg13g2.toml mirror match --schematic`` and ``caybiastune matching sg13g2`` at that commit.
 
 .. list-table:: Sizing attempts on SG13G2, worst over the nine corner points
    :header-rows: 1
@@ -140,11 +140,23 @@ The thin-oxide sg13_lv_pmos and sg13_lv_nmos failed in three ways at these curre
    * - the same with M6 4 x 0.5/120
      - -39.6 at ff, 85 C, upper edge
      - 8.86
-   * - thick oxide throughout, the sizes of the table above
-     - 60.3 at ss, -40 C, lower edge
-     - 0.0088
+   * - thick oxide throughout, M1 and M2 4 x 2/20, M3 and M4 2 x 4/2, M5 2/20, M6 2 x 2/5, M7 and M8 1/4 (commit 2edda28)
+     - 60.3 at ss, -40 C, lower edge, with the tangent fit; 56.0 with the knee fit
+     - 0.0088, but 12 of the 120 mismatch samples over 2 %, the worst 3.14 %
+   * - the same with M1 and M2 4 x 16/20, M3 and M4 2 x 32/2, M5 16/20, M6 2 x 16/5, on a tree that was not committed
+     - not measured
+     - a worst mismatch sample of 1.19 %, but a reserve of 3.18 sigma (predicted sigma 0.548 %, worst nominal error 0.260 %), under the 3.5 of the sizing rule. Rejected.
+   * - M1 and M2 6 x 16/20, M6 2 x 24/5 (commit 13e53b3)
+     - 48.1 at ss, -40 C, lower edge, and 50.3 at ff, 85 C, upper edge. Rejected.
+     - 0.114, a worst mismatch sample of 1.33 %, a reserve of 3.84 sigma
+   * - M1 and M2 6 x 8/20 in two segments, M3 and M4 2 x 8/2, M5 8/20 in two segments, M6 2 x 6/5 (commit 0507b98)
+     - 53.3 at ss, -40 C, lower edge
+     - 0.024, a worst mismatch sample of 1.78 %, a reserve of 4.35 sigma
+   * - the same with M3 and M4 2 x 12/2 (commit 53d7977)
+     - 65.5 at ss, -40 C, lower edge, the upper edge 127 mV or more from VB
+     - 0.033, a worst mismatch sample of 1.78 %, a reserve of 4.28 sigma. This is the design.
 
-With the thin-oxide pair of 2 x 0.5/120 um the copy error at code 0 is the gate current of M1, M2 and M6, about 85 pA of 2 nA. The thick-oxide devices draw no gate current in the kit's models, and their threshold of about 0.5 V widens the window at ff and 85 C. The switches and inverters of the DAC stay thin-oxide.
+Scaling M1 and M2 up in width alone lowers their current density in proportion, and VG with it, by about n UT ln 12 at 85 C. With 16 um units the upper edge then came within 50.3 mV of VB at ff and 85 C, so the units became two segments of 8/20 um, which keep the area at a quarter of the squares. The wider cascode of the last row lowers VGS3 and with it the lower edge by about 12 mV, for reserve over the halved-cascode fault's 20.9 mV. With the thin-oxide pair of 2 x 0.5/120 um the copy error at code 0 is the gate current of M1, M2 and M6, about 85 pA of 2 nA. The thick-oxide devices draw no gate current in the kit's models, and their threshold of about 0.5 V widens the window at ff and 85 C. The switches and inverters of the DAC stay thin-oxide.
 
 Ports
 -----
@@ -176,69 +188,93 @@ Matching
 
 The row ``copy_error_mismatch`` holds the copy error within 2 % in each of 40 fixed-seed mismatch samples at -40, 27 and 85 C. At these currents M1 and M2 run in weak inversion, where the copy error is the threshold mismatch of the pair times gm/I_D. In the SKY130 models the mismatch of a pfet_01v8 is a threshold shift alone, scaled by 1 / sqrt(W L) of each instance.
 
-The sizing rule keeps 3.5 sigma of reserve between the worst nominal copy error and the limit. The output voltage that ``cbt_gm`` will give the mirror is not known yet, so the nominal error is taken over a headroom from 0.35 V, the compliance limit, up to VDD - 0.1 V, at tt, ss and ff and -40, 27 and 85 C. That worst nominal error is 0.248 %, at ff, 85 C and code 0 with the output 0.1 V above VSS. The largest predicted sigma of 0.454 % then leaves a reserve of 3.86 sigma, which meets the rule with 1,600 um2 of gate in each of M1 and M2. The first mirror, with 32 um2 a device, had a sigma of about 3.4 %.
+The sizing rule keeps 3.5 sigma of reserve between the worst nominal copy error and the limit. The output voltage that ``cbt_gm`` will give the mirror is not known yet, so the nominal error is taken over a headroom from 0.35 V, the compliance limit, up to VDD - 0.1 V, at tt, ss and ff and -40, 27 and 85 C. That range holds the headrooms up to VDD/2 + 0.3 V on SKY130 and VDD/2 + 0.2 V on SG13G2, where ``cbt_gm`` can put the output. The first SKY130 mirror, with 32 um2 a device, had a sigma of about 3.4 %.
 
-``caybiastune matching sky130`` (``caybiastune/matching.py``) makes the study in three steps.
+``caybiastune matching KIT`` (``caybiastune/matching.py``) makes the study in three steps.
 
-1. It fits the matching constants from 200 pairs of the mirror's unit device in one run at tt and 27 C with the kit's mismatch models. Each device of a pair is a diode fed at a weak and a strong bias, and the two VGS differences give the threshold and the current factor term of the pair.
-2. It takes gm/I_D of M1 at codes 0, 32 and 63 from operating points of the cell netlist, and predicts sigma = gm/I_D * A_VT / sqrt(W L) of the whole of M1, with the beta term added in quadrature.
-3. It runs the committed match bench at seeds 1 to 40 and each temperature, takes the spread of the signed error at codes 0 and 63, and sweeps the nominal error over the output range for the rule.
+1. It reads the pair constants A_VT and A_beta of M1's device from ``fits/KIT.json``. ``caybiastune fit`` fits them from 200 pairs of each model's largest device in one run at tt and 27 C with the kit's mismatch models and seed 11. Each device of a pair is a diode fed at a weak and a strong bias, and the two VGS differences give the threshold and the current factor term of the pair.
+2. It takes gm/I_D of M1 at codes 0, 32 and 63 and at every corner and temperature from the fits, as 2 over the tangent's 2 I_D / gm at M1's current density, and predicts sigma = gm/I_D * A_VT / sqrt(W L) of the whole of M1, with the beta term added in quadrature. The sizes of M1 come from the cell netlist.
+3. It runs the committed match bench at seeds 1 to 40 and each temperature at tt, takes the spread of the signed error at codes 0 and 63, and sweeps the nominal error over the output range for the rule.
 
-These figures come from ``caybiastune matching sky130`` at commit 4ce8386, which took 51 s on one core.
+The figures below come from ``caybiastune matching sky130`` at commit ff6f7f1 with the fits of commit 13e53b3, which took 39 s on one core, and from ``caybiastune matching sg13g2`` at commit 53d7977, which took 12 s.
 
-.. list-table:: Matching constants of a pfet_01v8 pair, from 200 pairs of W = 10 um, L = 20 um
+.. list-table:: Pair constants of M1's device and the sizing rule
    :header-rows: 1
 
-   * - constant
-     - fitted
-     - kit
-   * - A_VT
+   * - kit
+     - device of the pairs
+     - A_VT
+     - A_beta
+     - gate of M1
+     - worst nominal error
+     - largest predicted sigma
+     - reserve
+   * - SKY130
+     - pfet_01v8, W = 10 um, L = 20 um
      - 8.42 mV um
-     - 8.28 mV um (5.856 mV um for one device, times sqrt(2))
-   * - A_beta
      - 0.26 % um
-     - none
+     - 1,600 um2
+     - 0.247 % at ff, 85 C, code 0
+     - 0.455 % at ff, -40 C, code 0
+     - 3.86 sigma
+   * - SG13G2
+     - sg13_hv_pmos, W = 8 um, L = 20 um
+     - 5.91 mV um
+     - 0.93 % um
+     - 1,920 um2
+     - 0.092 % at ff, 85 C, code 0
+     - 0.446 % at ff, -40 C, code 0
+     - 4.28 sigma
 
-.. list-table:: Predicted sigma of the copy error against 40 samples of the match bench
+The SKY130 constant agrees with the kit's 8.28 mV um for a pair, 5.856 mV um for one device times sqrt(2), and ``test_fit_recovers_the_kit_constant`` holds that within 10 %. Both mirrors meet the rule.
+
+.. list-table:: Predicted sigma of the copy error at tt against 40 samples of the match bench
    :header-rows: 1
 
    * - temperature
      - code
-     - gm/I_D of M1 (1/V)
-     - predicted sigma (%)
-     - bench sigma (%)
+     - SKY130 gm/I_D of M1 (1/V)
+     - SKY130 predicted and bench sigma (%)
+     - SG13G2 gm/I_D of M1 (1/V)
+     - SG13G2 predicted and bench sigma (%)
    * - -40 C
      - 0
-     - 21.55
-     - 0.454
-     - 0.484
+     - 21.59
+     - 0.455, 0.484
+     - 32.74
+     - 0.442, 0.472
    * - -40 C
      - 63
-     - 21.57
-     - 0.454
-     - 0.484
+     - 21.25
+     - 0.447, 0.484
+     - 26.97
+     - 0.364, 0.397
    * - 27 C
      - 0
-     - 21.22
-     - 0.447
-     - 0.477
+     - 21.37
+     - 0.450, 0.477
+     - 24.88
+     - 0.336, 0.361
    * - 27 C
      - 63
-     - 17.41
-     - 0.366
-     - 0.393
+     - 17.30
+     - 0.364, 0.393
+     - 21.40
+     - 0.289, 0.316
    * - 85 C
      - 0
-     - 21.11
-     - 0.444
-     - 0.476
+     - 21.17
+     - 0.446, 0.476
+     - 20.30
+     - 0.274, 0.296
    * - 85 C
      - 63
-     - 16.19
-     - 0.341
-     - 0.367
+     - 16.15
+     - 0.340, 0.367
+     - 18.01
+     - 0.244, 0.266
 
-The prediction lies 6 to 7 % under the bench everywhere, inside the 25 % that ``test_prediction_against_match_bench`` asks at 85 C. A gm/I_D near 21 /V at code 0 is the weak-inversion value of the pfet_01v8, so the bottom code sets the area. The study runs without the kit's ``hsa`` mode, which gives other single draws than the sign-off, and its decks load the corner's cards written out in full, which takes about 0.3 s against about 4 s through ``.lib``.
+The prediction lies 6 to 9 % under the bench on both kits, inside the 25 % that ``test_prediction_against_match_bench`` asks at tt, 85 C and codes 0 and 63. ``test_fitted_gm_over_id_against_the_cell`` holds the fits' gm/I_D of M1 within 5 % of operating points of the cell netlist, a second simulation. A gm/I_D near 21 /V at code 0 is the weak-inversion value of the SKY130 pfet_01v8, so the bottom code sets the area. The SG13G2 sg13_hv_pmos reaches 33 /V at -40 C, which is why its mirror needs more gate than the SKY130 one for the same reserve. The study runs without the kit's ``hsa`` mode, which gives other single draws than the sign-off, and its decks load the corner's cards written out in full, which takes about 0.3 s against about 4 s through ``.lib``.
 
 Layout
 ------
@@ -307,7 +343,7 @@ The ``window`` bench (``benches/sky130/window.sp``) serves the row ``vb_window``
 Results
 -------
 
-The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2 -v`` at commit b8c4f30, on the extracted netlist. The same run passed DRC (Magic and KLayout), LVS (31 devices and 5 ports) and extraction (1,159 fF of wiring) for ``cbt_mirror``. It took 184 s on 2 cores, against the 20 minutes that one sign-off run may take. Both faults of the mismatch row were caught. The faults of the window row are on the page Hand model of the VB window. The column vb_margin_mv comes from ``signoff run signoff/cbt_sky130.toml -j 4`` at commit 3d165a9, on the same extracted netlist, with the hand model on the knee fits of commit 84747a5. That run gives a worst copy error of 0.0474 % and a worst compliance of 0.1247 V, both at ff and 85 C, as the run at b8c4f30 did.
+The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2 -v`` at commit b8c4f30, on the extracted netlist. The same run passed DRC (Magic and KLayout), LVS (31 devices and 5 ports) and extraction (1,159 fF of wiring) for ``cbt_mirror``. It took 184 s on 2 cores, against the 20 minutes that one sign-off run may take. The same command at commit 53d7977, with the knee fits and the window bench's shift figure, took 171 s on 2 cores, with the same copy error, compliance and mismatch figures. Both faults of the mismatch row were caught. The faults of the window row are on the page Hand model of the VB window. The column vb_margin_mv comes from ``signoff run signoff/cbt_sky130.toml -j 4`` at commit 3d165a9, on the same extracted netlist, with the hand model on the knee fits of commit 84747a5. That run gives a worst copy error of 0.0474 % and a worst compliance of 0.1247 V, both at ff and 85 C, as the run at b8c4f30 did.
 
 .. list-table:: Worst figure at each corner point, extracted netlist
    :header-rows: 1
@@ -354,7 +390,7 @@ All four rows are met. The worst copy error is 0.047 % at ff and 85 C, the worst
 The spreads of this run lie within 3 % of the hand model's prediction. The kit draws new samples whenever the layout's instance order changes, and the earlier layout of the same M1 and M2 gave spreads 8 to 13 % above the prediction. The row therefore stands on the reserve of the sizing rule, 3.86 sigma, and not on this draw.
 
 
-On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 2edda28, on the schematic, since the SG13G2 cells have no layout in this release. The run took 91 s on 2 cores, and the SKY130 run at the same commit took 186 s with the same figures as above. The ``m3_halved`` fault of SG13G2 was caught, since halving M3 pulls VB under the 50 mV margin. The column vb_margin_mv below comes from the run with the knee fits at commit 3d165a9, and the other columns from the run at 2edda28.
+On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 53d7977, on the schematic of the mirror sized for matching, since the SG13G2 cells have no layout in this release. The run took 160 s on 2 cores, with 120 match runs. Both SG13G2 faults were caught. ``m3_halved`` pulls VB to 44.3 mV from the lower edge, and ``small_mirror_units`` gives a worst sample of 9.37 %.
 
 .. list-table:: SG13G2, worst figure at each corner point, schematic
    :header-rows: 1
@@ -364,17 +400,17 @@ On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_s
      - compliance_v at -40, 27, 85 C
      - vb_margin_mv at -40, 27, 85 C
    * - tt
-     - 4.3e-05, 5.3e-05, 0.0061
-     - 0.081, 0.101, 0.118
-     - 56.8, 66.6, 75.9
+     - 2.1e-05, 0.00016, 0.025
+     - 0.078, 0.099, 0.117
+     - 66.0, 78.5, 90.5
    * - ss
-     - 7.4e-05, 3.8e-05, 0.0039
-     - 0.082, 0.102, 0.119
-     - 56.0, 65.9, 75.3
+     - 5.3e-05, 7.7e-05, 0.018
+     - 0.078, 0.099, 0.117
+     - 65.5, 78.2, 90.3
    * - ff
-     - 2.9e-05, 0.0001, 0.0088
-     - 0.081, 0.101, 0.118
-     - 57.9, 67.4, 76.6
+     - 1.9e-05, 0.00024, 0.033
+     - 0.077, 0.098, 0.117
+     - 66.6, 78.9, 90.7
 
 .. list-table:: SG13G2, row copy_error_mismatch, 40 samples at tt, schematic
    :header-rows: 1
@@ -383,16 +419,18 @@ On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_s
      - worst copy_error_pct (%)
      - samples over 2 %
    * - -40 C
-     - 3.136
-     - 8
+     - 1.778
+     - 0
    * - 27 C
-     - 2.405
-     - 4
+     - 1.367
+     - 0
    * - 85 C
-     - 1.972
+     - 1.105
      - 0
 
-``copy_error``, ``compliance`` and ``vb_window`` are met on the schematic. The copy error stays under 0.01 % and the compliance under 0.12 V, and VB stays at least 56.0 mV inside the window, at ss, -40 C and code 0, with the knee fits (``signoff run signoff/cbt_sg13g2.toml -j 3`` at commit 3d165a9). The tangent fit read 60.3 mV there. ``copy_error_mismatch`` is not met. 12 of the 120 samples exceed 2 %, the worst 3.136 % at -40 C, because M1 and M2 have 160 um2 of gate each and are not yet sized for matching. The row stays open in ``signoff/pending`` with that figure.
+All four rows are met on the schematic. The copy error stays under 0.04 % and the compliance under 0.12 V, VB stays at least 65.5 mV inside the window, at ss, -40 C and code 0, and the worst sample of the mismatch row is 1.778 % at -40 C. That sample lies 3.8 sigma out by the bench's own spread of 0.472 % at code 0, so this draw leaves less room than the rule's 4.28 sigma suggests. The row stands on the rule's reserve, and the draws change with instance order, so the layout of the next release draws new samples. Each row stays open in ``signoff/pending`` until the SG13G2 layout exists.
+
+Before the resize, at commit 2edda28, the mirror with 160 um2 of gate in each of M1 and M2 met the three nominal rows, but 12 of the 120 mismatch samples exceeded 2 %, the worst 3.136 % at -40 C. The sizing attempts on SG13G2 above give each step between the two.
 
 Several tests compare the benches and the hand model with an independent figure, at tt and 27 C unless the table says otherwise, on the schematic netlist. The results below come from ``.venv/bin/python -m pytest -q -s tests/test_mirror_bench.py tests/test_matching.py`` at commit f901377.
 
@@ -424,6 +462,6 @@ Several tests compare the benches and the hand model with an independent figure,
 Open items
 ----------
 
-The SKY130 ``m3_halved`` fault is a listed miss, since the design's reserve in the window is larger than the shift that the fault gives. The SG13G2 mirror misses ``copy_error_mismatch`` until it is sized for matching, and it has no layout in this release.
+The SKY130 ``m3_halved`` fault is a listed miss, since the design's reserve in the window is larger than the shift that the fault gives. The SG13G2 mirror meets its four rows on the schematic, and it has no layout in this release.
 
-The output range over which the sizing rule takes the nominal copy error is an assumption until ``cbt_gm`` sets the output's operating voltage. When it does, the mirror and match benches move their operating point there, and ``caybiastune matching sky130`` is run again.
+The output range over which the sizing rule takes the nominal copy error is an assumption until ``cbt_gm`` sets the output's operating voltage. When it does, the mirror and match benches move their operating point there, and ``caybiastune matching KIT`` is run again on each kit.

@@ -114,12 +114,12 @@ The mirror's nominal copy error was small, but a mismatch probe of the first cel
      - The 160 Monte Carlo runs of the new rows were not in the CI budget.
      - high
      - The match bench takes operating points only, and the matched area is built of few wide units. A whole sign-off run is timed on 2 cores before the row lands.
-     - The timed sign-off run on the ``cbt_mirror`` page. The gmfix runs come with ``cbt_core``.
+     - The timed sign-off runs of both kits on 2 cores on the ``cbt_mirror`` page. The gmfix runs come with ``cbt_core``.
    * - DR-13
      - A mirror sized with too small a matching constant and too large a gm/ID fails one of 40 samples too often, and a layout edit draws new samples.
      - high
-     - M1 and M2 each have 1,600 um2 of gate, sized so that 3.5 sigma of reserve stands over the worst nominal copy error across the output range.
-     - ``test_prediction_against_match_bench`` holds the hand model's sigma within 25 % of 40 match bench samples, ``test_fit_recovers_the_kit_constant`` holds the fitted matching constant against the kit's, and the row ``copy_error_mismatch`` is met on the extracted netlist.
+     - M1 and M2 each have 1,600 um2 of gate on SKY130 and 1,920 um2 on SG13G2, sized so that 3.5 sigma of reserve stands over the worst nominal copy error across the output range.
+     - ``test_prediction_against_match_bench`` holds the sigma predicted from the device fits within 25 % of 40 match bench samples on both kits, ``test_fitted_gm_over_id_against_the_cell`` holds the fits' gm/I_D against the cell, ``test_fit_recovers_the_kit_constant`` holds the fitted matching constant against the kit's, and the row ``copy_error_mismatch`` is met on the SKY130 extracted netlist and on the SG13G2 schematic (page cbt_mirror).
    * - DR-14
      - The spread of gm is set by the offset of the amplifiers that copy the replica's VDS1, not by the mirror.
      - medium

@@ -67,6 +67,8 @@ The fits file holds these tables for each device, corner and temperature, indexe
      - the tangent's 2 I_D / gm and the rms misfit of its line over sqrt(I_D), for the matching prediction
    * - ``id_a_per_square``, ``beta_a_per_v2``, ``vt_v`` under ``triode``
      - the triode fit of the pair and replica at each VDS
+   * - ``a_vt_mv_um``, ``a_beta_pct_um`` under ``mismatch``
+     - the pair mismatch constants of each model's largest device, from 200 pairs at tt and 27 C with seed 11, for the matching prediction of the page cbt_mirror
 
 The gate sweep starts at -0.3 V, because a thin-oxide sg13_lv_nmos carries more than the grid's lowest density with its gate at its source at ff and 27 C. A knee above 0.6 of VDD/3 (0.36 V on SKY130, 0.24 V on SG13G2) stops the fit, because a device still in triode at VDD/3 draws its saturation line through two triode points and shows a false knee just below VDD/3. The largest knee in the fits is 0.239 V, of the SKY130 cascode device at 1 uA a square and 85 C, and 0.200 V on SG13G2, of the sg13_lv_pmos switch at ss and -40 C.
 
@@ -87,7 +89,7 @@ The gate sweep starts at -0.3 V, because a thin-oxide sg13_lv_nmos carries more 
      - 10 pA to 0.1 uA
      - 89 s, three corners side by side
 
-Both files were made at commit 84747a5 by ``caybiastune fit sky130`` and ``caybiastune fit sg13g2``, run at the same time on six of eight cores. The specification names the thin-oxide devices of SG13G2, which only the DAC's switches and inverters use, so they are fitted at the DAC's sizes. Their models sit in the kit's thin-oxide library, which the fit loads beside the thick-oxide one. The SG13G2 grid stops at 0.1 uA a square, since a 2 / 5 um sg13_hv_pmos with 0.7 V of source-bulk voltage reaches only 0.34 uA a square at ss and -40 C with its gate at VDD.
+``fits/sky130.json`` was made by ``caybiastune fit sky130`` at commit ff6f7f1, and ``fits/sg13g2.json`` by ``caybiastune fit sg13g2`` at commit 747c540, which holds the SG13G2 mirror sized for matching. The SKY130 file's tables are those of the first knee fit at commit 84747a5, and the later run added the mismatch constants. The specification names the thin-oxide devices of SG13G2, which only the DAC's switches and inverters use, so they are fitted at the DAC's sizes. Their models sit in the kit's thin-oxide library, which the fit loads beside the thick-oxide one. The SG13G2 grid stops at 0.1 uA a square, since a 2 / 5 um sg13_hv_pmos with 0.7 V of source-bulk voltage reaches only 0.34 uA a square at ss and -40 C with its gate at VDD.
 
 A few figures of one M1 unit of the SKY130 mirror (pfet_01v8, W = 10 um, L = 20 um, tt) show what the fits hold. At code 0, 0.63 nA a square, the knee and 2 I_D / gm agree, 92.6 and 93.6 mV at 27 C. At code 63, 8.5 nA a square, M1 moves toward moderate inversion, and 2 I_D / gm grows to 116 mV while the knee stays at 95 mV. Vt rises by about 185 mV at a source-bulk voltage of 0.8 V.
 
@@ -102,7 +104,7 @@ The ``window`` bench prints ``vb_margin_mv``, the smallest distance of VB from e
 
 signoff runs it as a command, ``.venv/bin/python -m caybiastune.window KIT benches/KIT/window.sp``, once for each corner point. The command puts signoff's model header and the netlist under test in front of the cards of ``benches/sky130/window.sp``, which sweep the code with the output at VDD/2 and write VG and VB at each code. It then reads the sizes of M1 and M3 from that same netlist, by how the devices connect, since an extracted netlist renumbers them. A change to the drawn cascode therefore reaches the figure, as DR-7 asks. The corner's fits come from ``fits/KIT.json``.
 
-With the knee fits, the sign-off runs at commit 3d165a9 give these worst margins. The lower edge binds at code 0 at every corner point of both kits.
+With the knee fits, the sign-off runs at commit 3d165a9 on SKY130 and at commit 53d7977 on SG13G2, after its resize for matching, give these worst margins. The lower edge binds at code 0 at every corner point of both kits.
 
 .. list-table::
    :header-rows: 1
@@ -118,10 +120,10 @@ With the knee fits, the sign-off runs at commit 3d165a9 give these worst margins
      - 90.6 to 102.3 mV, the upper edge 400 mV or more from VB
    * - SG13G2
      - schematic
-     - 56.0 mV at ss, -40 C
-     - 56.0 to 76.6 mV, the upper edge 216 mV or more from VB
+     - 65.5 mV at ss, -40 C
+     - 65.5 to 90.7 mV, the upper edge 127 mV or more from VB
 
-With the tangent fit the SKY130 margin read 82.5 mV and the SG13G2 one 60.3 mV. The knee fit moved the SKY130 lower edge down by 8 to 25 mV and the SG13G2 one up by up to 6 mV, which is what the agreement study found of the tangent.
+With the tangent fit the SKY130 margin read 82.5 mV. The knee fit moved the SKY130 lower edge down by 8 to 25 mV, which is what the agreement study found of the tangent. The SG13G2 mirror before its resize read 60.3 mV with the tangent fit and 56.0 mV with the knee fit.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +190,7 @@ Each table gives BSIM's own VDSAT of one M1 segment at the lower edge and of one
 Results
 ~~~~~~~
 
-The tables below are the output of ``caybiastune agreement sky130`` and ``caybiastune agreement sg13g2`` at commit 3d165a9, with the knee fits of commit 84747a5, each in 3 s on three cores. Voltages are in V from the rail, differences in mV, hand minus sweep.
+The SKY130 table below is the output of ``caybiastune agreement sky130`` at commit 3d165a9, with the knee fits of commit 84747a5, in 3 s on three cores. Voltages are in V from the rail, differences in mV, hand minus sweep.
 
 SKY130, ``cells/sky130/cbt_mirror.spice``:
 
@@ -224,41 +226,41 @@ ff     85     32   0.7833       0.7759        7.5           0.0489          1.40
 ff     85     63   0.8166       0.8076        9.1           0.0504          1.4827       1.4828        -0.1          0.0529
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 
-SG13G2, ``cells/sg13g2/cbt_mirror.spice``:
+SG13G2, ``cells/sg13g2/cbt_mirror.spice``, the mirror sized for matching, from ``caybiastune agreement sg13g2`` at commit 53d7977 with the fits of commit 747c540:
 
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 corner temp_c code lower_hand_v lower_sweep_v lower_diff_mv vdsat_bsim_m1_v upper_hand_v upper_sweep_v upper_diff_mv vdsat_bsim_m3_v
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
-tt     -40    0    0.6762       0.6762        0.0           0.0799          1.4166       1.4173        -0.7          0.0787
-tt     -40    32   0.7465       0.7470        -0.5          0.0870          1.5692       1.5698        -0.6          0.0797
-tt     -40    63   0.7741       0.7743        -0.2          0.0928          1.6221       1.6228        -0.7          0.0806
-tt     27     0    0.5840       0.5840        -0.0          0.1024          1.1367       1.1376        -0.9          0.1013
-tt     27     32   0.6730       0.6735        -0.5          0.1096          1.3362       1.3370        -0.7          0.1022
-tt     27     63   0.7067       0.7069        -0.2          0.1156          1.4037       1.4046        -0.9          0.1031
-tt     85     0    0.4916       0.4916        -0.0          0.1220          0.8575       0.8587        -1.1          0.1209
-tt     85     32   0.5979       0.5986        -0.6          0.1293          1.1031       1.1040        -0.9          0.1217
-tt     85     63   0.6372       0.6375        -0.3          0.1356          1.1846       1.1857        -1.1          0.1226
-ss     -40    0    0.7276       0.7276        0.0           0.0799          1.5452       1.5459        -0.7          0.0788
-ss     -40    32   0.7989       0.7993        -0.5          0.0872          1.6999       1.7005        -0.6          0.0798
-ss     -40    63   0.8269       0.8271        -0.2          0.0931          1.7537       1.7544        -0.7          0.0807
-ss     27     0    0.6342       0.6342        0.0           0.1025          1.2624       1.2633        -0.9          0.1013
-ss     27     32   0.7244       0.7249        -0.5          0.1099          1.4643       1.4651        -0.7          0.1023
-ss     27     63   0.7586       0.7588        -0.2          0.1160          1.5328       1.5337        -0.9          0.1032
-ss     85     0    0.5407       0.5406        0.0           0.1220          0.9807       0.9819        -1.1          0.1209
-ss     85     32   0.6483       0.6489        -0.6          0.1296          1.2289       1.2298        -0.9          0.1218
-ss     85     63   0.6882       0.6885        -0.3          0.1360          1.3116       1.3127        -1.1          0.1227
-ff     -40    0    0.6249       0.6249        -0.0          0.0798          1.2893       1.2900        -0.7          0.0787
-ff     -40    32   0.6943       0.6947        -0.5          0.0868          1.4399       1.4404        -0.6          0.0797
-ff     -40    63   0.7214       0.7216        -0.2          0.0924          1.4919       1.4926        -0.7          0.0805
-ff     27     0    0.5339       0.5339        -0.0          0.1024          1.0123       1.0133        -0.9          0.1013
-ff     27     32   0.6218       0.6223        -0.5          0.1094          1.2095       1.2102        -0.8          0.1022
-ff     27     63   0.6549       0.6551        -0.2          0.1153          1.2760       1.2769        -0.9          0.1030
-ff     85     0    0.4426       0.4426        -0.1          0.1219          0.7355       0.7366        -1.1          0.1209
-ff     85     32   0.5477       0.5483        -0.6          0.1291          0.9786       0.9795        -0.9          0.1217
-ff     85     63   0.5863       0.5866        -0.3          0.1352          1.0590       1.0601        -1.1          0.1225
+tt     -40    0    0.6421       0.6504        -8.3          0.0788          1.3411       1.3418        -0.6          0.0786
+tt     -40    32   0.7056       0.7141        -8.4          0.0803          1.4854       1.4860        -0.6          0.0790
+tt     -40    63   0.7274       0.7359        -8.4          0.0816          1.5321       1.5327        -0.6          0.0793
+tt     27     0    0.5392       0.5502        -11.1         0.1014          1.0339       1.0347        -0.8          0.1012
+tt     27     32   0.6214       0.6325        -11.2         0.1028          1.2255       1.2262        -0.7          0.1015
+tt     27     63   0.6488       0.6600        -11.2         0.1041          1.2863       1.2870        -0.7          0.1018
+tt     85     0    0.4368       0.4506        -13.8         0.1210          0.7275       0.7284        -0.9          0.1208
+tt     85     32   0.5363       0.5501        -13.7         0.1224          0.9663       0.9672        -0.9          0.1211
+tt     85     63   0.5691       0.5828        -13.7         0.1237          1.0409       1.0418        -0.9          0.1214
+ss     -40    0    0.6929       0.7013        -8.3          0.0788          1.4685       1.4691        -0.6          0.0786
+ss     -40    32   0.7571       0.7656        -8.5          0.0803          1.6145       1.6151        -0.6          0.0790
+ss     -40    63   0.7793       0.7878        -8.5          0.0817          1.6618       1.6624        -0.6          0.0793
+ss     27     0    0.5887       0.5998        -11.2         0.1014          1.1582       1.1590        -0.8          0.1012
+ss     27     32   0.6718       0.6830        -11.3         0.1029          1.3518       1.3525        -0.7          0.1016
+ss     27     63   0.6996       0.7109        -11.3         0.1042          1.4133       1.4140        -0.7          0.1019
+ss     85     0    0.4851       0.4990        -13.9         0.1210          0.8493       0.8502        -0.9          0.1208
+ss     85     32   0.5857       0.5995        -13.8         0.1224          1.0902       1.0910        -0.9          0.1211
+ss     85     63   0.6188       0.6327        -13.8         0.1238          1.1656       1.1665        -0.9          0.1214
+ff     -40    0    0.5914       0.5996        -8.2          0.0788          1.2149       1.2155        -0.6          0.0786
+ff     -40    32   0.6542       0.6625        -8.4          0.0802          1.3575       1.3580        -0.6          0.0790
+ff     -40    63   0.6757       0.6840        -8.4          0.0815          1.4035       1.4041        -0.6          0.0793
+ff     27     0    0.4897       0.5007        -11.0         0.1014          0.9107       0.9115        -0.8          0.1012
+ff     27     32   0.5710       0.5821        -11.1         0.1028          1.1003       1.1011        -0.7          0.1015
+ff     27     63   0.5981       0.6092        -11.1         0.1041          1.1604       1.1611        -0.8          0.1018
+ff     85     0    0.3885       0.4023        -13.8         0.1209          0.6065       0.6075        -0.9          0.1208
+ff     85     32   0.4870       0.5007        -13.6         0.1223          0.8434       0.8443        -0.9          0.1211
+ff     85     63   0.5194       0.5330        -13.6         0.1236          0.9173       0.9182        -0.9          0.1213
 ====== ====== ==== ============ ============= ============= =============== ============ ============= ============= ===============
 
-Every edge of both kits lies within 30 mV of its sweep, and the sweep places every edge, also the SG13G2 upper edges at ss and -40 C, 1.75 V from the rail at code 63. On SKY130 the lower edge reads 7.4 to 11.6 mV high and the upper edge -0.4 to +2.9 mV. On SG13G2 both edges lie within 1.1 mV. The SKY130 figures agree with the reviewer's check by simulation in the third round of the design review, +5 to +12 mV at the lower edge and +0.2 to +2.5 mV at the upper edge. This study did not break the lower edge's offset down further.
+Every edge of both kits lies within 30 mV of its sweep, and the sweep places every edge, also the SG13G2 upper edges at ss and -40 C, which lay 1.75 V from the rail at code 63 before the resize. On SKY130 the lower edge reads 7.4 to 11.6 mV high and the upper edge -0.4 to +2.9 mV. On SG13G2 the lower edge reads 8.2 to 13.9 mV low and the upper edge 0.6 to 0.9 mV low. Before the SG13G2 mirror was sized for matching, at commit 3d165a9, both its edges lay within 1.1 mV. The resized M1 is built of stacks of two 8/20 um segments, and the fits describe it by one 8/20 um segment at the same current per square. This study did not show that the stack is the cause. At the binding point of the window, ss, -40 C, code 0, the hand model's lower edge lies 8.3 mV below the sweep's, so the window bench overstates that margin by 8.3 mV. The SKY130 figures agree with the reviewer's check by simulation in the third round of the design review, +5 to +12 mV at the lower edge and +0.2 to +2.5 mV at the upper edge. This study did not break the lower edge's offset down further.
 
 With the tangent fit, the same study at commit b8c4f30 put 21 of 54 SKY130 edges and 3 of 54 SG13G2 edges outside 30 mV, the largest 46.5 mV at the SKY130 upper edge, tt, 85 C, code 0. No edge is a listed miss any more, and ``tests/test_window_agreement.py`` holds the four SKY130 edges at tt and 27 C, codes 0 and 63, within 30 mV.
 
@@ -281,12 +283,12 @@ Two faults of the specification guard the window. Each is a patch in ``tests/fau
      - the cascodes drawn at 4 um in place of 8 um
      - a listed miss. ``vb_window`` stays met at 60.6 mV.
    * - ``m3_halved``, SG13G2
-     - the cascodes drawn at 2 um in place of 4 um
-     - caught. ``vb_window/schematic`` falls from 56.0 mV to 34.5 mV at ss and -40 C.
+     - the cascodes drawn at 6 um in place of 12 um
+     - caught. ``vb_window/schematic`` falls from 65.5 mV to 44.3 mV at ss and -40 C.
 
 In weak inversion the knee hardly depends on the width, so the fitted sqrt(b1/b3) stays near 1 whatever the sizes, and the sizes act through VGS3. An inverted ratio therefore moves the edges by a few tens of millivolts at most points, which the agreement study could not tell from a fit error. Only the hand model's unit test, on a case with b1/b3 = 4, catches it (DR-19).
 
-Halving M3 doubles its current density, so the lower edge VDSsat1 + VGS3 rises by the rise of VGS3 at twice M3's density. The window bench prints that rise from the fits, at M3's source-bulk voltage at the lower edge and at the code of least lower margin, as ``halved_cascode_shift_mv`` (DR-18). These figures come from ``signoff run signoff/cbt_sky130.toml -j 4`` and ``signoff run signoff/cbt_sg13g2.toml -j 3`` at commit 3d165a9.
+Halving M3 doubles its current density, so the lower edge VDSsat1 + VGS3 rises by the rise of VGS3 at twice M3's density. The window bench prints that rise from the fits, at M3's source-bulk voltage at the lower edge and at the code of least lower margin, as ``halved_cascode_shift_mv`` (DR-18). These figures come from ``signoff run signoff/cbt_sky130.toml -j 4`` at commit 3d165a9 and ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 53d7977.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +306,8 @@ Halving M3 doubles its current density, so the lower edge VDSsat1 + VGS3 rises b
      - 60.6 mV at code 45, met
    * - SG13G2
      - ss, -40 C, code 0
-     - 21.0 mV
-     - 6.0 mV (margin 56.0 mV)
-     - 34.5 mV at code 0, failed
+     - 20.9 mV
+     - 15.5 mV (margin 65.5 mV)
+     - 44.3 mV at code 0, failed
 
 On SKY130 the reserve is larger than the shift, so the row stays met, and the fault stands as a listed miss in ``signoff/pending``. VB is not moved toward the limit to catch it. DR-18 put the SKY130 shift at about 15 mV. That is what a sweep of the halved mirror gives, 14.2 mV at ss, -40 C, code 0 (``caybiastune agreement sky130 --netlist`` on the netlist rendered from the fault's patch). The fits hold no 4 um cascode, so the hand model reads the halved M3 with the fits of the 8 um device. A 4 um wide pfet_01v8 at L = 2 um sits about 15 mV lower in VGS than an 8 um one at the same current per square (a fit of both at ss and -40 C, VSB 0.1 V), so the hand model's edge of the halved mirror rises by 28.9 mV where the sweep's rises by 14.2 mV, and it reads 26 mV high there. The fault's effect on the row is the hand model's 28 mV, since the window bench reads the committed fits.

@@ -38,7 +38,8 @@ def test_sg13g2_cells_take_thick_oxide_bias_devices():
     texts = netlist.render("sg13g2", ROOT)
     dac = texts[Path("cells", "sg13g2", "cbt_dac.spice")]
     mirror = texts[Path("cells", "sg13g2", "cbt_mirror.spice")]
-    models = {line.split()[0]: line.split()[5] for line in (dac + mirror).splitlines() if line.startswith("X")}
+    # Key each device by its instance, without the suffix of a segment in a stack
+    models = {re.sub(r"_s\d+$", "", line.split()[0]): line.split()[5] for line in (dac + mirror).splitlines() if line.startswith("X")}
     assert models["XR_1"] == models["XU5_32"] == models["XKEEP_1"] == "sg13_hv_nmos"
     assert models["XD_1"] == models["XM1_1"] == models["XM3_1"] == "sg13_hv_pmos"
     assert models["XM8_1"] == "sg13_hv_nmos"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from caybiastune import design, devices, figures, handmodel, kits, matching, ngspice
+from caybiastune import design, devices, figures, fit, handmodel, kits, matching, ngspice
 from conftest import with_extra_output_unit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -200,3 +200,26 @@ def test_missing_or_garbled_mismatch_fit_fails(mismatch, message):
     print(f"reading the pfet's mismatch constants from fits that give {mismatch}")
     with pytest.raises(matching.MatchingError, match=message):
         matching.fitted_mismatch(fits_with(mismatch), "pfet")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: None, "ngspice wrote no"),
+    (lambda text: text.replace(text.splitlines()[1].split()[3], "x", 1), "not a row of numbers"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "operating points, where the fit writes four")],
+    ids=["missing", "garbled", "short"])
+def test_damaged_pair_run_names_kit_device_and_seed(tmp_path, monkeypatch, damage, message):
+    print(f"fitting the pair mismatch from a damaged run: {message}")
+    kit = kits.kit("sky130")
+
+    # Write four operating points of made-up gate voltages, then damage them
+    def run(deck, folder, outputs, kit=None):
+        count = deck.count(" G") + deck.count("\nG")
+        rows = [" v-sweep " + " ".join(f"v(n{index})" for index in range(count))]
+        rows += [" 0 " + " ".join(f"{-0.5 - 1e-3 * index - 0.01 * point:.6f}" for index in range(count)) for point in range(4)]
+        text = damage("\n".join(rows) + "\n")
+        if text is None:
+            raise ngspice.NgspiceError(f"ngspice wrote no {folder}/fit.dat")
+        return {"fit.dat": text}
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(fit.FitError, match=rf"sky130 {kit.pfet} W=10 um L=20 um, seed 11: .*{message}"):
+        fit.fit_mismatch(kit, (kit.pfet, 10.0, 20.0), pairs=4)
