@@ -373,7 +373,7 @@ def knee_tables(drains, sweeps, gates, vsbs, densities, vdd, where):
         rows = {name: [] for name in tables}
         for density, current, gate in zip(densities, currents, row_gates):
             try:
-                saturation = knee.knee(drains, [abs(value) for value in current], vdd)
+                saturation = knee.knee(drains, current, vdd)
             except knee.KneeError as error:
                 raise FitError(f"{where}, VSB {vsb:g} V, {density:.4g} A per square: {error}") from None
             rows["vdssat_v"].append(rounded(saturation))
@@ -474,7 +474,7 @@ def triode_tables(drains, currents, grid, common, squares, where):
 
 def triode_corner(kit, corner, device, folder, temps=TEMPERATURES, step=TRIODE_DRAIN_STEP):
     """{temp: triode tables} of one triode device at one corner, from one ngspice run."""
-    model, w, l, segments = device
+    _, w, l, segments = device
     deck, sweeps = triode_deck(kit, corner, device, temps, step)
     drains = triode_drains(kit, step)
     texts = run_sweeps(kit, deck, folder, sweeps, lambda temp: f"{triode_label(kit, corner, temp, device)}, triode sweeps")
