@@ -75,11 +75,6 @@ def label(kit, corner, temp, geometry):
     return f"{kit.name} {corner}, {temp} C, {model} W={w:g} um L={l:g} um"
 
 
-def is_pmos(kit, model):
-    """Whether a kit device is a PMOS."""
-    return model in (kit.pfet, kit.switch_pfet)
-
-
 def fitted_geometries(kit, netlist, root, where):
     """Sorted (model, w, l) of every device of the mirror netlist, and of the DAC's devices of the kit's
     dac_fitted_models, sizes in um."""
@@ -128,7 +123,7 @@ def sweep_deck(kit, corner, geometries, temps=TEMPERATURES, step=GATE_STEP):
         lines.append(f"Vdrive{index} drive{index} 0 0")
 
         # Hang a PMOS from VDD with its bulk VSB above, or an NMOS from 0 with its bulk VSB below
-        if is_pmos(kit, model):
+        if kit.is_pmos(model):
             lines += [f"Egate{index} gate{index} 0 vdd drive{index} 1", f"Vmeter{index} leg{index} half 0",
                       f"Ebulk{index} bulk{index} body vdd 0 1", f"X{index} leg{index} gate{index} vdd bulk{index} {model} {size}"]
         else:
@@ -321,7 +316,7 @@ def knee_deck(kit, corner, geometry, gate_tables, temps, step=DRAIN_STEP):
     lines = [f"* knee sweeps of {model} W={w:g} L={l:g} at {corner}", *kit.model_lines(corner, thin_oxide=True), f".option gmin={GMIN:g}"]
 
     # Hang PMOS devices from VDD and NMOS devices from 0, the bulk VSB beyond the source
-    if is_pmos(kit, model):
+    if kit.is_pmos(model):
         lines += [f"Vrail rail 0 {kit.vdd}", "Vdrain rail drain 0", "Vbulk bulk rail 0"]
         lines += [card for index in range(1, count + 1) for card in (
             f"Vgate{index} rail gate{index} 0", f"Vmeter{index} leg{index} drain 0",

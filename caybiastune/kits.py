@@ -68,6 +68,10 @@ class Kit:
         steps = round(math.log10(high / low) * self.fit_points_per_decade)
         return [float(f"{low * 10 ** (step / self.fit_points_per_decade):.6g}") for step in range(steps + 1)]
 
+    def is_pmos(self, model):
+        """Whether a device of this kit is a PMOS."""
+        return model in (self.pfet, self.switch_pfet)
+
     def triode_vds(self):
         """The log-spaced grid of drain-source voltage, in V, on which the triode fits are reported."""
         low, high = self.triode_vds_v

@@ -67,16 +67,9 @@ def spread(values, what):
     return statistics.stdev(values)
 
 
-def is_pmos(kit, model):
-    """Whether a kit device is a PMOS, or an error where the kit has no such device."""
-    if model not in (kit.pfet, kit.nfet, kit.switch_pfet, kit.switch_nfet):
-        raise MatchingError(f"kit {kit.name} has no device {model!r}")
-    return model in (kit.pfet, kit.switch_pfet)
-
-
 def fit_deck(kit, model, w, l, segments, pairs, seed, temp):
     """A deck of diode-connected pairs, each device fed its own current from one control voltage."""
-    kind = "pfet" if is_pmos(kit, model) else "nfet"
+    kind = "pfet" if kit.is_pmos(model) else "nfet"
     lines = [f"* mismatch fit of {model}, {pairs} pairs", *kit.model_lines("tt", mismatch=True, thin_oxide=True),
              f".option seed={seed} {SPICE_OPTIONS}", f".temp {temp}", f"Vdd vdd 0 {kit.vdd}", "Vctrl ctrl 0 0"]
     nodes = []
@@ -107,8 +100,9 @@ def fit_deck(kit, model, w, l, segments, pairs, seed, temp):
 def fit(kit_name, model, w, l, segments=1, pairs=FIT_PAIRS, seed=FIT_SEED, temp=27, folder=None):
     """{a_vt_mv_um, a_beta_pct_um, pairs} of a kit device, pair constants of the tt mismatch models."""
     kit = kits.kit(kit_name)
+    if model not in (kit.pfet, kit.nfet, kit.switch_pfet, kit.switch_nfet):
+        raise MatchingError(f"kit {kit.name} has no device {model!r}")
     deck, count = fit_deck(kit, model, w, l, segments, pairs, seed, temp)
-    kind = "pfet" if is_pmos(kit, model) else "nfet"
     with tempfile.TemporaryDirectory(prefix="caybiastune-fit-") as scratch:
         text = ngspice.run(deck, folder or scratch, ["fit.dat"], kit)["fit.dat"]
 
@@ -116,7 +110,7 @@ def fit(kit_name, model, w, l, segments=1, pairs=FIT_PAIRS, seed=FIT_SEED, temp=
     blocks = ngspice.value_rows(text, count, "fit.dat")
     if len(blocks) != 4:
         raise MatchingError(f"fit.dat: {len(blocks)} operating points, where the fit writes four")
-    sign = -1 if kind == "pfet" else 1
+    sign = -1 if kit.is_pmos(model) else 1
     gates = [[sign * value for value in block] for block in blocks]
 
     # Take ID/gm of each bias from the mean step of VGS
@@ -251,12 +245,6 @@ def predicted_sigma_pct(slope, a_vt_mv_um, a_beta_pct_um, area_um2):
     threshold = a_vt_mv_um * 1e-3 / math.sqrt(area_um2)
     beta = a_beta_pct_um / 100 / math.sqrt(area_um2)
     return 100 * math.hypot(slope * threshold, beta)
-
-
-def gate_area_um2(design):
-    """Gate area of M1, and of M2, in um2."""
-    mirror = design["mirror"]
-    return mirror["units"] * mirror["unit_w"] * mirror["unit_l"] * mirror["unit_segments"]
 
 
 def agrees(predicted, measured, tolerance=0.25):
