@@ -25,7 +25,24 @@ SCHEMA = {
         "feed_units": int, "feed_w": float, "feed_l": float, "feed_segments": int,
         "turn_units": int, "turn_w": float, "turn_l": float, "turn_segments": int,
     },
+    "gm": {
+        "division": int, "pair_w": float, "pair_l": float, "pair_segments": int,
+        "cascode_w": float, "cascode_l": float, "cascode_segments": int,
+        "amp_tail_w": float, "amp_tail_segments": int, "amp_input_w": float, "amp_input_l": float, "amp_input_segments": int,
+        "amp_load_w": float, "amp_load_l": float, "amp_load_segments": int,
+        "amp_cap_w": float, "amp_cap_l": float,
+        "division_w": float, "division_l": float, "division_segments": int,
+        "division_cascode_w": float, "division_cascode_l": float, "division_vb_w": float,
+        "bias_w": float, "bias_segments": int, "bias_nmos_w": float, "bias_nmos_l": float, "bias_nmos_segments": int, "vb_feed_units": int,
+        "cmfb_tail_units": int, "cmfb_input_w": float, "cmfb_input_l": float, "cmfb_reference_units": int,
+        "cmfb_fold_w": float, "cmfb_fold_l": float,
+        "sink_w": float, "sink_l": float, "sink_segments": int, "sink_diode_units": int, "sink_units": int,
+        "output_cap_w": float, "output_cap_l": float, "output_cap_units": int,
+    },
 }
+
+# Sections that a kit may leave out until its cells are drawn
+LATER = {"gm"}
 
 
 def load(kit_name, root="."):
@@ -47,6 +64,8 @@ def load(kit_name, root="."):
     design = {"kit": kit.name}
     for section, keys in SCHEMA.items():
         given = table.get(section)
+        if given is None and section in LATER:
+            continue
         if not isinstance(given, dict):
             raise DesignError(f"{path}: [{section}]: the section is missing")
         if unknown := sorted(set(given) - set(keys)):
@@ -55,7 +74,7 @@ def load(kit_name, root="."):
 
     # Keep every segment inside the model bins
     for section in SCHEMA:
-        for key, length in design[section].items():
+        for key, length in design.get(section, {}).items():
             if key.endswith("_l") and length > kit.max_segment_l:
                 raise DesignError(f"{path}: {section}.{key}: {length} um is longer than the {kit.max_segment_l} um segment that the "
                                   f"{kit.name} models take; use more segments")

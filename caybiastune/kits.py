@@ -31,6 +31,7 @@ class Kit:
     fit_vsb_share: float
     vdsat_probe: str
     budget_unit_current_na: float
+    current_probe: str = ""
     triode_devices: tuple = ()
     triode_vds_v: tuple = (1e-3, 0.22)
     triode_points_per_decade: int = 12
@@ -107,6 +108,8 @@ KITS = {
         fit_vsb_share=0.6,
         # BSIM's own saturation voltage of one segment of a device in the mirror under test
         vdsat_probe="@m.xdut.{device}.m{model}[vdsat]",
+        # Drain current of one device of the core under test, which ngspice names only in the schematic
+        current_probe="@m.xdut.{device}.m{model}[id]",
         # I_u of the architecture's hand budget, used only where the kit has no design file yet
         budget_unit_current_na=0.5,
         # The planned triode pair and replica, five segments of 20 um, fitted in triode with the gate at VCM

@@ -9,6 +9,9 @@ from . import kits
 
 COMMAND = "caybiastune netlist {kit}"
 
+# Benches of cbt_core, which a kit renders once its design file holds the transconductor
+CORE_BENCHES = {"gm", "trim", "supply", "startup"}
+
 
 def render(kit_name, root="."):
     """{relative output path: text} for every cell and bench of one kit, written nowhere."""
@@ -21,7 +24,8 @@ def render(kit_name, root="."):
 
     # Collect the cell and bench templates
     jobs = [(path, Path("cells", kit.name, path.name.removesuffix(".j2"))) for path in sorted((templates / kit.name).glob("*.spice.j2"))]
-    jobs += [(path, Path("benches", kit.name, path.name.removesuffix(".j2"))) for path in sorted((templates / "benches").glob("*.j2"))]
+    jobs += [(path, Path("benches", kit.name, path.name.removesuffix(".j2"))) for path in sorted((templates / "benches").glob("*.j2"))
+             if "gm" in design or path.name.removesuffix(".sp.j2") not in CORE_BENCHES]
     if not jobs:
         raise designs.DesignError(f"{templates}: no templates for kit {kit.name}")
 

@@ -62,12 +62,34 @@ def test_fine_points_reach_the_compliance_limit(plain_run):
     assert len(rows) == 1 and "max" in rows[0], "the limits file has no single compliance row with a max"
     limit = rows[0]["max"]
 
-    # Expect steps of 5 mV at most from 0 up to the limit, and the sweep's end at VDD/2
+    # Expect steps of 5 mV at most from 0 up to the limit, and the sweep's end beyond VDD/2
     for code, (_, points) in figures.mirror_sweeps(plain_run / "mirror.dat").items():
         fine = [headroom for headroom, _ in points if headroom <= limit + 1e-9]
         assert fine[0] == 0 and fine[-1] == pytest.approx(limit, abs=1e-9), f"code {code}"
         assert max(later - earlier for earlier, later in zip(fine, fine[1:])) <= 0.005 + 1e-9, f"code {code}"
-        assert points[-1][0] == pytest.approx(kits.kit("sky130").vdd / 2), f"code {code}"
+        assert kits.kit("sky130").vdd / 2 < points[-1][0] < kits.kit("sky130").vdd, f"code {code}"
+
+
+def test_operating_headroom_against_the_core(plain_run, tmp_path):
+    print("simulating cbt_core at codes 0 and 63 and reading the voltage at IT, where the mirror's output feeds the replica")
+    cells = "\n".join((ROOT / "cells" / "sky130" / f"{name}.spice").read_text()
+                      for name in ("cbt_dac", "cbt_mirror", "cbt_bias", "cbt_gm", "cbt_core"))
+    body = "\n".join([
+        ".param vdd=1.8", "Vsupply vdd 0 {vdd}", "Iref vdd iref 10n", "Vcm vcm 0 {vdd/2}", "Vcode d0 0 0",
+        "Xdut iref d0 d0 d0 d0 d0 d0 vcm vcm vcm outp outn vdd 0 cbt_core", ".control", "op", "print v(xdut.it)",
+        "alter vcode dc = 1.8", "op", "print v(xdut.it)", ".endc",
+    ])
+    log = run_deck(tmp_path, cells, body)
+    voltages = [float(value) for value in re.findall(r"v\(xdut.it\)\s*=\s*(\S+)", log)]
+    assert len(voltages) == 2, log[-2000:]
+
+    # Expect the bench's operating headroom within 5 mV of VDD less the core's IT
+    # The core's DAC gives about 2 % more than I_u (N0 + code), which lifts IT by about 3 mV at code 63.
+    sweeps = figures.mirror_sweeps(plain_run / "mirror.dat")
+    for code, voltage in zip((0, 63), voltages):
+        headroom = sweeps[code][1][-1][0]
+        print(f"code {code}: bench headroom {headroom:.4f} V, core {1.8 - voltage:.4f} V")
+        assert headroom == pytest.approx(1.8 - voltage, abs=5e-3)
 
 
 def test_compliance_against_ngspice_measure(plain_run, tmp_path):

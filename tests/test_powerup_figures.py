@@ -7,12 +7,18 @@ from caybiastune import figures
 OPERATING = {"reference": 0.456, "mirror_gate": 1.039, "dump": 0.920, "input_cascode": 1.622, "output_cascode": 1.621,
              "turn_round": 0.434, "vb": 0.879}
 
+# Branches of the transconductor that the bench adds on a kit whose cbt_core is drawn
+CORE = {"replica_top": 0.483, "replica_drain": 0.0299, "drain_a": 0.0298, "drain_b": 0.0298, "cascode_gate_a": 0.481,
+        "cascode_gate_b": 0.481, "amplifier_tail_a": 1.005, "amplifier_tail_b": 1.005, "division_gate_a": 0.939,
+        "division_gate_b": 0.939, "division_vb": 0.748, "bias_line": 0.553, "cmfb_fold": 0.922, "sink_gate": 0.452,
+        "outp": 0.893, "outn": 0.893}
 
-def phase(name, code, moved=None, output_scale=1.0, plot="op1"):
+
+def phase(name, code, moved=None, output_scale=1.0, plot="op1", branches=OPERATING):
     """The lines of one phase as ngspice's print writes them, each branch moved by the given volts."""
     moved = moved or {}
     lines = [f"{name} {code}"]
-    for branch, value in OPERATING.items():
+    for branch, value in branches.items():
         lines.append(f"{plot}.{branch} = {value + moved.get(branch, 0.0):.10e}")
     ideal = 0.5e-9 * (5 + code)
     lines.append(f"{plot}.output = {-ideal * 1.01 * output_scale:.10e}")
@@ -20,14 +26,14 @@ def phase(name, code, moved=None, output_scale=1.0, plot="op1"):
     return lines
 
 
-def write(tmp_path, end=None, skip=None, extra=None):
+def write(tmp_path, end=None, skip=None, extra=None, branches=OPERATING):
     """A powerup.txt with both phases at codes 0 and 63, the end phases changed as given."""
     end = end or {}
     lines = []
     for code in figures.POWERUP_CODES:
-        lines += phase("op", code)
+        lines += phase("op", code, branches=branches)
         if (skip or ()) != ("end", code):
-            lines += phase("end", code, plot="tran1", **end.get(code, {}))
+            lines += phase("end", code, plot="tran1", branches=branches, **end.get(code, {}))
     lines += extra or []
     (tmp_path / "powerup.txt").write_text("\n".join(lines) + "\n")
     return tmp_path
@@ -121,3 +127,27 @@ def test_tiny_current_in_both_phases_reads_as_operating_error(tmp_path):
     found = values(folder)
     assert float(found["current_error_pct"]) == 0
     assert float(found["operating_error_pct"]) == pytest.approx(100, abs=0.01)
+
+
+@pytest.mark.parametrize("moved_mv", [1.001, 0.999])
+def test_core_branch_either_side_of_one_millivolt(tmp_path, moved_mv):
+    print(f"checking the CMFB sink gate of cbt_core {moved_mv} mV off its operating point at code 0")
+    lines = figures.powerup(write(tmp_path, {0: {"moved": {"sink_gate": moved_mv * 1e-3}}}, branches=OPERATING | CORE))
+    found = values_of(lines)
+    assert float(found["node_error_mv"]) == pytest.approx(moved_mv, rel=1e-6)
+    assert "worst branch: sink_gate at code 0" in lines
+
+
+def test_core_phase_without_a_branch_fails(tmp_path):
+    print("checking a cbt_core run whose end phase at code 63 lacks the division mirror's VB")
+    folder = write(tmp_path, branches=OPERATING | CORE)
+    path = folder / "powerup.txt"
+    lines = path.read_text().splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("tran1.division_vb"))
+    path.write_text("\n".join(lines[:last] + lines[last + 1:]) + "\n")
+    with pytest.raises(figures.FigureError, match="end phase of code 63 has no division_vb"):
+        figures.powerup(folder)
+
+
+def values_of(lines):
+    return dict(line.split(" = ") for line in lines if " = " in line)

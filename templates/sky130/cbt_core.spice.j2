@@ -1,0 +1,2 @@
+{#- cbt_core for SKY130 -#}
+{%- extends 'cells/cbt_core.spice.j2' -%}
