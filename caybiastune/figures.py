@@ -272,23 +272,25 @@ def dac(folder):
     ]
 
 
+def text_lines(path):
+    """(line number, words, line) of each non-empty line of a bench's text output."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FigureError(f"{path}: can't be read: {error}") from None
+    return [(number, line.split(), line) for number, line in enumerate(lines, 1) if line.split()]
+
+
 def powerup_points(path):
     """({(phase, code): {branch: value}}, branches) from the power-up bench, phase 'op' or 'end'.
 
     Each phase starts with a line 'op CODE' or 'end CODE', and ngspice's print follows with a line
     'name = value' for each branch, the name led by the name of its plot. The branches are those of
     cbt_core where any branch of the transconductor appears, and those of cbt_bias otherwise."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise FigureError(f"{path}: can't be read: {error}") from None
     wanted = [*POWERUP_VOLTAGES, "output", "ideal"]
     points = {}
     current = None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words, line in text_lines(path):
 
         # Start a phase
         if words[0] in ("op", "end"):
@@ -514,16 +516,9 @@ def trim(folder):
 
 def startup_points(path):
     """{('op', code) or (rail, code): {name: value}} from the start-up bench's text."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise FigureError(f"{path}: can't be read: {error}") from None
     points = {}
     current = None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
+    for number, words, line in text_lines(path):
 
         # Start a phase
         if words[0] in ("op", "from"):

@@ -51,7 +51,7 @@ These are the ports of ``cbt_core`` that belong to the bias cell, with the two n
 Power-up bench
 --------------
 
-A self-biased branch can rest in a state that carries no current, and an operating point started from 0 V does not show it (DR-8). The ``powerup`` bench (``benches/<kit>/powerup.sp``, rendered from ``templates/benches/powerup.sp.j2``) therefore ramps the cell up from zero. VDD, IREF and the code levels rise together over 100 us from 0 V and 0 A, and the run then waits until 20 ms. The gate line of M1, M2 and M6 carries the largest capacitance, and at code 0 it settles last, a few milliseconds after the ramp.
+A self-biased branch can rest in a state that carries no current, and an operating point started from 0 V does not show it (DR-8). The ``powerup`` bench (``benches/<kit>/powerup.sp``, rendered from ``templates/benches/powerup.sp.j2``) therefore ramps the cell up from zero. On SKY130 the bench now powers up the whole of ``cbt_core``, with the branches below and those of the transconductor, and the page ``cbt_core`` gives its figures. This section describes the bench as it runs on SG13G2, which has no ``cbt_gm`` yet, and as it ran on SKY130 at commit 2edda28. VDD, IREF and the code levels rise together over 100 us from 0 V and 0 A, and the run then waits until 20 ms. The gate line of M1, M2 and M6 carries the largest capacitance, and at code 0 it settles last, a few milliseconds after the ramp.
 
 At codes 0 and 63 the bench writes the operating point at full supply and the state at the end of the ramp for each branch, and the post script ``python3 -m caybiastune.figures powerup`` compares them.
 
@@ -80,7 +80,7 @@ At codes 0 and 63 the bench writes the operating point at full supply and the st
      - VB
      - VB diode M5 and its sink M8
    * - ``output``
-     - current of IOUT, held at VDD/2
+     - current of IOUT, held at VDD/2 (in ``cbt_core``, the current in the replica's cascode)
      - M2 and M4
 
 .. list-table:: Figures

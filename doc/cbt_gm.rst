@@ -70,6 +70,11 @@ Every multiple is a repeated instance of a kit device, never an ``m=``, and a de
      - nfet_01v8
      - 1 each
      - 4 / 20
+   * - CGA, CGB
+     - compensation of the cascode loops, gate capacitors
+     - nfet_01v8
+     - 1 each
+     - 10 / 20
    * - D1A, D1B
      - division mirror inputs
      - pfet_01v8
@@ -179,4 +184,8 @@ Offset of the VDS-copy amplifiers
 
 The offset of AA or AB adds straight to VDS1 on its side. With independent offsets on the two sides, sigma(gm) / gm is about sigma_os / (sqrt(2) VDS1), so the stretch row gm_sigma of 3 % asks for sigma_os of at most 1.36 mV at the trimmed code, where VDS1 is about 30 mV (DR-14). In weak inversion gm/I_D of the inputs and of the loads are nearly equal, so sigma_os is the root sum of the threshold spreads of the input pair and of the load pair. The fits of commit ff6f7f1 give A_VT of 8.42 mV um for a pfet_01v8 pair and 5.96 mV um for an nfet_01v8 pair. With 80 um2 of gate in each input and each load device, that is 0.94 mV and 0.67 mV, so sigma_os is about 1.15 mV. 50 um2 a device, as the architecture's first estimate had it, would give 1.46 mV. The inputs and loads of both amplifiers hold 640 um2 of gate. The gmfix row, which measures this spread, is not built yet.
 
-The systematic offset of the amplifiers stays small because MCA, MCR and the loads run at nearly the same current density, so an amplifier's output sits near the voltage of its own load diode. On the schematic at tt and 27 C, XA lies 0.05 mV below XR at code 0 (0.7 % of VDS1) and 0.8 mV below it at code 63 (0.7 %).
+Each amplifier also has a systematic offset, because its output, the gate of MCA, does not sit at the voltage of its own load diode. In an operating point of ``cbt_core`` at tt and 27 C on the schematic, XA lies 0.19 mV below XR at code 0 (2.9 % of VDS1), 0.42 mV below it at code 17 (1.4 %) and 1.0 mV below it at code 63 (1.0 %). The offset lowers gm most at code 0, so it raises the tuning ratio, and the trim takes it out at the trimmed code. The gm bench reads VDS1 at XA and XB, so the offset does not reach its comparison with the hand formula.
+
+The finite gain of the amplifiers does. At code 0, tt and 27 C, XA falls by 35 uV while INP rises by 100 mV, which takes beta1 (VGS - Vt) dVDS1 from the core current's slope of beta1 VDS1 / 2, about 3.8 % at a VDS1 of 6.5 mV. At code 63 VDS1 is sixteen times larger and the loss is small. This is most of the 3.3 to 4.9 % by which the gm bench lies under the formula at code 0 (page ``cbt_core``).
+
+The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, whose loop bench is not built yet, so the capacitors are sized only by the transients. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows.

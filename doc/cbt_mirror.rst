@@ -306,7 +306,7 @@ Each PMOS row has an n-well tap rail on VDD under it, and the NMOS row has a sub
 Bench
 -----
 
-The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/benches/mirror.sp.j2``) steps the input current through I_u (N0 + code) for all 64 codes, 2.5 to 34 nA. At each code it sweeps the headroom from IOUT to VDD in two pieces and writes the output current to ``mirror.dat``. The fine piece runs from 0 to 0.35 V, the compliance limit, in steps of 5 mV, and the coarse piece carries the output on to VDD/2 in steps of 50 mV. The post script ``python3 -m caybiastune.figures mirror`` joins the pieces of each code into one sweep and reduces the sweeps to two figures.
+The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/benches/mirror.sp.j2``) steps the input current through I_u (N0 + code) for all 64 codes, 2.5 to 34 nA. At each code it sweeps the headroom from IOUT to VDD in two pieces and writes the output current to ``mirror.dat``. The fine piece runs from 0 to 0.35 V, the compliance limit, in steps of 5 mV, and the coarse piece carries the output on to the operating headroom in steps of 50 mV. The post script ``python3 -m caybiastune.figures mirror`` joins the pieces of each code into one sweep and reduces the sweeps to two figures.
 
 .. list-table::
    :header-rows: 1
@@ -314,17 +314,17 @@ The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/be
    * - figure
      - definition
    * - ``copy_error_pct``
-     - largest 100 abs(I_out / I_in - 1) over the 64 codes, with IOUT at VDD/2
+     - largest 100 abs(I_out / I_in - 1) over the 64 codes, with IOUT at its operating voltage
    * - ``compliance_v``
      - largest headroom, over the 64 codes, at which the copy error reaches 2 %, interpolated between sweep points
    * - ``copy_error_code``, ``compliance_code``
      - the code that gave each figure
 
-Until the transconductor sets the output's operating voltage, IOUT is held at VDD/2, and the bench prints a line that says so. The input source starts at the code-0 current before the first sweep, because the mirror has no operating point at zero input current, and on SG13G2 at -40 C ngspice found none.
+On SKY130 the operating voltage is the one that ``cbt_core`` gives IOUT at each code. The bench holds a copy of the core's replica stack, feeds it the code's tuning current, and takes the top of the stack from an operating point, 0.39 V at code 0 and 0.62 V at code 63 at tt and 27 C. The page ``cbt_core`` says how that copy was held against the core itself. SG13G2 has no ``cbt_gm`` yet, so its bench holds IOUT at VDD/2 and prints a line that says so. The input source starts at the code-0 current before the first sweep, because the mirror has no operating point at zero input current, and on SG13G2 at -40 C ngspice found none.
 
 The bench puts its points where a figure is decided, because signoff runs SKY130 in the kit's ``hsa`` mode, which makes a DC sweep about ten times slower. The two pieces take 82 points a code, where the first bench took 361 at a step of VDD/720. On the schematic, ``signoff sim signoff/cbt_sky130.toml mirror --corner tt --at temp=27 --schematic -j 1`` took 18.6 s at commit 969b959, before the change, and 5.9 s at commit 9f0405c, after it. The nine corner points, with ``--corner tt,ss,ff -j 2``, took 80.7 s before and 21.9 s after. At the nine corner points the compliance moved by at most 0.08 mV and the worst code stayed the same. The copy error moved by less than 1e-5 %, as it does when the old bench only halves its step.
 
-The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signoff runs it in 40 mismatch samples at tt and each of -40, 27 and 85 C. It sweeps the code from 0 to 63 in one DC sweep of operating points, with IOUT at VDD/2, and writes ``match.dat``. The post script ``python3 -m caybiastune.figures match`` prints these figures.
+The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signoff runs it in 40 mismatch samples at tt and each of -40, 27 and 85 C. It sweeps the code from 0 to 63 in one DC sweep of operating points, with IOUT at its operating voltage, and writes ``match.dat``. On SKY130 IOUT follows the top of the same replica stack through a voltage-controlled source, and on SG13G2 it sits at VDD/2. The post script ``python3 -m caybiastune.figures match`` prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +338,7 @@ The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signo
    * - ``signed_error_code0_pct``, ``signed_error_code63_pct``
      - 100 (I_out / I_in - 1) at codes 0 and 63, for the spread against the hand model
 
-The ``window`` bench (``benches/sky130/window.sp``) serves the row ``vb_window``. It sweeps the code with IOUT at VDD/2 and writes VG and VB at each code, and the command ``caybiastune.window`` holds VB against the hand model's window. The page Hand model of the VB window describes it.
+The ``window`` bench (``benches/sky130/window.sp``) serves the row ``vb_window``. It sweeps the code with IOUT at VDD/2, which moves neither VG nor VB, and writes VG and VB at each code, and the command ``caybiastune.window`` holds VB against the hand model's window. The page Hand model of the VB window describes it.
 
 Results
 -------
@@ -388,6 +388,46 @@ The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml
 All four rows are met. The worst copy error is 0.047 % at ff and 85 C, the worst compliance is 0.125 V at ff and 85 C against the limit of 0.35 V, the worst sample of the mismatch row is 1.288 % at -40 C against the limit of 2 %, and VB stays at least 90.6 mV inside the window, at ss and -40 C, against the 50 mV of ``vb_window``. The compliance grows with temperature because the devices run in weak inversion at these currents, where the drain-source voltage needed for saturation scales with the thermal voltage. It rose by about 8 mV over the first sign-off of this cell, because the larger M6 copy lifts VB and with it M2's drain-source voltage.
 
 The spreads of this run lie within 3 % of the hand model's prediction. The kit draws new samples whenever the layout's instance order changes, and the earlier layout of the same M1 and M2 gave spreads 8 to 13 % above the prediction. The row therefore stands on the reserve of the sizing rule, 3.86 sigma, and not on this draw.
+
+At commit 71440d4 the SKY130 mirror and match benches hold IOUT at the voltage of the core's replica stack, 1.18 to 1.41 V below VDD at tt and 27 C, in place of VDD/2. ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2`` at that commit, on the same extracted netlist, gives the figures below. The copy error is worst at code 0 at every corner point and rises to 0.148 % at ff and 85 C, against 0.047 % with IOUT at VDD/2, because the output now sits further from VDD, where the cascode's finite output resistance shows. The compliance and vb_margin_mv did not move.
+
+.. list-table:: Worst figure at each corner point, extracted netlist, IOUT at the core's voltage
+   :header-rows: 1
+
+   * - corner
+     - copy_error_pct at -40, 27, 85 C
+     - compliance_v at -40, 27, 85 C
+   * - tt
+     - 0.071, 0.111, 0.144
+     - 0.106, 0.118, 0.124
+   * - ss
+     - 0.066, 0.106, 0.139
+     - 0.105, 0.117, 0.124
+   * - ff
+     - 0.076, 0.116, 0.148
+     - 0.107, 0.119, 0.125
+
+.. list-table:: Row copy_error_mismatch, 40 samples at tt, extracted netlist, IOUT at the core's voltage
+   :header-rows: 1
+
+   * - temperature
+     - worst copy_error_pct (%)
+     - samples over 2 %
+     - sigma of the signed error at code 0 and 63 (%)
+   * - -40 C
+     - 1.281
+     - 0
+     - 0.45, 0.45
+   * - 27 C
+     - 1.155
+     - 0
+     - 0.44, 0.36
+   * - 85 C
+     - 1.109
+     - 0
+     - 0.43, 0.34
+
+The sizing rule took the nominal copy error over headrooms up to VDD - 0.1 V, so these operating voltages lay inside it, and the row keeps its reserve.
 
 
 On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 53d7977, on the schematic of the mirror sized for matching, since the SG13G2 cells have no layout in this release. The run took 160 s on 2 cores, with 120 match runs. Both SG13G2 faults were caught. ``m3_halved`` pulls VB to 44.3 mV from the lower edge, and ``small_mirror_units`` gives a worst sample of 9.37 %.

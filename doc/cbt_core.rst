@@ -1,0 +1,270 @@
+cbt_core, core block
+====================
+
+``cbt_core`` is the block that is signed off whole. It holds the bias cell ``cbt_bias`` and the transconductor ``cbt_gm``, and nothing but kit devices. A 6-bit code sets the tuning current I_T, I_T sets the drain-source voltage of the triode input pair, and so the transconductance. At the code nearest 2 nS the block serves as the transconductor of a 10 Hz Gm-C corner with 31.8 pF.
+
+Circuit
+-------
+
+The netlist holds one instance of each cell, joined at the nets IT and VB. The templates are ``templates/<kit>/cbt_core.spice.j2``, which extend the shared body ``templates/cells/cbt_core.spice.j2``. SKY130 has the block as a schematic. Its layout is not drawn yet, and SG13G2 has no ``cbt_gm`` yet.
+
+.. list-table:: Instances
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - nets
+   * - Xbias
+     - ``cbt_bias``
+     - IREF, D0 to D5, IT as IOUT, VB, VDD, VSS
+   * - Xgm
+     - ``cbt_gm``
+     - IT, VB, INP, INN, VCM, OUTP, OUTN, VDD, VSS
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - IREF
+     - input
+     - reference current, sourced into the pin by the bench (10 nA)
+   * - D0 to D5
+     - input
+     - tuning code, static CMOS levels, D5 the most significant bit
+   * - INP, INN
+     - input
+     - differential input, common mode at VCM
+   * - VCM
+     - input
+     - input and output common-mode reference, VDD/2, draws no DC current
+   * - OUTP, OUTN
+     - output
+     - differential output current, common mode held near VCM by the CMFB
+   * - VDD, VSS
+     - supply
+     - 1.8 V on SKY130, 1.2 V on SG13G2
+
+Normal operation
+----------------
+
+Supply VDD, source 10 nA into IREF, and hold VCM at VDD/2. Set the code on D0 to D5. gm rises with the code, from about 0.42 nS at code 0 to about 7.4 nS at code 63 at tt and 27 C on SKY130. At VDD/2 on IT the mirror output sits at about 0.39 V at code 0 and 0.63 V at code 63, which is the voltage that the mirror and match benches hold the mirror's output at. The trim bench gives the code nearest 2 nS at each corner, code 17 at tt and 27 C.
+
+The output common mode rests 17 to 29 mV from VCM, below it at code 0 and above it at code 63. That is the systematic error of the CMFB, whose sinks at VCM do not quite equal the current that the division mirrors source. No row holds the common mode, and a filter of two cores rests at the same point.
+
+Benches
+-------
+
+Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/benches/`` by ``caybiastune netlist KIT``, with a post script ``python3 -m caybiastune.figures BENCH`` where it reduces a loop. Every deck prints its progress. The sign-off runs them with ``abstol = 1e-16`` and ``reltol = 1e-5`` (DR-6). The codes are set on D0 to D5 by ``alter`` on their sources, except in the trim bench, which sweeps them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it does
+     - figures
+   * - ``gm``
+     - joins OUTP and OUTN through a 0 V source that reads the differential output current, steps Vid to -50, 0 and +50 mV about VCM at codes 0 and 63, and reads the drain current of M1A and the drains of M1A and M1B
+     - ``gm_code0_ns``, ``gm_code63_ns``, the core transconductance before division ``core_gm_code0_ns`` and ``core_gm_code63_ns``, ``vds1_code0_mv``, ``vds1_code63_mv``, ``hand_code0_ns``, ``hand_code63_ns``, ``hand_error_pct``, and ``gm_ns``, the gm at code 0
+   * - ``tune``
+     - the same deck as ``gm``, reduced to the ratio
+     - ``gm_ratio``, gm at code 63 over gm at code 0
+   * - ``trim``
+     - one nested DC sweep of Vid = +-50 mV inside all 64 codes, with behavioural sources that turn the swept code into D0 to D5
+     - ``trim_code``, the code nearest 2 nS, ``trim_gm_ns`` and ``gm_error_pct`` at it, after a line for every code
+   * - ``supply``
+     - an operating point at code 63, inputs at VCM and outputs free
+     - ``idd_top_ua``, the current of the supply source, which IREF draws from too
+   * - ``startup``
+     - two cores as the first-order section of DR-5, with 31.8 pF across the shared outputs XP and XN, started from VDD and from VSS at codes 0 and 63
+     - ``return_mv``, the largest distance of the output common mode at the end of a start from the section's own operating point, and ``cm_offset_mv``, its largest distance from VCM
+   * - ``powerup``
+     - VDD, IREF, VCM and the code levels ramped from zero at codes 0 and 63, every branch compared with the operating point at the end of 20 ms
+     - ``node_error_mv``, ``current_error_pct``, ``operating_error_pct``
+
+The gm post script holds each code's gm against the hand formula gm = beta1 VDS1 / (2 N). VDS1 is the mean of the drains of M1A and M1B at Vid = 0 in the same run. beta1 comes from the triode fit of the pair in ``fits/<kit>.json`` at the run's corner and temperature, read at that VDS1, and N and the pair's size from ``design/<kit>.toml``. ``hand_error_pct`` is the larger distance of the two codes, and the project's stretch row ``gm_hand`` bars it at 8 %. A gm that is half or twice the formula's reads 50 or 100 %, and a division ratio of 7 or 9 in the netlist under test reads about 14 or 11 % beyond the bench's own distance. ``tests/test_core_figures.py`` holds the formula against a closed form of the fit at code 63 and checks those cases.
+
+The start-up bench checks R2-1 of the design review. The input pair's sources sit on VSS, so a raised input common mode raises the current that the second core sources into the shared outputs. Switches hold both outputs at a rail until 0.1 ms and then let go, and the run goes on until 10 ms. A start that did not begin within 50 mV of its rail fails the post script. The project's stretch row ``startup_return`` bars ``return_mv`` at 1 mV. The CMFB is sized for the case. At the operating point one sixth of each CMFB tail flows in the output-side unit, so when the outputs rise the sinks reach six times their operating current, against about 4.6 times the operating current that the second core's input pair can source with its gates at VDD at ss and -40 C.
+
+The power-up bench replaces the bias cell's power-up bench on SKY130, and the page ``cbt_bias`` describes its figures. It adds the branches of the transconductor, and its output current is the tuning current in the replica's cascode MCR, read as a device current, which ngspice names only in the schematic. Until ``cbt_gm`` exists on SG13G2, the SG13G2 bench powers up ``cbt_bias`` alone.
+
+.. list-table:: Branches of the transconductor in the power-up bench
+   :header-rows: 1
+
+   * - name
+     - node
+     - branch
+   * - ``replica_top``, ``replica_drain``
+     - IT, XR
+     - the mirror's output into MCR and M1R
+   * - ``drain_a``, ``drain_b``
+     - XA, XB
+     - the input devices under their regulated cascodes
+   * - ``cascode_gate_a``, ``cascode_gate_b``
+     - GA, GB
+     - the outputs of the VDS-copy amplifiers
+   * - ``amplifier_tail_a``, ``amplifier_tail_b``
+     - SA, SB
+     - the amplifiers' tails on VB
+   * - ``division_gate_a``, ``division_gate_b``, ``division_vb``
+     - DA, DB, VBD
+     - the division mirrors and their shared VB diode
+   * - ``bias_line``
+     - VN
+     - the NMOS bias line
+   * - ``cmfb_fold``, ``sink_gate``, ``outp``, ``outn``
+     - FO, CM, OUTP, OUTN
+     - the CMFB, the sinks and the outputs
+
+The mirror's output voltage
+---------------------------
+
+In the core, the mirror's output IOUT feeds IT, the top of the replica's stack. The mirror and match benches of ``cbt_mirror`` therefore hold IOUT at the voltage that the core gives it at each code, in place of VDD/2. Each bench holds a copy of the replica stack, MCR over the five segments of M1R with the gate on VCM, rendered from ``design/<kit>.toml``. The mirror bench feeds it the code's tuning current I_u (N0 + code), takes an operating point, and sweeps the headroom up to VDD less the top of the stack, rounded to 1 mV. The match bench holds IOUT at the top of the stack through a voltage-controlled source. ``test_operating_headroom_against_the_core`` in ``tests/test_mirror_bench.py`` simulates ``cbt_core`` itself at codes 0 and 63, tt and 27 C, and finds IT within 0.5 mV of the bench's headroom at code 0 and within 2.7 mV at code 63, where the core's DAC gives about 2 % more than I_u (N0 + code). The headroom is 1.41 V at code 0 and 1.18 V at code 63 there.
+
+Results
+-------
+
+The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2`` at commit 71440d4, on the schematic of ``cbt_core``. The whole sign-off took 7 min 53 s on 2 cores.
+
+.. list-table:: SKY130, binding rows of cbt_core on the schematic
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - gm_ratio (at least 10)
+     - idd_top_ua (at most 1)
+     - gm_error_pct at 27 C (at most 4), code
+   * - tt
+     - -40 C
+     - 17.21
+     - 0.454
+     -
+   * - tt
+     - 27 C
+     - 17.49
+     - 0.451
+     - 0.91, code 17
+   * - tt
+     - 85 C
+     - 17.71
+     - 0.444
+     -
+   * - ss
+     - -40 C
+     - 18.28
+     - 0.442
+     -
+   * - ss
+     - 27 C
+     - 18.64
+     - 0.440
+     - 2.47, code 16
+   * - ss
+     - 85 C
+     - 18.95
+     - 0.433
+     -
+   * - ff
+     - -40 C
+     - 16.58
+     - 0.466
+     -
+   * - ff
+     - 27 C
+     - 16.81
+     - 0.463
+     - 0.44, code 18
+   * - ff
+     - 85 C
+     - 16.98
+     - 0.455
+     -
+
+Every row is met on the schematic at every corner point. The rows stay on ``signoff/pending`` until the layout of ``cbt_core`` is drawn and extracted, because the specification holds them after extraction. The ratio lies above the nominal 13.6 of the DAC because VDS1 grows faster than I_T in triode, as the architecture's simulation of the topology found (15.6 to 18.0).
+
+.. list-table:: SKY130, gm bench against the hand formula
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - gm, code 0 (nS)
+     - VDS1, code 0 (mV)
+     - gm, code 63 (nS)
+     - VDS1, code 63 (mV)
+     - hand_error_pct
+   * - tt
+     - -40 C
+     - 0.502
+     - 5.17
+     - 8.64
+     - 85.8
+     - 4.20
+   * - tt
+     - 27 C
+     - 0.420
+     - 6.35
+     - 7.35
+     - 106.1
+     - 4.10
+   * - tt
+     - 85 C
+     - 0.374
+     - 7.36
+     - 6.62
+     - 123.6
+     - 3.88
+   * - ss
+     - -40 C
+     - 0.532
+     - 6.11
+     - 9.73
+     - 109.1
+     - 3.56
+   * - ss
+     - 27 C
+     - 0.446
+     - 7.39
+     - 8.32
+     - 132.7
+     - 3.51
+   * - ss
+     - 85 C
+     - 0.398
+     - 8.50
+     - 7.54
+     - 153.5
+     - 3.32
+   * - ff
+     - -40 C
+     - 0.474
+     - 4.42
+     - 7.86
+     - 70.1
+     - 4.90
+   * - ff
+     - 27 C
+     - 0.397
+     - 5.51
+     - 6.68
+     - 88.0
+     - 4.75
+   * - ff
+     - 85 C
+     - 0.352
+     - 6.44
+     - 5.98
+     - 103.3
+     - 4.50
+
+The larger distance lies at code 0 at every corner point, where the bench reads below the formula because the finite gain of the VDS-copy amplifiers lets VDS1 fall as the input rises (page ``cbt_gm``). At code 63 bench and formula agree within 0.5 % at tt and 27 C. The core transconductance before division is 8.00 times gm at both codes, as N = 8 gives. VDS1 at code 63 reaches 154 mV at ss and 85 C, above the architecture's estimate of 90 mV. The input pair then still has VCM - Vt - Vid/2 of about 0.26 V at 0.4 Vpp, against the 154 mV it must exceed.
+
+The start-up bench returned the section from both rails at codes 0 and 63 at every corner point. ``return_mv`` is at most 0.0019 mV, and the common mode ends 17.4 to 28.8 mV from VCM, which is the CMFB's own resting error. The power-up bench gives ``node_error_mv`` of at most 0.011 mV, ``current_error_pct`` of at most 0.0016 % and ``operating_error_pct`` of 1.30 to 2.70 %, all at code 0.
+
+What is not done
+----------------
+
+The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction. The loop bench for ``stability_cm`` and ``stability_dm``, the thd, drift and gmfix benches and the trim step are not built, and SG13G2 has no ``cbt_gm``. ``signoff/pending`` lists each of them.

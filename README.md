@@ -8,9 +8,9 @@ caybiastune sizes, trims and proves a tunable nanoamp bias cell and the triode t
 |---|---|---|
 | `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | netlists of both kits, SKY130 layout, mirror, match and window benches |
 | `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches, dump node | netlists of both kits, dac bench |
-| `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | netlists of both kits, power-up bench |
-| `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | not built yet |
-| `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | not built yet |
+| `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | netlists of both kits, power-up bench on SG13G2 |
+| `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | SKY130 netlist |
+| `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | SKY130 netlist, gm, tune, trim, supply, startup and power-up benches |
 
 The design and its review are written up in `doc/`. Each cell has its own page there, such as `doc/cbt_mirror.rst`.
 
@@ -52,9 +52,9 @@ After you change `design/<kit>.toml` or a template, run `make update` to render 
 
 `signoff run signoff/cbt_<kit>.toml` is the sign-off. It runs DRC, LVS and extraction, simulates every bench on the extracted netlists at the locked corners and temperatures, and compares the specification table with the locked copy. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason. That file lists every row, cell and fault that is not built or not met yet, and no release is cut while it holds a row.
 
-The SG13G2 cells have no layout in this release, so their sign-off simulates the schematics, and each row of the specification stays open until the layouts come. The same holds on SKY130 for `cbt_dac` and `cbt_bias`, which are not laid out yet.
+The SG13G2 cells have no layout in this release, so their sign-off simulates the schematics, and each row of the specification stays open until the layouts come. The same holds on SKY130 for `cbt_dac`, `cbt_bias`, `cbt_gm` and `cbt_core`, which are not laid out yet. SG13G2 has no `cbt_gm` yet.
 
-The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds four stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the bias cell reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current.
+The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the block reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current. On SKY130, `gm_hand` holds the gm bench within 8 % of gm = beta1 VDS1 / (2 N), and `startup_return` shows that two cores in a filter section return from either rail.
 
 ## Layout of the tree
 
