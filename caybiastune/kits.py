@@ -32,6 +32,7 @@ class Kit:
     vdsat_probe: str
     budget_unit_current_na: float
     current_probe: str = ""
+    gm_models: tuple = ()
     triode_devices: tuple = ()
     triode_vds_v: tuple = (1e-3, 0.22)
     triode_points_per_decade: int = 12
@@ -69,6 +70,12 @@ class Kit:
         steps = round(math.log10(high / low) * self.fit_points_per_decade)
         return [float(f"{low * 10 ** (step / self.fit_points_per_decade):.6g}") for step in range(steps + 1)]
 
+    def gm_model(self, role):
+        """The device model of one role in cbt_gm, the kit's own NMOS or PMOS unless the kit names another."""
+        if role not in GM_ROLES:
+            raise KitError(f"cbt_gm has no device role {role!r}")
+        return dict(self.gm_models).get(role) or (self.pfet if role in PMOS_ROLES else self.nfet)
+
     def is_pmos(self, model):
         """Whether a device of this kit is a PMOS."""
         return model in (self.pfet, self.switch_pfet)
@@ -83,6 +90,11 @@ class Kit:
         """A length in the unit that the kit's models take."""
         return f"{microns:g}{self.length_scale}"
 
+
+# Device roles of cbt_gm, and those that are PMOS by default
+GM_ROLES = {"pair", "cascode", "amp_tail", "amp_input", "amp_load", "amp_cap", "division", "bias", "bias_nmos", "cmfb_input",
+            "fold", "sink", "output_cap"}
+PMOS_ROLES = {"amp_tail", "amp_input", "division", "bias", "fold"}
 
 KITS = {
     "sky130": Kit(
@@ -143,6 +155,8 @@ KITS = {
         fit_vsb_share=0.7,
         # PSP has no vdsat. Its vdss is the drain-source saturation voltage of the same model.
         vdsat_probe="@n.xdut.{device}.n{model}[vdss]",
+        # PSP's drain current of one device of the core under test
+        current_probe="@n.xdut.{device}.n{model}[ids]",
         budget_unit_current_na=0.4,
         # The specification names the thin-oxide devices, which only the DAC's switches and inverters use, so
         # the fits take them at the DAC's sizes. Their models sit in a library of their own.

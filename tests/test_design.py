@@ -179,3 +179,28 @@ def test_unknown_corner_of_a_kit():
     assert kits.kit("sky130").library_line("ss").endswith("sky130.lib.spice ss")
     with pytest.raises(kits.KitError, match="no corner 'fs'"):
         kits.kit("sg13g2").library_line("fs")
+
+
+def test_gm_roles_default_to_the_kit_devices():
+    print("checking that each role of cbt_gm takes the kit's NMOS or PMOS unless the kit names another")
+    kit = kits.kit("sky130")
+    assert kit.gm_model("pair") == kit.nfet
+    assert kit.gm_model("amp_input") == kit.pfet
+    named = kits.dataclasses.replace(kit, gm_models=(("pair", "sky130_fd_pr__nfet_g5v0d10v5"),))
+    assert named.gm_model("pair") == "sky130_fd_pr__nfet_g5v0d10v5"
+    assert named.gm_model("cascode") == kit.nfet
+
+
+def test_unknown_gm_role_fails():
+    print("checking that a role that cbt_gm does not have fails")
+    with pytest.raises(kits.KitError, match="no device role 'tail'"):
+        kits.kit("sky130").gm_model("tail")
+
+
+def test_gm_units_are_repeated_instances():
+    print("checking that the division mirror input and the CMFB reference side are repeated instances")
+    loaded = design.load("sky130", ROOT)["gm"]
+    text = (ROOT / "cells" / "sky130" / "cbt_gm.spice").read_text()
+    assert len(re.findall(r"(?m)^XD1A_\d+ ", text)) == loaded["division"]
+    assert len(re.findall(r"(?m)^XCVP_\d+ ", text)) == loaded["cmfb_reference_units"]
+    assert len(re.findall(r"(?m)^XM1A_s\d+ ", text)) == loaded["pair_segments"]
