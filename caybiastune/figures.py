@@ -383,7 +383,7 @@ def slope(path, code, points, steps):
 
 
 def gm_points(path):
-    """{code: {step: row}} of the gm bench, at codes 0 and 63 with three Vid steps each."""
+    """{code: rows} of the gm bench, at codes 0 and 63 with three Vid steps each."""
     codes = {}
     for block in read_blocks(path, GM_COLUMNS):
         found = {row[5] for row in block}
@@ -431,7 +431,7 @@ def hand_gm(kit_name, root, corner, temp, vds):
     except (OSError, ValueError) as error:
         raise FigureError(f"{path}: can't be read: {error}") from None
     gm = design["gm"]
-    beta = triode_beta(fits, kit(kit_name).nfet, gm["pair_w"], gm["pair_l"] * gm["pair_segments"], corner, temp, vds)
+    beta = triode_beta(fits, kit(kit_name).gm_model("pair"), gm["pair_w"], gm["pair_l"] * gm["pair_segments"], corner, temp, vds)
     return beta * vds / (2 * gm["division"])
 
 
