@@ -26,7 +26,7 @@ SCHEMA = {
         "turn_units": int, "turn_w": float, "turn_l": float, "turn_segments": int,
     },
     "gm": {
-        "division": int, "pair_w": float, "pair_l": float, "pair_segments": int,
+        "division": int, "pair_w": float, "pair_l": float, "pair_segments": int, "replica_segments": int,
         "cascode_w": float, "cascode_l": float, "cascode_segments": int,
         "amp_tail_w": float, "amp_tail_segments": int, "amp_input_w": float, "amp_input_l": float, "amp_input_segments": int,
         "amp_load_w": float, "amp_load_l": float, "amp_load_segments": int,

@@ -161,6 +161,15 @@ KITS = {
         # The specification names the thin-oxide devices, which only the DAC's switches and inverters use, so
         # the fits take them at the DAC's sizes. Their models sit in a library of their own.
         dac_fitted_models=("sg13_lv_nmos", "sg13_lv_pmos"),
+        # The input pair and the replica are thin-oxide, because a thick-oxide NMOS leaves VCM - Vt of 0.05 to
+        # 0.15 V at 0.6 V. Everything else in cbt_gm is thick-oxide, since a thin-oxide gate at these currents
+        # loses current to tunnelling. The compensation capacitors are PMOS gates to VDD, inverted at their nodes.
+        gm_models=(("pair", "sg13_lv_nmos"), ("amp_cap", "sg13_hv_pmos"), ("output_cap", "sg13_hv_pmos")),
+        # The input pair, one segment of 0.15/20 um, fitted in triode with the gate at VCM. The replica is three
+        # such segments and is not fitted. At 85 C and a VDS of 2 mV its gate-drain tunnelling current, which rises
+        # with the gate, outweighs the channel's own dI_D/dVGS, so a fit of it has no beta at the low codes.
+        # A thick-oxide 1/20 um NMOS is fitted beside it for the headroom table of the transconductor.
+        triode_devices=(("sg13_lv_nmos", 0.15, 20.0, 1), ("sg13_hv_nmos", 1.0, 20.0, 1)),
         thin_oxide_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
         # The PSP models of the kit are compiled OSDI modules that ngspice loads at start-up.
         spiceinit=("osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",),

@@ -179,7 +179,7 @@ def bench_errors(kit_name, root=".", temp=27, seeds=range(1, SAMPLES + 1), folde
             raise MatchingError(f"{path}: missing; run caybiastune netlist {kit.name}")
 
     body = bench_body(bench)
-    models = kit.model_lines("tt", mismatch=True)
+    models = kit.model_lines("tt", mismatch=True, thin_oxide=True)
     found = {}
     with tempfile.TemporaryDirectory(prefix="caybiastune-match-") as scratch:
         for seed in seeds:

@@ -50,6 +50,16 @@ def test_hand_formula_against_a_closed_form(corner):
     assert figures.hand_gm("sky130", ROOT, "tt", 27, 0.1064) == pytest.approx(expected, rel=0.01)
 
 
+def test_sg13g2_hand_formula_takes_the_pair_and_its_division():
+    print("checking beta1 VDS1 / (2 N) on SG13G2, whose replica is three times as long as each input device")
+
+    # The pair is one 0.15/20 um segment, N is 24, and the tt, 27 C fit gives about 0.383 mA/V^2 a square at
+    # 31.6 mV. A formula that took the replica's length or the SKY130 division of 8 would read a third or
+    # three times this.
+    expected = 0.383e-3 * 0.15 / 20 * 0.0316228 / 48
+    assert figures.hand_gm("sg13g2", ROOT, "tt", 27, 0.0316228) == pytest.approx(expected, rel=0.01)
+
+
 @pytest.mark.parametrize("scale", [1.0801, 0.9199])
 def test_gm_just_past_eight_percent_from_the_hand_formula(tmp_path, corner, scale):
     print(f"checking gm {100 * (scale - 1):+.2f} % from the hand formula at code 63")

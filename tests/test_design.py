@@ -78,6 +78,8 @@ def edited(text, pattern, replacement):
     ((r"^keep_units = .*$", "keep_units = 0"), "dac.keep_units"),
     ((r"^reference_current_na = .*$", "reference_current_na = 10.2"), "dac.reference_current_na"),
     ((r"^kit = \"sky130\"$", "kit = \"nokit\""), "kit"),
+    ((r"^replica_segments = .*\n", ""), "gm.replica_segments"),
+    ((r"^replica_segments = .*$", "replica_segments = 2.5"), "gm.replica_segments"),
 ])
 def test_incomplete_design_names_file_and_key(project, change, key):
     print(f"checking a design file with {key} damaged")
@@ -197,10 +199,19 @@ def test_unknown_gm_role_fails():
         kits.kit("sky130").gm_model("tail")
 
 
-def test_gm_units_are_repeated_instances():
-    print("checking that the division mirror input and the CMFB reference side are repeated instances")
-    loaded = design.load("sky130", ROOT)["gm"]
-    text = (ROOT / "cells" / "sky130" / "cbt_gm.spice").read_text()
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_gm_units_are_repeated_instances(kit_name):
+    print(f"checking that the division mirror input, the CMFB reference side and the pair's segments of {kit_name} are repeated instances")
+    loaded = design.load(kit_name, ROOT)["gm"]
+    text = (ROOT / "cells" / kit_name / "cbt_gm.spice").read_text()
     assert len(re.findall(r"(?m)^XD1A_\d+ ", text)) == loaded["division"]
     assert len(re.findall(r"(?m)^XCVP_\d+ ", text)) == loaded["cmfb_reference_units"]
-    assert len(re.findall(r"(?m)^XM1A_s\d+ ", text)) == loaded["pair_segments"]
+    assert len(re.findall(r"(?m)^XM1A(_s\d+)? ", text)) == loaded["pair_segments"]
+    assert len(re.findall(r"(?m)^XM1R(_s\d+)? ", text)) == loaded["replica_segments"]
+
+
+def test_sg13g2_gm_is_thick_oxide_but_for_the_pair_and_replica():
+    print("checking that only M1A, M1B and M1R of the SG13G2 cbt_gm are thin-oxide")
+    text = (ROOT / "cells" / "sg13g2" / "cbt_gm.spice").read_text()
+    thin = {line.split()[0].split("_s")[0] for line in text.splitlines() if " sg13_lv_" in line}
+    assert thin == {"XM1A", "XM1B", "XM1R"}
