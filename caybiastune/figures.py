@@ -33,8 +33,9 @@ START_TOLERANCE_V = 0.05
 POWERUP_BIAS = ["reference", "mirror_gate", "dump", "input_cascode", "output_cascode", "turn_round", "vb"]
 POWERUP_VOLTAGES = [*POWERUP_BIAS,
                     "replica_top", "replica_drain", "drain_a", "drain_b", "cascode_gate_a", "cascode_gate_b",
-                    "amplifier_tail_a", "amplifier_tail_b", "division_gate_a", "division_gate_b", "division_vb",
-                    "bias_line", "cmfb_fold", "sink_gate", "outp", "outn"]
+                    "amplifier_tail_a", "amplifier_tail_b", "amplifier_load_a", "amplifier_load_b", "division_gate_a",
+                    "division_gate_b", "division_vb", "bias_line", "cmfb_tail_p", "cmfb_tail_n", "cmfb_fold", "sink_gate",
+                    "outp", "outn"]
 POWERUP_CODES = [0, CODES - 1]
 
 # The last point may sit a few rounding errors off the operating headroom that the bench wrote.

@@ -9,9 +9,9 @@ OPERATING = {"reference": 0.456, "mirror_gate": 1.039, "dump": 0.920, "input_cas
 
 # Branches of the transconductor that the bench adds on a kit whose cbt_core is drawn
 CORE = {"replica_top": 0.483, "replica_drain": 0.0299, "drain_a": 0.0298, "drain_b": 0.0298, "cascode_gate_a": 0.481,
-        "cascode_gate_b": 0.481, "amplifier_tail_a": 1.005, "amplifier_tail_b": 1.005, "division_gate_a": 0.939,
-        "division_gate_b": 0.939, "division_vb": 0.748, "bias_line": 0.553, "cmfb_fold": 0.922, "sink_gate": 0.452,
-        "outp": 0.893, "outn": 0.893}
+        "cascode_gate_b": 0.481, "amplifier_tail_a": 1.005, "amplifier_tail_b": 1.005, "amplifier_load_a": 0.402,
+        "amplifier_load_b": 0.402, "division_gate_a": 0.939, "division_gate_b": 0.939, "division_vb": 0.748, "bias_line": 0.553,
+        "cmfb_tail_p": 0.301, "cmfb_tail_n": 0.301, "cmfb_fold": 0.922, "sink_gate": 0.452, "outp": 0.893, "outn": 0.893}
 
 
 def phase(name, code, moved=None, output_scale=1.0, plot="op1", branches=OPERATING):
