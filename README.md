@@ -8,9 +8,9 @@ caybiastune sizes, trims and proves a tunable nanoamp bias cell and the triode t
 |---|---|---|
 | `cbt_mirror` | wide-swing cascode mirror M1 to M4, VB diode M5 and its feed M6 to M8 | netlists of both kits, SKY130 layout, mirror, match and window benches |
 | `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches, dump node | netlists of both kits, dac bench |
-| `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | netlists of both kits, power-up bench on SG13G2 |
-| `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | SKY130 netlist |
-| `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | SKY130 netlist, gm, tune, trim, supply, startup and power-up benches |
+| `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | netlists of both kits |
+| `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | netlists of both kits |
+| `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | netlists of both kits, gm, tune, trim, supply, startup and power-up benches |
 
 The design and its review are written up in `doc/`. Each cell has its own page there, such as `doc/cbt_mirror.rst`.
 
@@ -42,7 +42,7 @@ Then two commands cover everything.
 
 `caybiastune matching KIT` predicts the spread of the mirror's copy error from the device fits, with gm/I_D of M1 at its density and the pair mismatch constants of its device, at codes 0, 32 and 63 and every corner and temperature. It holds the prediction against 40 samples of the match bench at tt and against the sizing rule of 3.5 sigma over the worst nominal copy error. It takes about 40 s on SKY130 and 12 s on SG13G2 on one core, and `doc/cbt_mirror.rst` shows its output.
 
-`caybiastune fit KIT [--netlist PATH]` fits every device size of the mirror netlist at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2. At each current density of the kit's grid it finds the device's VGS with its drain at VDD/2, then sweeps its drain to find the saturation knee, the VDS at which the current is 2 % below its saturation line. It writes VGS, the knee VDSsat, Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2 per square, and the tangent's 2 I_D / gm with its residual, to `fits/KIT.json` with the command and commit that made them. For each device model it also fits the pair mismatch constants A_VT and A_beta from 200 pairs of its largest geometry in one Monte Carlo run at tt and 27 C with a fixed seed. On SKY130 it also fits the planned triode pair of `cbt_gm` in triode with its gate at VCM, over VDS from 1 mV to 0.215 V. On SG13G2 it also fits the thin-oxide devices of the DAC. The hand model reads that file. SKY130 takes about 45 s and SG13G2 about 90 s, each with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another. A failed sweep, a fit outside its bound or a device that does not saturate stops the command with the kit, corner, temperature and device, and leaves the old file in place.
+`caybiastune fit KIT [--netlist PATH]` fits every device size of the mirror netlist at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2. At each current density of the kit's grid it finds the device's VGS with its drain at VDD/2, then sweeps its drain to find the saturation knee, the VDS at which the current is 2 % below its saturation line. It writes VGS, the knee VDSsat, Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2 per square, and the tangent's 2 I_D / gm with its residual, to `fits/KIT.json` with the command and commit that made them. For each device model it also fits the pair mismatch constants A_VT and A_beta from 200 pairs of its largest geometry in one Monte Carlo run at tt and 27 C with a fixed seed. It also fits the input pair of `cbt_gm` in triode with its gate at VCM, over VDS from 1 mV to 0.215 V. On SG13G2 it also fits the thin-oxide devices of the DAC, and a thick-oxide NMOS in triode for the transconductor's headroom table. The hand model reads that file. SKY130 takes about 45 s and SG13G2 about 110 s, each with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another. A failed sweep, a fit outside its bound or a device that does not saturate stops the command with the kit, corner, temperature and device, and leaves the old file in place.
 
 `caybiastune agreement KIT [--netlist PATH]` finds the edges of the VB window by sweeps of the mirror and of lone devices, at codes 0, 32 and 63 and every corner and temperature, and holds the hand model's edges against them. It prints a table with BSIM's own VDSAT beside each edge and lists every edge that misses by more than 30 mV. It takes a few seconds a kit. `doc/handmodel.rst` describes the hand model, the fits, the window bench and the study.
 
@@ -52,9 +52,9 @@ After you change `design/<kit>.toml` or a template, run `make update` to render 
 
 `signoff run signoff/cbt_<kit>.toml` is the sign-off. It runs DRC, LVS and extraction, simulates every bench on the extracted netlists at the locked corners and temperatures, and compares the specification table with the locked copy. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason. That file lists every row, cell and fault that is not built or not met yet, and no release is cut while it holds a row.
 
-The SG13G2 cells have no layout in this release, so their sign-off simulates the schematics, and each row of the specification stays open until the layouts come. The same holds on SKY130 for `cbt_dac`, `cbt_bias`, `cbt_gm` and `cbt_core`, which are not laid out yet. SG13G2 has no `cbt_gm` yet.
+The SG13G2 cells have no layout in this release, so their sign-off simulates the schematics, and each row of the specification stays open until the layouts come. The same holds on SKY130 for `cbt_dac`, `cbt_bias`, `cbt_gm` and `cbt_core`, which are not laid out yet.
 
-The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the block reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current. On SKY130, `gm_hand` holds the gm bench within 8 % of gm = beta1 VDS1 / (2 N), and `startup_return` shows that two cores in a filter section return from either rail.
+The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the block reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current. `gm_hand` holds the gm bench within 8 % of gm = beta1 VDS1 / (2 N), and `startup_return` shows that two cores in a filter section return from either rail.
 
 ## Layout of the tree
 
