@@ -6,7 +6,7 @@ cbt_core, core block
 Circuit
 -------
 
-The netlist holds one instance of each cell, joined at the nets IT and VB. The templates are ``templates/<kit>/cbt_core.spice.j2``, which extend the shared body ``templates/cells/cbt_core.spice.j2``. SKY130 has the block as a schematic. Its layout is not drawn yet, and SG13G2 has no ``cbt_gm`` yet.
+The netlist holds one instance of each cell, joined at the nets IT and VB. The templates are ``templates/<kit>/cbt_core.spice.j2``, which extend the shared body ``templates/cells/cbt_core.spice.j2``. Both kits have the block as a schematic. Its layout is not drawn yet on SKY130, and the SG13G2 layouts come in the next release.
 
 .. list-table:: Instances
    :header-rows: 1
@@ -54,12 +54,14 @@ Normal operation
 
 Supply VDD, source 10 nA into IREF, and hold VCM at VDD/2. Set the code on D0 to D5. gm rises with the code, from about 0.42 nS at code 0 to about 7.4 nS at code 63 at tt and 27 C on SKY130. At VDD/2 on IT the mirror output sits at about 0.39 V at code 0 and 0.63 V at code 63, which is the voltage that the mirror and match benches hold the mirror's output at. The trim bench gives the code nearest 2 nS at each corner, code 17 at tt and 27 C.
 
-The output common mode rests 17 to 29 mV from VCM, below it at code 0 and above it at code 63. That is the systematic error of the CMFB, whose sinks at VCM do not quite equal the current that the division mirrors source. No row holds the common mode, and a filter of two cores rests at the same point.
+On SG13G2 gm runs from about 0.31 nS at code 0 to about 4.48 nS at code 63 at tt and 27 C, the trimmed code is 27 there, and IT sits at about 0.41 V at code 0 and 0.60 V at code 63. INP, INN and VCM draw gate current on SG13G2, from 14 pA to 0.6 nA on each input over the corners (page ``cbt_gm``), so drive them from a source that can supply it.
+
+On SKY130 the output common mode rests 17 to 29 mV from VCM, below it at code 0 and above it at code 63. On SG13G2 a lone core rests 20 to 41 mV above VCM. That is the systematic error of the CMFB, whose sinks at VCM do not quite equal the current that the division mirrors source. No row holds the common mode, and a filter of two cores rests at the same point.
 
 Benches
 -------
 
-Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/benches/`` by ``caybiastune netlist KIT``, with a post script ``python3 -m caybiastune.figures BENCH`` where it reduces a loop. Every deck prints its progress. The sign-off runs them with ``abstol = 1e-16`` and ``reltol = 1e-5`` (DR-6). The codes are set on D0 to D5 by ``alter`` on their sources, except in the trim bench, which sweeps them.
+Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/benches/`` by ``caybiastune netlist KIT``, with a post script ``python3 -m caybiastune.figures BENCH`` where it reduces a loop. Every deck prints its progress. The sign-off runs them with ``abstol = 1e-16`` and ``reltol = 1e-5`` (DR-6). On SG13G2 it adds three options for convergence. ``rshunt = 1e13`` puts 1e13 ohm from every node to ground, at most 0.12 pA at 1.2 V. Without it the operating point fails every gmin and source step at some codes at -40 C, and ngspice's fallback settles in a state that breaks KCL at the supply. ``method = gear`` and ``trtol = 1`` keep the power-up ramp from stalling with a time step of 6e-17 s at -40 C. The codes are set on D0 to D5 by ``alter`` on their sources, except in the trim bench, which sweeps them.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +71,7 @@ Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/b
      - figures
    * - ``gm``
      - joins OUTP and OUTN through a 0 V source that reads the differential output current, steps Vid to -50, 0 and +50 mV about VCM at codes 0 and 63, and reads the drain current of M1A and the drains of M1A and M1B
-     - ``gm_code0_ns``, ``gm_code63_ns``, the core transconductance before division ``core_gm_code0_ns`` and ``core_gm_code63_ns``, ``vds1_code0_mv``, ``vds1_code63_mv``, ``hand_code0_ns``, ``hand_code63_ns``, ``hand_error_pct``, and ``gm_ns``, the gm at code 0
+     - ``gm_code0_ns``, ``gm_code63_ns``, the core transconductance before division ``core_gm_code0_ns`` and ``core_gm_code63_ns``, ``vds1_code0_mv``, ``vds1_code63_mv``, ``hand_code0_ns``, ``hand_code63_ns``, ``hand_error_pct``, ``gm_ns``, the gm at code 0, and from the deck ``input_gate_code0_pa`` and ``input_gate_code63_pa``, the current into INP at Vid = 0
    * - ``tune``
      - the same deck as ``gm``, reduced to the ratio
      - ``gm_ratio``, gm at code 63 over gm at code 0
@@ -88,9 +90,9 @@ Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/b
 
 The gm post script holds each code's gm against the hand formula gm = beta1 VDS1 / (2 N). VDS1 is the mean of the drains of M1A and M1B at Vid = 0 in the same run. beta1 comes from the triode fit of the pair in ``fits/<kit>.json`` at the run's corner and temperature, read at that VDS1, and N and the pair's size from ``design/<kit>.toml``. ``hand_error_pct`` is the larger distance of the two codes, and the project's stretch row ``gm_hand`` bars it at 8 %. A gm that is half or twice the formula's reads 50 or 100 %, and a division ratio of 7 or 9 in the netlist under test reads about 14 or 11 % beyond the bench's own distance. ``tests/test_core_figures.py`` holds the formula against a closed form of the fit at code 63 and checks those cases.
 
-The start-up bench checks R2-1 of the design review. The input pair's sources sit on VSS, so a raised input common mode raises the current that the second core sources into the shared outputs. Switches hold both outputs at a rail until 0.1 ms and then let go, and the run goes on until 10 ms. A start that did not begin within 50 mV of its rail fails the post script. The project's stretch row ``startup_return`` bars ``return_mv`` at 1 mV. The CMFB is sized for the case. At the operating point one sixth of each CMFB tail flows in the output-side unit, so when the outputs rise the sinks reach six times their operating current, against about 4.6 times the operating current that the second core's input pair can source with its gates at VDD at ss and -40 C.
+The start-up bench checks R2-1 of the design review. The input pair's sources sit on VSS, so a raised input common mode raises the current that the second core sources into the shared outputs. Switches hold both outputs at a rail until 0.1 ms and then let go, and the run goes on until 10 ms. The operating point starts from a guess of VCM on both outputs, since ngspice otherwise settled the SG13G2 section at code 63 and ss and -40 C with both outputs at VSS, a state that both transients left for VCM. A start that did not begin within 50 mV of its rail fails the post script. The project's stretch row ``startup_return`` bars ``return_mv`` at 1 mV. The CMFB is sized for the case. At the operating point one sixth of each CMFB tail flows in the output-side unit, so when the outputs rise the sinks reach six times their operating current, against about 4.6 times the operating current that the second core's input pair can source with its gates at VDD at ss and -40 C on SKY130.
 
-The power-up bench replaces the bias cell's power-up bench on SKY130, and the page ``cbt_bias`` describes its figures. It adds the branches of the transconductor, and its output current is the tuning current in the replica's cascode MCR, read as a device current, which ngspice names only in the schematic. Until ``cbt_gm`` exists on SG13G2, the SG13G2 bench powers up ``cbt_bias`` alone.
+The power-up bench replaces the bias cell's power-up bench on both kits, and the page ``cbt_bias`` describes its figures. It adds the branches of the transconductor, and its output current is the tuning current in the replica's cascode MCR, read as a device current, which ngspice names only in the schematic.
 
 .. list-table:: Branches of the transconductor in the power-up bench
    :header-rows: 1
@@ -110,12 +112,18 @@ The power-up bench replaces the bias cell's power-up bench on SKY130, and the pa
    * - ``amplifier_tail_a``, ``amplifier_tail_b``
      - SA, SB
      - the amplifiers' tails on VB
+   * - ``amplifier_load_a``, ``amplifier_load_b``
+     - LA, LB
+     - the amplifiers' load diodes
    * - ``division_gate_a``, ``division_gate_b``, ``division_vb``
      - DA, DB, VBD
      - the division mirrors and their shared VB diode
    * - ``bias_line``
      - VN
      - the NMOS bias line
+   * - ``cmfb_tail_p``, ``cmfb_tail_n``
+     - CP, CN
+     - the tails of the CMFB's two pairs
    * - ``cmfb_fold``, ``sink_gate``, ``outp``, ``outn``
      - FO, CM, OUTP, OUTN
      - the CMFB, the sinks and the outputs
@@ -123,7 +131,7 @@ The power-up bench replaces the bias cell's power-up bench on SKY130, and the pa
 The mirror's output voltage
 ---------------------------
 
-In the core, the mirror's output IOUT feeds IT, the top of the replica's stack. The mirror and match benches of ``cbt_mirror`` therefore hold IOUT at the voltage that the core gives it at each code, in place of VDD/2. Each bench holds a copy of the replica stack, MCR over the five segments of M1R with the gate on VCM, rendered from ``design/<kit>.toml``. The mirror bench feeds it the code's tuning current I_u (N0 + code), takes an operating point, and sweeps the headroom up to VDD less the top of the stack, rounded to 1 mV. The match bench holds IOUT at the top of the stack through a voltage-controlled source. ``test_operating_headroom_against_the_core`` in ``tests/test_mirror_bench.py`` simulates ``cbt_core`` itself at codes 0 and 63, tt and 27 C, and finds IT within 0.5 mV of the bench's headroom at code 0 and within 2.7 mV at code 63, where the core's DAC gives about 2 % more than I_u (N0 + code). The headroom is 1.41 V at code 0 and 1.18 V at code 63 there.
+In the core, the mirror's output IOUT feeds IT, the top of the replica's stack. The mirror and match benches of ``cbt_mirror`` therefore hold IOUT at the voltage that the core gives it at each code, in place of VDD/2. Each bench holds a copy of the replica stack, MCR over the segments of M1R with the gate on VCM, five on SKY130 and three on SG13G2, rendered from ``design/<kit>.toml`` with the kit's devices for each role. The mirror bench feeds it the code's tuning current I_u (N0 + code), takes an operating point, and sweeps the headroom up to VDD less the top of the stack, rounded to 1 mV. The match bench holds IOUT at the top of the stack through a voltage-controlled source. ``test_operating_headroom_against_the_core`` in ``tests/test_mirror_bench.py`` simulates ``cbt_core`` itself at codes 0 and 63, tt and 27 C, and finds IT within 0.5 mV of the bench's headroom at code 0 and within 2.7 mV at code 63, where the core's DAC gives about 2 % more than I_u (N0 + code). The headroom is 1.41 V at code 0 and 1.18 V at code 63 there.
 
 Results
 -------
@@ -264,7 +272,153 @@ The larger distance lies at code 0 at every corner point, where the bench reads 
 
 The start-up bench returned the section from both rails at codes 0 and 63 at every corner point. ``return_mv`` is at most 0.0019 mV, and the common mode ends 17.4 to 28.8 mV from VCM, which is the CMFB's own resting error. The power-up bench gives ``node_error_mv`` of at most 0.011 mV, ``current_error_pct`` of at most 0.0016 % and ``operating_error_pct`` of 1.30 to 2.70 %, all at code 0.
 
+On SG13G2 the figures below come from ``signoff run signoff/cbt_sg13g2.toml -j 6`` at commit 00cc51b, on the schematic of ``cbt_core``. The whole sign-off took 8 min 30 s on 6 cores.
+
+.. list-table:: SG13G2, binding rows of cbt_core on the schematic
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - gm_ratio (at least 10)
+     - idd_top_ua (at most 1)
+     - gm_error_pct at 27 C (at most 4), code
+   * - tt
+     - -40 C
+     - 14.57
+     - 0.419
+     - -
+   * - tt
+     - 27 C
+     - 14.59
+     - 0.416
+     - 1.34, code 27
+   * - tt
+     - 85 C
+     - 14.99
+     - 0.414
+     - -
+   * - ss
+     - -40 C
+     - 15.67
+     - 0.415
+     - -
+   * - ss
+     - 27 C
+     - 15.94
+     - 0.413
+     - 1.81, code 21
+   * - ss
+     - 85 C
+     - 16.33
+     - 0.412
+     - -
+   * - ff
+     - -40 C
+     - 13.19
+     - 0.422
+     - -
+   * - ff
+     - 27 C
+     - 12.69
+     - 0.419
+     - 0.25, code 34
+   * - ff
+     - 85 C
+     - 13.01
+     - 0.419
+     - -
+
+Every row is met on the schematic at every corner point, and each stays on ``signoff/pending`` until the SG13G2 layout of the next release. The ratio of 12.69 to 16.33 lies above the DAC's 13.6 at tt and ss and a little under it at ff, where VDS1 at code 0 is largest against its value at code 63.
+
+.. list-table:: SG13G2, gm bench against the hand formula
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - gm, code 0 (nS)
+     - VDS1, code 0 (mV)
+     - gm, code 63 (nS)
+     - VDS1, code 63 (mV)
+     - hand_error_pct
+     - INP gate current, code 0 (pA)
+   * - tt
+     - -40 C
+     - 0.352
+     - 3.92
+     - 5.13
+     - 55.9
+     - 0.26
+     - 61
+   * - tt
+     - 27 C
+     - 0.307
+     - 5.29
+     - 4.48
+     - 74.2
+     - 0.35
+     - 104
+   * - tt
+     - 85 C
+     - 0.269
+     - 6.79
+     - 4.03
+     - 94.0
+     - 3.04
+     - 155
+   * - ss
+     - -40 C
+     - 0.433
+     - 4.88
+     - 6.79
+     - 76.8
+     - 0.24
+     - 14
+   * - ss
+     - 27 C
+     - 0.363
+     - 6.19
+     - 5.78
+     - 98.0
+     - 0.27
+     - 24
+   * - ss
+     - 85 C
+     - 0.312
+     - 7.59
+     - 5.09
+     - 121.1
+     - 1.50
+     - 36
+   * - ff
+     - -40 C
+     - 0.304
+     - 3.56
+     - 4.01
+     - 44.1
+     - 0.23
+     - 234
+   * - ff
+     - 27 C
+     - 0.284
+     - 5.31
+     - 3.60
+     - 60.4
+     - 0.53
+     - 403
+   * - ff
+     - 85 C
+     - 0.255
+     - 7.42
+     - 3.32
+     - 78.2
+     - 5.84
+     - 604
+
+The core transconductance before division is 24.0 times gm at code 63, as N = 24 gives. At code 0 the bench lies under the formula by 3.04 % at tt and 85 C and 5.84 % at ff and 85 C, where the amplifiers' gain is least (page ``cbt_gm``), and by at most 1.5 % elsewhere. VDS1 at code 63 reaches 121 mV at ss and 85 C.
+
+The start-up bench returned the SG13G2 section from both rails at codes 0 and 63 at every corner point. ``return_mv`` is at most 0.83 mV, at tt and 85 C and code 0, where the section is still settling at the end of the 10 ms run, and the common mode ends 21.0 to 32.0 mV from VCM. The bench's 1 mV bar leaves little room there. The power-up bench gives ``node_error_mv`` of at most 0.013 mV, ``current_error_pct`` of at most 0.0013 % and ``operating_error_pct`` of 0.089 to 0.84 %. The mirror's rows in the same run, now with IOUT held at the core's voltage, give a copy error of at most 0.186 %, a compliance of at most 0.117 V, a window margin of at least 65.4 mV and a worst mismatch sample of 1.713 % at -40 C (page ``cbt_mirror``).
+
 What is not done
 ----------------
 
-The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction. The loop bench for ``stability_cm`` and ``stability_dm``, the thd, drift and gmfix benches and the trim step are not built, and SG13G2 has no ``cbt_gm``. ``signoff/pending`` lists each of them.
+The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction. The loop bench for ``stability_cm`` and ``stability_dm``, the thd, drift and gmfix benches and the trim step are not built on either kit. ``signoff/pending`` lists each of them.

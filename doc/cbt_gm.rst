@@ -10,22 +10,91 @@ The input devices M1A and M1B are long NMOS devices with their sources on VSS an
 
 The replica M1R is a copy of M1A with its gate on VCM. I_T enters at IT and flows down through the replica's cascode MCR into M1R. MCR is diode-connected, so IT settles at the replica's drain voltage plus the VGS of MCR, and the replica's drain XR sits at the VDS1 at which M1R carries I_T. MCR needs no amplifier, because the mirror forces the current and there is nothing for a loop to hold. An amplifier there would only add its own offset to VDS1 on both sides at once.
 
-Each input device has a regulated cascode. The amplifier AA compares the drain XA of M1A with XR and drives the gate of the cascode MCA, and AB does the same for M1B. The drains sit 6 to 124 mV above VSS, so the amplifiers have PMOS inputs, each pair in a well of its own tied to its tail, with an NMOS mirror load. Their tails are PMOS devices on VB of the length of a mirror unit, so the tail current follows I_T. At Vid = 0 each input device carries I_T, because it equals the replica and sits at the same gate and drain voltages. The cascodes MCA and MCB then carry the same current as MCR, and the amplifiers' outputs sit where MCR's gate sits.
+Each input device has a regulated cascode. The amplifier AA compares the drain XA of M1A with XR and drives the gate of the cascode MCA, and AB does the same for M1B. The drains sit 6 to 124 mV above VSS on SKY130 and 3.5 to 121 mV on SG13G2, so the amplifiers have PMOS inputs, each pair in a well of its own tied to its tail, with an NMOS mirror load. Their tails are PMOS devices on VB of the length of a mirror unit, so the tail current follows I_T. On SKY130 each input device equals the replica, so at Vid = 0 it carries I_T, because it sits at the same gate and drain voltages. The cascodes MCA and MCB then carry the same current as MCR, and the amplifiers' outputs sit where MCR's gate sits. On SG13G2 the replica is three segments long and each input device one, so each input device carries 3 I_T at the same VDS1, and the amplifiers' outputs sit above MCR's gate.
 
-The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N = 8 input units and one output unit, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
+The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N input units and one output unit, N = 8 on SKY130 and 24 on SG13G2, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
 
-The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. An NMOS gate capacitor of 10/10 um on each output compensates the common-mode loop. Without it the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
+The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. A gate capacitor of 10/10 um on each output compensates the common-mode loop, an NMOS to VSS on SKY130 and a PMOS to VDD on SG13G2. Without it the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
 
 With an ideal copy of VDS1 and N the division ratio, the transconductance is
 
     gm = beta1 VDS1 / (2 N)
 
-and with OUTP and OUTN joined, the differential output current is (I1 - I2) / (2 N).
+and with OUTP and OUTN joined, the differential output current is (I1 - I2) / (2 N). beta1 is the beta of one input device. On SG13G2 the input device has three times the aspect ratio of the replica, so its beta is three times the replica's and it carries three times the replica's current, and N = 24 brings gm back to the value of a pair equal to the replica with N = 8. The shorter input device draws a third of the replica's gate current and loses far less of its transconductance to it, as the section Gate current of the SG13G2 input pair explains.
+
+Headroom on SG13G2
+------------------
+
+At 1.2 V the transconductor has to fit between the rails with VCM at VDD/2 = 0.6 V. The budget below set the choice of thin- or thick-oxide device in each branch before the sizes were set, and the table gives each quantity at its worst corner point over tt, ss and ff and -40, 27 and 85 C.
+
+The input pair needs VCM - Vt well above VDS1 and the half input swing. ``caybiastune fit sg13g2`` at commit a5fbd67 fits the thin-oxide pair device and a thick-oxide 1/20 um NMOS in triode at VGS = VCM. At VDS = 31.6 mV the thin-oxide device gives VCM - Vt of 0.289 V at ss and -40 C up to 0.578 V at ff and 85 C, and the thick-oxide one only 0.046 to 0.154 V, which puts it in weak inversion at every corner point, where the triode law and the hand formula do not hold. So the pair and the replica are sg13_lv_nmos.
+
+Every other device is thick-oxide. A thin-oxide gate loses current to tunnelling at these currents, and at an amplifier's node that current is an offset. Trials on trees that were not committed showed it. Thin-oxide loads of 0.3/200 um left the amplifiers 0.9 mV of systematic offset at tt and 27 C, about 17 % of VDS1 at code 0, from 3.6 pA of gate current at the load diode. Thin-oxide cascodes of 0.45/60 um gave up to 5.5 mV at code 63, from their gate current at the amplifier's output. A thin-oxide cascode of 0.15/20 um gave little offset, but its small VGS left the amplifier's output at 0.12 V at ff and 85 C and code 0, where the output device of the load mirror leaves saturation, and gm at code 0 lay 23 % under the hand formula. A thick-oxide cascode MCA sits a thick-oxide VGS above XA, and the amplifiers' PMOS inputs sit a thick-oxide VSG above XR, so the amplifier's output keeps 0.158 V or more below its tail. The CMFB inputs are short and wide, 20/0.5 um, so that their tails keep some VDS at ss and -40 C.
+
+The figures come from the operating points at the start of the power-up bench at codes 0 and 63, in ``signoff run signoff/cbt_sg13g2.toml -j 6`` at commit 00cc51b, except the first two rows, which come from the fits.
+
+.. list-table:: Headroom of cbt_gm on SG13G2, schematic
+   :header-rows: 1
+
+   * - quantity
+     - worst value
+     - where
+     - need
+   * - VCM - Vt of the input pair at VDS = 31.6 mV
+     - 0.289 V
+     - ss, -40 C
+     - well above VDS1 and Vid/2
+   * - VCM - Vt - Vid/2 - VDS1 at code 63, with 0.4 Vpp differential input
+     - 0.112 V
+     - ss, -40 C
+     - above 0, so that the pair stays in triode
+   * - drains of the pair, VDS1 at XR
+     - 3.6 mV at code 0, 121 mV at code 63
+     - ff, -40 C and ss, 85 C
+     - inside the triode fit's grid of 1 to 215 mV
+   * - amplifier tail VDS, VDD - SA
+     - 0.231 V
+     - ss, -40 C, code 63
+     - above about 4 UT, 0.08 V at -40 C
+   * - amplifier input VSD at the output side, SA - GA
+     - 0.158 V
+     - ff, 85 C, code 0
+     - above about 4 UT, 0.12 V at 85 C
+   * - amplifier output, the load's VDS, GA
+     - 0.331 V
+     - ff, 85 C, code 0
+     - above about 4 UT
+   * - division mirror input VSG, VDD - DA
+     - 0.344 V
+     - ff, 85 C, code 0
+     - the input units' VSG, so D1 leaves room for D3
+   * - division cascode gate line, VDD - VBD
+     - 0.413 V
+     - ff, 85 C, code 0
+     - OUTP and OUTN at least 0.146 V below VBD, so that D4 stays saturated
+   * - CMFB tail VDS, CP
+     - 0.073 V
+     - ss, -40 C, code 63
+     - about 4 UT, 0.08 V at -40 C
+   * - CMFB input VDS, FO - CP
+     - 0.355 V
+     - ss, -40 C, code 63
+     - above about 4 UT
+   * - output common mode against VCM
+     - 20 to 41 mV above
+     - tt, -40 C, code 0 and ff, 85 C, code 0
+     - no row, the CMFB's resting error
+   * - mirror output headroom, VDD - IT
+     - 0.482 V
+     - ss, -40 C, code 63
+     - above the mirror's compliance, at most 0.117 V in the same run
+
+The CMFB tails are the tightest branch. At ss and -40 C and code 63 they sit at about 3.7 UT, where a tail carries a few percent less than in saturation. The CMFB still sets the output common mode within 41 mV of VCM at every corner point. The start-up bench shows that it returns the two-core section from either rail there (page ``cbt_core``).
 
 Devices
 -------
 
-Every multiple is a repeated instance of a kit device, never an ``m=``, and a device longer than one segment is a series stack of equal segments of at most 20 um. The sizes come from ``design/sky130.toml``, and the cell body that both kits' templates extend is ``templates/cells/cbt_gm.spice.j2``. The sizes come from operating-point, sweep and transient simulations on the schematic, and the optimiser will size the cell again.
+Every multiple is a repeated instance of a kit device, never an ``m=``, and a device longer than one segment is a series stack of equal segments of at most 20 um. The sizes come from ``design/<kit>.toml``, and the cell body that both kits' templates extend is ``templates/cells/cbt_gm.spice.j2``. The sizes come from operating-point, sweep and transient simulations on the schematic, and the optimiser will size the cell again.
 
 .. list-table:: Devices on SKY130
    :header-rows: 1
@@ -151,6 +220,132 @@ Every multiple is a repeated instance of a kit device, never an ``m=``, and a de
      - 1 each
      - 10 / 10
 
+On SG13G2 the input pair and the replica are thin-oxide and every other device is thick-oxide, for the reasons that the section Headroom on SG13G2 gives. The tails and PN sit on the mirror's VB, so their length is a whole number of mirror-unit lengths of 40 um, two for the tails and three for PN.
+
+.. list-table:: Devices on SG13G2
+   :header-rows: 1
+
+   * - device
+     - function
+     - kit device
+     - units
+     - W/L of a unit (um)
+   * - M1A, M1B
+     - input pair, in triode
+     - sg13_lv_nmos
+     - 1 each
+     - 0.15 / 20
+   * - M1R
+     - replica on VCM
+     - sg13_lv_nmos
+     - 1
+     - 0.15 / 20, three segments
+   * - MCA, MCB
+     - regulated cascodes
+     - sg13_hv_nmos
+     - 1 each
+     - 4 / 2
+   * - MCR
+     - replica cascode, diode-connected
+     - sg13_hv_nmos
+     - 1
+     - 4 / 2
+   * - TA, TB
+     - amplifier tails on VB
+     - sg13_hv_pmos
+     - 1 each
+     - 2.2 / 20, four segments
+   * - IRA, IXA, IRB, IXB
+     - amplifier inputs on XR and on XA or XB
+     - sg13_hv_pmos
+     - 1 each
+     - 1 / 20, four segments
+   * - LDA, LOA, LDB, LOB
+     - amplifier mirror loads
+     - sg13_hv_nmos
+     - 1 each
+     - 4 / 20
+   * - CGA, CGB
+     - compensation of the cascode loops, gate capacitors to VDD
+     - sg13_hv_pmos
+     - 1 each
+     - 10 / 20
+   * - D1A, D1B
+     - division mirror inputs
+     - sg13_hv_pmos
+     - 24 each
+     - 5 / 20
+   * - D3A, D3B
+     - division input cascodes
+     - sg13_hv_pmos
+     - 24 each
+     - 2 / 2
+   * - D2A, D2B
+     - division mirror outputs
+     - sg13_hv_pmos
+     - 1 each
+     - 5 / 20
+   * - D4A, D4B
+     - division output cascodes
+     - sg13_hv_pmos
+     - 1 each
+     - 2 / 2
+   * - D5
+     - shared VB diode of the division mirrors
+     - sg13_hv_pmos
+     - 1
+     - 2.5 / 20
+   * - D8
+     - feed of D5 from VN
+     - sg13_hv_nmos
+     - 2
+     - 1 / 20
+   * - PN
+     - copy of I_T from VB into VN
+     - sg13_hv_pmos
+     - 1
+     - 2 / 20, six segments
+   * - MN
+     - VN diode
+     - sg13_hv_nmos
+     - 1
+     - 1 / 20
+   * - CTP, CTN
+     - CMFB tails on VN
+     - sg13_hv_nmos
+     - 3 each
+     - 1 / 20
+   * - COP, CON
+     - CMFB output-side inputs
+     - sg13_hv_nmos
+     - 1 each
+     - 20 / 0.5
+   * - CVP, CVN
+     - CMFB VCM-side inputs
+     - sg13_hv_nmos
+     - 5 each
+     - 20 / 0.5
+   * - MF1, MF2
+     - CMFB fold
+     - sg13_hv_pmos
+     - 1 each
+     - 2 / 10
+   * - MS
+     - sink gate diode
+     - sg13_hv_nmos
+     - 2
+     - 1 / 20
+   * - SKP, SKN
+     - output sinks
+     - sg13_hv_nmos
+     - 1 each
+     - 1 / 20
+   * - CCP, CCN
+     - common-mode compensation, gate capacitors to VDD
+     - sg13_hv_pmos
+     - 1 each
+     - 10 / 10
+
 Ports
 -----
 
@@ -168,24 +363,38 @@ Ports
      - cascode bias of the bias cell's mirror, gate line of the amplifier tails and of PN
    * - INP, INN
      - input
-     - differential input, common mode at VCM
+     - differential input, common mode at VCM, draws the gate current of the input pair on SG13G2
    * - VCM
      - input
-     - gate of the replica and reference of the CMFB, draws no DC current
+     - gate of the replica and reference of the CMFB, draws no DC current on SKY130 and the replica's gate current on SG13G2
    * - OUTP, OUTN
      - output
      - differential output current, common mode held near VCM
    * - VDD, VSS
      - supply
-     - 1.8 V on SKY130
+     - 1.8 V on SKY130, 1.2 V on SG13G2
 
 Offset of the VDS-copy amplifiers
 ---------------------------------
 
 The offset of AA or AB adds straight to VDS1 on its side. With independent offsets on the two sides, sigma(gm) / gm is about sigma_os / (sqrt(2) VDS1), so the stretch row gm_sigma of 3 % asks for sigma_os of at most 1.36 mV at the trimmed code, where VDS1 is about 30 mV (DR-14). In weak inversion gm/I_D of the inputs and of the loads are nearly equal, so sigma_os is the root sum of the threshold spreads of the input pair and of the load pair. The fits of commit ff6f7f1 give A_VT of 8.42 mV um for a pfet_01v8 pair and 5.96 mV um for an nfet_01v8 pair. With 80 um2 of gate in each input and each load device, that is 0.94 mV and 0.67 mV, so sigma_os is about 1.15 mV. 50 um2 a device, as the architecture's first estimate had it, would give 1.46 mV. The inputs and loads of both amplifiers hold 640 um2 of gate. The gmfix row, which measures this spread, is not built yet.
 
+On SG13G2 the inputs are sg13_hv_pmos of 1/20 um in four segments and the loads sg13_hv_nmos of 4/20 um, 80 um2 of gate each. The fits of commit a5fbd67 give A_VT of 5.91 mV um for an sg13_hv_pmos pair and 9.12 mV um for an sg13_hv_nmos pair, the latter fitted at 1/4 um. That is 0.66 mV for the inputs and 1.02 mV for the loads, so sigma_os is about 1.21 mV, inside the 1.36 mV of DR-14. The inputs and loads of both amplifiers hold 640 um2 of gate, as on SKY130. The loads' larger constant sets most of the spread, so a future resize should grow the loads first.
+
 Each amplifier also has a systematic offset, because its output, the gate of MCA, does not sit at the voltage of its own load diode. In an operating point of ``cbt_core`` at tt and 27 C on the schematic, XA lies 0.19 mV below XR at code 0 (2.9 % of VDS1), 0.42 mV below it at code 17 (1.4 %) and 1.0 mV below it at code 63 (1.0 %). The offset lowers gm most at code 0, so it raises the tuning ratio, and the trim takes it out at the trimmed code. The gm bench reads VDS1 at XA and XB, so the offset does not reach its comparison with the hand formula.
 
-The finite gain of the amplifiers does. At code 0, tt and 27 C, XA falls by 35 uV while INP rises by 100 mV, which takes beta1 (VGS - Vt) dVDS1 from the core current's slope of beta1 VDS1 / 2, about 3.8 % at a VDS1 of 6.5 mV. At code 63 VDS1 is sixteen times larger and the loss is small. This is most of the 3.3 to 4.9 % by which the gm bench lies under the formula at code 0 (page ``cbt_core``).
+On SG13G2, in the power-up bench's operating points of commit 00cc51b, XA lies 0.014 to 0.173 mV below XR at code 0 (0.29 to 2.28 % of VDS1, the most at ff and 85 C) and 0.088 to 0.257 mV below it at code 63 (at most 0.24 %).
 
-The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, whose loop bench is not built yet, so the capacitors are sized only by the transients. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows.
+The finite gain of the amplifiers does reach that comparison. At code 0, tt and 27 C, XA falls by 35 uV while INP rises by 100 mV, which takes beta1 (VGS - Vt) dVDS1 from the core current's slope of beta1 VDS1 / 2, about 3.8 % at a VDS1 of 6.5 mV. At code 63 VDS1 is sixteen times larger and the loss is small. This is most of the 3.3 to 4.9 % by which the gm bench lies under the formula at code 0 (page ``cbt_core``).
+
+On SG13G2 the gm bench lies 0.23 to 5.84 % under the formula, the most at code 0 at ff and 85 C, where the amplifier's output sits lowest, at 0.33 V, and its gain is least. At the other seven corner points the distance stays under 1.6 %.
+
+The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, whose loop bench is not built yet, so the capacitors are sized only by the transients. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the same capacitors are thick-oxide PMOS gates of 10/20 um to VDD, since an NMOS gate at the amplifier's output of 0.33 to 0.75 V would be barely inverted, and the power-up and start-up benches settle at all nine corner points there too.
+
+Gate current of the SG13G2 input pair
+-------------------------------------
+
+The thin-oxide pair tunnels through its gate. In the gm bench of commit 00cc51b, INP draws 14 pA at ss and -40 C, 104 pA at tt and 27 C and 604 pA at ff and 85 C at code 0, a little less at code 63, where the drain sits higher. VCM draws the replica's gate current, three times as much. Whatever drives INP and INN has to supply it, and in a filter that is the output of another core, whose output current at code 0 is only I_T / 8, about 0.25 nA. The CMFB takes the difference from the sinks. In the start-up bench the common mode of the two-core section rests 21 to 32 mV from VCM on SG13G2 (page ``cbt_core``).
+
+The gate current also flows into the drain of each input device, and it rises with the gate. That takes from the transconductance a slope that grows with the gate's area, while the channel's slope at a given VDS1 grows with W/L. Both follow from L for a given W/L, so the pair is short. An input device of 0.15/60 um, equal to the replica, lost about 1 nS of dI_D/dVGS at tt and 27 C and 1.5 nS at 85 C to its gate, against about 4 nS from the channel at the VDS1 of code 0, and its triode fit found no positive slope at a VDS of 2 mV at tt and 85 C. Each input device is therefore a third of the replica's length, and the division ratio is three times SKY130's. The triode fit reads the drain current at the device's drain, so the tunnelling share is in beta1, and the hand formula holds the bench within 6 %.
+

@@ -320,11 +320,11 @@ The ``mirror`` bench (``benches/sky130/mirror.sp``, rendered from ``templates/be
    * - ``copy_error_code``, ``compliance_code``
      - the code that gave each figure
 
-On SKY130 the operating voltage is the one that ``cbt_core`` gives IOUT at each code. The bench holds a copy of the core's replica stack, feeds it the code's tuning current, and takes the top of the stack from an operating point, 0.39 V at code 0 and 0.62 V at code 63 at tt and 27 C. The page ``cbt_core`` says how that copy was held against the core itself. SG13G2 has no ``cbt_gm`` yet, so its bench holds IOUT at VDD/2 and prints a line that says so. The input source starts at the code-0 current before the first sweep, because the mirror has no operating point at zero input current, and on SG13G2 at -40 C ngspice found none.
+The operating voltage is the one that ``cbt_core`` gives IOUT at each code. The bench holds a copy of the core's replica stack, feeds it the code's tuning current, and takes the top of the stack from an operating point, 0.39 V at code 0 and 0.62 V at code 63 on SKY130 and about 0.41 V and 0.60 V on SG13G2, at tt and 27 C. The page ``cbt_core`` says how that copy was held against the core itself. The input source starts at the code-0 current before the first sweep, because the mirror has no operating point at zero input current, and on SG13G2 at -40 C ngspice found none.
 
 The bench puts its points where a figure is decided, because signoff runs SKY130 in the kit's ``hsa`` mode, which makes a DC sweep about ten times slower. The two pieces take 82 points a code, where the first bench took 361 at a step of VDD/720. On the schematic, ``signoff sim signoff/cbt_sky130.toml mirror --corner tt --at temp=27 --schematic -j 1`` took 18.6 s at commit 969b959, before the change, and 5.9 s at commit 9f0405c, after it. The nine corner points, with ``--corner tt,ss,ff -j 2``, took 80.7 s before and 21.9 s after. At the nine corner points the compliance moved by at most 0.08 mV and the worst code stayed the same. The copy error moved by less than 1e-5 %, as it does when the old bench only halves its step.
 
-The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signoff runs it in 40 mismatch samples at tt and each of -40, 27 and 85 C. It sweeps the code from 0 to 63 in one DC sweep of operating points, with IOUT at its operating voltage, and writes ``match.dat``. On SKY130 IOUT follows the top of the same replica stack through a voltage-controlled source, and on SG13G2 it sits at VDD/2. The post script ``python3 -m caybiastune.figures match`` prints these figures.
+The ``match`` bench (``benches/sky130/match.sp``) serves the mismatch row. signoff runs it in 40 mismatch samples at tt and each of -40, 27 and 85 C. It sweeps the code from 0 to 63 in one DC sweep of operating points, with IOUT at its operating voltage, and writes ``match.dat``. IOUT follows the top of the same replica stack through a voltage-controlled source. The post script ``python3 -m caybiastune.figures match`` prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +430,7 @@ At commit 71440d4 the SKY130 mirror and match benches hold IOUT at the voltage o
 The sizing rule took the nominal copy error over headrooms up to VDD - 0.1 V, so these operating voltages lay inside it, and the row keeps its reserve.
 
 
-On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 53d7977, on the schematic of the mirror sized for matching, since the SG13G2 cells have no layout in this release. The run took 160 s on 2 cores, with 120 match runs. Both SG13G2 faults were caught. ``m3_halved`` pulls VB to 44.3 mV from the lower edge, and ``small_mirror_units`` gives a worst sample of 9.37 %.
+On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2 -v`` at commit 53d7977, on the schematic of the mirror sized for matching, since the SG13G2 cells have no layout in this release. The run took 160 s on 2 cores, with 120 match runs. Both SG13G2 faults were caught. ``m3_halved`` pulls VB to 44.3 mV from the lower edge, and ``small_mirror_units`` gives a worst sample of 9.37 %. That run held IOUT at VDD/2, before ``cbt_gm`` existed on SG13G2. With IOUT at the core's voltage, ``signoff run signoff/cbt_sg13g2.toml -j 6`` at commit 00cc51b gives a copy error of at most 0.186 % at ff and 85 C, a compliance of at most 0.117 V, a window margin of at least 65.4 mV and a worst mismatch sample of 1.713 % at -40 C, and catches both faults again.
 
 .. list-table:: SG13G2, worst figure at each corner point, schematic
    :header-rows: 1

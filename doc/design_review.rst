@@ -34,7 +34,7 @@ Findings of the design review
      - At ff and 85 C the DAC's off switches leak into the output at code 0 and pull the tuning ratio below 10.
      - high
      - A current-steering DAC with a dump node near the output voltage, and a budget of 1 nA of off-state current at code 0.
-     - In part. ``cbt_dac`` steers every unit to OUT or to a dump node on both kits, and the dac bench prints the off-state current at code 0 at every corner point through the stretch row ``dac_off_current``. At ff and 85 C it is 0.0187 nA on SKY130 and 0.0184 nA on SG13G2 against the 1 nA budget (page cbt_dac). ``test_off_switches_leak_less_than_the_estimate`` probes the six off switches themselves. On SKY130 the tune bench gives a ratio of 16.98 at ff and 85 C (page cbt_core). The SG13G2 tune bench comes with its ``cbt_gm``.
+     - In part. ``cbt_dac`` steers every unit to OUT or to a dump node on both kits, and the dac bench prints the off-state current at code 0 at every corner point through the stretch row ``dac_off_current``. At ff and 85 C it is 0.0187 nA on SKY130 and 0.0184 nA on SG13G2 against the 1 nA budget (page cbt_dac). ``test_off_switches_leak_less_than_the_estimate`` probes the six off switches themselves. The tune bench gives a ratio of 16.98 at ff and 85 C on SKY130 and 13.01 on SG13G2 (page cbt_core).
    * - DR-5
      - A single transconductor in unity feedback has no input node and sees only the error signal.
      - medium
@@ -44,7 +44,7 @@ Findings of the design review
      - The default ngspice tolerances accept 1 to 2.5 pA, which is several trim steps of the gm reading.
      - medium
      - ``abstol = 1e-16`` and ``reltol = 1e-5`` in the ``[spice]`` options, Vid of plus and minus 50 mV, and the core current printed as a second figure.
-     - In part. The options are in ``signoff/cbt_sky130.toml`` and in the decks of ``tests/test_mirror_bench.py``. The SKY130 gm bench takes gm over Vid = +-50 mV, prints the core transconductance before division beside it, and lies 3.3 to 4.9 % under the hand formula at codes 0 and 63 at all nine corner points (page cbt_core). The trim code against the exhaustive sweep waits for the trim step.
+     - In part. The options are in both sign-off configurations and in the decks of ``tests/test_mirror_bench.py``. The gm bench takes gm over Vid = +-50 mV and prints the core transconductance before division beside it. It lies 3.3 to 4.9 % under the hand formula at codes 0 and 63 at all nine corner points on SKY130, and 0.23 to 5.84 % under it on SG13G2 (page cbt_core). The trim code against the exhaustive sweep waits for the trim step.
    * - DR-7
      - Halving M3 moves only the computed lower edge, by 7 to 46 mV, so a design with more reserve still passes, and a window script that reads the design file sees nothing.
      - medium
@@ -54,7 +54,7 @@ Findings of the design review
      - A self-biased branch can rest in a zero-current state that an operating point from 0 V does not show.
      - medium
      - VB is fed by M6 from outside the cascode, and a power-up transient ramps VDD from 0.
-     - In part. M6 feeds M5 from VG in ``templates/cells/cbt_mirror.spice.j2``, so VB has no loop through the cascode. The power-up bench ramps ``cbt_bias`` from zero at codes 0 and 63 at every corner point of both kits, and every branch ends within 0.005 mV and its output current within 0.17 % of the operating point (page cbt_bias). On SKY130 the bench now ramps the whole of ``cbt_core`` and shows every branch of ``cbt_gm`` as well, and every branch ends within 0.011 mV of its operating point (page cbt_core). SG13G2 keeps the bench of ``cbt_bias`` until its ``cbt_gm`` is built.
+     - In part. M6 feeds M5 from VG in ``templates/cells/cbt_mirror.spice.j2``, so VB has no loop through the cascode. The power-up bench ramps ``cbt_bias`` from zero at codes 0 and 63 at every corner point of both kits, and every branch ends within 0.005 mV and its output current within 0.17 % of the operating point (page cbt_bias). The bench now ramps the whole of ``cbt_core`` on both kits and shows every branch of ``cbt_gm`` as well. Every branch ends within 0.011 mV of its operating point on SKY130 and within 0.013 mV on SG13G2 (page cbt_core).
    * - DR-9
      - Rejected. ``reset`` does not reload the kit deck, so a session loads each corner once.
      - none
@@ -69,7 +69,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-Both cases concern the transconductor and its benches. Each was checked against the plan by reading only, before the circuit existed, and each rule below goes into the transconductor and its benches. R2-1 is now covered on SKY130, and R2-2 waits for the loop bench.
+Both cases concern the transconductor and its benches. Each was checked against the plan by reading only, before the circuit existed, and each rule below goes into the transconductor and its benches. R2-1 is now covered on both kits, and R2-2 waits for the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ Both cases concern the transconductor and its benches. Each was checked against 
      - The input pair's sources sit on VSS, so a raised input common mode raises both currents sourced into the outputs. In the unity-feedback second core of the filter this is positive common-mode feedback. After a start-up pulse that pulls both outputs near VDD, the two cores can source more than their CMFB sinks can take, and the filter stays latched.
      - high
      - The CMFB sinks must exceed the total current that both cores source at any output common mode from VSS to VDD. The two-core filter must return to VCM from outputs started at VDD and at VSS, over codes and corners.
-     - On SKY130 the ``startup`` bench starts two ``cbt_core`` with 31.8 pF across their shared outputs from VDD and from VSS at codes 0 and 63, at all nine corner points, and the row ``startup_return`` holds the end within 1 mV of the section's operating point. The CMFB's sinks reach six times their operating current against about 4.6 times for the second core's source (page ``cbt_core``). The trimmed code is not started, since the trim step is not built, and SG13G2 has no ``cbt_gm`` yet.
+     - On SKY130 the ``startup`` bench starts two ``cbt_core`` with 31.8 pF across their shared outputs from VDD and from VSS at codes 0 and 63, at all nine corner points, and the row ``startup_return`` holds the end within 1 mV of the section's operating point. The CMFB's sinks reach six times their operating current against about 4.6 times for the second core's source (page ``cbt_core``). The same bench on SG13G2 returns within 0.83 mV at all nine corner points. The trimmed code is not started, since the trim step is not built.
    * - R2-2
      - The loop rows fix neither load nor code. Grounded output capacitors give a slow common-mode loop with a large margin, while the filter's floating 31.8 pF with parasitics crosses near 14 kHz, where the poles of the nanoamp amplifier matter. The code moves the sink current by 13.6 times.
      - medium
@@ -124,7 +124,7 @@ The mirror's nominal copy error was small, but a mismatch probe of the first cel
      - The spread of gm is set by the offset of the amplifiers that copy the replica's VDS1, not by the mirror.
      - medium
      - The amplifiers' input and load devices get about 50 um2 each.
-     - In part. The SKY130 amplifiers have 80 um2 in each input and load device, which the fitted matching constants put at a sigma_os of about 1.15 mV (page cbt_gm). The gmfix bench that measures the spread is not built yet.
+     - In part. The amplifiers have 80 um2 in each input and load device on both kits, which the fitted matching constants put at a sigma_os of about 1.15 mV on SKY130 and 1.21 mV on SG13G2 (page cbt_gm). The gmfix bench that measures the spread is not built yet.
    * - DR-15
      - signoff's ``ngbehavior=hsa`` makes a SKY130 DC sweep about ten times slower.
      - medium
@@ -154,7 +154,7 @@ The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30
      - The knee anchor gives the triode pair a beta 19.5 to 25.9 % above its triode slope at VDS1 = 32 mV.
      - medium
      - The pair and replica are fitted in triode at VGS = VCM over a VDS grid that reaches their density.
-     - ``test_triode_tables_against_the_triode_law`` holds the triode fit against the closed form beta (VGS - Vt - VDS/2) VDS, and ``test_triode_fit_of_the_sky130_pair`` the SKY130 pair against 1.107 uA/V^2 at 32 mV. The SKY130 gm bench lies 3.3 to 4.9 % under gm = beta1 VDS1 / (2 N) at all nine corner points through the stretch row ``gm_hand``, with the larger distance at code 0, where the finite gain of the VDS-copy amplifiers lets VDS1 fall as the input rises (pages cbt_gm and cbt_core).
+     - ``test_triode_tables_against_the_triode_law`` holds the triode fit against the closed form beta (VGS - Vt - VDS/2) VDS, and ``test_triode_fit_of_the_sky130_pair`` the SKY130 pair against 1.107 uA/V^2 at 32 mV. The SKY130 gm bench lies 3.3 to 4.9 % under gm = beta1 VDS1 / (2 N) at all nine corner points through the stretch row ``gm_hand``, with the larger distance at code 0, where the finite gain of the VDS-copy amplifiers lets VDS1 fall as the input rises (pages cbt_gm and cbt_core). ``test_sg13g2_hand_formula_takes_the_pair_and_its_division`` holds the SG13G2 formula against 0.383 mA/V^2 a square at 31.6 mV, and the SG13G2 gm bench lies 0.23 to 5.84 % under it. The SG13G2 replica is three times the input device's length and is not fitted, because its gate-drain tunnelling outweighs its channel's slope at 2 mV at 85 C.
    * - DR-18
      - The shift of the halved cascode, stated as (sqrt(2) - 1) sqrt(b1/b3)(VG - Vt1), overstates what the knee fit gives.
      - medium
