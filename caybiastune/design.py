@@ -39,10 +39,11 @@ SCHEMA = {
         "sink_w": float, "sink_l": float, "sink_segments": int, "sink_diode_units": int, "sink_units": int,
         "output_cap_w": float, "output_cap_l": float, "output_cap_units": int,
     },
+    "trim": {"code": int},
 }
 
 # Sections that a kit may leave out until its cells are drawn
-LATER = {"gm"}
+LATER = {"gm", "trim"}
 
 
 def load(kit_name, root="."):
@@ -78,6 +79,10 @@ def load(kit_name, root="."):
             if key.endswith("_l") and length > kit.max_segment_l:
                 raise DesignError(f"{path}: {section}.{key}: {length} um is longer than the {kit.max_segment_l} um segment that the "
                                   f"{kit.name} models take; use more segments")
+
+    # Keep the trimmed code inside the DAC
+    if "trim" in design and design["trim"]["code"] > 63:
+        raise DesignError(f"{path}: trim.code: must be a code from 1 to 63, found {design['trim']['code']}")
 
     # Make IREF a whole number of reference units
     dac = design["dac"]

@@ -39,6 +39,7 @@ class Kit:
     dac_fitted_models: tuple = ()
     thin_oxide_library: str = ""
     spiceinit: tuple = ()
+    signoff_spiceinit: tuple = ()
 
     def spiceinit_lines(self):
         """Lines that a run folder's .spiceinit needs for this kit, with $PDK_ROOT filled in."""
@@ -128,6 +129,9 @@ KITS = {
         # The VDS grid runs from 1 mV to 0.215 V, past the largest VDS1 of 90 mV, which takes the density of the
         # pair to about 11 uA a square at tt and 27 C. The pair saturates near 0.28 V at ss and -40 C.
         triode_devices=(("sky130_fd_pr__nfet_01v8", 0.5, 20.0, 5),),
+        # The sign-off runs the SKY130 models in ngspice's HSPICE mode, and a bench command that simulates a figure
+        # of a row runs them the same way.
+        signoff_spiceinit=("set ngbehavior=hsa",),
     ),
     "sg13g2": Kit(
         name="sg13g2",

@@ -14,10 +14,11 @@ class NgspiceError(ValueError):
     """A run that can't be made or read: no ngspice, a failed run or an output that is missing or garbled."""
 
 
-def run(deck, folder, outputs, kit=None, timeout=TIMEOUT_S):
+def run(deck, folder, outputs, kit=None, timeout=TIMEOUT_S, init=()):
     """Run one deck in folder with one thread, and return the text of each output file.
 
-    The folder gets a .spiceinit with the kit's own start-up lines, such as the OSDI models of SG13G2.
+    The folder gets a .spiceinit with the kit's own start-up lines, such as the OSDI models of SG13G2, and the
+    lines of init.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -28,7 +29,7 @@ def run(deck, folder, outputs, kit=None, timeout=TIMEOUT_S):
         (folder / name).unlink(missing_ok=True)
 
     # Write the start-up file and the deck
-    init = ["set num_threads=1", *(kit.spiceinit_lines() if kit else [])]
+    init = ["set num_threads=1", *(kit.spiceinit_lines() if kit else []), *init]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "deck.sp").write_text(deck)
 

@@ -215,3 +215,15 @@ def test_sg13g2_gm_is_thick_oxide_but_for_the_pair_and_replica():
     text = (ROOT / "cells" / "sg13g2" / "cbt_gm.spice").read_text()
     thin = {line.split()[0].split("_s")[0] for line in text.splitlines() if " sg13_lv_" in line}
     assert thin == {"XM1A", "XM1B", "XM1R"}
+
+
+@pytest.mark.parametrize("code, fails", [(63, False), (64, True), (0, True)])
+def test_trimmed_code_inside_the_dac(project, code, fails):
+    print(f"checking [trim] code = {code}")
+    path = project / "design" / "sky130.toml"
+    path.write_text(edited(path.read_text(), r"^code = .*$", f"code = {code}"))
+    if fails:
+        with pytest.raises(design.DesignError, match="trim.code"):
+            design.load("sky130", project)
+    else:
+        assert design.load("sky130", project)["trim"]["code"] == code
