@@ -297,15 +297,16 @@ def check_point(printed, drains, outputs, replica, common, where):
     return level
 
 
-def probe_circuit(elements, pairing, circuit_loops, mode):
+def probe_circuit(elements, pairing, circuit_loops, mode, levels=None):
     """A half circuit with a probe in every loop, or the full circuit with a pair of probes in each.
 
     mode is 'cm' or 'dm' for a half, and 'full-cm' or 'full-dm' for the full circuit driven in phase or against it.
-    The differential half has no CMFB loop, since the CMFB's fold lies on the plane.
+    levels, the full circuit's operating point, holds the plane of the differential half. That half has no CMFB loop,
+    since the CMFB's fold lies on the plane.
     """
     notes = []
     if mode in ("cm", "dm"):
-        written = halves.half(elements, pairing, mode)
+        written = halves.half(elements, pairing, mode, levels)
         elements, notes = written.elements, written.notes
     probes, signs, names = [], [], []
     for loop in circuit_loops:
@@ -329,7 +330,7 @@ def run_circuit(kit, header, folder, elements, pairing, circuit_loops, mode, pre
     runs maps each deck already run, less its title, to its output texts, so that an equal deck is not run again.
     """
     point, replica, common = references
-    elements, probes, signs, names, notes = probe_circuit(elements, pairing, circuit_loops, mode)
+    elements, probes, signs, names, notes = probe_circuit(elements, pairing, circuit_loops, mode, point)
     present = {net for element in elements for net in element.nets}
     drains = [f"{prefix}xgm.xr" for prefix in prefixes]
     kept = [net for net in outputs if net in present]

@@ -87,6 +87,9 @@ Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/b
    * - ``powerup``
      - VDD, IREF, VCM and the code levels ramped from zero at codes 0 and 63, every branch compared with the operating point at the end of 20 ms
      - ``node_error_mv``, ``current_error_pct``, ``operating_error_pct``
+   * - ``loop``
+     - a command, ``python -m caybiastune.loop KIT``, that writes the common-mode and differential halves of the netlist under test and probes every loop in them at codes 0, trimmed and 63 with each load of R2-2
+     - ``pm_cm_deg`` and ``pm_dm_deg``, the least margins, each with ``_crossover_hz``, ``_gain_margin_db``, ``_dc_gain_db``, ``_dc_phase_deg``, ``_code`` and ``_load`` (0 unloaded, 1 across, 2 grounded, 3 section)
 
 The gm post script holds each code's gm against the hand formula gm = beta1 VDS1 / (2 N). VDS1 is the mean of the drains of M1A and M1B at Vid = 0 in the same run. beta1 comes from the triode fit of the pair in ``fits/<kit>.json`` at the run's corner and temperature, read at that VDS1, and N and the pair's size from ``design/<kit>.toml``. ``hand_error_pct`` is the larger distance of the two codes, and the project's stretch row ``gm_hand`` bars it at 8 %. A gm that is half or twice the formula's reads 50 or 100 %, and a division ratio of 7 or 9 in the netlist under test reads about 14 or 11 % beyond the bench's own distance. ``tests/test_core_figures.py`` holds the formula against a closed form of the fit at code 63 and checks those cases.
 
@@ -127,6 +130,57 @@ The power-up bench replaces the bias cell's power-up bench on both kits, and the
    * - ``cmfb_fold``, ``sink_gate``, ``outp``, ``outn``
      - FO, CM, OUTP, OUTN
      - the CMFB, the sinks and the outputs
+
+Loop bench
+----------
+
+The loop bench measures the rows ``stability_cm`` and ``stability_dm``. It follows Appendix A of the Gm-C low-pass filter thesis ("Stability of a symmetric linear network"): a symmetric network is stable when its symmetric and its antisymmetric solutions are, so you can study each loop in the common-mode and in the differential half on its own.
+
+The bench reads the netlist under test from the sign-off and builds four circuits at each code. Three hold one core with its inputs at VCM, its outputs unloaded, with 31.8 pF across them, or with 63.6 pF from each to ground. The fourth is the two-core section of the start-up bench, the second core in unity feedback and 31.8 pF across the shared outputs XP and XN. Each circuit runs at codes 0, 63 and the trimmed code, which ``[trim] code`` of ``design/<kit>.toml`` gives (17 on SKY130, 27 on SG13G2). ``test_trim_key_against_the_trim_bench`` runs the trim bench at tt and 27 C and fails when the key no longer matches it.
+
+``caybiastune/halves.py`` writes the halves. It flattens the circuit, then pairs the a and b elements by walking out from the outputs, so that an element on a known side net must have one kind of mirror among the elements of its sizes, and that mirror names the mirrors of its other nets. The walk uses net names and the netlist's structure only, not device names. Nets that the walk does not reach lie on the symmetry plane. An element without a mirror stops the bench with its name.
+
+.. list-table:: How each half treats the circuit
+   :header-rows: 1
+
+   * - part
+     - common-mode half
+     - differential half
+   * - a side element
+     - kept twice
+     - kept twice
+   * - its net on side b (the second core's crossed inputs)
+     - joined to the mirror net on side a
+     - a mirror that follows the a net at DC and inverts it in AC, with the current returned the same way
+   * - branch across the plane (the 31.8 pF)
+     - opened
+     - twice its capacitance to ground, twice
+   * - plane element
+     - kept whole
+     - kept whole, each plane net held at AC ground by 1 F
+
+Each half is written at twice its scale, with the plane whole and every side element twice. Its operating point is the full circuit's and its loop gains are the half's. The plan was to halve the plane's devices, in width where a count of units is odd. Half the width of a 0.5 um SKY130 device has no model bin, and two trials on SG13G2 at ss, -40 C and code 63 failed. Odd counts halved in width where the kit allowed it, and in W/L by twice the segments elsewhere, put the replica's drain at 142 mV against 77 mV. Every odd count halved in W/L left the CMFB margin of the section's common-mode half at 28.5 degrees against 48.9 degrees in the full circuit, since a device twice as long carries four times the gate capacitance of a true half. Neither was kept. The differential mirror is written only at gates. An element that crosses the plane through its channel stops the bench, because a trial with the mirror on the second core's cascode source gave a margin far from the full circuit's.
+
+The probe is a Tian probe. A 0 V source moves the loads of the loop to the far side of the break, and a current source injects into the near side. One AC run drives the voltage source and one the current source, and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(near) / v(far) and Ti = (1 - i) / i for the current i that enters the far side. The probe goes only where the moved terminals are gates, and a break whose far side would hold a drain or a source is refused with the net's name.
+
+.. list-table:: Loops of each half
+   :header-rows: 1
+
+   * - loop
+     - break
+     - halves
+   * - ``x1.cascode``, ``x2.cascode``
+     - the gates on GA of each core, the cascode MCA and the compensation capacitor
+     - both
+   * - ``cmfb``
+     - the gates on the outputs whose drain is the CMFB's fold FO, in the section those of both cores
+     - common mode only, since FO lies on the plane
+
+The sweep runs from 10 mHz to 100 MHz at 10 points a decade. The margin is 180 degrees plus the phase at the 0 dB crossing, with the phase unwrapped from DC. It starts at 0 degrees for T(0) > 0 and at -180 degrees for T(0) < 0. With the second core in place the section's common-mode plant is unstable on its own (R2-1), T(0) lies at -180 degrees, and the margin at crossover counts the right-half-plane pole. That loop fails when its gain falls, so the bench's log gives the low-frequency gain margin, |T(0)|, beside it, and the figure ``pm_cm_dc_gain_db`` carries it. A loop that never crosses 0 dB gives no margin and is logged as such. A loop that crosses more than once gives the least margin of its crossings, and a loop still above 0 dB at 100 MHz stops the bench.
+
+Before any AC run the bench checks every operating point. Each core's replica drain XR must lie within 3 % of a lone replica's, the bias cell and the replica stack alone, and the output common mode within 50 mV of VCM. The start-up bench's section ends 17 to 32 mV from VCM on both kits, and a section in the wrong state sits hundreds of millivolts away. The section's operating point starts from the single core's at every node, and each half's from the operating point of its own full circuit. In the SG13G2 section's common-mode half at ss, -40 C and code 63, that cut the Newton iterations of each AC run's operating point from 52 to 11. A point that fails the check stops the bench, so a wrong operating point never gives a margin.
+
+``tests/test_loop_bench.py`` holds the margins of the halves against the same probe in the full circuit, two probes driven in phase for the common mode and against each other for the differential mode, at tt, 27 C and the trimmed code, every loop and load. ``tests/test_loop.py`` holds the probe against a two-pole loop in ngspice whose margin comes in closed form, and the margin reader against closed forms, a margin just either side of 45 degrees and an unstable plant.
 
 The mirror's output voltage
 ---------------------------
@@ -421,4 +475,4 @@ The start-up bench returned the SG13G2 section from both rails at codes 0 and 63
 What is not done
 ----------------
 
-The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction. The loop bench for ``stability_cm`` and ``stability_dm``, the thd, drift and gmfix benches and the trim step are not built on either kit. ``signoff/pending`` lists each of them.
+The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction, and the halves have not been written from an extracted netlist. The section, thd, drift and gmfix benches and the trim step are not built on either kit. ``signoff/pending`` lists each of them.

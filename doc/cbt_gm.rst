@@ -14,7 +14,7 @@ Each input device has a regulated cascode. The amplifier AA compares the drain X
 
 The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N input units and one output unit, N = 8 on SKY130 and 24 on SG13G2, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
 
-The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. A gate capacitor of 10/10 um on each output compensates the common-mode loop, an NMOS to VSS on SKY130 and a PMOS to VDD on SG13G2. Without it the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
+The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, one NMOS to VSS on SKY130 and two PMOS to VDD on SG13G2. With one on SG13G2 the loop bench found a margin of only 46.5 degrees at ss, -40 C and code 63 with the outputs unloaded, and with two it finds about 63 degrees there (page ``cbt_core``). Without it the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
 
 With an ideal copy of VDS1 and N the division ratio, the transconductance is
 
@@ -343,7 +343,7 @@ On SG13G2 the input pair and the replica are thin-oxide and every other device i
    * - CCP, CCN
      - common-mode compensation, gate capacitors to VDD
      - sg13_hv_pmos
-     - 1 each
+     - 2 each
      - 10 / 10
 
 Ports
@@ -389,7 +389,7 @@ The finite gain of the amplifiers does reach that comparison. At code 0, tt and 
 
 On SG13G2 the gm bench lies 0.23 to 5.84 % under the formula, the most at code 0 at ff and 85 C, where the amplifier's output sits lowest, at 0.33 V, and its gain is least. At the other seven corner points the distance stays under 1.6 %.
 
-The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, whose loop bench is not built yet, so the capacitors are sized only by the transients. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the same capacitors are thick-oxide PMOS gates of 10/20 um to VDD, since an NMOS gate at the amplifier's output of 0.33 to 0.75 V would be barely inverted, and the power-up and start-up benches settle at all nine corner points there too.
+The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, which the loop bench measures (page ``cbt_core``). The capacitors were first sized by the transients alone. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the same capacitors are thick-oxide PMOS gates of 10/20 um to VDD, since an NMOS gate at the amplifier's output of 0.33 to 0.75 V would be barely inverted, and the power-up and start-up benches settle at all nine corner points there too.
 
 Gate current of the SG13G2 input pair
 -------------------------------------

@@ -56,6 +56,8 @@ The SG13G2 cells have no layout in this release, so their sign-off simulates the
 
 The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the block reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current. `gm_hand` holds the gm bench within 8 % of gm = beta1 VDS1 / (2 N), and `startup_return` shows that two cores in a filter section return from either rail.
 
+The loop bench, `python -m caybiastune.loop KIT`, writes the common-mode and differential halves of `cbt_core` from the netlist under test, probes every loop in them at codes 0, 63 and the trimmed code with each load of R2-2, and gives `stability_cm` and `stability_dm`. The trimmed code is `[trim] code` in `design/<kit>.toml`, which every bench that needs it reads. `doc/cbt_core.rst` describes the halves, the probe and the operating point check.
+
 ## Layout of the tree
 
 | folder | contents |
