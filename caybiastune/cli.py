@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import agreement, design, fit, kits, matching, netlist
+from . import agreement, design, fit, kits, matching, netlist, ports
 
 
 def main(argv=None):
@@ -21,7 +21,16 @@ def main(argv=None):
     sweep = commands.add_parser("fit", help="fit the mirror's devices on their saturation knees, and the triode pair, into fits/KIT.json")
     sweep.add_argument("kit")
     sweep.add_argument("--netlist", help="mirror netlist whose devices are fitted (default: cells/KIT/cbt_mirror.spice)")
+    conductance = commands.add_parser("ports", help="split the loss of a two-core section into gm and the port conductances "
+                                                    "of one core, at code 0 and the trimmed code")
+    conductance.add_argument("kit")
+    conductance.add_argument("--corner", default="tt")
+    conductance.add_argument("--temp", default="27")
     arguments = parser.parse_args(argv)
+
+    # Split the section's loss
+    if arguments.command == "ports":
+        return ports.main([arguments.kit, "--corner", arguments.corner, "--temp", arguments.temp])
 
     # Run the agreement study
     if arguments.command == "agreement":

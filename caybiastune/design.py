@@ -39,7 +39,7 @@ SCHEMA = {
         "sink_w": float, "sink_l": float, "sink_segments": int, "sink_diode_units": int, "sink_units": int,
         "output_cap_w": float, "output_cap_l": float, "output_cap_units": int,
     },
-    "trim": {"code": int},
+    "trim": {"code": int, "code_ss": int, "code_ff": int},
 }
 
 # Sections that a kit may leave out until its cells are drawn
@@ -80,9 +80,10 @@ def load(kit_name, root="."):
                 raise DesignError(f"{path}: {section}.{key}: {length} um is longer than the {kit.max_segment_l} um segment that the "
                                   f"{kit.name} models take; use more segments")
 
-    # Keep the trimmed code inside the DAC
-    if "trim" in design and design["trim"]["code"] > 63:
-        raise DesignError(f"{path}: trim.code: must be a code from 1 to 63, found {design['trim']['code']}")
+    # Keep the trimmed codes inside the DAC
+    for key, code in design.get("trim", {}).items():
+        if code > 63:
+            raise DesignError(f"{path}: trim.{key}: must be a code from 1 to 63, found {code}")
 
     # Make IREF a whole number of reference units
     dac = design["dac"]

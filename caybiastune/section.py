@@ -1,0 +1,134 @@
+"""Section bench"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import design as designs
+from . import halves, kits, loop, ngspice
+from .devices import NetlistError
+
+# Differential input steps about VCM: the small step of the gain and the wide one of its chord (DR-36)
+STEP_V = 0.01
+CHORD_V = 0.2
+POINTS = 20
+
+
+def elements(cells, kit, code, reference_na):
+    """The flat first-order section of two cores at one code, its input driven differentially about VCM by vid."""
+    models = {kit.nfet, kit.pfet, kit.switch_nfet, kit.switch_pfet, *(model for _, model in kit.gm_models)}
+    vdd = kit.vdd
+    found = [halves.Element("supply", "v", ("vdd", halves.GROUND), value=f"dc {vdd:g}"),
+             halves.Element("cm", "v", ("vcm", halves.GROUND), value=f"dc {vdd / 2:g}"),
+             halves.Element("id", "v", ("inp", "inn"), value="dc 0"),
+             halves.Element("inn", "e", ("inn", "vcm", "inp", "vcm"), value="-1"),
+             *(halves.Element(f"d{bit}", "v", (f"d{bit}", halves.GROUND), value=f"dc {vdd if code >> bit & 1 else 0:g}")
+               for bit in range(6)),
+             halves.Element("ref1", "i", ("vdd", "iref1"), value=f"{reference_na:g}n"),
+             halves.Element("ref2", "i", ("vdd", "iref2"), value=f"{reference_na:g}n")]
+    bits = [f"d{bit}" for bit in range(6)]
+
+    # Close the second core round the shared outputs, its inputs crossed
+    found += loop.core(cells, "x1.", ["iref1", *bits, "inp", "inn", "vcm", "xp", "xn", "vdd", halves.GROUND], models)
+    found += loop.core(cells, "x2.", ["iref2", *bits, "xn", "xp", "vcm", "xp", "xn", "vdd", halves.GROUND], models)
+    return found + [halves.Element("load", "c", ("xp", "xn"), value=f"{loop.CAPACITANCE_PF:g}p")]
+
+
+def deck(header, circuit, guesses):
+    """The section's deck: its operating point, then vid swept from 0 to each side."""
+    lines = ["* section bench", f".include {header}", *(element.card() for element in circuit)]
+    if guesses:
+        lines.append(".nodeset " + " ".join(f"v({halves.spice_name(net)})={value:.9g}" for net, value in sorted(guesses.items())))
+    step = CHORD_V / POINTS
+    lines += [".control", "set wr_singlescale", "op", "print v(xp) v(xn) v(x1_xgm_xr) v(x2_xgm_xr) > op.txt",
+              f"dc vid 0 {CHORD_V:g} {step:g}", "wrdata rise.dat v(xp) v(xn)",
+              f"dc vid 0 {-CHORD_V:g} {-step:g}", "wrdata fall.dat v(xp) v(xn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(text, where):
+    """{vid: differential output} of one sweep written by wrdata."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise loop.LoopError(f"{where}:{number}: not a row of numbers: {line.strip()[:80]}") from None
+        if len(values) != 3 or not all(map(math.isfinite, values)):
+            raise loop.LoopError(f"{where}:{number}: expected vid, v(xp) and v(xn), found {len(values)} numbers")
+        found[round(values[0], 9)] = values[1] - values[2]
+    return found
+
+
+def gains(rise, fall, where):
+    """(small-step gain, chord gain) from the two sweeps, which must hold the four points they are read at."""
+    points = {**fall, **rise}
+    wanted = [round(value, 9) for value in (STEP_V, -STEP_V, CHORD_V, -CHORD_V)]
+    missing = [value for value in wanted if value not in points]
+    if missing:
+        raise loop.LoopError(f"{where}: the sweeps lack vid = {', '.join(f'{value:g}' for value in missing)} V")
+    small = (points[wanted[0]] - points[wanted[1]]) / (2 * STEP_V)
+    chord = (points[wanted[2]] - points[wanted[3]]) / (2 * CHORD_V)
+    return small, chord
+
+
+def corner_code(trim, process):
+    """The code trimmed at this process corner and 27 C."""
+    key = "code" if process == "tt" else f"code_{process}"
+    if key not in trim:
+        raise loop.LoopError(f"[trim] has no {key} for the process corner {process}")
+    return trim[key]
+
+
+def run(kit_name, environment):
+    """Run the section bench under signoff at its corner point, and return its figure lines."""
+    kit = kits.kit(kit_name)
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS") if not environment.get(name)]
+    if missing:
+        raise loop.LoopError(f"{', '.join(missing)} not set; the section bench runs under signoff as a command")
+    sizes = designs.load(kit.name)
+    code = corner_code(sizes.get("trim", {}), environment["SIGNOFF_PROCESS"])
+    reference_na = sizes["dac"]["reference_current_na"]
+    cells = halves.read_cells(Path(environment["SIGNOFF_NETLIST"]).read_text())
+    header, folder = environment["SIGNOFF_HEADER"], Path(environment["SIGNOFF_DIR"])
+    return measure(kit, cells, header, folder, code, reference_na)
+
+
+def measure(kit, cells, header, folder, code, reference_na):
+    """The section's figure lines at one code, after its operating point has passed the loop bench's check."""
+    replica = loop.lone_replica(cells, kit, header, folder / "replica", kit.vdd, code, reference_na)
+    single, _, _, _ = loop.bench(cells, kit, kit.vdd, code, "open", reference_na)
+    point = loop.operating_point(single, kit, header, folder / "core", f"section bench: single core at code {code}")
+    circuit = elements(cells, kit, code, reference_na)
+    texts = loop.simulate(deck(header, circuit, loop.nodesets_for(point, circuit, guess=True)), folder / "section",
+                          ["op.txt", "rise.dat", "fall.dat"], kit)
+    level = loop.check_point(loop.read_printed(texts["op.txt"], folder / "op.txt"), ["x1.xgm.xr", "x2.xgm.xr"], ["xp", "xn"],
+                             replica, kit.vdd / 2, folder / "section")
+    small, chord = gains(read_sweep(texts["rise.dat"], folder / "rise.dat"), read_sweep(texts["fall.dat"], folder / "fall.dat"),
+                         folder)
+    print(f"section bench: code {code}, gain {small:.5f} at +-{1e3 * STEP_V:g} mV, {chord:.5f} over +-{1e3 * CHORD_V:g} mV, "
+          f"outputs at {level:.4f} V", file=sys.stderr)
+    return [f"dc_gain = {small:.6g}", f"chord_gain = {chord:.6g}", f"code = {code}", f"common_v = {level:.6g}"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m caybiastune.section",
+                                     description="DC gain of a first-order section of two cbt_core at the trimmed code.")
+    parser.add_argument("kit")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = run(arguments.kit, os.environ)
+    except (loop.LoopError, NetlistError, designs.DesignError, kits.KitError, ngspice.NgspiceError, OSError) as error:
+        print(f"section bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
