@@ -11,6 +11,10 @@ from .devices import NetlistError, number
 
 GROUND = "0"
 
+# An AC short that is open at DC: 1 F from a net to ground is 6 S at 1 Hz, nine decades above any conductance of
+# the core, and it leaves the operating point alone.
+AC_GROUND_F = 1.0
+
 # Time constant of the hold that lets the differential mirror of a net follow at DC but not in AC, 1e9 s
 HOLD_OHM = 1e9
 HOLD_F = 1.0
@@ -343,28 +347,28 @@ def _pair_deferred(elements, partner, mirror, side, by_sizes, queue):
 
 # Halves -------------------------------------------------------------------------------------------------------------
 
-def half(elements, pairing, mode, levels=None):
+def half(elements, pairing, mode):
     """The differential ('dm') or common-mode ('cm') half of a paired circuit, after Appendix A of the thesis.
 
-    Each pair keeps the element with more nets on side a. The common-mode half is written at twice its scale, with
-    the plane whole and each kept element twice, so that no plane device has to be halved. A loop gain is a ratio,
-    which the scale leaves alone, and the operating point is the full circuit's. A kept element's net on side b is
-    joined to its mirror on side a, and a branch that crosses the plane is opened.
+    The half is written at twice its scale, with the plane whole and each side element twice, so that no plane
+    device has to be halved. A loop gain is a ratio, which the scale leaves alone, and the operating point is the
+    full circuit's. Each pair keeps the element with more nets on side a. In the common-mode half a kept element's
+    net on side b is joined to its mirror on side a, and a branch that crosses the plane is opened. In the
+    differential half every plane net is held at AC ground by a capacitor that is open at DC, a crossing branch goes
+    to that ground at twice its admittance, twice, and a kept element's gate on side b becomes a mirror of its side
+    a net that follows it at DC and inverts it in AC, with its current returned the same way.
 
-    The differential half keeps each element once and holds every plane net at its DC level from levels, the
-    full circuit's operating point by net name, with a voltage source, which is the AC ground of the plane. A
-    crossing branch goes to that ground at twice its admittance, and a kept element's gate on side b becomes a
-    mirror of its side a net that follows it at DC and inverts it in AC, with its current returned the same way.
+    The plane stays whole in the differential half too, because the CMFB on it sets the outputs' DC level. Held at
+    its levels by ideal sources, the plane left the outputs' balance open, and the SG13G2 outputs rested at 0.443 V,
+    157 mV under VCM.
     """
     if mode not in ("dm", "cm"):
         raise HalvesError(f"a half is 'dm' or 'cm', not {mode!r}")
-    if mode == "dm" and levels is None:
-        raise HalvesError("the differential half needs the full circuit's operating point to hold the plane")
     by_name = {element.name: element for element in elements}
     mirror, side = pairing.mirror, pairing.side
     kept, added, notes, mirrored = [], [], [], set()
 
-    # Keep the a element of each pair, twice in the common-mode half
+    # Keep the a element of each pair, twice
     score = lambda element: sum(side.get(net) == "a" for net in element.nets)
     for first, second in pairing.pairs:
         one, two = by_name[first], by_name[second]
@@ -382,8 +386,7 @@ def half(elements, pairing, mode, levels=None):
             nets.append(mirror[net] if mode == "cm" else f"{net}.dm")
             mirrored.add(net)
         kept.append(dataclasses.replace(element, nets=tuple(nets)))
-        if mode == "cm":
-            kept.append(dataclasses.replace(element, name=f"{element.name}.twin", nets=tuple(nets)))
+        kept.append(dataclasses.replace(element, name=f"{element.name}.twin", nets=tuple(nets)))
 
     # Open or ground the crossing branches
     for element in pairing.crossing:
@@ -394,32 +397,24 @@ def half(elements, pairing, mode, levels=None):
             continue
         net = next(net for net in element.nets if side.get(net) == "a")
         if element.kind == "c":
-            added.append(Element(element.name, "c", (net, GROUND), value=f"{number(element.value, element.name) * 2:g}"))
+            value = f"{number(element.value, element.name) * 2:g}"
+            added += [Element(element.name, "c", (net, GROUND), value=value), Element(f"{element.name}.twin", "c", (net, GROUND), value=value)]
         else:
 
-            # Give the resistor a plane end of its own at the DC level of its a end, so that it carries no DC
+            # Keep the resistor's DC path with a plane net of its own, which the AC ground below holds
             added.append(Element(element.name, "r", (net, f"{element.name}.plane"),
-                                 value=f"{number(element.value, element.name) / 2:g}"))
-            added.append(Element(f"{element.name}.hold", "v", (f"{element.name}.plane", GROUND),
-                                 value=f"dc {_level(levels, net):.9g}"))
-        notes.append(f"{element.name}: crosses the plane, to AC ground at twice its admittance")
-    if mode == "cm":
-        return Half(mode, list(pairing.plane) + kept + added, notes)
+                                 value=f"{number(element.value, element.name) / 4:g}"))
+            added.append(Element(f"{element.name}.ground", "c", (f"{element.name}.plane", GROUND), value=f"{AC_GROUND_F:g}"))
+        notes.append(f"{element.name}: crosses the plane, to AC ground at twice its admittance in the half")
 
-    # Hold the plane nets of the differential half and mirror its b gates
-    plane_nets = sorted({net for element in kept for net in element.nets if pairing.is_plane(net) and net != GROUND})
-    added += [Element(f"{net}.hold", "v", (net, GROUND), value=f"dc {_level(levels, net):.9g}") for net in plane_nets]
-    for net in sorted(mirrored):
-        added += _inverting_mirror(net, mirror[net])
-    return Half(mode, kept + added, notes)
-
-
-def _level(levels, net):
-    """The DC level of a net in the full circuit's operating point."""
-    try:
-        return levels[spice_name(net)]
-    except KeyError:
-        raise HalvesError(f"the full circuit's operating point has no level for net {net}") from None
+    # Ground the plane in AC and mirror the b nets of the differential half
+    plane = list(pairing.plane)
+    if mode == "dm":
+        plane_nets = sorted({net for element in plane + kept for net in element.nets if pairing.is_plane(net) and net != GROUND})
+        added += [Element(f"{net}.acground", "c", (net, GROUND), value=f"{AC_GROUND_F:g}") for net in plane_nets]
+        for net in sorted(mirrored):
+            added += _inverting_mirror(net, mirror[net])
+    return Half(mode, plane + kept + added, notes)
 
 
 def _inverting_mirror(net, source):

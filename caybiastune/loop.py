@@ -28,8 +28,6 @@ SWEEP = (1e-2, 1e8, 10)
 VDS1_TOLERANCE = 0.03
 COMMON_TOLERANCE_V = 0.05
 
-CORE_PORTS = ("iref", "d0", "d1", "d2", "d3", "d4", "d5", "inp", "inn", "vcm", "outp", "outn", "vdd", "vss")
-
 
 class LoopError(FigureError):
     """A loop bench run that can't give a margin: a failed or wrong operating point, or an AC output that is missing."""
@@ -37,7 +35,7 @@ class LoopError(FigureError):
 
 @dataclasses.dataclass(frozen=True)
 class Loop:
-    """A loop broken at a pair of mirror nets, each probe moving the loads that pick chooses."""
+    """A loop broken at a pair of mirror nets, where the probe moves the gates that picks chooses."""
     name: str
     nets: tuple
     drains: tuple = ()
@@ -297,16 +295,15 @@ def check_point(printed, drains, outputs, replica, common, where):
     return level
 
 
-def probe_circuit(elements, pairing, circuit_loops, mode, levels=None):
+def probe_circuit(elements, pairing, circuit_loops, mode):
     """A half circuit with a probe in every loop, or the full circuit with a pair of probes in each.
 
     mode is 'cm' or 'dm' for a half, and 'full-cm' or 'full-dm' for the full circuit driven in phase or against it.
-    levels, the full circuit's operating point, holds the plane of the differential half. That half has no CMFB loop,
-    since the CMFB's fold lies on the plane.
+    The differential half has no CMFB loop, since the CMFB's fold lies on the plane.
     """
     notes = []
     if mode in ("cm", "dm"):
-        written = halves.half(elements, pairing, mode, levels)
+        written = halves.half(elements, pairing, mode)
         elements, notes = written.elements, written.notes
     probes, signs, names = [], [], []
     for loop in circuit_loops:
@@ -330,7 +327,7 @@ def run_circuit(kit, header, folder, elements, pairing, circuit_loops, mode, pre
     runs maps each deck already run, less its title, to its output texts, so that an equal deck is not run again.
     """
     point, replica, common = references
-    elements, probes, signs, names, notes = probe_circuit(elements, pairing, circuit_loops, mode, point)
+    elements, probes, signs, names, notes = probe_circuit(elements, pairing, circuit_loops, mode)
     present = {net for element in elements for net in element.nets}
     drains = [f"{prefix}xgm.xr" for prefix in prefixes]
     kept = [net for net in outputs if net in present]

@@ -10,10 +10,11 @@ from . import design as designs
 from . import halves, kits, loop, ngspice
 from .devices import NetlistError
 
-# Differential input steps about VCM: the small step of the gain and the wide one of its chord (DR-36)
+# Differential input steps about VCM: the small step of the gain and the wide one of its chord (DR-36). Each
+# side is swept to the small step and then on to the chord in steps of CHORD_STEP_V.
 STEP_V = 0.01
 CHORD_V = 0.2
-POINTS = 20
+CHORD_STEP_V = 0.05
 
 
 def elements(cells, kit, code, reference_na):
@@ -37,14 +38,15 @@ def elements(cells, kit, code, reference_na):
 
 
 def deck(header, circuit, guesses):
-    """The section's deck: its operating point, then vid swept from 0 to each side."""
+    """The section's deck: its operating point, then vid swept from 0 to each side, to the small step and to the chord."""
     lines = ["* section bench", f".include {header}", *(element.card() for element in circuit)]
     if guesses:
         lines.append(".nodeset " + " ".join(f"v({halves.spice_name(net)})={value:.9g}" for net, value in sorted(guesses.items())))
-    step = CHORD_V / POINTS
-    lines += [".control", "set wr_singlescale", "op", "print v(xp) v(xn) v(x1_xgm_xr) v(x2_xgm_xr) > op.txt",
-              f"dc vid 0 {CHORD_V:g} {step:g}", "wrdata rise.dat v(xp) v(xn)",
-              f"dc vid 0 {-CHORD_V:g} {-step:g}", "wrdata fall.dat v(xp) v(xn)", ".endc", ".end"]
+    lines += [".control", "set wr_singlescale", "op", "print v(xp) v(xn) v(x1_xgm_xr) v(x2_xgm_xr) > op.txt"]
+    for name, sign in (("rise", 1), ("fall", -1)):
+        lines += [f"dc vid 0 {sign * STEP_V:g} {sign * STEP_V:g}", f"wrdata {name}_step.dat v(xp) v(xn)",
+                  f"dc vid 0 {sign * CHORD_V:g} {sign * CHORD_STEP_V:g}", f"wrdata {name}.dat v(xp) v(xn)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -105,12 +107,12 @@ def measure(kit, cells, header, folder, code, reference_na):
     single, _, _, _ = loop.bench(cells, kit, kit.vdd, code, "open", reference_na)
     point = loop.operating_point(single, kit, header, folder / "core", f"section bench: single core at code {code}")
     circuit = elements(cells, kit, code, reference_na)
-    texts = loop.simulate(deck(header, circuit, loop.nodesets_for(point, circuit, guess=True)), folder / "section",
-                          ["op.txt", "rise.dat", "fall.dat"], kit)
+    outputs = ["op.txt", "rise_step.dat", "rise.dat", "fall_step.dat", "fall.dat"]
+    texts = loop.simulate(deck(header, circuit, loop.nodesets_for(point, circuit, guess=True)), folder / "section", outputs, kit)
     level = loop.check_point(loop.read_printed(texts["op.txt"], folder / "op.txt"), ["x1.xgm.xr", "x2.xgm.xr"], ["xp", "xn"],
                              replica, kit.vdd / 2, folder / "section")
-    small, chord = gains(read_sweep(texts["rise.dat"], folder / "rise.dat"), read_sweep(texts["fall.dat"], folder / "fall.dat"),
-                         folder)
+    sweep = {name: read_sweep(texts[f"{name}.dat"], folder / f"{name}.dat") for name in ("rise_step", "rise", "fall_step", "fall")}
+    small, chord = gains(sweep["rise_step"] | sweep["rise"], sweep["fall_step"] | sweep["fall"], folder)
     print(f"section bench: code {code}, gain {small:.5f} at +-{1e3 * STEP_V:g} mV, {chord:.5f} over +-{1e3 * CHORD_V:g} mV, "
           f"outputs at {level:.4f} V", file=sys.stderr)
     return [f"dc_gain = {small:.6g}", f"chord_gain = {chord:.6g}", f"code = {code}", f"common_v = {level:.6g}"]

@@ -87,6 +87,9 @@ Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/b
    * - ``powerup``
      - VDD, IREF, VCM and the code levels ramped from zero at codes 0 and 63, every branch compared with the operating point at the end of 20 ms
      - ``node_error_mv``, ``current_error_pct``, ``operating_error_pct``
+   * - ``section``
+     - a command, ``python -m caybiastune.section KIT``, that joins two cores as the first-order section of the start-up bench at the code trimmed at the run's process corner and 27 C, and sweeps the first core's differential input from VCM to plus and minus 200 mV
+     - ``dc_gain`` from the points at plus and minus 10 mV, ``chord_gain`` over plus and minus 200 mV (DR-36), ``code`` and ``common_v``, the outputs' level at zero input
    * - ``loop``
      - a command, ``python -m caybiastune.loop KIT``, that writes the common-mode and differential halves of the netlist under test and probes every loop in them at codes 0, trimmed and 63 with each load of R2-2
      - ``pm_cm_deg`` and ``pm_dm_deg``, the least margins, each with ``_crossover_hz``, ``_gain_margin_db``, ``_dc_gain_db``, ``_dc_phase_deg``, ``_code`` and ``_load`` (0 unloaded, 1 across, 2 grounded, 3 section)

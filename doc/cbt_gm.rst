@@ -14,7 +14,7 @@ Each input device has a regulated cascode. The amplifier AA compares the drain X
 
 The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N input units and one output unit, N = 8 on SKY130 and 24 on SG13G2, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
 
-The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, one NMOS to VSS on SKY130 and two PMOS to VDD on SG13G2. With one on SG13G2 the loop bench found a margin of only 46.5 degrees at ss, -40 C and code 63 with the outputs unloaded, and with two it finds about 63 degrees there (page ``cbt_core``). Without it the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
+The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, three NMOS to VSS on SKY130 and two PMOS to VDD on SG13G2. With one on SG13G2 the loop bench found a margin of only 46.5 degrees at ss, -40 C and code 63 with the outputs unloaded, and with two it finds about 63 degrees there (page ``cbt_core``). SKY130 needs three since its sinks were lengthened (section Conductance at the ports). Without them the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
 
 With an ideal copy of VDS1 and N the division ratio, the transconductance is
 
@@ -208,16 +208,16 @@ Every multiple is a repeated instance of a kit device, never an ``m=``, and a de
      - sink gate diode
      - nfet_01v8
      - 2
-     - 1 / 20
+     - 1 / 20, three segments
    * - SKP, SKN
      - output sinks
      - nfet_01v8
      - 1 each
-     - 1 / 20
+     - 1 / 20, three segments
    * - CCP, CCN
      - common-mode compensation, gate capacitors
      - nfet_01v8
-     - 1 each
+     - 3 each
      - 10 / 10
 
 On SG13G2 the input pair and the replica are thin-oxide and every other device is thick-oxide, for the reasons that the section Headroom on SG13G2 gives. The tails and PN sit on the mirror's VB, so their length is a whole number of mirror-unit lengths of 40 um, two for the tails and three for PN.
@@ -259,7 +259,7 @@ On SG13G2 the input pair and the replica are thin-oxide and every other device i
      - amplifier inputs on XR and on XA or XB
      - sg13_hv_pmos
      - 1 each
-     - 1 / 20, four segments
+     - 1 / 20, three segments
    * - LDA, LOA, LDB, LOB
      - amplifier mirror loads
      - sg13_hv_nmos
@@ -398,3 +398,327 @@ The thin-oxide pair tunnels through its gate. In the gm bench of commit 00cc51b,
 
 The gate current also flows into the drain of each input device, and it rises with the gate. That takes from the transconductance a slope that grows with the gate's area, while the channel's slope at a given VDS1 grows with W/L. Both follow from L for a given W/L, so the pair is short. An input device of 0.15/60 um, equal to the replica, lost about 1 nS of dI_D/dVGS at tt and 27 C and 1.5 nS at 85 C to its gate, against about 4 nS from the channel at the VDS1 of code 0, and its triode fit found no positive slope at a VDS of 2 mV at tt and 85 C. Each input device is therefore a third of the replica's length, and the division ratio is three times SKY130's. The triode fit reads the drain current at the device's drain, so the tunnelling share is in beta1, and the hand formula holds the bench within 6 %.
 
+Conductance at the ports
+------------------------
+
+In a Gm-C section every output drives a capacitor node that the next core's inputs sense, so the core's own output and input conductance load the integrator. A first-order section of two cores has a DC gain of gm / (gm + G). G is defined like gm, as the differential current per volt of differential voltage, (i_P - i_N) / 2 over V_P - V_N, and it holds both cores' outputs and the second core's inputs, G = 2 G_out + G_in. The row ``section_gain`` asks for a gain of at least 0.95 at every corner point, so G may be at most 0.053 gm.
+
+``caybiastune ports KIT --corner C --temp T`` measures the three terms on one core at code 0 and at the code trimmed at that process corner and 27 C. It joins the outputs through a 0 V source and steps the input by plus and minus 10 mV for gm and for the gate currents of INP and INN, then holds the inputs at VCM and steps the voltage of the joining source by plus and minus 10 mV for the outputs. ``test_section_gain_against_the_ports`` in ``tests/test_section.py`` holds the section bench's gain against gm / (gm + G) from these figures at tt and 27 C on both kits, within 0.01.
+
+With single-segment output sinks, as first drawn, one SKY130 core had 71 pS of output conductance at tt, 27 C and code 17, almost all of it in the NMOS sinks, and the section bench gave 0.933 there. The sinks and their diode MS are now three segments of 1/20 um, which brings the output to 28 pS and the section to 0.971. Four segments gave 22 pS and 0.977, but the power-up transient at 85 C then ran for more than 5 minutes a corner point in place of about 30 s. The longer sink gate slows the CMFB loop. With four segments and one compensation capacitor on each output its margin fell to 40.2 to 42.8 degrees at the four corner points tried, so each output now has three, and the loop bench finds at least 69 degrees. The input pair's gate draws nothing measurable on SKY130.
+
+On SG13G2 the thin-oxide pair's gate tunnelling sets G. Its input conductance is 0.32 nS at tt and 27 C, 0.64 nS on each input alone, and 1.79 nS at ff and 85 C, against an output conductance under 15 pS. gm / (gm + G) falls to 0.51 there, and ``section_gain`` stays open on SG13G2 until an input that does not conduct through its gate replaces the pair.
+
+The figures below come from ``caybiastune ports KIT --corner C --temp T`` on the committed netlists of the commit that adds this section.
+
+.. list-table:: SKY130, ports of one core and the predicted section gain
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - code
+     - gm (nS)
+     - output G (pS)
+     - input G (pS)
+     - section G (pS)
+     - gm / (gm + G)
+   * - tt
+     - -40 C
+     - 0
+     - 0.502
+     - 8.5
+     - 0.0
+     - 16.9
+     - 0.9674
+   * - tt
+     - -40 C
+     - 17
+     - 2.407
+     - 32.8
+     - 0.0
+     - 65.6
+     - 0.9735
+   * - tt
+     - 27 C
+     - 0
+     - 0.420
+     - 7.4
+     - 0.0
+     - 14.7
+     - 0.9661
+   * - tt
+     - 27 C
+     - 17
+     - 2.018
+     - 27.9
+     - 0.0
+     - 55.9
+     - 0.9730
+   * - tt
+     - 85 C
+     - 0
+     - 0.374
+     - 6.7
+     - 0.0
+     - 13.4
+     - 0.9655
+   * - tt
+     - 85 C
+     - 17
+     - 1.792
+     - 25.0
+     - 0.0
+     - 49.9
+     - 0.9729
+   * - ss
+     - -40 C
+     - 0
+     - 0.532
+     - 8.5
+     - 0.0
+     - 17.1
+     - 0.9689
+   * - ss
+     - -40 C
+     - 16
+     - 2.441
+     - 31.6
+     - 0.0
+     - 63.3
+     - 0.9747
+   * - ss
+     - 27 C
+     - 0
+     - 0.446
+     - 7.4
+     - 0.0
+     - 14.8
+     - 0.9678
+   * - ss
+     - 27 C
+     - 16
+     - 2.050
+     - 27.0
+     - 0.0
+     - 54.0
+     - 0.9743
+   * - ss
+     - 85 C
+     - 0
+     - 0.398
+     - 6.7
+     - 0.0
+     - 13.5
+     - 0.9673
+   * - ss
+     - 85 C
+     - 16
+     - 1.827
+     - 24.1
+     - 0.0
+     - 48.2
+     - 0.9743
+   * - ff
+     - -40 C
+     - 0
+     - 0.474
+     - 8.4
+     - 0.0
+     - 16.8
+     - 0.9657
+   * - ff
+     - -40 C
+     - 18
+     - 2.372
+     - 33.9
+     - 0.0
+     - 67.9
+     - 0.9722
+   * - ff
+     - 27 C
+     - 0
+     - 0.397
+     - 7.3
+     - 0.0
+     - 14.6
+     - 0.9645
+   * - ff
+     - 27 C
+     - 18
+     - 1.991
+     - 28.9
+     - 0.0
+     - 57.8
+     - 0.9718
+   * - ff
+     - 85 C
+     - 0
+     - 0.352
+     - 6.6
+     - 0.0
+     - 13.3
+     - 0.9637
+   * - ff
+     - 85 C
+     - 18
+     - 1.764
+     - 25.8
+     - 0.0
+     - 51.6
+     - 0.9716
+
+.. list-table:: SG13G2, ports of one core and the predicted section gain
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - code
+     - gm (nS)
+     - output G (pS)
+     - input G (pS)
+     - section G (pS)
+     - gm / (gm + G)
+   * - tt
+     - -40 C
+     - 0
+     - 0.352
+     - 1.1
+     - 199.4
+     - 201.6
+     - 0.6359
+   * - tt
+     - -40 C
+     - 27
+     - 2.283
+     - 11.2
+     - 188.0
+     - 210.3
+     - 0.9157
+   * - tt
+     - 27 C
+     - 0
+     - 0.307
+     - 0.8
+     - 345.9
+     - 347.6
+     - 0.4689
+   * - tt
+     - 27 C
+     - 27
+     - 1.974
+     - 7.4
+     - 319.9
+     - 334.6
+     - 0.8550
+   * - tt
+     - 85 C
+     - 0
+     - 0.269
+     - 0.8
+     - 517.4
+     - 519.0
+     - 0.3416
+   * - tt
+     - 85 C
+     - 27
+     - 1.764
+     - 5.7
+     - 468.6
+     - 480.1
+     - 0.7861
+   * - ss
+     - -40 C
+     - 0
+     - 0.433
+     - 1.1
+     - 47.1
+     - 49.2
+     - 0.8980
+   * - ss
+     - -40 C
+     - 21
+     - 2.343
+     - 8.5
+     - 44.3
+     - 61.3
+     - 0.9745
+   * - ss
+     - 27 C
+     - 0
+     - 0.363
+     - 0.8
+     - 82.3
+     - 83.9
+     - 0.8122
+   * - ss
+     - 27 C
+     - 21
+     - 1.965
+     - 5.6
+     - 76.1
+     - 87.3
+     - 0.9575
+   * - ss
+     - 85 C
+     - 0
+     - 0.312
+     - 0.8
+     - 124.1
+     - 125.7
+     - 0.7128
+   * - ss
+     - 85 C
+     - 21
+     - 1.711
+     - 4.4
+     - 112.7
+     - 121.5
+     - 0.9337
+   * - ff
+     - -40 C
+     - 0
+     - 0.304
+     - 1.2
+     - 760.0
+     - 762.5
+     - 0.2853
+   * - ff
+     - -40 C
+     - 34
+     - 2.246
+     - 14.5
+     - 716.8
+     - 745.8
+     - 0.7507
+   * - ff
+     - 27 C
+     - 0
+     - 0.284
+     - 1.0
+     - 1323.6
+     - 1325.5
+     - 0.1764
+   * - ff
+     - 27 C
+     - 34
+     - 2.005
+     - 9.8
+     - 1221.7
+     - 1241.3
+     - 0.6177
+   * - ff
+     - 85 C
+     - 0
+     - 0.256
+     - 1.0
+     - 1981.0
+     - 1983.0
+     - 0.1141
+   * - ff
+     - 85 C
+     - 34
+     - 1.844
+     - 7.7
+     - 1787.7
+     - 1803.0
+     - 0.5056

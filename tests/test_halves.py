@@ -19,9 +19,6 @@ XCB VSS OUTN VSS VSS nmos W=5 L=5
 """
 MODELS = {"nmos", "pmos"}
 
-# DC levels of the pair's plane nets, by their names in a deck
-LEVELS = {"vdd": 1.8, "x1_t": 0.2, "x1_bias": 0.6, "inp": 0.9, "inn": 0.9}
-
 
 def flat(text=PAIR):
     cells = halves.read_cells(text)
@@ -81,18 +78,19 @@ def test_common_mode_half_joins_b_and_opens_the_crossing():
 def test_differential_half_grounds_the_plane_and_the_crossing():
     print("writing the differential half")
     pairing = halves.pair(flat(), [("outp", "outn")])
-    written = halves.half(flat(), pairing, "dm", LEVELS)
+    written = halves.half(flat(), pairing, "dm")
     by_name = {element.name: element for element in written.elements}
     assert by_name["across"].nets == ("outp", "0") and by_name["across"].value == "2e-11"
-    assert by_name["x1.t.hold"].nets == ("x1.t", "0") and by_name["x1.t.hold"].value == "dc 0.2"
-    assert "outp.hold" not in by_name and "x1.tail" not in by_name and "x1.a.twin" not in by_name
+    assert by_name["across.twin"].nets == ("outp", "0") and by_name["across.twin"].value == "2e-11"
+    assert by_name["x1.t.acground"].nets == ("x1.t", "0") and "outp.acground" not in by_name
+    assert {"x1.tail", "x1.a", "x1.a.twin"} <= set(by_name)
 
 
 def test_differential_half_mirrors_a_crossed_gate():
     print("writing the differential half of a pair whose b input sits on the a output")
     text = PAIR.replace("XB OUTN INN T VSS", "XB OUTN OUTP T VSS").replace("XA OUTP INP T VSS", "XA OUTP OUTN T VSS")
     pairing = halves.pair(flat(text), [("outp", "outn")])
-    written = halves.half(flat(text), pairing, "dm", LEVELS)
+    written = halves.half(flat(text), pairing, "dm")
     by_name = {element.name: element for element in written.elements}
     assert by_name["x1.a"].nets[1] == "outn.dm"
     assert by_name["outn.dm_drive"].value == "v = 2 * v(outn_dm_held) - v(outp)"
@@ -104,7 +102,7 @@ def test_differential_half_refuses_a_crossed_channel():
     text = PAIR.replace(".ends pair", "".join(f"{link} nmos W=1 L=9\n" for link in links) + ".ends pair")
     pairing = halves.pair(flat(text), [("outp", "outn")])
     with pytest.raises(halves.HalvesError, match="channel"):
-        halves.half(flat(text), pairing, "dm", LEVELS)
+        halves.half(flat(text), pairing, "dm")
 
 
 def test_probe_moves_only_gates():
@@ -145,17 +143,3 @@ def test_missing_cell_fails():
     with pytest.raises(halves.NetlistError, match="no subcircuit cbt_core"):
         halves.flatten(halves.read_cells(PAIR), "cbt_core", "x1.", [], MODELS)
 
-
-def test_differential_half_without_levels_fails():
-    print("writing the differential half without the full circuit's operating point")
-    pairing = halves.pair(flat(), [("outp", "outn")])
-    with pytest.raises(halves.HalvesError, match="operating point"):
-        halves.half(flat(), pairing, "dm")
-
-
-def test_differential_half_with_a_level_missing_fails():
-    print("writing the differential half with no level for the tail")
-    pairing = halves.pair(flat(), [("outp", "outn")])
-    levels = {name: value for name, value in LEVELS.items() if name != "x1_t"}
-    with pytest.raises(halves.HalvesError, match="x1.t"):
-        halves.half(flat(), pairing, "dm", levels)

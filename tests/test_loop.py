@@ -2,13 +2,10 @@
 
 import cmath
 import math
-import shutil
 
 import pytest
 
 from caybiastune import halves, kits, loop, ngspice
-
-NGSPICE = shutil.which("ngspice")
 
 
 def frequencies(start=1e-2, stop=1e8, points=10):
@@ -173,7 +170,6 @@ def test_operating_point_just_inside_the_tolerances_passes():
     assert loop.check_point(printed, ["x1.xgm.xr"], ["outp", "outn"], 0.0769, 0.6, "case") == pytest.approx(0.649)
 
 
-@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not on PATH")
 def test_probe_on_a_two_pole_loop_in_ngspice(tmp_path):
     print("probing a two-pole loop of controlled sources in ngspice, against its closed form")
     kit = kits.kit("sky130")

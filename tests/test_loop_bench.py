@@ -1,23 +1,19 @@
 """Loop bench on the committed cores"""
 
-import shutil
 from pathlib import Path
 
 import pytest
 
-from caybiastune import design, figures, halves, kits, loop, matching, ngspice
+from caybiastune import design, figures, halves, kits, loop, matching, ngspice, ports
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("cbt_dac", "cbt_mirror", "cbt_bias", "cbt_gm", "cbt_core")
 
-# Largest distance of a half's margin from the full circuit's at tt and 27 C, from the issue of the loop bench
+# Largest distance of a half's margin from the full circuit's at tt and 27 C
 AGREEMENT_DEG = 3.0
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def cells_text(kit):
-    return "\n".join((ROOT / "cells" / kit.name / f"{cell}.spice").read_text() for cell in CELLS)
+    return "\n".join((ROOT / "cells" / kit.name / f"{cell}.spice").read_text() for cell in ports.CELLS)
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
@@ -71,3 +67,20 @@ def test_trim_key_against_the_trim_bench(kit_name, tmp_path):
     found = dict(line.split(" = ") for line in figures.trim(tmp_path / "run") if " = " in line)
     print(f"trim bench: code {found['trim_code']}, {found['trim_gm_ns']} nS")
     assert int(found["trim_code"]) == key
+
+
+@pytest.mark.parametrize("kit_name, corner", [(kit, corner) for kit in ("sky130", "sg13g2") for corner in ("ss", "ff")])
+def test_corner_keys_nearest_among_their_neighbours(kit_name, corner, tmp_path):
+    kit = kits.kit(kit_name)
+    sizes = design.load(kit.name, ROOT)
+    key = sizes["trim"][f"code_{corner}"]
+    print(f"holding [trim] code_{corner} = {key} of {kit.name} against gm at the codes beside it, {corner} and 27 C")
+
+    # Check the neighbours only, since the whole trim bench takes minutes a corner; gm rises with the code
+    header = loop.write_header(kit, corner, 27, tmp_path, root=ROOT)
+    cells = halves.read_cells(cells_text(kit))
+    found = {code: ports.measure(kit, cells, header, tmp_path / f"code{code}", code, sizes["dac"]["reference_current_na"]).gm_ns
+             for code in (key - 1, key, key + 1)}
+    print(", ".join(f"code {code}: {value:.4f} nS" for code, value in found.items()))
+    assert found[key - 1] < found[key] < found[key + 1]
+    assert min(found, key=lambda code: abs(found[code] - 2.0)) == key

@@ -1,6 +1,5 @@
 """Section bench and port study"""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -16,10 +15,9 @@ def sweeps(gain, chord=None):
     texts = []
     for sign in (1, -1):
         lines = []
-        for step in range(section.POINTS + 1):
-            vid = sign * step * section.CHORD_V / section.POINTS
-            factor = chord if step == section.POINTS else gain
-            lines.append(f"{vid:.6e} {0.6 + factor * vid / 2:.9e} {0.6 - factor * vid / 2:.9e}")
+        for vid in (0.0, section.STEP_V, 0.05, 0.1, 0.15, section.CHORD_V):
+            factor = chord if vid == section.CHORD_V else gain
+            lines.append(f"{sign * vid:.6e} {0.6 + factor * sign * vid / 2:.9e} {0.6 - factor * sign * vid / 2:.9e}")
         texts.append("\n".join(lines) + "\n")
     return texts
 
@@ -71,7 +69,6 @@ def test_missing_environment_fails():
         section.run("sky130", {})
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_section_gain_against_the_ports(kit_name, tmp_path):
     kit = kits.kit(kit_name)

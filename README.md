@@ -44,6 +44,8 @@ Then two commands cover everything.
 
 `caybiastune fit KIT [--netlist PATH]` fits every device size of the mirror netlist at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2. At each current density of the kit's grid it finds the device's VGS with its drain at VDD/2, then sweeps its drain to find the saturation knee, the VDS at which the current is 2 % below its saturation line. It writes VGS, the knee VDSsat, Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2 per square, and the tangent's 2 I_D / gm with its residual, to `fits/KIT.json` with the command and commit that made them. For each device model it also fits the pair mismatch constants A_VT and A_beta from 200 pairs of its largest geometry in one Monte Carlo run at tt and 27 C with a fixed seed. It also fits the input pair of `cbt_gm` in triode with its gate at VCM, over VDS from 1 mV to 0.215 V. On SG13G2 it also fits the thin-oxide devices of the DAC, and a thick-oxide NMOS in triode for the transconductor's headroom table. The hand model reads that file. SKY130 takes about 45 s and SG13G2 about 110 s, each with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another. A failed sweep, a fit outside its bound or a device that does not saturate stops the command with the kit, corner, temperature and device, and leaves the old file in place.
 
+`caybiastune ports KIT [--corner C] [--temp T]` splits the loss of a two-core section into gm and the output and input conductance of one core, at code 0 and at the trimmed code, and prints gm / (gm + G). It takes a few seconds, and `doc/cbt_gm.rst` shows its output at every corner point.
+
 `caybiastune agreement KIT [--netlist PATH]` finds the edges of the VB window by sweeps of the mirror and of lone devices, at codes 0, 32 and 63 and every corner and temperature, and holds the hand model's edges against them. It prints a table with BSIM's own VDSAT beside each edge and lists every edge that misses by more than 30 mV. It takes a few seconds a kit. `doc/handmodel.rst` describes the hand model, the fits, the window bench and the study.
 
 After you change `design/<kit>.toml` or a template, run `make update` to render the committed netlists in `cells/<kit>/` and `benches/<kit>/`, and commit them. The sign-off compares them with the ones that `make` rebuilds.
@@ -56,7 +58,7 @@ The SG13G2 cells have no layout in this release, so their sign-off simulates the
 
 The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the block reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current. `gm_hand` holds the gm bench within 8 % of gm = beta1 VDS1 / (2 N), and `startup_return` shows that two cores in a filter section return from either rail.
 
-The loop bench, `python -m caybiastune.loop KIT`, writes the common-mode and differential halves of `cbt_core` from the netlist under test, probes every loop in them at codes 0, 63 and the trimmed code with each load of R2-2, and gives `stability_cm` and `stability_dm`. The trimmed code is `[trim] code` in `design/<kit>.toml`, which every bench that needs it reads. `doc/cbt_core.rst` describes the halves, the probe and the operating point check.
+The loop bench, `python -m caybiastune.loop KIT`, writes the common-mode and differential halves of `cbt_core` from the netlist under test, probes every loop in them at codes 0, 63 and the trimmed code with each load of R2-2, and gives `stability_cm` and `stability_dm`. The section bench, `python -m caybiastune.section KIT`, gives `section_gain`, the DC gain of two cores as a first-order section at the code trimmed at the run's process corner. The trimmed codes are `[trim] code`, `code_ss` and `code_ff` in `design/<kit>.toml`, which every bench that needs them reads. `doc/cbt_core.rst` describes the halves, the probe and the operating point check.
 
 ## Layout of the tree
 
