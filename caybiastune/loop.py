@@ -19,8 +19,8 @@ from .figures import FigureError
 LOADS = ("open", "across", "grounded", "section")
 CAPACITANCE_PF = 31.8
 
-# AC sweep of every loop: 10 mHz to 100 MHz at 10 points a decade
-SWEEP = (1e-2, 1e8, 10)
+# AC sweep of every loop: 10 mHz to 10 MHz at 8 points a decade
+SWEEP = (1e-2, 1e7, 8)
 
 # Operating point check: each core's replica drain within this share of the lone replica's, and the output
 # common mode within this distance of VCM. The start-up bench's section ends 17 to 32 mV from VCM at every corner

@@ -8,7 +8,7 @@ import pytest
 from caybiastune import halves, kits, loop, ngspice
 
 
-def frequencies(start=1e-2, stop=1e8, points=10):
+def frequencies(start=1e-2, stop=1e7, points=8):
     steps = round(math.log10(stop / start) * points)
     return [start * 10 ** (step / points) for step in range(steps + 1)]
 
