@@ -4,7 +4,6 @@
 
 import dataclasses
 import os
-import re
 from collections import defaultdict
 
 from .devices import NetlistError, number

@@ -18,6 +18,7 @@ from .figures import FigureError
 # Loads of R2-2, and the two-core section of the start-up bench
 LOADS = ("open", "across", "grounded", "section")
 CAPACITANCE_PF = 31.8
+BITS = [f"d{bit}" for bit in range(6)]
 
 # AC sweep of every loop: 10 mHz to 10 MHz at 8 points a decade
 SWEEP = (1e-2, 1e7, 8)
@@ -67,30 +68,33 @@ def simulate(text, folder, outputs, kit):
 
 # Circuits -----------------------------------------------------------------------------------------------------------
 
-def core(cells, prefix, connections, models):
-    """The flat elements of one cbt_core."""
+def core(cells, kit, prefix, connections):
+    """The flat elements of one cbt_core with its ports on the given nets."""
+    models = {kit.nfet, kit.pfet, kit.switch_nfet, kit.switch_pfet, *(model for _, model in kit.gm_models)}
     return halves.flatten(cells, "cbt_core", prefix, list(connections), models)
 
 
-def bench(cells, kit, vdd, code, load, reference_na):
+def supplies(kit, code, reference_na, cores=1):
+    """The bench's sources: VDD, VCM at VDD/2, the code on D0 to D5 and the IREF of each core."""
+    level = lambda bit: f"dc {kit.vdd if code >> bit & 1 else 0:g}"
+    return [halves.Element("supply", "v", ("vdd", halves.GROUND), value=f"dc {kit.vdd:g}"),
+            halves.Element("cm", "v", ("vcm", halves.GROUND), value=f"dc {kit.vdd / 2:g}"),
+            *(halves.Element(bit, "v", (bit, halves.GROUND), value=level(index)) for index, bit in enumerate(BITS)),
+            *(halves.Element(f"ref{index}", "i", ("vdd", f"iref{index}"), value=f"{reference_na:g}n") for index in range(1, cores + 1))]
+
+
+def bench(cells, kit, code, load, reference_na):
     """The flat elements of one load's circuit at one code, the seed net pairs, and the prefixes of its cores."""
-    models = {kit.nfet, kit.pfet, kit.switch_nfet, kit.switch_pfet, *(model for _, model in kit.gm_models)}
-    level = lambda bit: f"dc {vdd if code >> bit & 1 else 0:g}"
-    elements = [halves.Element("supply", "v", ("vdd", halves.GROUND), value=f"dc {vdd:g}"),
-                halves.Element("cm", "v", ("vcm", halves.GROUND), value=f"dc {vdd / 2:g}"),
-                *(halves.Element(f"d{bit}", "v", (f"d{bit}", halves.GROUND), value=level(bit)) for bit in range(6))]
-    bits = [f"d{bit}" for bit in range(6)]
 
     # Put the cores in
     if load == "section":
-        elements += [halves.Element("ref1", "i", ("vdd", "iref1"), value=f"{reference_na:g}n"),
-                     halves.Element("ref2", "i", ("vdd", "iref2"), value=f"{reference_na:g}n")]
-        elements += core(cells, "x1.", ["iref1", *bits, "vcm", "vcm", "vcm", "xp", "xn", "vdd", halves.GROUND], models)
-        elements += core(cells, "x2.", ["iref2", *bits, "xn", "xp", "vcm", "xp", "xn", "vdd", halves.GROUND], models)
+        elements = supplies(kit, code, reference_na, cores=2)
+        elements += core(cells, kit, "x1.", ["iref1", *BITS, "vcm", "vcm", "vcm", "xp", "xn", "vdd", halves.GROUND])
+        elements += core(cells, kit, "x2.", ["iref2", *BITS, "xn", "xp", "vcm", "xp", "xn", "vdd", halves.GROUND])
         elements.append(halves.Element("load", "c", ("xp", "xn"), value=f"{CAPACITANCE_PF:g}p"))
         return elements, [("xp", "xn")], ["x1.", "x2."], ("xp", "xn")
-    elements.append(halves.Element("ref1", "i", ("vdd", "iref1"), value=f"{reference_na:g}n"))
-    elements += core(cells, "x1.", ["iref1", *bits, "vcm", "vcm", "vcm", "outp", "outn", "vdd", halves.GROUND], models)
+    elements = supplies(kit, code, reference_na)
+    elements += core(cells, kit, "x1.", ["iref1", *BITS, "vcm", "vcm", "vcm", "outp", "outn", "vdd", halves.GROUND])
     if load == "across":
         elements.append(halves.Element("load", "c", ("outp", "outn"), value=f"{CAPACITANCE_PF:g}p"))
     elif load == "grounded":
@@ -153,16 +157,16 @@ def read_printed(text, where):
 def read_injection(text, where):
     """Rows of (frequency, v(net), v(far), i(probe)) as complex numbers from a wrdata file of one injection."""
     rows = []
-    for number, line in enumerate(text.splitlines(), 1):
+    for row, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise LoopError(f"{where}:{number}: not a row of numbers: {line.strip()[:80]}") from None
+            raise LoopError(f"{where}:{row}: not a row of numbers: {line.strip()[:80]}") from None
         if len(values) != 7 or not all(map(math.isfinite, values)):
-            raise LoopError(f"{where}:{number}: expected a frequency and three complex values, found {len(values)} numbers")
+            raise LoopError(f"{where}:{row}: expected a frequency and three complex values, found {len(values)} numbers")
         rows.append((values[0], complex(values[1], values[2]), complex(values[3], values[4]), complex(values[5], values[6])))
     if len(rows) < 2:
         raise LoopError(f"{where}: {len(rows)} frequencies, too few for a loop gain")
@@ -240,9 +244,9 @@ def margin(gains, where):
 
 # Runs ---------------------------------------------------------------------------------------------------------------
 
-def lone_replica(cells, kit, header, folder, vdd, code, reference_na):
+def lone_replica(cells, kit, header, folder, code, reference_na):
     """The replica's drain XR with only the bias cell and the replica stack in place, the check's reference for VDS1."""
-    elements, _, _, _ = bench(cells, kit, vdd, code, "open", reference_na)
+    elements, _, _, _ = bench(cells, kit, code, "open", reference_na)
     replica = [element for element in elements if not element.name.startswith("x1.xgm.")
                or element.name.startswith(("x1.xgm.m1r", "x1.xgm.mcr"))]
     text = deck(f"loop bench: lone replica at code {code}", header, replica, [], [], ["x1.xgm.xr"], {})
@@ -377,14 +381,14 @@ def point_margins(kit, cells, header, folder, codes, reference_na, modes=("cm", 
     log = log or (lambda line: None)
     found, runs = [], {}
     for code in codes:
-        replica = lone_replica(cells, kit, header, folder / f"code{code}_replica", kit.vdd, code, reference_na)
-        single, _, _, _ = bench(cells, kit, kit.vdd, code, "open", reference_na)
+        replica = lone_replica(cells, kit, header, folder / f"code{code}_replica", code, reference_na)
+        single, _, _, _ = bench(cells, kit, code, "open", reference_na)
         core_point = operating_point(single, kit, header, folder / f"code{code}_core", f"loop bench: single core at code {code}")
         common = kit.vdd / 2
         check_point({f"v({name})": value for name, value in core_point.items()}, ["x1.xgm.xr"], ["outp", "outn"], replica, common,
                     folder / f"code{code}_core")
         for load in LOADS:
-            elements, seeds, prefixes, outputs = bench(cells, kit, kit.vdd, code, load, reference_na)
+            elements, seeds, prefixes, outputs = bench(cells, kit, code, load, reference_na)
             pairing = halves.pair(elements, seeds)
 
             # Find the section's operating point from the single core's, and check it before any AC run

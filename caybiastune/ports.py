@@ -44,18 +44,10 @@ def deck(header, circuit):
 
 def circuit(cells, kit, code, reference_na):
     """One core with its input driven about VCM by vid and its outputs joined through vjoin."""
-    models = {kit.nfet, kit.pfet, kit.switch_nfet, kit.switch_pfet, *(model for _, model in kit.gm_models)}
-    vdd = kit.vdd
-    found = [halves.Element("supply", "v", ("vdd", halves.GROUND), value=f"dc {vdd:g}"),
-             halves.Element("cm", "v", ("vcm", halves.GROUND), value=f"dc {vdd / 2:g}"),
-             halves.Element("id", "v", ("inp", "vcm"), value="dc 0"),
-             halves.Element("inn", "e", ("inn", "vcm", "inp", "vcm"), value="-1"),
-             halves.Element("join", "v", ("outp", "outn"), value="dc 0"),
-             *(halves.Element(f"d{bit}", "v", (f"d{bit}", halves.GROUND), value=f"dc {vdd if code >> bit & 1 else 0:g}")
-               for bit in range(6)),
-             halves.Element("ref1", "i", ("vdd", "iref1"), value=f"{reference_na:g}n")]
-    bits = [f"d{bit}" for bit in range(6)]
-    return found + loop.core(cells, "x1.", ["iref1", *bits, "inp", "inn", "vcm", "outp", "outn", "vdd", halves.GROUND], models)
+    found = loop.supplies(kit, code, reference_na)
+    found += [halves.Element("id", "v", ("inp", "vcm"), value="dc 0"), halves.Element("inn", "e", ("inn", "vcm", "inp", "vcm"), value="-1"),
+              halves.Element("join", "v", ("outp", "outn"), value="dc 0")]
+    return found + loop.core(cells, kit, "x1.", ["iref1", *loop.BITS, "inp", "inn", "vcm", "outp", "outn", "vdd", halves.GROUND])
 
 
 def rows(text, count, where):

@@ -19,21 +19,12 @@ CHORD_STEP_V = 0.05
 
 def elements(cells, kit, code, reference_na):
     """The flat first-order section of two cores at one code, its input driven differentially about VCM by vid."""
-    models = {kit.nfet, kit.pfet, kit.switch_nfet, kit.switch_pfet, *(model for _, model in kit.gm_models)}
-    vdd = kit.vdd
-    found = [halves.Element("supply", "v", ("vdd", halves.GROUND), value=f"dc {vdd:g}"),
-             halves.Element("cm", "v", ("vcm", halves.GROUND), value=f"dc {vdd / 2:g}"),
-             halves.Element("id", "v", ("inp", "inn"), value="dc 0"),
-             halves.Element("inn", "e", ("inn", "vcm", "inp", "vcm"), value="-1"),
-             *(halves.Element(f"d{bit}", "v", (f"d{bit}", halves.GROUND), value=f"dc {vdd if code >> bit & 1 else 0:g}")
-               for bit in range(6)),
-             halves.Element("ref1", "i", ("vdd", "iref1"), value=f"{reference_na:g}n"),
-             halves.Element("ref2", "i", ("vdd", "iref2"), value=f"{reference_na:g}n")]
-    bits = [f"d{bit}" for bit in range(6)]
+    found = loop.supplies(kit, code, reference_na, cores=2)
+    found += [halves.Element("id", "v", ("inp", "inn"), value="dc 0"), halves.Element("inn", "e", ("inn", "vcm", "inp", "vcm"), value="-1")]
 
     # Close the second core round the shared outputs, its inputs crossed
-    found += loop.core(cells, "x1.", ["iref1", *bits, "inp", "inn", "vcm", "xp", "xn", "vdd", halves.GROUND], models)
-    found += loop.core(cells, "x2.", ["iref2", *bits, "xn", "xp", "vcm", "xp", "xn", "vdd", halves.GROUND], models)
+    found += loop.core(cells, kit, "x1.", ["iref1", *loop.BITS, "inp", "inn", "vcm", "xp", "xn", "vdd", halves.GROUND])
+    found += loop.core(cells, kit, "x2.", ["iref2", *loop.BITS, "xn", "xp", "vcm", "xp", "xn", "vdd", halves.GROUND])
     return found + [halves.Element("load", "c", ("xp", "xn"), value=f"{loop.CAPACITANCE_PF:g}p")]
 
 
@@ -103,8 +94,8 @@ def run(kit_name, environment):
 
 def measure(kit, cells, header, folder, code, reference_na):
     """The section's figure lines at one code, after its operating point has passed the loop bench's check."""
-    replica = loop.lone_replica(cells, kit, header, folder / "replica", kit.vdd, code, reference_na)
-    single, _, _, _ = loop.bench(cells, kit, kit.vdd, code, "open", reference_na)
+    replica = loop.lone_replica(cells, kit, header, folder / "replica", code, reference_na)
+    single, _, _, _ = loop.bench(cells, kit, code, "open", reference_na)
     point = loop.operating_point(single, kit, header, folder / "core", f"section bench: single core at code {code}")
     circuit = elements(cells, kit, code, reference_na)
     outputs = ["op.txt", "rise_step.dat", "rise.dat", "fall_step.dat", "fall.dat"]

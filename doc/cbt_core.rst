@@ -475,6 +475,58 @@ The core transconductance before division is 24.0 times gm at code 63, as N = 24
 
 The start-up bench returned the SG13G2 section from both rails at codes 0 and 63 at every corner point. ``return_mv`` is at most 0.83 mV, at tt and 85 C and code 0, where the section is still settling at the end of the 10 ms run, and the common mode ends 21.0 to 32.0 mV from VCM. The bench's 1 mV bar leaves little room there. The power-up bench gives ``node_error_mv`` of at most 0.013 mV, ``current_error_pct`` of at most 0.0013 % and ``operating_error_pct`` of 0.089 to 0.84 %. The mirror's rows in the same run, now with IOUT held at the core's voltage, give a copy error of at most 0.186 %, a compliance of at most 0.117 V, a window margin of at least 65.4 mV and a worst mismatch sample of 1.713 % at -40 C (page ``cbt_mirror``).
 
+Loop and section results
+------------------------
+
+The tables below come from the loop and section benches of ``bash .ci/run`` on a clean clone of commit CICOMMIT, on the schematic. "where" names the loop, load, code and crossover of the least margin. All nine corner points meet ``stability_cm`` and ``stability_dm`` on both kits, and ``section_gain`` on SKY130. On SG13G2 the common-mode margin keeps only a thin reserve over 45 degrees, and ``section_gain`` is missed at seven of the nine corner points, since the thin-oxide pair's gate conducts (page ``cbt_gm``).
+
+SKYTABLE
+
+SGTABLE
+
+In the section the common-mode plant is unstable on its own at every corner point, with T(0) 20 to 27 dB at -180 degrees, because the second core's inputs sit on the outputs. The margin at crossover counts that pole, and the loop also fails if its gain falls by |T(0)|. The section's differential gain from plus and minus 200 mV, ``chord_gain``, lies a few percent from ``dc_gain``, as DR-36 expects, since the CMFB moves with the swing.
+
+Run time
+--------
+
+The whole sign-off was timed at commit 92219d3 with ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2`` and, at the same time on two other cores of the eight, ``taskset -c 4,5 signoff run signoff/cbt_sg13g2.toml -j 2``. The SG13G2 cell then had two compensation capacitors on each output, and it has one now. The table gives the CPU time of each bench, the sum of its runs' spans.
+
+.. list-table:: Run time on 2 cores
+   :header-rows: 1
+
+   * - bench
+     - SKY130 (s)
+     - SG13G2 (s)
+   * - loop
+     - 645
+     - 805
+   * - powerup
+     - 400
+     - 753
+   * - startup
+     - 338
+     - 588
+   * - trim
+     - 295
+     - 646
+   * - mirror
+     - 230
+     - 215
+   * - section
+     - 130
+     - 149
+   * - match, 120 runs
+     - 127
+     - 70
+   * - tune, gm, dac, supply and window
+     - 245
+     - 393
+   * - whole sign-off, wall clock
+     - 22 min 41 s
+     - 32 min 2 s
+
+Both kits miss the budget of 20 minutes a sign-off on 2 cores, SKY130 by 2.7 minutes and SG13G2 by 12 minutes. The loop bench is the largest single cost on both. Every AC run of it recomputes the operating point, so each half's deck starts from the full circuit's operating point, and equal circuits run once. The SG13G2 transients, the power-up at 85 C and the start-up runs, come next. ``signoff/pending`` holds the miss as ``caybiastune:budget``.
+
 What is not done
 ----------------
 

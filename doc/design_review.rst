@@ -170,3 +170,44 @@ The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30
      - low
      - The sweep runs to 0.8 V beyond the far rail.
      - The agreement study on SG13G2 places that edge at 1.754 V from the rail. ``test_read_sweep_takes_voltages_from_the_rail`` reads a sweep of that length.
+
+Findings of the later reviews
+-----------------------------
+
+The plan's later rounds added the loop probe's traps and the conductance at the transconductor's ports. The rows below are those that the loop and section benches cover so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-27
+     - With the second core in place, the section's common-mode plant is unstable on its own, so a margin read from the phase at low frequency misses that the loop fails when its gain falls, and a wrong operating point gives AC numbers without an error.
+     - high
+     - The loop bench unwraps the phase from -180 degrees where T(0) < 0, prints |T(0)| beside the margin, and checks every operating point before an AC run.
+     - The loop bench on both kits at nine corner points and three codes (page cbt_core). ``test_unstable_plant_counts_its_pole`` holds the margin of a plant with a right-half-plane pole against its closed form, and ``test_wrong_operating_point_voids_the_run`` checks a replica drain of 2.5 mV and outputs at a rail. ``test_section_has_an_unstable_common_mode_plant`` finds T(0) at -180 degrees in the section on both kits.
+   * - DR-31
+     - Halves paired by device names can't be written from an extracted netlist, whose coupling capacitors join a and b nets.
+     - medium
+     - Halves paired by net names, each a-b coupling capacitor folded by the half's mode.
+     - In part. ``caybiastune/halves.py`` pairs by nets and structure only, and folds a capacitor across the plane, opened in the common-mode half and to AC ground in the differential half (``tests/test_halves.py``). No extracted core exists yet to run it on.
+   * - DR-33
+     - The section's DC gain at the trimmed code is 0.929 to 0.937 on SKY130 and 0.48 to 0.98 on SG13G2 while every other row is met.
+     - high
+     - Binding row ``section_gain`` of at least 0.95, longer sinks on SKY130, an SG13G2 input without gate conduction.
+     - In part. The section bench on both kits at nine corner points. SKY130 meets the row with sinks of three segments, and SG13G2 misses it until its input is redesigned (page cbt_gm).
+   * - DR-36
+     - The section's figure moves with the bench's step.
+     - medium
+     - ``dc_gain`` from plus and minus 10 mV, the 200 mV chord as a second figure.
+     - The section bench prints both. The thd bench's comparison is not built yet.
+   * - DR-38
+     - G was used in senses a factor of 2 apart.
+     - low
+     - G defined once, like gm, as the differential current per volt of differential voltage.
+     - ``caybiastune ports`` takes G so, and ``test_section_gain_against_the_ports`` holds the section bench against gm / (gm + G) within 0.01 at tt and 27 C on both kits.
+
