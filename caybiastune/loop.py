@@ -328,7 +328,7 @@ def probe_circuit(elements, pairing, circuit_loops, mode):
 def run_circuit(kit, header, folder, elements, pairing, circuit_loops, mode, prefixes, outputs, references, runs=None):
     """{loop: [(frequency, T)]} of one circuit and its notes, after its operating point has passed the check.
 
-    runs maps each deck already run, less its title, to its output texts, so that an equal deck is not run again.
+    runs maps each circuit already run to its output texts, so that an equal circuit is not run again.
     """
     point, replica, common = references
     elements, probes, signs, names, notes = probe_circuit(elements, pairing, circuit_loops, mode)

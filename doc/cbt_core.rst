@@ -525,7 +525,7 @@ The whole sign-off was timed at commit 92219d3 with ``taskset -c 0,1 signoff run
      - 22 min 41 s
      - 32 min 2 s
 
-Both kits miss the budget of 20 minutes a sign-off on 2 cores, SKY130 by 2.7 minutes and SG13G2 by 12 minutes. The loop bench is the largest single cost on both. Every AC run of it recomputes the operating point, so each half's deck starts from the full circuit's operating point, and equal circuits run once. The SG13G2 transients, the power-up at 85 C and the start-up runs, come next. ``signoff/pending`` holds the miss as ``caybiastune:budget``.
+Both kits miss the budget of 20 minutes a sign-off on 2 cores, SKY130 by 2.7 minutes and SG13G2 by 12 minutes. The loop bench is the largest single cost on both. Every AC run of it recomputes the operating point, so each half's deck starts from the full circuit's operating point, and equal circuits run once. The SG13G2 transients, the power-up at 85 C and the start-up runs, come next. The budget is no sign-off item, so ``signoff/pending`` has no row for it, and this page states the miss.
 
 What is not done
 ----------------
