@@ -56,7 +56,7 @@ Supply VDD, source 10 nA into IREF, and hold VCM at VDD/2. Set the code on D0 to
 
 On SG13G2 gm runs from about 0.31 nS at code 0 to about 4.48 nS at code 63 at tt and 27 C, the trimmed code is 27 there, and IT sits at about 0.41 V at code 0 and 0.60 V at code 63. INP, INN and VCM draw gate current on SG13G2, from 14 pA to 0.6 nA on each input over the corners (page ``cbt_gm``), so drive them from a source that can supply it.
 
-On SKY130 the output common mode rests 17 to 29 mV from VCM, below it at code 0 and above it at code 63. On SG13G2 a lone core rests 20 to 41 mV above VCM. That is the systematic error of the CMFB, whose sinks at VCM do not quite equal the current that the division mirrors source. No row holds the common mode, and a filter of two cores rests at the same point.
+On SKY130 the output common mode rests 16 to 28 mV from VCM at codes 0 and 63 with the sinks of three segments, as the start-up bench finds (section Results). On SG13G2 a lone core rests 20 to 41 mV above VCM. That is the systematic error of the CMFB, whose sinks at VCM do not quite equal the current that the division mirrors source. No row holds the common mode, and a filter of two cores rests at the same point.
 
 Benches
 -------
@@ -327,7 +327,7 @@ Every row is met on the schematic at every corner point. The rows stay on ``sign
 
 The larger distance lies at code 0 at every corner point, where the bench reads below the formula because the finite gain of the VDS-copy amplifiers lets VDS1 fall as the input rises (page ``cbt_gm``). At code 63 bench and formula agree within 0.5 % at tt and 27 C. The core transconductance before division is 8.00 times gm at both codes, as N = 8 gives. VDS1 at code 63 reaches 154 mV at ss and 85 C, above the architecture's estimate of 90 mV. The input pair then still has VCM - Vt - Vid/2 of about 0.26 V at 0.4 Vpp, against the 154 mV it must exceed.
 
-The start-up bench returned the section from both rails at codes 0 and 63 at every corner point. ``return_mv`` is at most 0.0019 mV, and the common mode ends 17.4 to 28.8 mV from VCM, which is the CMFB's own resting error. The power-up bench gives ``node_error_mv`` of at most 0.011 mV, ``current_error_pct`` of at most 0.0016 % and ``operating_error_pct`` of 1.30 to 2.70 %, all at code 0.
+The start-up bench returned the section from both rails at codes 0 and 63 at every corner point. ``return_mv`` was at most 0.0019 mV, and the common mode ended 17.4 to 28.8 mV from VCM, which is the CMFB's own resting error. With the output sinks of three segments and three compensation capacitors on each output (page ``cbt_gm``), the CI run of commit 8425aca gives ``return_mv`` of 0.046 to 0.774 mV, the most at ff and 85 C, where the section is still settling at the end of the 10 ms run, and the common mode ends 16.3 to 27.7 mV from VCM. The power-up bench gives ``node_error_mv`` of at most 0.011 mV, ``current_error_pct`` of at most 0.0016 % and ``operating_error_pct`` of 1.30 to 2.70 %, all at code 0.
 
 On SG13G2 the figures below come from ``signoff run signoff/cbt_sg13g2.toml -j 6`` at commit 00cc51b, on the schematic of ``cbt_core``. The whole sign-off took 8 min 30 s on 6 cores.
 
@@ -478,13 +478,177 @@ The start-up bench returned the SG13G2 section from both rails at codes 0 and 63
 Loop and section results
 ------------------------
 
-The tables below come from the loop and section benches of ``bash .ci/run`` on a clean clone of commit CICOMMIT, on the schematic. "where" names the loop, load, code and crossover of the least margin. All nine corner points meet ``stability_cm`` and ``stability_dm`` on both kits, and ``section_gain`` on SKY130. On SG13G2 the common-mode margin keeps only a thin reserve over 45 degrees, and ``section_gain`` is missed at seven of the nine corner points, since the thin-oxide pair's gate conducts (page ``cbt_gm``).
+The tables below come from the loop and section benches of ``bash .ci/run`` on a clean clone of commit 8425aca, on the schematic. "where" names the loop, load, code and crossover of the least margin. All nine corner points meet ``stability_cm`` and ``stability_dm`` on both kits, and ``section_gain`` on SKY130. On SG13G2 the common-mode margin keeps only a thin reserve over 45 degrees, 46.6 degrees at ss and -40 C, and ``section_gain`` is missed at seven of the nine corner points, since the thin-oxide pair's gate conducts (page ``cbt_gm``). The whole ``.ci/run`` took 43 min 12 s on eight cores.
 
-SKYTABLE
+.. list-table:: SKY130, least loop margins and the section's gain on the schematic
+   :header-rows: 1
 
-SGTABLE
+   * - corner
+     - temperature
+     - pm_cm_deg
+     - where
+     - pm_dm_deg
+     - where
+     - dc_gain
+     - chord_gain
+   * - tt
+     - -40 C
+     - 69.7
+     - cmfb loop, section, code 63, 6.1 kHz, T(0) 21.5 dB at -180 degrees
+     - 80.7
+     - cascode loop, unloaded, code 63, 11.9 kHz
+     - 0.9731
+     - 0.9865
+   * - tt
+     - 27 C
+     - 70.3
+     - cmfb loop, section, code 63, 5.1 kHz, T(0) 21.3 dB at -180 degrees
+     - 81.3
+     - cascode loop, section, code 63, 9.7 kHz
+     - 0.9713
+     - 0.9601
+   * - tt
+     - 85 C
+     - 70.6
+     - cmfb loop, section, code 63, 4.4 kHz, T(0) 20.9 dB at -180 degrees
+     - 81.3
+     - cascode loop, section, code 63, 8.6 kHz
+     - 0.9700
+     - 0.9483
+   * - ss
+     - -40 C
+     - 69.1
+     - cmfb loop, section, code 63, 6.0 kHz, T(0) 20.4 dB at -180 degrees
+     - 80.3
+     - cascode loop, unloaded, code 63, 11.8 kHz
+     - 0.9746
+     - 0.9960
+   * - ss
+     - 27 C
+     - 69.7
+     - cmfb loop, section, code 63, 5.1 kHz, T(0) 20.1 dB at -180 degrees
+     - 81.0
+     - cascode loop, unloaded, code 63, 9.7 kHz
+     - 0.9733
+     - 0.9639
+   * - ss
+     - 85 C
+     - 69.9
+     - cmfb loop, section, code 63, 4.4 kHz, T(0) 19.6 dB at -180 degrees
+     - 80.9
+     - cascode loop, unloaded, code 63, 8.6 kHz
+     - 0.9728
+     - 0.9518
+   * - ff
+     - -40 C
+     - 70.1
+     - cmfb loop, section, code 63, 6.2 kHz, T(0) 22.5 dB at -180 degrees
+     - 81.1
+     - cascode loop, unloaded, code 63, 12.0 kHz
+     - 0.9715
+     - 0.9787
+   * - ff
+     - 27 C
+     - 70.7
+     - cmfb loop, section, code 63, 5.2 kHz, T(0) 22.3 dB at -180 degrees
+     - 81.7
+     - second core cascode loop, section, code 63, 9.8 kHz
+     - 0.9694
+     - 0.9572
+   * - ff
+     - 85 C
+     - 71.0
+     - cmfb loop, section, code 63, 4.5 kHz, T(0) 21.9 dB at -180 degrees
+     - 81.6
+     - cascode loop, unloaded, code 63, 8.6 kHz
+     - 0.9675
+     - 0.9458
 
-In the section the common-mode plant is unstable on its own at every corner point, with T(0) 20 to 27 dB at -180 degrees, because the second core's inputs sit on the outputs. The margin at crossover counts that pole, and the loop also fails if its gain falls by |T(0)|. The section's differential gain from plus and minus 200 mV, ``chord_gain``, lies a few percent from ``dc_gain``, as DR-36 expects, since the CMFB moves with the swing.
+.. list-table:: SG13G2, least loop margins and the section's gain on the schematic
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - pm_cm_deg
+     - where
+     - pm_dm_deg
+     - where
+     - dc_gain
+     - chord_gain
+   * - tt
+     - -40 C
+     - 46.8
+     - cmfb loop, unloaded, code 63, 73.0 kHz
+     - 78.4
+     - cascode loop, unloaded, code 63, 14.3 kHz
+     - 0.9175
+     - 0.9136
+   * - tt
+     - 27 C
+     - 56.0
+     - cmfb loop, unloaded, code 63, 49.0 kHz
+     - 80.5
+     - second core cascode loop, section, code 63, 10.1 kHz
+     - 0.8482
+     - 0.8583
+   * - tt
+     - 85 C
+     - 64.8
+     - cmfb loop, unloaded, code 63, 31.7 kHz
+     - 84.6
+     - cascode loop, unloaded, code 63, 5.6 kHz
+     - 0.7690
+     - 0.7893
+   * - ss
+     - -40 C
+     - 46.6
+     - cmfb loop, unloaded, code 63, 73.6 kHz
+     - 77.7
+     - cascode loop, section, code 63, 15.1 kHz
+     - 0.9760
+     - 0.9864
+   * - ss
+     - 27 C
+     - 52.7
+     - cmfb loop, unloaded, code 63, 54.3 kHz
+     - 78.3
+     - cascode loop, unloaded, code 63, 12.4 kHz
+     - 0.9593
+     - 0.9582
+   * - ss
+     - 85 C
+     - 60.6
+     - cmfb loop, section, code 63, 34.6 kHz, T(0) 22.1 dB at -180 degrees
+     - 81.0
+     - cascode loop, section, code 63, 9.0 kHz
+     - 0.9318
+     - 0.9337
+   * - ff
+     - -40 C
+     - 48.4
+     - cmfb loop, unloaded, code 63, 69.6 kHz
+     - 79.9
+     - second core cascode loop, section, code 63, 12.4 kHz
+     - 0.7416
+     - 0.7596
+   * - ff
+     - 27 C
+     - 61.5
+     - cmfb loop, unloaded, code 63, 41.0 kHz
+     - 84.4
+     - second core cascode loop, section, code 63, 6.0 kHz
+     - 0.5975
+     - 0.6235
+   * - ff
+     - 85 C
+     - 67.7
+     - cmfb loop, unloaded, code 63, 27.9 kHz
+     - 86.0
+     - cascode loop, unloaded, code 63, 4.3 kHz
+     - 0.4813
+     - 0.4989
+
+In the section the common-mode plant is unstable on its own, because the second core's inputs sit on the outputs. On SKY130 that holds at every corner point and code, with T(0) of 19.6 to 25.8 dB at -180 degrees. On SG13G2 it holds at 21 of the 27 points and codes, with T(0) of 22.1 to 44.2 dB. At code 0 at tt and 27 C, at tt and 85 C and at ff and every temperature, and at the trimmed code at ff and 85 C, the second core's gate conductance outweighs its positive feedback, and T(0) lies at 0 degrees. The margin at crossover counts the right-half-plane pole where there is one, and such a loop also fails if its gain falls by |T(0)|. The section's differential gain from plus and minus 200 mV, ``chord_gain``, lies a few percent from ``dc_gain``, as DR-36 expects, since the CMFB moves with the swing.
 
 Run time
 --------

@@ -14,7 +14,7 @@ Each input device has a regulated cascode. The amplifier AA compares the drain X
 
 The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N input units and one output unit, N = 8 on SKY130 and 24 on SG13G2, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
 
-The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, three NMOS to VSS on SKY130 and one PMOS to VDD on SG13G2. SKY130 needs three since its sinks were lengthened (section Conductance at the ports). On SG13G2 the loop bench finds a margin of only 46.5 degrees at ss, -40 C and code 63 with the outputs unloaded (page ``cbt_core``). Two capacitors there raised it to about 63 degrees, but in a whole sign-off the start-up bench's operating point at ss, -40 C and code 63 then settled with both outputs at VSS, and its start at ss and 85 C ended 1.04 mV from its operating point after 10 ms, so SG13G2 keeps one. Without them the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
+The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, three NMOS to VSS on SKY130 and one PMOS to VDD on SG13G2. SKY130 needs three since its sinks were lengthened (section Conductance at the ports). On SG13G2 the loop bench finds a margin of only 46.6 degrees at ss, -40 C and code 63 with the outputs unloaded (page ``cbt_core``). Two capacitors there raised it to about 63 degrees, but in a whole sign-off the start-up bench's operating point at ss, -40 C and code 63 then settled with both outputs at VSS, and its start at ss and 85 C ended 1.04 mV from its operating point after 10 ms, so SG13G2 keeps one. Without them the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
 
 With an ideal copy of VDS1 and N the division ratio, the transconductance is
 

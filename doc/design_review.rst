@@ -89,7 +89,7 @@ Both cases concern the transconductor and its benches. Each was checked against 
      - The loop rows fix neither load nor code. Grounded output capacitors give a slow common-mode loop with a large margin, while the filter's floating 31.8 pF with parasitics crosses near 14 kHz, where the poles of the nanoamp amplifier matter. The code moves the sink current by 13.6 times.
      - medium
      - ``pm_cm_deg`` and ``pm_dm_deg`` are the least margins over codes 0, trimmed and 63, with the outputs unloaded, with 31.8 pF across them and with 63.6 pF from each to ground, and with the second core's loading in place.
-     - On the schematic of both kits. The loop bench, ``python -m caybiastune.loop KIT`` in ``signoff run signoff/cbt_<kit>.toml``, takes the least margin of every loop of the common-mode and differential halves over codes 0, trimmed and 63 and over the outputs unloaded, 31.8 pF across them, 63.6 pF from each to ground and the two-core section, at all nine corner points. In the run of commit 92219d3 on SKY130 the least margins are 69.2 degrees (common mode) and 80.3 degrees (differential), and on SG13G2 in the run of commit e3ae1f6 46.5 and 77.7 degrees. ``test_halves_agree_with_the_full_circuit`` holds every half's margin within 3 degrees of the full circuit at tt and 27 C (page cbt_core). The halves of the extracted core wait for its layout.
+     - On the schematic of both kits. The loop bench, ``python -m caybiastune.loop KIT`` in ``signoff run signoff/cbt_<kit>.toml``, takes the least margin of every loop of the common-mode and differential halves over codes 0, trimmed and 63 and over the outputs unloaded, 31.8 pF across them, 63.6 pF from each to ground and the two-core section, at all nine corner points. In the ``.ci/run`` of commit 8425aca the least margins are 69.1 degrees (common mode) and 80.3 degrees (differential) on SKY130, and 46.6 and 77.7 degrees on SG13G2. ``test_halves_agree_with_the_full_circuit`` holds every half's margin within 3 degrees of the full circuit at tt and 27 C (page cbt_core). The halves of the extracted core wait for its layout.
 
 Findings of the matching review
 -------------------------------
