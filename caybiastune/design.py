@@ -34,7 +34,7 @@ SCHEMA = {
         "division_w": float, "division_l": float, "division_segments": int,
         "division_cascode_w": float, "division_cascode_l": float, "division_vb_w": float,
         "bias_w": float, "bias_segments": int, "bias_nmos_w": float, "bias_nmos_l": float, "bias_nmos_segments": int, "vb_feed_units": int,
-        "cmfb_tail_units": int, "cmfb_input_w": float, "cmfb_input_l": float, "cmfb_reference_units": int,
+        "cmfb_tail_units": int, "cmfb_input_w": float, "cmfb_input_l": float, "cmfb_input_segments": int, "cmfb_reference_units": int,
         "cmfb_fold_w": float, "cmfb_fold_l": float,
         "sink_w": float, "sink_l": float, "sink_segments": int, "sink_diode_units": int, "sink_units": int,
         "output_cap_w": float, "output_cap_l": float, "output_cap_units": int,

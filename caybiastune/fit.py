@@ -424,7 +424,7 @@ def triode_drains(kit, step=TRIODE_DRAIN_STEP):
 def triode_deck(kit, corner, device, temps, step=TRIODE_DRAIN_STEP):
     """A deck of one triode stack, its gate at VCM and a step either side, sweeping VDS at each temperature."""
     model, w, l, segments = device
-    common = kit.vdd / 2
+    common = kit.vcm
     drains = triode_drains(kit, step)
     lines = [f"* triode sweeps of {model} W={w:g} L={segments}x{l:g} at {corner}", *kit.model_lines(corner, thin_oxide=True),
              f".option gmin={GMIN:g}", f"Vgate gate 0 {common}", "Vdrain drain 0 0", "Vmeter drain leg0 0"]
@@ -480,7 +480,7 @@ def triode_corner(kit, corner, device, folder, temps=TEMPERATURES, step=TRIODE_D
         for side in (-1, 0, 1):
             name = triode_name(temp, side)
             currents[side] = read_knee_sweep(texts[name], drains, 1, f"{where}: {name}")[0]
-        found[temp] = triode_tables(drains, currents, kit.triode_vds(), kit.vdd / 2, w / (l * segments), where)
+        found[temp] = triode_tables(drains, currents, kit.triode_vds(), kit.vcm, w / (l * segments), where)
     return found
 
 
@@ -628,7 +628,7 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
         "devices": [{"model": model, "w": w, "l": l,
                      "fits": {corner: {str(temp): found[corner][(model, w, l)][temp] for temp in temps} for corner in corners}}
                     for model, w, l in geometries],
-        "triode": [{"model": model, "w": w, "l": l, "segments": segments, "vgs_v": kit.vdd / 2, "vds_v": kit.triode_vds(),
+        "triode": [{"model": model, "w": w, "l": l, "segments": segments, "vgs_v": kit.vcm, "vds_v": kit.triode_vds(),
                     "fits": {corner: {str(temp): triode[corner][(model, w, l, segments)][temp] for temp in temps}
                              for corner in corners}}
                    for model, w, l, segments in triodes],

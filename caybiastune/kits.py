@@ -24,6 +24,7 @@ class Kit:
     corner_sections: dict
     mismatch_sections: dict
     vdd: float
+    vcm: float
     length_scale: str
     max_segment_l: float
     fit_density_a: tuple
@@ -109,6 +110,8 @@ KITS = {
         corner_sections={"tt": "tt", "ss": "ss", "ff": "ff"},
         mismatch_sections={"tt": "tt_mm", "ss": "ss_mm", "ff": "ff_mm"},
         vdd=1.8,
+        # Common mode of the transconductor's inputs and outputs
+        vcm=0.9,
         # The combined library takes lengths in um.
         length_scale="",
         # The combined library has no bin above L = 20 um.
@@ -148,6 +151,10 @@ KITS = {
         corner_sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
         mismatch_sections={"tt": "mos_tt_mismatch", "ss": "mos_ss_mismatch", "ff": "mos_ff_mismatch"},
         vdd=1.2,
+        # Common mode of the transconductor's inputs and outputs, raised from VDD/2 for the thick-oxide input pair.
+        # The doc page of cbt_gm sets the window from the pair's triode criterion at ss and -40 C and from the
+        # division output's compliance at ff and 85 C.
+        vcm=0.95,
         length_scale="u",
         max_segment_l=20.0,
         # Drain current per square of the device fits, a decade beyond M3 at code 0 and beyond M1 at code 63.
@@ -165,15 +172,13 @@ KITS = {
         # The specification names the thin-oxide devices, which only the DAC's switches and inverters use, so
         # the fits take them at the DAC's sizes. Their models sit in a library of their own.
         dac_fitted_models=("sg13_lv_nmos", "sg13_lv_pmos"),
-        # The input pair and the replica are thin-oxide, because a thick-oxide NMOS leaves VCM - Vt of 0.05 to
-        # 0.15 V at 0.6 V. Everything else in cbt_gm is thick-oxide, since a thin-oxide gate at these currents
-        # loses current to tunnelling. The compensation capacitors are PMOS gates to VDD, inverted at their nodes.
-        gm_models=(("pair", "sg13_lv_nmos"), ("amp_cap", "sg13_hv_pmos"), ("output_cap", "sg13_hv_pmos")),
-        # The input pair, one segment of 0.15/20 um, fitted in triode with the gate at VCM. The replica is three
-        # such segments and is not fitted. At 85 C and a VDS of 2 mV its gate-drain tunnelling current, which rises
-        # with the gate, outweighs the channel's own dI_D/dVGS, so a fit of it has no beta at the low codes.
-        # A thick-oxide 1/20 um NMOS is fitted beside it for the headroom table of the transconductor.
-        triode_devices=(("sg13_lv_nmos", 0.15, 20.0, 1), ("sg13_hv_nmos", 1.0, 20.0, 1)),
+        # Every device of cbt_gm is thick-oxide. A thin-oxide input pair tunnels through its gate, 0.64 nS an input
+        # at tt and 27 C and 3.6 nS at ff and 85 C against a gm of 2 nS, which the section gain can't afford, so the
+        # pair and the replica are sg13_hv_nmos at a VCM of 0.95 V. The compensation capacitors are PMOS gates to VDD,
+        # inverted at their nodes.
+        gm_models=(("amp_cap", "sg13_hv_pmos"), ("output_cap", "sg13_hv_pmos")),
+        # The input pair, two segments of 0.6/20 um, fitted in triode with the gate at VCM. The replica equals it.
+        triode_devices=(("sg13_hv_nmos", 0.6, 20.0, 2),),
         thin_oxide_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
         # The PSP models of the kit are compiled OSDI modules that ngspice loads at start-up.
         spiceinit=("osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",),

@@ -75,10 +75,10 @@ def core(cells, kit, prefix, connections):
 
 
 def supplies(kit, code, reference_na, cores=1):
-    """The bench's sources: VDD, VCM at VDD/2, the code on D0 to D5 and the IREF of each core."""
+    """The bench's sources: VDD, VCM at the kit's common mode, the code on D0 to D5 and the IREF of each core."""
     level = lambda bit: f"dc {kit.vdd if code >> bit & 1 else 0:g}"
     return [halves.Element("supply", "v", ("vdd", halves.GROUND), value=f"dc {kit.vdd:g}"),
-            halves.Element("cm", "v", ("vcm", halves.GROUND), value=f"dc {kit.vdd / 2:g}"),
+            halves.Element("cm", "v", ("vcm", halves.GROUND), value=f"dc {kit.vcm:g}"),
             *(halves.Element(bit, "v", (bit, halves.GROUND), value=level(index)) for index, bit in enumerate(BITS)),
             *(halves.Element(f"ref{index}", "i", ("vdd", f"iref{index}"), value=f"{reference_na:g}n") for index in range(1, cores + 1))]
 
@@ -384,7 +384,7 @@ def point_margins(kit, cells, header, folder, codes, reference_na, modes=("cm", 
         replica = lone_replica(cells, kit, header, folder / f"code{code}_replica", code, reference_na)
         single, _, _, _ = bench(cells, kit, code, "open", reference_na)
         core_point = operating_point(single, kit, header, folder / f"code{code}_core", f"loop bench: single core at code {code}")
-        common = kit.vdd / 2
+        common = kit.vcm
         check_point({f"v({name})": value for name, value in core_point.items()}, ["x1.xgm.xr"], ["outp", "outn"], replica, common,
                     folder / f"code{code}_core")
         for load in LOADS:

@@ -101,7 +101,7 @@ def measure(kit, cells, header, folder, code, reference_na):
     outputs = ["op.txt", "rise_step.dat", "rise.dat", "fall_step.dat", "fall.dat"]
     texts = loop.simulate(deck(header, circuit, loop.nodesets_for(point, circuit, guess=True)), folder / "section", outputs, kit)
     level = loop.check_point(loop.read_printed(texts["op.txt"], folder / "op.txt"), ["x1.xgm.xr", "x2.xgm.xr"], ["xp", "xn"],
-                             replica, kit.vdd / 2, folder / "section")
+                             replica, kit.vcm, folder / "section")
     sweep = {name: read_sweep(texts[f"{name}.dat"], folder / f"{name}.dat") for name in ("rise_step", "rise", "fall_step", "fall")}
     small, chord = gains(sweep["rise_step"] | sweep["rise"], sweep["fall_step"] | sweep["fall"], folder)
     print(f"section bench: code {code}, gain {small:.5f} at +-{1e3 * STEP_V:g} mV, {chord:.5f} over +-{1e3 * CHORD_V:g} mV, "

@@ -71,7 +71,7 @@ def synthetic(kit, deck, name):
         return knee_text(fit.drain_steps(kit), deck.count("\nVgate"))
     if name.startswith("triode_"):
         side = int(name.rsplit("_", 1)[1][:-4])
-        return triode_text(fit.triode_drains(kit), kit.vdd / 2 + side * fit.TRIODE_GATE_STEP)
+        return triode_text(fit.triode_drains(kit), kit.vcm + side * fit.TRIODE_GATE_STEP)
     return sweep_text(fit.gate_steps(kit, COARSE_STEP), fit.source_bulk_steps(kit), int(name[-5]))
 
 

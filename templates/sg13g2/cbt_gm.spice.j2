@@ -1,7 +1,8 @@
 {#- cbt_gm for SG13G2 -#}
 {%- extends 'cells/cbt_gm.spice.j2' -%}
 {%- block notes %}
-* The input pair and the replica are thin-oxide, because a thick-oxide NMOS leaves only 0.05 to 0.15 V
-* of VCM - Vt at 0.6 V. Their gates tunnel to the channel, so INP and INN draw gate current. Every other
-* device is thick-oxide, so that no amplifier or mirror node loses current through a gate.
+* Every device is thick-oxide, so that no input, amplifier or mirror node loses current through a gate.
+* VCM sits at {{ kit.vcm }} V, where the thick-oxide pair keeps VCM - Vt above VDS1 and the half input swing
+* at ss and -40 C. The CMFB inputs are long, so that their larger VGS keeps their tails well above VSS and
+* the output common mode falls less at a wide differential swing.
 {%- endblock %}
