@@ -421,10 +421,10 @@ def triode_drains(kit, step=TRIODE_DRAIN_STEP):
     return [round(index * step, 9) for index in range(count + 1)]
 
 
-def triode_deck(kit, corner, device, temps, step=TRIODE_DRAIN_STEP):
-    """A deck of one triode stack, its gate at VCM and a step either side, sweeping VDS at each temperature."""
+def triode_deck(kit, corner, device, temps, step=TRIODE_DRAIN_STEP, common=None):
+    """A deck of one triode stack, its gate at VCM or at common and a step either side, sweeping VDS at each temperature."""
     model, w, l, segments = device
-    common = kit.vcm
+    common = kit.vcm if common is None else common
     drains = triode_drains(kit, step)
     lines = [f"* triode sweeps of {model} W={w:g} L={segments}x{l:g} at {corner}", *kit.model_lines(corner, thin_oxide=True),
              f".option gmin={GMIN:g}", f"Vgate gate 0 {common}", "Vdrain drain 0 0", "Vmeter drain leg0 0"]
@@ -467,10 +467,11 @@ def triode_tables(drains, currents, grid, common, squares, where):
     return tables
 
 
-def triode_corner(kit, corner, device, folder, temps=TEMPERATURES, step=TRIODE_DRAIN_STEP):
-    """{temp: triode tables} of one triode device at one corner, from one ngspice run."""
+def triode_corner(kit, corner, device, folder, temps=TEMPERATURES, step=TRIODE_DRAIN_STEP, common=None):
+    """{temp: triode tables} of one triode device at one corner, from one ngspice run, its gate at VCM or at common."""
     _, w, l, segments = device
-    deck, sweeps = triode_deck(kit, corner, device, temps, step)
+    common = kit.vcm if common is None else common
+    deck, sweeps = triode_deck(kit, corner, device, temps, step, common)
     drains = triode_drains(kit, step)
     texts = run_sweeps(kit, deck, folder, sweeps, lambda temp: f"{triode_label(kit, corner, temp, device)}, triode sweeps")
     found = {}
@@ -480,7 +481,7 @@ def triode_corner(kit, corner, device, folder, temps=TEMPERATURES, step=TRIODE_D
         for side in (-1, 0, 1):
             name = triode_name(temp, side)
             currents[side] = read_knee_sweep(texts[name], drains, 1, f"{where}: {name}")[0]
-        found[temp] = triode_tables(drains, currents, kit.triode_vds(), kit.vcm, w / (l * segments), where)
+        found[temp] = triode_tables(drains, currents, kit.triode_vds(), common, w / (l * segments), where)
     return found
 
 

@@ -170,6 +170,26 @@ def _orders(element):
     return [element.nets]
 
 
+def _roles(element, net):
+    """The terminals of an element on a net, with a MOS's drain and source and a two-terminal's ends alike."""
+    if element.kind == "mos":
+        names = ("channel", "gate", "channel", "bulk")
+    elif element.kind in "cr":
+        names = ("end", "end")
+    else:
+        names = tuple(f"terminal{index}" for index in range(len(element.nets)))
+    return tuple(sorted(name for name, each in zip(names, element.nets) if each == net))
+
+
+def _signatures(elements):
+    """{net: the sorted sizes and terminals of every element on it}, which a net and its mirror must share."""
+    found = defaultdict(list)
+    for element in elements:
+        for net in set(element.nets):
+            found[net].append((_sizes(element), _roles(element, net)))
+    return {net: sorted(entries, key=repr) for net, entries in found.items()}
+
+
 def _match(element, candidate, mirror):
     """The nets that pairing element with candidate would infer, or None where they don't mirror each other."""
     for order in _orders(candidate):
@@ -205,6 +225,7 @@ def pair(elements, seeds):
     by_sizes = defaultdict(list)
     for element in elements:
         by_sizes[_sizes(element)].append(element)
+    signatures = _signatures(elements)
 
     # Walk out from the seeds
     partner = {}
@@ -215,16 +236,20 @@ def pair(elements, seeds):
             progress = [element for element in deferred if element.name not in partner]
             if not progress:
                 break
-            if not _pair_deferred(progress, partner, mirror, side, by_sizes, queue):
-                names = ", ".join(sorted(element.name for element in progress)[:6])
-                raise HalvesError(f"the mirrors of these elements are ambiguous: {names}")
+            if not _pair_deferred(progress, partner, mirror, side, by_sizes, queue, signatures):
+
+                # Take any of twins that no later net tells apart, such as the segments of parallel stacks
+                first = min(progress, key=lambda element: element.name)
+                if not _pair_one(first, partner, mirror, side, by_sizes, queue, signatures, twins=True):
+                    names = ", ".join(sorted(element.name for element in progress)[:6])
+                    raise HalvesError(f"the mirrors of these elements are ambiguous: {names}")
             deferred = [element for element in progress if element.name not in partner]
             continue
         net = queue.pop(0)
         for element in on_net[net]:
             if element.name in partner:
                 continue
-            if not _pair_one(element, partner, mirror, side, by_sizes, queue):
+            if not _pair_one(element, partner, mirror, side, by_sizes, queue, signatures):
                 deferred.append(element)
 
     # Put every net that the walk did not reach on the plane
@@ -299,14 +324,22 @@ def _orient(elements, mirror, side, seeds, crossing):
         done |= {key, other}
 
 
-def _pair_one(element, partner, mirror, side, by_sizes, queue):
-    """Pair one element with a mirror whose nets all agree, and queue the side nets that it infers."""
+def _pair_one(element, partner, mirror, side, by_sizes, queue, signatures, twins=False):
+    """Pair one element with a mirror whose nets all agree, and queue the side nets that it infers.
+
+    A net and the net it would mirror must carry the same elements in the same terminals, which tells apart the
+    segments of a stack whose gates all sit on one side net. With twins, where the walk has stalled, the element
+    takes one of several mirrors that differ only in nets the walk has not reached, such as the segments of
+    parallel stacks. Any choice gives a mirror image if the rest of the circuit pairs with it, and one that does
+    not leaves an element without a mirror, which is an error. The name nearest the element's is taken, so that
+    the pairs read alike.
+    """
     found = []
     for candidate in by_sizes[_sizes(element)]:
         if candidate.name in partner and candidate.name != element.name:
             continue
         inferred = _match(element, candidate, mirror)
-        if inferred is not None:
+        if inferred is not None and all(signatures[net] == signatures[other] for net, other in inferred.items()):
             found.append((candidate, inferred))
     if not found:
         names = ", ".join(f"{net}={mirror.get(net, '?')}" for net in element.nets)
@@ -317,7 +350,9 @@ def _pair_one(element, partner, mirror, side, by_sizes, queue):
         shared = [len(os.path.commonprefix([element.name, candidate.name])) for candidate, _ in found]
         found = [entry for entry, length in zip(found, shared) if length == max(shared)]
         if len({tuple(sorted(inferred.items())) for _, inferred in found}) > 1:
-            return False
+            if not twins:
+                return False
+            found = [min(found, key=lambda entry: _distance(element.name, entry[0].name))]
 
     # Take the element itself where it is its own mirror, else the first free one
     candidate, inferred = next(((c, i) for c, i in found if c.name == element.name), found[0])
@@ -335,11 +370,16 @@ def _pair_one(element, partner, mirror, side, by_sizes, queue):
     return True
 
 
-def _pair_deferred(elements, partner, mirror, side, by_sizes, queue):
+def _distance(name, other):
+    """The number of characters in which two names differ, place by place."""
+    return sum(a != b for a, b in zip(name, other)) + abs(len(name) - len(other))
+
+
+def _pair_deferred(elements, partner, mirror, side, by_sizes, queue, signatures):
     """Pair the deferred elements whose mirror is now clear. Returns whether any was paired."""
     paired = False
     for element in elements:
-        if element.name not in partner and _pair_one(element, partner, mirror, side, by_sizes, queue):
+        if element.name not in partner and _pair_one(element, partner, mirror, side, by_sizes, queue, signatures):
             paired = True
     return paired
 

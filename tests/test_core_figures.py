@@ -51,12 +51,12 @@ def test_hand_formula_against_a_closed_form(corner):
 
 
 def test_sg13g2_hand_formula_takes_the_pair_and_its_division():
-    print("checking beta1 VDS1 / (2 N) on SG13G2, whose replica is three times as long as each input device")
+    print("checking beta1 VDS1 / (2 N) on SG13G2, whose thick-oxide pair is two segments long")
 
-    # The pair is one 0.15/20 um segment, N is 24, and the tt, 27 C fit gives about 0.383 mA/V^2 a square at
-    # 31.6 mV. A formula that took the replica's length or the SKY130 division of 8 would read a third or
-    # three times this.
-    expected = 0.383e-3 * 0.15 / 20 * 0.0316228 / 48
+    # The pair is two 0.6/20 um segments, N is 8, and the tt, 27 C fit gives about 0.1213 mA/V^2 a square at
+    # 31.6 mV. A formula that took one segment's length or the division of 24 of the thin-oxide pair would read
+    # twice or a third of this.
+    expected = 0.1213e-3 * 0.6 / 40 * 0.0316228 / 16
     assert figures.hand_gm("sg13g2", ROOT, "tt", 27, 0.0316228) == pytest.approx(expected, rel=0.01)
 
 

@@ -205,16 +205,17 @@ def test_gm_units_are_repeated_instances(kit_name):
     loaded = design.load(kit_name, ROOT)["gm"]
     text = (ROOT / "cells" / kit_name / "cbt_gm.spice").read_text()
     assert len(re.findall(r"(?m)^XD1A_\d+ ", text)) == loaded["division"]
-    assert len(re.findall(r"(?m)^XCVP_\d+ ", text)) == loaded["cmfb_reference_units"]
+    assert len(set(re.findall(r"(?m)^XCVP_(\d+)(?:_s\d+)? ", text))) == loaded["cmfb_reference_units"]
+    assert len(re.findall(r"(?m)^XCVP_1(_s\d+)? ", text)) == loaded["cmfb_input_segments"]
     assert len(re.findall(r"(?m)^XM1A(_s\d+)? ", text)) == loaded["pair_segments"]
     assert len(re.findall(r"(?m)^XM1R(_s\d+)? ", text)) == loaded["replica_segments"]
 
 
-def test_sg13g2_gm_is_thick_oxide_but_for_the_pair_and_replica():
-    print("checking that only M1A, M1B and M1R of the SG13G2 cbt_gm are thin-oxide")
+def test_sg13g2_gm_is_thick_oxide():
+    print("checking that no device of the SG13G2 cbt_gm is thin-oxide, the input pair and replica included")
     text = (ROOT / "cells" / "sg13g2" / "cbt_gm.spice").read_text()
-    thin = {line.split()[0].split("_s")[0] for line in text.splitlines() if " sg13_lv_" in line}
-    assert thin == {"XM1A", "XM1B", "XM1R"}
+    thin = {line.split()[0] for line in text.splitlines() if " sg13_lv_" in line}
+    assert not thin and re.search(r"(?m)^XM1A_s1 XA INP \S+ VSS sg13_hv_nmos ", text)
 
 
 @pytest.mark.parametrize("code, fails", [(63, False), (64, True), (0, True)])

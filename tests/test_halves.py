@@ -47,6 +47,51 @@ def test_pairs_in_either_seed_order():
     assert pairing.side["outn"] == "a" and pairing.side["inn"] == "a"
 
 
+# The input devices drawn as stacks of three segments whose gates all sit on the input
+STACKED = PAIR.replace("XA OUTP INP T VSS nmos W=1 L=1", "XA_s1 OUTP INP A1 VSS nmos W=1 L=1\nXA_s2 A1 INP A2 VSS nmos W=1 L=1\n"
+                       "XA_s3 A2 INP T VSS nmos W=1 L=1").replace(
+    "XB OUTN INN T VSS nmos W=1 L=1", "XB_s3 B2 INN T VSS nmos W=1 L=1\nXB_s2 B1 INN B2 VSS nmos W=1 L=1\n"
+    "XB_s1 OUTN INN B1 VSS nmos W=1 L=1")
+
+
+def test_stacked_segments_pair_in_order():
+    print("pairing input devices drawn as three segments, each gate on the input, the b stack written backwards")
+    pairing = halves.pair(flat(STACKED), [("inp", "inn")])
+    assert {("x1.a_s1", "x1.b_s1"), ("x1.a_s2", "x1.b_s2"), ("x1.a_s3", "x1.b_s3")} <= set(pairing.pairs)
+    assert pairing.mirror["x1.a1"] == "x1.b1" and pairing.mirror["x1.a2"] == "x1.b2"
+
+
+# A tail of two parallel stacks of two segments on each side, which no net tells apart
+PARALLEL = PAIR.replace("XA OUTP INP T VSS nmos W=1 L=1", "XA OUTP INP TA VSS nmos W=1 L=1").replace(
+    "XB OUTN INN T VSS nmos W=1 L=1", "XB OUTN INN TB VSS nmos W=1 L=1").replace(
+    ".ends pair", "XTA_1_s1 TA BIAS TA1 VSS nmos W=1 L=2\nXTA_1_s2 TA1 BIAS VSS VSS nmos W=1 L=2\n"
+    "XTA_2_s1 TA BIAS TA2 VSS nmos W=1 L=2\nXTA_2_s2 TA2 BIAS VSS VSS nmos W=1 L=2\n"
+    "XTB_1_s1 TB BIAS TB1 VSS nmos W=1 L=2\nXTB_1_s2 TB1 BIAS VSS VSS nmos W=1 L=2\n"
+    "XTB_2_s1 TB BIAS TB2 VSS nmos W=1 L=2\nXTB_2_s2 TB2 BIAS VSS VSS nmos W=1 L=2\n.ends pair")
+
+
+def test_parallel_stacks_pair_as_twins():
+    print("pairing tails of two parallel two-segment stacks on each side")
+    pairing = halves.pair(flat(PARALLEL), [("outp", "outn")])
+    tails = {pair for pair in pairing.pairs if ".t" in pair[0]}
+    assert tails == {("x1.ta_1_s1", "x1.tb_1_s1"), ("x1.ta_1_s2", "x1.tb_1_s2"), ("x1.ta_2_s1", "x1.tb_2_s1"),
+                     ("x1.ta_2_s2", "x1.tb_2_s2")}
+
+
+def test_parallel_stacks_that_differ_do_not_pair():
+    print("pairing parallel stacks where one b segment is longer")
+    text = PARALLEL.replace("XTB_2_s2 TB2 BIAS VSS VSS nmos W=1 L=2", "XTB_2_s2 TB2 BIAS VSS VSS nmos W=1 L=3")
+    with pytest.raises(halves.HalvesError):
+        halves.pair(flat(text), [("outp", "outn")])
+
+
+def test_stacks_that_differ_do_not_pair():
+    print("pairing stacks whose middle segments differ in width")
+    text = STACKED.replace("XB_s2 B1 INN B2 VSS nmos W=1 L=1", "XB_s2 B1 INN B2 VSS nmos W=2 L=1")
+    with pytest.raises(halves.HalvesError):
+        halves.pair(flat(text), [("inp", "inn")])
+
+
 def test_unpaired_device_is_named():
     print("pairing a pair whose b load is wider")
     text = PAIR.replace("XLB OUTN OUTN VDD VDD pmos W=1 L=1", "XLB OUTN OUTN VDD VDD pmos W=2 L=1")
