@@ -69,7 +69,7 @@ ROWS = (
     ("division_loss_pct", "division output's loss at the highest output, %", max, "at most 2 %"),
     ("compliance_v", "output at which the division output loses 2 %", min, "above the highest output"),
     ("amplifier_tail_v", "amplifier tail VDS, VDD - SA", min, "above about 4 UT, 0.08 V at -40 C"),
-    ("amplifier_input_v", "amplifier input VSD at the output side, SA - GA", min, "above about 4 UT, 0.12 V at 85 C"),
+    ("amplifier_input_v", "amplifier input VSD at the output side, SA - GA", min, "above about 4 UT"),
     ("amplifier_output_v", "amplifier output, the load's VDS, GA", min, "above about 4 UT"),
     ("division_gate_v", "division mirror input VSG, VDD - DA", min, "the input units' VSG, so D1 leaves room for D3"),
     ("division_line_v", "division cascode gate line, VDD - VBD", min, "room for D4 below VDD"),

@@ -41,9 +41,25 @@ class Loop:
     nets: tuple
     drains: tuple = ()
 
-    def picks(self, element):
-        """Whether an element's gate on the loop's net moves to the far side of the probe."""
-        return element.kind == "mos" and element.nets[1] in self.nets and (not self.drains or element.nets[0] in self.drains)
+    def picker(self, elements):
+        """Whether an element's gate on the loop's net moves to the far side of the probe.
+
+        With drains, the devices picked are those whose channel reaches one of the drains through devices whose
+        gates sit on the loop's nets too, so that every segment of a stacked CMFB input moves with its top one.
+        """
+        gated = [element for element in elements if element.kind == "mos" and element.nets[1] in self.nets]
+        if not self.drains:
+            return lambda element: element in gated
+        reached, grown = set(self.drains), True
+        while grown:
+            grown = False
+            for element in gated:
+                channel = {element.nets[0], element.nets[2]}
+                if channel & reached and not channel <= reached:
+                    reached |= channel
+                    grown = True
+        chosen = {element.name for element in gated if {element.nets[0], element.nets[2]} & reached}
+        return lambda element: element.name in chosen
 
 
 @dataclasses.dataclass
@@ -316,7 +332,7 @@ def probe_circuit(elements, pairing, circuit_loops, mode):
         a_net, b_net = sorted(loop.nets, key=lambda net: pairing.side.get(net) != "a")
         group, group_signs = [], []
         for index, net in enumerate([a_net] if mode in ("cm", "dm") else [a_net, b_net]):
-            elements, probe = halves.insert_probe(elements, net, f"{loop.name}{index}", loop.picks)
+            elements, probe = halves.insert_probe(elements, net, f"{loop.name}{index}", loop.picker(elements))
             group.append(probe)
             group_signs.append(-1 if index and mode == "full-dm" else 1)
         probes.append(group)

@@ -10,28 +10,56 @@ The input devices M1A and M1B are long NMOS devices with their sources on VSS an
 
 The replica M1R is a copy of M1A with its gate on VCM. I_T enters at IT and flows down through the replica's cascode MCR into M1R. MCR is diode-connected, so IT settles at the replica's drain voltage plus the VGS of MCR, and the replica's drain XR sits at the VDS1 at which M1R carries I_T. MCR needs no amplifier, because the mirror forces the current and there is nothing for a loop to hold. An amplifier there would only add its own offset to VDS1 on both sides at once.
 
-Each input device has a regulated cascode. The amplifier AA compares the drain XA of M1A with XR and drives the gate of the cascode MCA, and AB does the same for M1B. The drains sit 6 to 124 mV above VSS on SKY130 and 3.5 to 121 mV on SG13G2, so the amplifiers have PMOS inputs, each pair in a well of its own tied to its tail, with an NMOS mirror load. Their tails are PMOS devices on VB of the length of a mirror unit, so the tail current follows I_T. On SKY130 each input device equals the replica, so at Vid = 0 it carries I_T, because it sits at the same gate and drain voltages. The cascodes MCA and MCB then carry the same current as MCR, and the amplifiers' outputs sit where MCR's gate sits. On SG13G2 the replica is three segments long and each input device one, so each input device carries 3 I_T at the same VDS1, and the amplifiers' outputs sit above MCR's gate.
+Each input device has a regulated cascode. The amplifier AA compares the drain XA of M1A with XR and drives the gate of the cascode MCA, and AB does the same for M1B. The drains sit 6 to 124 mV above VSS on SKY130 and 3.5 to 79 mV on SG13G2, so the amplifiers have PMOS inputs, each pair in a well of its own tied to its tail, with an NMOS mirror load. Their tails are PMOS devices on VB of the length of a mirror unit, so the tail current follows I_T. Each input device equals the replica, so at Vid = 0 it carries I_T, because it sits at the same gate and drain voltages. The cascodes MCA and MCB then carry the same current as MCR, and the amplifiers' outputs sit where MCR's gate sits.
 
-The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N input units and one output unit, N = 8 on SKY130 and 24 on SG13G2, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
+The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N input units and one output unit, N = 8 on both kits, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
 
-The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, three NMOS to VSS on SKY130 and one PMOS to VDD on SG13G2. SKY130 needs three since its sinks were lengthened (section Conductance at the ports). On SG13G2 the loop bench finds a margin of only 46.6 degrees at ss, -40 C and code 63 with the outputs unloaded (page ``cbt_core``). Two capacitors there raised it to about 63 degrees, but in a whole sign-off the start-up bench's operating point at ss, -40 C and code 63 then settled with both outputs at VSS, and its start at ss and 85 C ended 1.04 mV from its operating point after 10 ms, so SG13G2 keeps one. Without them the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
+The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN, three units on SKY130 and four on SG13G2. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, three NMOS to VSS on SKY130 and one PMOS to VDD on SG13G2. SKY130 needs three since its sinks were lengthened (section Conductance at the ports). On SG13G2 the loop bench finds a margin of only 46.6 degrees at ss, -40 C and code 63 with the outputs unloaded (page ``cbt_core``). Two capacitors there raised it to about 63 degrees, but in a whole sign-off the start-up bench's operating point at ss, -40 C and code 63 then settled with both outputs at VSS, and its start at ss and 85 C ended 1.04 mV from its operating point after 10 ms, so SG13G2 keeps one. Without them the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
 
 With an ideal copy of VDS1 and N the division ratio, the transconductance is
 
     gm = beta1 VDS1 / (2 N)
 
-and with OUTP and OUTN joined, the differential output current is (I1 - I2) / (2 N). beta1 is the beta of one input device. On SG13G2 the input device has three times the aspect ratio of the replica, so its beta is three times the replica's and it carries three times the replica's current, and N = 24 brings gm back to the value of a pair equal to the replica with N = 8. The shorter input device draws a third of the replica's gate current and loses far less of its transconductance to it, as the section Gate current of the SG13G2 input pair explains.
+and with OUTP and OUTN joined, the differential output current is (I1 - I2) / (2 N). beta1 is the beta of one input device.
 
-Headroom on SG13G2
-------------------
+Input of SG13G2 and its headroom
+--------------------------------
 
-At 1.2 V the transconductor has to fit between the rails with VCM at VDD/2 = 0.6 V. The budget below set the choice of thin- or thick-oxide device in each branch before the sizes were set, and the table gives each quantity at its worst corner point over tt, ss and ff and -40, 27 and 85 C.
+The SG13G2 input pair and replica are thick-oxide sg13_hv_nmos devices, and VCM sits at 0.95 V. The first release drew them thin-oxide at a VCM of VDD/2, where a thick-oxide NMOS had too little VCM - Vt. A thin-oxide gate tunnels, though, and the section Conductance at the ports shows what that cost. The pair's input conductance reached 1.79 nS at ff and 85 C against a gm of 2 nS, and the section's gain fell to 0.48. The architecture offers two inputs that do not conduct through their gate. A thick-oxide NMOS pair keeps the cell as it is and needs only a higher VCM and a larger VGS at the CMFB inputs. A PMOS input needs the whole cell mirrored with a PMOS-input CMFB, and a thin-oxide sg13_lv_pmos still draws 69 to 111 pS of gate conductance at ff and 85 C (DR-35), most of the 106 pS that ``section_gain`` allows. So SG13G2 takes the thick-oxide NMOS pair.
 
-The input pair needs VCM - Vt well above VDS1 and the half input swing. ``caybiastune fit sg13g2`` at commit a5fbd67 fits the thin-oxide pair device and a thick-oxide 1/20 um NMOS in triode at VGS = VCM. At VDS = 31.6 mV the thin-oxide device gives VCM - Vt of 0.289 V at ss and -40 C up to 0.578 V at ff and 85 C, and the thick-oxide one only 0.046 to 0.154 V, which puts it in weak inversion at every corner point, where the triode law and the hand formula do not hold. So the pair and the replica are sg13_lv_nmos.
+Each input device is two segments of 0.6/20 um and equals the replica, as on SKY130, and the division ratio is 8. Sweeps of a 1/20 um sg13_hv_nmos in triode with its gate at 0.75 to 1.0 V, on a tree that was not committed, set the candidate VCM before the sizes were chosen. ``caybiastune fit sg13g2`` at commit e67b981 then fits the sized device in triode with its gate at VCM = 0.95 V. The table gives VCM - Vt and the beta per square at a VDS of 31.6 mV.
 
-Every other device is thick-oxide. A thin-oxide gate loses current to tunnelling at these currents, and at an amplifier's node that current is an offset. Trials on trees that were not committed showed it. Thin-oxide loads of 0.3/200 um left the amplifiers 0.9 mV of systematic offset at tt and 27 C, about 17 % of VDS1 at code 0, from 3.6 pA of gate current at the load diode. Thin-oxide cascodes of 0.45/60 um gave up to 5.5 mV at code 63, from their gate current at the amplifier's output. A thin-oxide cascode of 0.15/20 um gave little offset, but its small VGS left the amplifier's output at 0.12 V at ff and 85 C and code 0, where the output device of the load mirror leaves saturation, and gm at code 0 lay 23 % under the hand formula. A thick-oxide cascode MCA sits a thick-oxide VGS above XA, and the amplifiers' PMOS inputs sit a thick-oxide VSG above XR, so the amplifier's output keeps 0.158 V or more below its tail. The CMFB inputs are short and wide, 20/0.5 um, so that their tails keep some VDS at ss and -40 C.
+.. list-table:: The SG13G2 input device in triode at VGS = 0.95 V, VDS = 31.6 mV
+   :header-rows: 1
 
-The figures come from the operating points at the start of the power-up bench at codes 0 and 63, in ``signoff run signoff/cbt_sg13g2.toml -j 6`` at commit 00cc51b, except the first two rows, which come from the fits.
+   * - corner
+     - VCM - Vt at -40 C
+     - VCM - Vt at 27 C
+     - VCM - Vt at 85 C
+     - beta per square at 27 C
+   * - ss
+     - 0.221 V
+     - 0.279 V
+     - 0.341 V
+     - 110 uA/V2
+   * - tt
+     - 0.248 V
+     - 0.309 V
+     - 0.374 V
+     - 121 uA/V2
+   * - ff
+     - 0.277 V
+     - 0.343 V
+     - 0.409 V
+     - 133.5 uA/V2
+
+VCM has a window, and ``caybiastune headroom sg13g2 --vcm V`` finds its edges. The study sweeps the two-core section of the start-up bench to plus and minus 200 mV of differential input, which gives about 0.4 Vpp at the outputs, and reads every node below at each step. It fits the input device in triode again at the lowest gate voltage that the second core reaches, since the CMFB lets the output common mode fall at a wide swing (DR-37). The pair stays in triode while VG - Vt - VDS1 at that gate is above zero. It also holds both outputs with a source, sweeps them from VCM to VDD, and reads the drain current of the division output D4A. The division output keeps its current within 2 % up to the highest output that the section reaches. At commit de7414e the pair's reserve at ss, -40 C and code 63 is -2.2 mV at a VCM of 0.91 V and 12.5 mV at 0.92 V. The division output loses 1.98 % at ss, 85 C and code 63 at 1.01 V and 2.22 % at ff and 85 C at 1.02 V. So VCM may lie from about 0.912 to 1.01 V. At 0.95 V the design keeps 39 mV from the lower edge and 60 mV from the upper one.
+
+A thick-oxide pair at 0.95 V keeps less triode reserve than the thin-oxide one did. The thin-oxide pair had 0.112 V at VCM - Vid/2, which DR-37 showed to be 0.059 V at the lowest gate. The thick-oxide pair keeps 48 mV at its lowest gate at ss, -40 C and code 63. The CMFB inputs are long, three segments of 0.5/20 um, so that their larger VGS leaves their tails well above VSS. The output common mode then also falls less at a wide swing, 57 mV at ss, -40 C and code 63. Four tail units in place of three make one sixth of the tail about equal to the division output's I_T / 8, so the outputs rest within 8.3 mV of VCM. Trials on a tree that was not committed, with the first release's three tail units and short CMFB inputs of 20/0.5 um, showed why. The common mode fell by 100 to 112 mV at that point, and the outputs rested 25 to 28 mV above VCM at 27 C. The second core, whose gates sit on the outputs, then had about 2 % more gm than the first, and the section's gain was only 0.969 to 0.979 at 27 C and code 20.
+
+The thick-oxide pair costs temperature stability. At tt its VCM - Vt runs from 0.248 V at -40 C to 0.374 V at 85 C, 41 % of its value at 27 C, against 0.362 to 0.481 V, 28 %, for the thin-oxide pair at 0.6 V. gm at a fixed code follows I_T / (VCM - Vt), so it moves more with temperature. At the trimmed code at tt, one core's gm is 2.51 nS at -40 C and 1.64 nS at 85 C. The stretch row ``gm_drift`` is measured by the drift bench of a later release.
+
+The figures below come from ``caybiastune headroom sg13g2 --jobs 3`` at commit de7414e, over the nine corner points at codes 0 and 63. Each is the worst over those points.
 
 .. list-table:: Headroom of cbt_gm on SG13G2, schematic
    :header-rows: 1
@@ -40,56 +68,74 @@ The figures come from the operating points at the start of the power-up bench at
      - worst value
      - where
      - need
-   * - VCM - Vt of the input pair at VDS = 31.6 mV
-     - 0.289 V
-     - ss, -40 C
+   * - VCM - Vt of the input pair at its resting VDS1
+     - 0.218 V
+     - ss, -40 C, code 0
      - well above VDS1 and Vid/2
-   * - VCM - Vt - Vid/2 - VDS1 at code 63, with 0.4 Vpp differential input
-     - 0.112 V
-     - ss, -40 C
-     - above 0, so that the pair stays in triode
-   * - drains of the pair, VDS1 at XR
-     - 3.6 mV at code 0, 121 mV at code 63
-     - ff, -40 C and ss, 85 C
+   * - VDS1 at XR
+     - 79 mV
+     - ss, -40 C, code 63
      - inside the triode fit's grid of 1 to 215 mV
+   * - VG - Vt - VDS1 of the input pair at the lowest gate at 0.4 Vpp
+     - 48 mV, at a gate of 0.784 V
+     - ss, -40 C, code 63
+     - above 0, so that the pair stays in triode
+   * - highest output at 0.4 Vpp
+     - 1.023 V
+     - ss, 85 C, code 63
+     - below the division output's 2 % compliance
+   * - loss of the division output's current at the highest output
+     - 0.26 %
+     - ss, 85 C, code 63
+     - at most 2 %
+   * - output at which the division output loses 2 %
+     - 1.080 V
+     - tt, 85 C, code 63
+     - above the highest output
    * - amplifier tail VDS, VDD - SA
-     - 0.231 V
+     - 0.229 V
      - ss, -40 C, code 63
      - above about 4 UT, 0.08 V at -40 C
    * - amplifier input VSD at the output side, SA - GA
-     - 0.158 V
+     - 0.199 V
+     - ff, -40 C, code 0
+     - above about 4 UT, 0.08 V at -40 C
+   * - amplifier output, the load's VDS, GA
+     - 0.265 V
      - ff, 85 C, code 0
      - above about 4 UT, 0.12 V at 85 C
-   * - amplifier output, the load's VDS, GA
-     - 0.331 V
-     - ff, 85 C, code 0
-     - above about 4 UT
    * - division mirror input VSG, VDD - DA
-     - 0.344 V
+     - 0.329 V
      - ff, 85 C, code 0
      - the input units' VSG, so D1 leaves room for D3
    * - division cascode gate line, VDD - VBD
      - 0.413 V
      - ff, 85 C, code 0
-     - OUTP and OUTN at least 0.146 V below VBD, so that D4 stays saturated
-   * - CMFB tail VDS, CP
-     - 0.073 V
+     - room for D3 and D4 below VDD
+   * - mirror output headroom, VDD - IT
+     - 0.480 V
      - ss, -40 C, code 63
-     - about 4 UT, 0.08 V at -40 C
-   * - CMFB input VDS, FO - CP
-     - 0.355 V
+     - above the mirror's compliance, at most 0.117 V
+   * - CMFB tail VDS at 0.4 Vpp, CP and CN
+     - 0.138 V
+     - ss, -40 C, code 63
+     - above about 4 UT, 0.08 V at -40 C
+   * - CMFB input VDS at 0.4 Vpp, FO - CP and FO - CN
+     - 0.272 V
      - ss, -40 C, code 63
      - above about 4 UT
-   * - output common mode against VCM
-     - 20 to 41 mV above
-     - tt, -40 C, code 0 and ff, 85 C, code 0
+   * - output common mode against VCM at rest
+     - 8.3 mV above
+     - ss, 85 C, code 63
      - no row, the CMFB's resting error
-   * - mirror output headroom, VDD - IT
-     - 0.482 V
-     - ss, -40 C, code 63
-     - above the mirror's compliance, at most 0.117 V in the same run
+   * - fall of the output common mode at 0.4 Vpp
+     - 102 mV
+     - ss, -40 C, code 0
+     - small beside the triode reserve
 
-The CMFB tails are the tightest branch. At ss and -40 C and code 63 they sit at about 3.7 UT, where a tail carries a few percent less than in saturation. The CMFB still sets the output common mode within 41 mV of VCM at every corner point. The start-up bench shows that it returns the two-core section from either rail there (page ``cbt_core``).
+The largest fall of the output common mode lies at code 0, where the CMFB's current is least and its inputs are in weak inversion, but VDS1 is then only 4.6 mV and the triode reserve 75 mV. At code 63 the fall is at most 57 mV. Every other device of the cell is thick-oxide too, as in the first release. A thin-oxide gate loses current to tunnelling at these currents, and at an amplifier's node that current is an offset. Thin-oxide loads of 0.3/200 um left the amplifiers 0.9 mV of systematic offset at tt and 27 C, and thin-oxide cascodes of 0.45/60 um up to 5.5 mV at code 63, in trials on trees that were not committed.
+
+``tests/test_headroom.py`` runs the study at ss, -40 C and code 63. It holds VCM - Vt against the committed fit at the same VDS1 within 1 mV, the lowest gate against the common mode and the chord gain of the section bench at the same point within 5 mV, and the division output's current against I_u (N0 + 63) / N within 10 %.
 
 Devices
 -------
@@ -220,7 +266,7 @@ Every multiple is a repeated instance of a kit device, never an ``m=``, and a de
      - 3 each
      - 10 / 10
 
-On SG13G2 the input pair and the replica are thin-oxide and every other device is thick-oxide, for the reasons that the section Headroom on SG13G2 gives. The tails and PN sit on the mirror's VB, so their length is a whole number of mirror-unit lengths of 40 um, two for the tails and three for PN.
+On SG13G2 every device is thick-oxide, for the reasons that the section Input of SG13G2 and its headroom gives. The tails and PN sit on the mirror's VB, so their length is a whole number of mirror-unit lengths of 40 um, two for the tails and three for PN.
 
 .. list-table:: Devices on SG13G2
    :header-rows: 1
@@ -232,14 +278,14 @@ On SG13G2 the input pair and the replica are thin-oxide and every other device i
      - W/L of a unit (um)
    * - M1A, M1B
      - input pair, in triode
-     - sg13_lv_nmos
+     - sg13_hv_nmos
      - 1 each
-     - 0.15 / 20
+     - 0.6 / 20, two segments
    * - M1R
      - replica on VCM
-     - sg13_lv_nmos
+     - sg13_hv_nmos
      - 1
-     - 0.15 / 20, three segments
+     - 0.6 / 20, two segments
    * - MCA, MCB
      - regulated cascodes
      - sg13_hv_nmos
@@ -269,16 +315,16 @@ On SG13G2 the input pair and the replica are thin-oxide and every other device i
      - compensation of the cascode loops, gate capacitors to VDD
      - sg13_hv_pmos
      - 1 each
-     - 10 / 20
+     - 10 / 8
    * - D1A, D1B
      - division mirror inputs
      - sg13_hv_pmos
-     - 24 each
+     - 8 each
      - 5 / 20
    * - D3A, D3B
      - division input cascodes
      - sg13_hv_pmos
-     - 24 each
+     - 8 each
      - 2 / 2
    * - D2A, D2B
      - division mirror outputs
@@ -313,18 +359,18 @@ On SG13G2 the input pair and the replica are thin-oxide and every other device i
    * - CTP, CTN
      - CMFB tails on VN
      - sg13_hv_nmos
-     - 3 each
+     - 4 each
      - 1 / 20
    * - COP, CON
      - CMFB output-side inputs
      - sg13_hv_nmos
      - 1 each
-     - 20 / 0.5
+     - 0.5 / 20, three segments
    * - CVP, CVN
      - CMFB VCM-side inputs
      - sg13_hv_nmos
      - 5 each
-     - 20 / 0.5
+     - 0.5 / 20, three segments
    * - MF1, MF2
      - CMFB fold
      - sg13_hv_pmos
@@ -363,10 +409,10 @@ Ports
      - cascode bias of the bias cell's mirror, gate line of the amplifier tails and of PN
    * - INP, INN
      - input
-     - differential input, common mode at VCM, draws the gate current of the input pair on SG13G2
+     - differential input, common mode at VCM, draws no DC current
    * - VCM
      - input
-     - gate of the replica and reference of the CMFB, draws no DC current on SKY130 and the replica's gate current on SG13G2
+     - gate of the replica and reference of the CMFB, draws no DC current, 0.9 V on SKY130 and 0.95 V on SG13G2
    * - OUTP, OUTN
      - output
      - differential output current, common mode held near VCM
@@ -390,13 +436,6 @@ The finite gain of the amplifiers does reach that comparison. At code 0, tt and 
 On SG13G2 the gm bench lies 0.23 to 5.84 % under the formula, the most at code 0 at ff and 85 C, where the amplifier's output sits lowest, at 0.33 V, and its gain is least. At the other seven corner points the distance stays under 1.6 %.
 
 The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, which the loop bench measures (page ``cbt_core``). The capacitors were first sized by the transients alone. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the same capacitors are thick-oxide PMOS gates of 10/20 um to VDD, since an NMOS gate at the amplifier's output of 0.33 to 0.75 V would be barely inverted, and the power-up and start-up benches settle at all nine corner points there too.
-
-Gate current of the SG13G2 input pair
--------------------------------------
-
-The thin-oxide pair tunnels through its gate. In the gm bench of commit 00cc51b, INP draws 14 pA at ss and -40 C, 104 pA at tt and 27 C and 604 pA at ff and 85 C at code 0, a little less at code 63, where the drain sits higher. VCM draws the replica's gate current, three times as much. Whatever drives INP and INN has to supply it, and in a filter that is the output of another core, whose output current at code 0 is only I_T / 8, about 0.25 nA. The CMFB takes the difference from the sinks. In the start-up bench the common mode of the two-core section rests 21 to 32 mV from VCM on SG13G2 (page ``cbt_core``).
-
-The gate current also flows into the drain of each input device, and it rises with the gate. That takes from the transconductance a slope that grows with the gate's area, while the channel's slope at a given VDS1 grows with W/L. Both follow from L for a given W/L, so the pair is short. An input device of 0.15/60 um, equal to the replica, lost about 1 nS of dI_D/dVGS at tt and 27 C and 1.5 nS at 85 C to its gate, against about 4 nS from the channel at the VDS1 of code 0, and its triode fit found no positive slope at a VDS of 2 mV at tt and 85 C. Each input device is therefore a third of the replica's length, and the division ratio is three times SKY130's. The triode fit reads the drain current at the device's drain, so the tunnelling share is in beta1, and the hand formula holds the bench within 6 %.
 
 Conductance at the ports
 ------------------------

@@ -194,17 +194,32 @@ The plan's later rounds added the loop probe's traps and the conductance at the 
      - Halves paired by device names can't be written from an extracted netlist, whose coupling capacitors join a and b nets.
      - medium
      - Halves paired by net names, each a-b coupling capacitor folded by the half's mode.
-     - In part. ``caybiastune/halves.py`` pairs by nets and structure only, and folds a capacitor across the plane, opened in the common-mode half and to AC ground in the differential half (``tests/test_halves.py``). No extracted core exists yet to run it on.
+     - In part. ``caybiastune/halves.py`` pairs by nets and structure, and takes names only to choose among mirrors that no net tells apart, such as the segments of parallel stacks. It folds a capacitor across the plane, opened in the common-mode half and to AC ground in the differential half (``tests/test_halves.py``). No extracted core exists yet to run it on.
    * - DR-33
      - The section's DC gain at the trimmed code is 0.929 to 0.937 on SKY130 and 0.48 to 0.98 on SG13G2 while every other row is met.
      - high
      - Binding row ``section_gain`` of at least 0.95, longer sinks on SKY130, an SG13G2 input without gate conduction.
-     - In part. The section bench on both kits at nine corner points. SKY130 meets the row with sinks of three segments, and SG13G2 misses it until its input is redesigned (page cbt_gm).
+     - The section bench on both kits at nine corner points, on the schematic. SKY130 meets the row with sinks of three segments, and SG13G2 with its thick-oxide input pair at a VCM of 0.95 V (page cbt_gm).
+   * - DR-34
+     - A thick-oxide NMOS pair on SG13G2 has a VCM window of about 0.90 to 0.95 V, bounded by the pair's triode criterion at ss, -40 C and code 63 and by the division output's compliance at ff, 85 C and code 63.
+     - high
+     - The window set from fits at the candidate VCM and both criteria, the CMFB inputs given a larger VGS, and the smaller reserve written down.
+     - ``caybiastune headroom`` finds the window at 0.912 to 1.01 V, with the criterion taken at the lowest gate at 0.4 Vpp. VCM is 0.95 V, the CMFB inputs are three segments of 0.5/20 um, and the pair keeps 48 mV of triode reserve (page cbt_gm). Every SG13G2 row was run again on the schematic (page cbt_core).
+   * - DR-35
+     - A PMOS input on SG13G2 is a mirrored cell with a PMOS-input CMFB, and a thin-oxide PMOS still draws 69 to 111 pS of gate conductance at ff and 85 C.
+     - high
+     - The plan lists it with its own headroom table, and the row decides.
+     - Not built. The thick-oxide NMOS pair of DR-34 was chosen, and the page cbt_gm gives the reason.
    * - DR-36
      - The section's figure moves with the bench's step.
      - medium
      - ``dc_gain`` from plus and minus 10 mV, the 200 mV chord as a second figure.
      - The section bench prints both. The thd bench's comparison is not built yet.
+   * - DR-37
+     - The CMFB lets the output common mode fall by 55 to 80 mV at 0.4 Vpp, so a triode check at VCM passes designs that leave triode at the peaks.
+     - medium
+     - The criterion taken at the lowest gate that the section reaches at its largest swing.
+     - ``caybiastune headroom`` sweeps the section to plus and minus 200 mV and fits the pair in triode at its lowest gate. On SG13G2 the common mode falls by at most 57 mV at code 63 with the long CMFB inputs (page cbt_gm). The CMFB's sense is not linear yet.
    * - DR-38
      - G was used in senses a factor of 2 apart.
      - low

@@ -206,3 +206,27 @@ def test_probe_refuses_a_controlled_source_output():
     elements = [halves.Element("stage", "g", ("x", "0", "y", "0"), value="1e-3")]
     with pytest.raises(halves.HalvesError, match="x"):
         halves.insert_probe(elements, "x", "loop", lambda element: True)
+
+
+def mos(name, drain, gate, source):
+    return halves.Element(name, "mos", (drain, gate, source, "0"), "nmos", "w=1 l=1")
+
+
+def test_cmfb_probe_moves_every_segment_of_a_stacked_input():
+    print("picking the gates that the CMFB probe moves, with the output-side input drawn as three segments")
+    elements = [mos("x1.xgm.cop_s1", "x1.xgm.fo", "outp", "x1.xgm.n1"), mos("x1.xgm.cop_s2", "x1.xgm.n1", "outp", "x1.xgm.n2"),
+                mos("x1.xgm.cop_s3", "x1.xgm.n2", "outp", "x1.xgm.cp"), mos("x1.xgm.cvp", "vdd", "vcm", "x1.xgm.cp"),
+                mos("x2.xgm.m1b_s1", "x2.xgm.xb", "outp", "x2.xgm.m1"), mos("x2.xgm.m1b_s2", "x2.xgm.m1", "outp", "0"),
+                mos("x1.xgm.ccp", "vdd", "outp", "vdd")]
+    cmfb = loop.loops(["x1."], ("outp", "outn"))[-1]
+    picked = {element.name for element in elements if cmfb.picker(elements)(element)}
+    assert picked == {"x1.xgm.cop_s1", "x1.xgm.cop_s2", "x1.xgm.cop_s3"}
+
+
+def test_cascode_probe_moves_every_gate_on_its_net():
+    print("picking the gates that a cascode probe moves")
+    elements = [mos("x1.xgm.mca", "x1.xgm.da", "x1.xgm.ga", "x1.xgm.xa"), mos("x1.xgm.cga", "vdd", "x1.xgm.ga", "vdd"),
+                mos("x1.xgm.mcb", "x1.xgm.db", "x1.xgm.gb", "x1.xgm.xb")]
+    cascode = loop.loops(["x1."], ("outp", "outn"))[0]
+    picked = {element.name for element in elements if cascode.picker(elements)(element)}
+    assert picked == {"x1.xgm.mca", "x1.xgm.cga", "x1.xgm.mcb"}
