@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import agreement, design, fit, kits, matching, netlist, ports
+from . import agreement, design, fit, headroom, kits, matching, netlist, ports
 
 
 def main(argv=None):
@@ -26,7 +26,18 @@ def main(argv=None):
     conductance.add_argument("kit")
     conductance.add_argument("--corner", default="tt")
     conductance.add_argument("--temp", default="27")
+    study = commands.add_parser("headroom", help="find the headroom of the transconductor in the two-core section at rest "
+                                                 "and at 0.4 Vpp, over the corner points at codes 0 and 63")
+    study.add_argument("kit")
+    study.add_argument("--point", action="append", default=[], metavar="PROCESS:TEMP:CODE")
+    study.add_argument("--jobs", default="1")
+    study.add_argument("--vcm")
     arguments = parser.parse_args(argv)
+
+    # Find the headroom
+    if arguments.command == "headroom":
+        return headroom.main([arguments.kit, *(word for point in arguments.point for word in ("--point", point)),
+                              "--jobs", arguments.jobs, *(["--vcm", arguments.vcm] if arguments.vcm else [])])
 
     # Split the section's loss
     if arguments.command == "ports":

@@ -41,7 +41,7 @@ Ports
      - differential input, common mode at VCM
    * - VCM
      - input
-     - input and output common-mode reference, VDD/2, draws no DC current
+     - input and output common-mode reference, 0.9 V on SKY130 and 0.95 V on SG13G2, draws no DC current
    * - OUTP, OUTN
      - output
      - differential output current, common mode held near VCM by the CMFB
@@ -52,11 +52,11 @@ Ports
 Normal operation
 ----------------
 
-Supply VDD, source 10 nA into IREF, and hold VCM at VDD/2. Set the code on D0 to D5. gm rises with the code, from about 0.42 nS at code 0 to about 7.4 nS at code 63 at tt and 27 C on SKY130. At VDD/2 on IT the mirror output sits at about 0.39 V at code 0 and 0.63 V at code 63, which is the voltage that the mirror and match benches hold the mirror's output at. The trim bench gives the code nearest 2 nS at each corner, code 17 at tt and 27 C.
+Supply VDD, source 10 nA into IREF, and hold VCM at 0.9 V on SKY130 or 0.95 V on SG13G2. Set the code on D0 to D5. gm rises with the code, from about 0.42 nS at code 0 to about 7.4 nS at code 63 at tt and 27 C on SKY130. On IT the mirror output sits at about 0.39 V at code 0 and 0.63 V at code 63, which is the voltage that the mirror and match benches hold the mirror's output at. The trim bench gives the code nearest 2 nS at each corner, code 17 at tt and 27 C.
 
-On SG13G2 gm runs from about 0.31 nS at code 0 to about 4.48 nS at code 63 at tt and 27 C, the trimmed code is 27 there, and IT sits at about 0.41 V at code 0 and 0.60 V at code 63. INP, INN and VCM draw gate current on SG13G2, from 14 pA to 0.6 nA on each input over the corners (page ``cbt_gm``), so drive them from a source that can supply it.
+On SG13G2 gm runs from about 0.40 nS at code 0 to about 6.0 nS at code 63 at tt and 27 C, the trimmed code is 19 there, and IT sits at about 0.41 V at code 0 and 0.57 V at code 63. The SG13G2 input pair is thick-oxide, so that INP, INN and VCM draw no gate current, and VCM sits at 0.95 V, where that pair stays in triode (page ``cbt_gm``).
 
-On SKY130 the output common mode rests 16 to 28 mV from VCM at codes 0 and 63 with the sinks of three segments, as the start-up bench finds (section Results). On SG13G2 a lone core rests 20 to 41 mV above VCM. That is the systematic error of the CMFB, whose sinks at VCM do not quite equal the current that the division mirrors source. No row holds the common mode, and a filter of two cores rests at the same point.
+On SKY130 the output common mode rests 16 to 28 mV from VCM at codes 0 and 63 with the sinks of three segments, as the start-up bench finds (section Results). That is the systematic error of the CMFB, whose sinks at VCM do not quite equal the current that the division mirrors source. On SG13G2, whose CMFB has four tail units, the section's outputs rest from 2.8 mV below to 8.3 mV above VCM at codes 0 and 63 (page ``cbt_gm``). No row holds the common mode.
 
 Benches
 -------
@@ -139,7 +139,7 @@ Loop bench
 
 The loop bench measures the rows ``stability_cm`` and ``stability_dm``. It follows Appendix A of the Gm-C low-pass filter thesis ("Stability of a symmetric linear network"): a symmetric network is stable when its symmetric and its antisymmetric solutions are, so you can study each loop in the common-mode and in the differential half on its own.
 
-The bench reads the netlist under test from the sign-off and builds four circuits at each code. Three hold one core with its inputs at VCM, its outputs unloaded, with 31.8 pF across them, or with 63.6 pF from each to ground. The fourth is the two-core section of the start-up bench, the second core in unity feedback and 31.8 pF across the shared outputs XP and XN. Each circuit runs at codes 0, 63 and the trimmed code, which ``[trim] code`` of ``design/<kit>.toml`` gives (17 on SKY130, 27 on SG13G2). ``test_trim_key_against_the_trim_bench`` runs the trim bench at tt and 27 C and fails when the key no longer matches it.
+The bench reads the netlist under test from the sign-off and builds four circuits at each code. Three hold one core with its inputs at VCM, its outputs unloaded, with 31.8 pF across them, or with 63.6 pF from each to ground. The fourth is the two-core section of the start-up bench, the second core in unity feedback and 31.8 pF across the shared outputs XP and XN. Each circuit runs at codes 0, 63 and the trimmed code, which ``[trim] code`` of ``design/<kit>.toml`` gives (17 on SKY130, 19 on SG13G2). ``test_trim_key_against_the_trim_bench`` runs the trim bench at tt and 27 C and fails when the key no longer matches it.
 
 ``caybiastune/halves.py`` writes the halves. It flattens the circuit, then pairs the a and b elements by walking out from the outputs, so that an element on a known side net must have one kind of mirror among the elements of its sizes, and that mirror names the mirrors of its other nets. The walk uses net names and the netlist's structure only, not device names. Nets that the walk does not reach lie on the symmetry plane. An element without a mirror stops the bench with its name.
 
@@ -188,7 +188,7 @@ Before any AC run the bench checks every operating point. Each core's replica dr
 The mirror's output voltage
 ---------------------------
 
-In the core, the mirror's output IOUT feeds IT, the top of the replica's stack. The mirror and match benches of ``cbt_mirror`` therefore hold IOUT at the voltage that the core gives it at each code, in place of VDD/2. Each bench holds a copy of the replica stack, MCR over the segments of M1R with the gate on VCM, five on SKY130 and three on SG13G2, rendered from ``design/<kit>.toml`` with the kit's devices for each role. The mirror bench feeds it the code's tuning current I_u (N0 + code), takes an operating point, and sweeps the headroom up to VDD less the top of the stack, rounded to 1 mV. The match bench holds IOUT at the top of the stack through a voltage-controlled source. ``test_operating_headroom_against_the_core`` in ``tests/test_mirror_bench.py`` simulates ``cbt_core`` itself at codes 0 and 63, tt and 27 C, and finds IT within 0.5 mV of the bench's headroom at code 0 and within 2.7 mV at code 63, where the core's DAC gives about 2 % more than I_u (N0 + code). The headroom is 1.41 V at code 0 and 1.18 V at code 63 there.
+In the core, the mirror's output IOUT feeds IT, the top of the replica's stack. The mirror and match benches of ``cbt_mirror`` therefore hold IOUT at the voltage that the core gives it at each code, in place of VDD/2. Each bench holds a copy of the replica stack, MCR over the segments of M1R with the gate on VCM, five on SKY130 and two on SG13G2, rendered from ``design/<kit>.toml`` with the kit's devices for each role. The mirror bench feeds it the code's tuning current I_u (N0 + code), takes an operating point, and sweeps the headroom up to VDD less the top of the stack, rounded to 1 mV. The match bench holds IOUT at the top of the stack through a voltage-controlled source. ``test_operating_headroom_against_the_core`` in ``tests/test_mirror_bench.py`` simulates ``cbt_core`` itself at codes 0 and 63, tt and 27 C, and finds IT within 0.5 mV of the bench's headroom at code 0 and within 2.7 mV at code 63, where the core's DAC gives about 2 % more than I_u (N0 + code). The headroom is 1.41 V at code 0 and 1.18 V at code 63 there.
 
 Results
 -------

@@ -446,9 +446,9 @@ In a Gm-C section every output drives a capacitor node that the next core's inpu
 
 With single-segment output sinks, as first drawn, one SKY130 core had 71 pS of output conductance at tt, 27 C and code 17, almost all of it in the NMOS sinks, and the section bench gave 0.933 there. The sinks and their diode MS are now three segments of 1/20 um, which brings the output to 28 pS and the section to 0.971. Four segments gave 22 pS and 0.977, but the power-up transient at 85 C then ran for more than 5 minutes a corner point in place of about 30 s. The longer sink gate slows the CMFB loop. With four segments and one compensation capacitor on each output its margin fell to 40.2 to 42.8 degrees at the four corner points tried, so each output now has three, and the loop bench finds at least 69 degrees. The input pair's gate draws nothing measurable on SKY130.
 
-On SG13G2 the thin-oxide pair's gate tunnelling sets G. Its input conductance is 0.32 nS at tt and 27 C, 0.64 nS on each input alone, and 1.79 nS at ff and 85 C, against an output conductance under 15 pS. gm / (gm + G) falls to 0.51 there, and ``section_gain`` stays open on SG13G2 until an input that does not conduct through its gate replaces the pair.
+On SG13G2 the thin-oxide pair of the first release set G by its gate tunnelling. Its input conductance was 0.32 nS at tt and 27 C, 0.64 nS on each input alone, and 1.79 nS at ff and 85 C, against an output conductance under 15 pS, and gm / (gm + G) fell to 0.51 there. The thick-oxide pair that replaced it (section Input of SG13G2 and its headroom) draws nothing through its gate. The input conductance in the table below, 0.15 pS at every point, is the simulator's shunt of 1e13 ohm on the input nodes. The output conductance, at most 7.5 pS, now sets G, and the predicted section gain is 0.990 to 0.996.
 
-The figures below come from ``caybiastune ports KIT --corner C --temp T`` on the committed netlists of the commit that adds this section.
+The SKY130 figures below come from ``caybiastune ports KIT --corner C --temp T`` on the committed netlists of commit 92219d3, and the SG13G2 ones from the same command at commit de7414e.
 
 .. list-table:: SKY130, ports of one core and the predicted section gain
    :header-rows: 1
@@ -620,144 +620,144 @@ The figures below come from ``caybiastune ports KIT --corner C --temp T`` on the
    * - tt
      - -40 C
      - 0
-     - 0.352
-     - 1.1
-     - 199.4
-     - 201.6
-     - 0.6359
-   * - tt
-     - -40 C
-     - 27
-     - 2.283
-     - 11.2
-     - 188.0
-     - 210.3
-     - 0.9157
-   * - tt
-     - 27 C
-     - 0
-     - 0.307
-     - 0.8
-     - 345.9
-     - 347.6
-     - 0.4689
-   * - tt
-     - 27 C
-     - 27
-     - 1.974
-     - 7.4
-     - 319.9
-     - 334.6
-     - 0.8550
-   * - tt
-     - 85 C
-     - 0
-     - 0.269
-     - 0.8
-     - 517.4
-     - 519.0
-     - 0.3416
-   * - tt
-     - 85 C
-     - 27
-     - 1.764
-     - 5.7
-     - 468.6
-     - 480.1
-     - 0.7861
-   * - ss
-     - -40 C
-     - 0
-     - 0.433
-     - 1.1
-     - 47.1
-     - 49.2
-     - 0.8980
-   * - ss
-     - -40 C
-     - 21
-     - 2.343
-     - 8.5
-     - 44.3
-     - 61.3
-     - 0.9745
-   * - ss
-     - 27 C
-     - 0
-     - 0.363
-     - 0.8
-     - 82.3
-     - 83.9
-     - 0.8122
-   * - ss
-     - 27 C
-     - 21
-     - 1.965
-     - 5.6
-     - 76.1
-     - 87.3
-     - 0.9575
-   * - ss
-     - 85 C
-     - 0
-     - 0.312
-     - 0.8
-     - 124.1
-     - 125.7
-     - 0.7128
-   * - ss
-     - 85 C
-     - 21
-     - 1.711
-     - 4.4
-     - 112.7
-     - 121.5
-     - 0.9337
-   * - ff
-     - -40 C
-     - 0
-     - 0.304
-     - 1.2
-     - 760.0
-     - 762.5
-     - 0.2853
-   * - ff
-     - -40 C
-     - 34
-     - 2.246
-     - 14.5
-     - 716.8
-     - 745.8
-     - 0.7507
-   * - ff
-     - 27 C
-     - 0
-     - 0.284
+     - 0.510
      - 1.0
-     - 1323.6
-     - 1325.5
-     - 0.1764
+     - 0.15
+     - 2.2
+     - 0.9958
+   * - tt
+     - -40 C
+     - 19
+     - 2.511
+     - 6.0
+     - 0.15
+     - 12.1
+     - 0.9952
+   * - tt
+     - 27 C
+     - 0
+     - 0.405
+     - 0.9
+     - 0.15
+     - 1.9
+     - 0.9952
+   * - tt
+     - 27 C
+     - 19
+     - 1.989
+     - 4.6
+     - 0.15
+     - 9.4
+     - 0.9953
+   * - tt
+     - 85 C
+     - 0
+     - 0.333
+     - 1.4
+     - 0.15
+     - 3.0
+     - 0.9910
+   * - tt
+     - 85 C
+     - 19
+     - 1.638
+     - 6.7
+     - 0.15
+     - 13.6
+     - 0.9918
+   * - ss
+     - -40 C
+     - 0
+     - 0.576
+     - 1.0
+     - 0.15
+     - 2.2
+     - 0.9962
+   * - ss
+     - -40 C
+     - 17
+     - 2.619
+     - 5.4
+     - 0.15
+     - 11.0
+     - 0.9958
+   * - ss
+     - 27 C
+     - 0
+     - 0.451
+     - 0.9
+     - 0.15
+     - 2.0
+     - 0.9957
+   * - ss
+     - 27 C
+     - 17
+     - 2.042
+     - 4.3
+     - 0.15
+     - 8.7
+     - 0.9958
+   * - ss
+     - 85 C
+     - 0
+     - 0.367
+     - 1.4
+     - 0.15
+     - 3.1
+     - 0.9918
+   * - ss
+     - 85 C
+     - 17
+     - 1.657
+     - 6.3
+     - 0.15
+     - 12.7
+     - 0.9924
+   * - ff
+     - -40 C
+     - 0
+     - 0.453
+     - 1.0
+     - 0.15
+     - 2.1
+     - 0.9953
+   * - ff
+     - -40 C
+     - 22
+     - 2.499
+     - 6.8
+     - 0.15
+     - 13.8
+     - 0.9945
    * - ff
      - 27 C
-     - 34
-     - 2.005
-     - 9.8
-     - 1221.7
-     - 1241.3
-     - 0.6177
+     - 0
+     - 0.364
+     - 0.9
+     - 0.15
+     - 1.9
+     - 0.9948
+   * - ff
+     - 27 C
+     - 22
+     - 2.006
+     - 5.2
+     - 0.15
+     - 10.6
+     - 0.9947
    * - ff
      - 85 C
      - 0
-     - 0.256
-     - 1.0
-     - 1981.0
-     - 1983.0
-     - 0.1141
+     - 0.305
+     - 1.4
+     - 0.15
+     - 3.0
+     - 0.9902
    * - ff
      - 85 C
-     - 34
-     - 1.844
-     - 7.7
-     - 1787.7
-     - 1803.0
-     - 0.5056
+     - 22
+     - 1.676
+     - 7.5
+     - 0.15
+     - 15.2
+     - 0.9910

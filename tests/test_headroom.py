@@ -153,3 +153,10 @@ def test_sg13g2_point_against_the_fits_and_the_section_bench(tmp_path):
     hand = dac["unit_current_na"] * (dac["offset_units"] + 63) / gm["division"]
     print(f"division output {found['division_current_na']:.3f} nA against {hand:.3f} nA by hand")
     assert found["division_current_na"] == pytest.approx(hand, rel=0.1)
+
+
+@pytest.mark.parametrize("argv, status", [(["nokit"], 1), (["sg13g2", "--point", "ss:-40"], 2), (["sg13g2", "--point", "ss:cold:63"], 2)])
+def test_command_refuses_a_wrong_kit_or_point(argv, status, capsys):
+    print(f"running the headroom command with {argv}")
+    assert headroom.main(argv) == status
+    assert "error" in capsys.readouterr().err
