@@ -329,7 +329,7 @@ The larger distance lies at code 0 at every corner point, where the bench reads 
 
 The start-up bench returned the section from both rails at codes 0 and 63 at every corner point. ``return_mv`` was at most 0.0019 mV, and the common mode ended 17.4 to 28.8 mV from VCM, which is the CMFB's own resting error. With the output sinks of three segments and three compensation capacitors on each output (page ``cbt_gm``), the CI run of commit 8425aca gives ``return_mv`` of 0.046 to 0.774 mV, the most at ff and 85 C, where the section is still settling at the end of the 10 ms run, and the common mode ends 16.3 to 27.7 mV from VCM. The power-up bench gives ``node_error_mv`` of at most 0.011 mV, ``current_error_pct`` of at most 0.0016 % and ``operating_error_pct`` of 1.30 to 2.70 %, all at code 0.
 
-On SG13G2 the figures below come from ``signoff run signoff/cbt_sg13g2.toml -j 6`` at commit 00cc51b, on the schematic of ``cbt_core``. The whole sign-off took 8 min 30 s on 6 cores.
+On SG13G2 the figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2`` at commit 8eb3c0e, on the schematic of ``cbt_core`` with the thick-oxide input pair at a VCM of 0.95 V (page ``cbt_gm``). The whole sign-off took 18 min 15 s on 2 cores.
 
 .. list-table:: SG13G2, binding rows of cbt_core on the schematic
    :header-rows: 1
@@ -341,51 +341,51 @@ On SG13G2 the figures below come from ``signoff run signoff/cbt_sg13g2.toml -j 6
      - gm_error_pct at 27 C (at most 4), code
    * - tt
      - -40 C
-     - 14.57
-     - 0.419
+     - 14.93
+     - 0.321
      - -
    * - tt
      - 27 C
-     - 14.59
-     - 0.416
-     - 1.34, code 27
+     - 14.78
+     - 0.316
+     - 0.58, code 19
    * - tt
      - 85 C
-     - 14.99
-     - 0.414
+     - 14.71
+     - 0.314
      - -
    * - ss
      - -40 C
-     - 15.67
-     - 0.415
+     - 15.76
+     - 0.318
      - -
    * - ss
      - 27 C
-     - 15.94
-     - 0.413
-     - 1.81, code 21
+     - 15.30
+     - 0.314
+     - 2.05, code 17
    * - ss
      - 85 C
-     - 16.33
-     - 0.412
+     - 15.09
+     - 0.312
      - -
    * - ff
      - -40 C
-     - 13.19
-     - 0.422
+     - 14.49
+     - 0.323
      - -
    * - ff
      - 27 C
-     - 12.69
-     - 0.419
-     - 0.25, code 34
+     - 14.43
+     - 0.318
+     - 0.26, code 22
    * - ff
      - 85 C
-     - 13.01
-     - 0.419
+     - 14.39
+     - 0.317
      - -
 
-Every row is met on the schematic at every corner point, and each stays on ``signoff/pending`` until the SG13G2 layout of the next release. The ratio of 12.69 to 16.33 lies above the DAC's 13.6 at tt and ss and a little under it at ff, where VDS1 at code 0 is largest against its value at code 63.
+Every row is met on the schematic at every corner point, and each stays on ``signoff/pending`` until the SG13G2 layout of the next release. The ratio of 14.39 to 15.76 lies above the DAC's 13.6 at every corner point, because VDS1 grows faster than I_T in triode. The trim error of 2.05 % at ss is that of code 17, the nearest code, since one step there moves gm by about 1 / (N0 + 17), 4.5 %.
 
 .. list-table:: SG13G2, gm bench against the hand formula
    :header-rows: 1
@@ -397,88 +397,88 @@ Every row is met on the schematic at every corner point, and each stays on ``sig
      - gm, code 63 (nS)
      - VDS1, code 63 (mV)
      - hand_error_pct
-     - INP gate current, code 0 (pA)
+     - INP current, code 0 (pA)
    * - tt
      - -40 C
-     - 0.352
-     - 3.92
-     - 5.13
-     - 55.9
-     - 0.26
-     - 61
+     - 0.510
+     - 3.54
+     - 7.61
+     - 55.8
+     - 0.29
+     - 0.28
    * - tt
      - 27 C
-     - 0.307
-     - 5.29
-     - 4.48
-     - 74.2
-     - 0.35
-     - 104
+     - 0.405
+     - 3.51
+     - 5.98
+     - 53.4
+     - 0.38
+     - 0.28
    * - tt
      - 85 C
-     - 0.269
-     - 6.79
-     - 4.03
-     - 94.0
-     - 3.04
-     - 155
+     - 0.333
+     - 3.63
+     - 4.90
+     - 54.2
+     - 0.54
+     - 0.28
    * - ss
      - -40 C
-     - 0.433
-     - 4.88
-     - 6.79
-     - 76.8
-     - 0.24
-     - 14
+     - 0.576
+     - 4.55
+     - 9.08
+     - 78.7
+     - 0.25
+     - 0.28
    * - ss
      - 27 C
-     - 0.363
-     - 6.19
-     - 5.78
-     - 98.0
-     - 0.27
-     - 24
+     - 0.451
+     - 4.30
+     - 6.90
+     - 69.0
+     - 0.33
+     - 0.28
    * - ss
      - 85 C
-     - 0.312
-     - 7.59
-     - 5.09
-     - 121.1
-     - 1.50
-     - 36
+     - 0.367
+     - 4.30
+     - 5.53
+     - 66.7
+     - 0.46
+     - 0.28
    * - ff
      - -40 C
-     - 0.304
-     - 3.56
-     - 4.01
-     - 44.1
-     - 0.23
-     - 234
+     - 0.453
+     - 2.78
+     - 6.57
+     - 41.6
+     - 0.34
+     - 0.28
    * - ff
      - 27 C
-     - 0.284
-     - 5.31
-     - 3.60
-     - 60.4
-     - 0.53
-     - 403
+     - 0.364
+     - 2.88
+     - 5.26
+     - 42.3
+     - 0.44
+     - 0.28
    * - ff
      - 85 C
-     - 0.255
-     - 7.42
-     - 3.32
-     - 78.2
-     - 5.84
-     - 604
+     - 0.305
+     - 3.07
+     - 4.38
+     - 44.5
+     - 0.68
+     - 0.28
 
-The core transconductance before division is 24.0 times gm at code 63, as N = 24 gives. At code 0 the bench lies under the formula by 3.04 % at tt and 85 C and 5.84 % at ff and 85 C, where the amplifiers' gain is least (page ``cbt_gm``), and by at most 1.5 % elsewhere. VDS1 at code 63 reaches 121 mV at ss and 85 C.
+The core transconductance before division is 8.00 times gm at code 63, as N = 8 gives. The bench lies 0.25 to 0.68 % from the formula at every corner point, the most at code 0 at ff and 85 C. VDS1 at code 63 reaches 79 mV at ss and -40 C. The current into INP, 0.28 pA at both codes, is the size of the simulator's shunts of 1e13 ohm from the input's nodes to ground, 0.095 pA each at 0.95 V, so the bench sees no gate current in the thick-oxide pair.
 
-The start-up bench returned the SG13G2 section from both rails at codes 0 and 63 at every corner point. ``return_mv`` is at most 0.83 mV, at tt and 85 C and code 0, where the section is still settling at the end of the 10 ms run, and the common mode ends 21.0 to 32.0 mV from VCM. The bench's 1 mV bar leaves little room there. The power-up bench gives ``node_error_mv`` of at most 0.013 mV, ``current_error_pct`` of at most 0.0013 % and ``operating_error_pct`` of 0.089 to 0.84 %. The mirror's rows in the same run, now with IOUT held at the core's voltage, give a copy error of at most 0.186 %, a compliance of at most 0.117 V, a window margin of at least 65.4 mV and a worst mismatch sample of 1.713 % at -40 C (page ``cbt_mirror``).
+The start-up bench returned the SG13G2 section from both rails at codes 0 and 63 at every corner point. ``return_mv`` is at most 0.65 mV, at ff and 27 C and code 0, and the common mode ends 2.3 to 8.3 mV from VCM. A start from VSS at code 0 is the slowest, because the second core's VDS-copy amplifiers must slew their compensation capacitors back (page ``cbt_gm``). The power-up bench gives ``node_error_mv`` of at most 0.0043 mV, ``current_error_pct`` of at most 0.0012 % and ``operating_error_pct`` of 0.089 to 0.84 %. The mirror's rows in the same run give a copy error of at most 0.186 %, a compliance of at most 0.117 V, a window margin of at least 65.4 mV and a worst mismatch sample of 1.713 % at -40 C (page ``cbt_mirror``), and the faults ``m3_halved`` and ``small_mirror_units`` are caught.
 
 Loop and section results
 ------------------------
 
-The tables below come from the loop and section benches of ``bash .ci/run`` on a clean clone of commit 8425aca, on the schematic. "where" names the loop, load, code and crossover of the least margin. All nine corner points meet ``stability_cm`` and ``stability_dm`` on both kits, and ``section_gain`` on SKY130. On SG13G2 the common-mode margin keeps only a thin reserve over 45 degrees, 46.6 degrees at ss and -40 C, and ``section_gain`` is missed at seven of the nine corner points, since the thin-oxide pair's gate conducts (page ``cbt_gm``). The whole ``.ci/run`` took 43 min 12 s on eight cores.
+The SKY130 table below comes from the loop and section benches of ``bash .ci/run`` on a clean clone of commit 8425aca, and the SG13G2 table from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2`` at commit 8eb3c0e, both on the schematic. "where" names the loop, load, code and crossover of the least margin. All nine corner points meet ``stability_cm``, ``stability_dm`` and ``section_gain`` on both kits. On SG13G2 the least margin, 51.8 degrees at ss and -40 C, lies in a cascode loop, whose capacitors are sized for the start-up bench (page ``cbt_gm``), and the CMFB loop keeps 64.4 degrees or more.
 
 .. list-table:: SKY130, least loop margins and the section's gain on the schematic
    :header-rows: 1
@@ -577,121 +577,124 @@ The tables below come from the loop and section benches of ``bash .ci/run`` on a
      - chord_gain
    * - tt
      - -40 C
-     - 46.8
-     - cmfb loop, unloaded, code 63, 73.0 kHz
-     - 78.4
-     - cascode loop, unloaded, code 63, 14.3 kHz
-     - 0.9175
-     - 0.9136
+     - 57.0
+     - cascode loop, unloaded, code 63, 32.4 kHz
+     - 63.3
+     - cascode loop, unloaded, code 63, 33.0 kHz
+     - 0.9970
+     - 1.1423
    * - tt
      - 27 C
-     - 56.0
-     - cmfb loop, unloaded, code 63, 49.0 kHz
-     - 80.5
-     - second core cascode loop, section, code 63, 10.1 kHz
-     - 0.8482
-     - 0.8583
+     - 69.3
+     - cmfb loop, section, code 63, 19.2 kHz, T(0) 16.4 dB at -180 degrees
+     - 74.2
+     - second core cascode loop, section, code 63, 16.4 kHz
+     - 0.9941
+     - 1.0552
    * - tt
      - 85 C
-     - 64.8
-     - cmfb loop, unloaded, code 63, 31.7 kHz
-     - 84.6
-     - cascode loop, unloaded, code 63, 5.6 kHz
-     - 0.7690
-     - 0.7893
+     - 69.5
+     - cmfb loop, unloaded, code 0, 3.2 kHz
+     - 79.5
+     - second core cascode loop, section, code 63, 9.5 kHz
+     - 0.9900
+     - 1.0190
    * - ss
      - -40 C
-     - 46.6
-     - cmfb loop, unloaded, code 63, 73.6 kHz
-     - 77.7
-     - cascode loop, section, code 63, 15.1 kHz
-     - 0.9760
-     - 0.9864
+     - 51.9
+     - cascode loop, section, code 63, 33.6 kHz
+     - 61.6
+     - cascode loop, section, code 63, 35.0 kHz
+     - 0.9959
+     - 1.1910
    * - ss
      - 27 C
-     - 52.7
-     - cmfb loop, unloaded, code 63, 54.3 kHz
-     - 78.3
-     - cascode loop, unloaded, code 63, 12.4 kHz
-     - 0.9593
-     - 0.9582
+     - 60.8
+     - cascode loop, unloaded, code 63, 24.4 kHz
+     - 66.6
+     - cascode loop, unloaded, code 63, 24.8 kHz
+     - 0.9933
+     - 1.0725
    * - ss
      - 85 C
-     - 60.6
-     - cmfb loop, section, code 63, 34.6 kHz, T(0) 22.1 dB at -180 degrees
-     - 81.0
-     - cascode loop, section, code 63, 9.0 kHz
-     - 0.9318
-     - 0.9337
-   * - ff
-     - -40 C
-     - 48.4
-     - cmfb loop, unloaded, code 63, 69.6 kHz
-     - 79.9
+     - 69.6
+     - cmfb loop, section, code 63, 17.2 kHz, T(0) 16.1 dB at -180 degrees
+     - 76.3
      - second core cascode loop, section, code 63, 12.4 kHz
-     - 0.7416
-     - 0.7596
+     - 0.9897
+     - 1.0271
+   * - ff
+     - -40 C
+     - 65.9
+     - cascode loop, section, code 63, 24.8 kHz
+     - 69.5
+     - second core cascode loop, section, code 63, 24.9 kHz
+     - 0.9972
+     - 1.1085
    * - ff
      - 27 C
-     - 61.5
-     - cmfb loop, unloaded, code 63, 41.0 kHz
-     - 84.4
-     - second core cascode loop, section, code 63, 6.0 kHz
-     - 0.5975
-     - 0.6235
+     - 69.8
+     - cmfb loop, unloaded, code 0, 3.7 kHz
+     - 79.3
+     - second core cascode loop, section, code 63, 11.0 kHz
+     - 0.9943
+     - 1.0413
    * - ff
      - 85 C
-     - 67.7
-     - cmfb loop, unloaded, code 63, 27.9 kHz
-     - 86.0
-     - cascode loop, unloaded, code 63, 4.3 kHz
-     - 0.4813
-     - 0.4989
+     - 69.2
+     - cmfb loop, unloaded, code 0, 3.2 kHz
+     - 81.1
+     - second core cascode loop, section, code 63, 8.0 kHz
+     - 0.9899
+     - 1.0121
 
-In the section the common-mode plant is unstable on its own, because the second core's inputs sit on the outputs. On SKY130 that holds at every corner point and code, with T(0) of 19.6 to 25.8 dB at -180 degrees. On SG13G2 it holds at 21 of the 27 points and codes, with T(0) of 22.1 to 44.2 dB. At code 0 at tt and 27 C, at tt and 85 C and at ff and every temperature, and at the trimmed code at ff and 85 C, the second core's gate conductance outweighs its positive feedback, and T(0) lies at 0 degrees. The margin at crossover counts the right-half-plane pole where there is one, and such a loop also fails if its gain falls by |T(0)|. The section's differential gain from plus and minus 200 mV, ``chord_gain``, lies a few percent from ``dc_gain``, as DR-36 expects, since the CMFB moves with the swing.
+In the section the common-mode plant is unstable on its own, because the second core's inputs sit on the outputs. On SKY130 that holds at every corner point and code, with T(0) of 19.6 to 25.8 dB at -180 degrees. On SG13G2, whose pair no longer conducts through its gate, it holds at all 27 points and codes too, with T(0) of 13.5 to 23.8 dB. The margin at crossover counts the right-half-plane pole where there is one, and such a loop also fails if its gain falls by |T(0)|. The section's differential gain from plus and minus 200 mV, ``chord_gain``, lies a few percent from ``dc_gain`` on SKY130, as DR-36 expects, since the CMFB moves with the swing. On SG13G2 it lies 1 to 19 % above ``dc_gain``, the most at -40 C, where the output common mode falls furthest at a wide swing and the second core's gm falls with its gates.
 
 Run time
 --------
 
-The whole sign-off was timed at commit 92219d3 with ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2`` and, at the same time on two other cores of the eight, ``taskset -c 4,5 signoff run signoff/cbt_sg13g2.toml -j 2``. The SG13G2 cell then had two compensation capacitors on each output, and it has one now. The table gives the CPU time of each bench, the sum of its runs' spans.
+The SKY130 sign-off was timed at commit 92219d3 with ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2``, with an SG13G2 run on two other cores of the eight at the same time. The SG13G2 sign-off was timed alone on the machine at commit 8eb3c0e with ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2``, with the thick-oxide input pair. The table gives the CPU time of each bench, the sum of its runs' spans.
 
 .. list-table:: Run time on 2 cores
    :header-rows: 1
 
    * - bench
-     - SKY130 (s)
-     - SG13G2 (s)
+     - SKY130 (s), 92219d3
+     - SG13G2 (s), 8eb3c0e
    * - loop
      - 645
-     - 805
+     - 413
    * - powerup
      - 400
-     - 753
+     - 483
    * - startup
      - 338
-     - 588
+     - 329
    * - trim
      - 295
-     - 646
+     - 332
    * - mirror
      - 230
-     - 215
+     - 115
    * - section
      - 130
-     - 149
+     - 95
    * - match, 120 runs
      - 127
-     - 70
+     - 53
    * - tune, gm, dac, supply and window
      - 245
-     - 393
+     - 203
+   * - faults, wall clock
+     - not timed apart
+     - 77
    * - whole sign-off, wall clock
      - 22 min 41 s
-     - 32 min 2 s
+     - 18 min 15 s
 
-Both kits miss the budget of 20 minutes a sign-off on 2 cores, SKY130 by 2.7 minutes and SG13G2 by 12 minutes. The loop bench is the largest single cost on both. Every AC run of it recomputes the operating point, so each half's deck starts from the full circuit's operating point, and equal circuits run once. The SG13G2 transients, the power-up at 85 C and the start-up runs, come next. The budget is no sign-off item, so ``signoff/pending`` has no row for it, and this page states the miss.
+SG13G2 meets the budget of 20 minutes a sign-off on 2 cores, with 1 min 45 s to spare. SKY130 missed it by 2.7 minutes at commit 92219d3 and has not been timed since. The loop bench is the largest single cost on SKY130. Every AC run of it recomputes the operating point, so each half's deck starts from the full circuit's operating point, and equal circuits run once. On SG13G2 the power-up run at ss and -40 C alone takes 376 s of one core, against at most 15 s at the other points, and it sets the wall clock. The budget is no sign-off item, so ``signoff/pending`` has no row for it, and this page states the miss.
 
 What is not done
 ----------------
 
-The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction, and the halves have not been written from an extracted netlist. The section, thd, drift and gmfix benches and the trim step are not built on either kit. ``signoff/pending`` lists each of them.
+The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction, and the halves have not been written from an extracted netlist. The thd, drift and gmfix benches and the trim step are not built on either kit. ``signoff/pending`` lists each of them.

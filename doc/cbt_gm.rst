@@ -10,11 +10,11 @@ The input devices M1A and M1B are long NMOS devices with their sources on VSS an
 
 The replica M1R is a copy of M1A with its gate on VCM. I_T enters at IT and flows down through the replica's cascode MCR into M1R. MCR is diode-connected, so IT settles at the replica's drain voltage plus the VGS of MCR, and the replica's drain XR sits at the VDS1 at which M1R carries I_T. MCR needs no amplifier, because the mirror forces the current and there is nothing for a loop to hold. An amplifier there would only add its own offset to VDS1 on both sides at once.
 
-Each input device has a regulated cascode. The amplifier AA compares the drain XA of M1A with XR and drives the gate of the cascode MCA, and AB does the same for M1B. The drains sit 6 to 124 mV above VSS on SKY130 and 3.5 to 79 mV on SG13G2, so the amplifiers have PMOS inputs, each pair in a well of its own tied to its tail, with an NMOS mirror load. Their tails are PMOS devices on VB of the length of a mirror unit, so the tail current follows I_T. Each input device equals the replica, so at Vid = 0 it carries I_T, because it sits at the same gate and drain voltages. The cascodes MCA and MCB then carry the same current as MCR, and the amplifiers' outputs sit where MCR's gate sits.
+Each input device has a regulated cascode. The amplifier AA compares the drain XA of M1A with XR and drives the gate of the cascode MCA, and AB does the same for M1B. The drains sit 6 to 124 mV above VSS on SKY130 and 2.8 to 79 mV on SG13G2, so the amplifiers have PMOS inputs, each pair in a well of its own tied to its tail, with an NMOS mirror load. Their tails are PMOS devices on VB of the length of a mirror unit, so the tail current follows I_T. Each input device equals the replica, so at Vid = 0 it carries I_T, because it sits at the same gate and drain voltages. The cascodes MCA and MCB then carry the same current as MCR, and the amplifiers' outputs sit where MCR's gate sits.
 
 The core currents flow from VDD through the division mirrors into the cascodes. Each division mirror is a wide-swing cascode mirror with N input units and one output unit, N = 8 on both kits, so it copies its core current to OUTP or OUTN at 1/N and returns the rest to VDD. Both mirrors share one VB diode, D5, which a copy of I_T from the NMOS bias line VN feeds. VN is an NMOS diode fed from VB by the PMOS PN.
 
-The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN, three units on SKY130 and four on SG13G2. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, three NMOS to VSS on SKY130 and one PMOS to VDD on SG13G2. SKY130 needs three since its sinks were lengthened (section Conductance at the ports). On SG13G2 the loop bench finds a margin of only 46.6 degrees at ss, -40 C and code 63 with the outputs unloaded (page ``cbt_core``). Two capacitors there raised it to about 63 degrees, but in a whole sign-off the start-up bench's operating point at ss, -40 C and code 63 then settled with both outputs at VSS, and its start at ss and 85 C ended 1.04 mV from its operating point after 10 ms, so SG13G2 keeps one. Without them the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
+The output sinks SKP and SKN take the common-mode current from the outputs. The CMFB amplifier sets them. It has two NMOS pairs, one for each output, each with one output-side unit against five units on VCM and a tail from VN, three units on SKY130 and four on SG13G2. The output-side current of both pairs returns through the PMOS fold MF1 and MF2 into the NMOS diode MS, whose gate drives the sinks. The VCM-side current goes to VDD. At the operating point one sixth of each tail flows in the output-side unit, so the sinks can reach six times their operating current when the outputs rise. Gate capacitors of 10/10 um on each output compensate the common-mode loop, three NMOS to VSS on SKY130 and one PMOS to VDD on SG13G2. SKY130 needs three since its sinks were lengthened (section Conductance at the ports). On SG13G2 one is enough, and the loop bench finds the CMFB loop's margin at 64.4 degrees or more (page ``cbt_core``). Without them the unloaded outputs carry only their parasitics, the loop's crossover lies above the poles of the fold and of the sink gate, and the CMFB rang in a limit cycle of about 4.4 ms in the power-up bench.
 
 With an ideal copy of VDS1 and N the division ratio, the transconductance is
 
@@ -429,13 +429,13 @@ On SG13G2 the inputs are sg13_hv_pmos of 1/20 um in four segments and the loads 
 
 Each amplifier also has a systematic offset, because its output, the gate of MCA, does not sit at the voltage of its own load diode. In an operating point of ``cbt_core`` at tt and 27 C on the schematic, XA lies 0.19 mV below XR at code 0 (2.9 % of VDS1), 0.42 mV below it at code 17 (1.4 %) and 1.0 mV below it at code 63 (1.0 %). The offset lowers gm most at code 0, so it raises the tuning ratio, and the trim takes it out at the trimmed code. The gm bench reads VDS1 at XA and XB, so the offset does not reach its comparison with the hand formula.
 
-On SG13G2, in the power-up bench's operating points of commit 00cc51b, XA lies 0.014 to 0.173 mV below XR at code 0 (0.29 to 2.28 % of VDS1, the most at ff and 85 C) and 0.088 to 0.257 mV below it at code 63 (at most 0.24 %).
+On SG13G2, in the power-up bench's operating points of ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2`` at commit 8eb3c0e, XA lies 0.005 to 0.011 mV below XR at code 0 (0.12 to 0.34 % of VDS1, the most at ff and 85 C) and 0.053 to 0.091 mV below it at code 63 (0.11 to 0.14 %).
 
 The finite gain of the amplifiers does reach that comparison. At code 0, tt and 27 C, XA falls by 35 uV while INP rises by 100 mV, which takes beta1 (VGS - Vt) dVDS1 from the core current's slope of beta1 VDS1 / 2, about 3.8 % at a VDS1 of 6.5 mV. At code 63 VDS1 is sixteen times larger and the loss is small. This is most of the 3.3 to 4.9 % by which the gm bench lies under the formula at code 0 (page ``cbt_core``).
 
-On SG13G2 the gm bench lies 0.23 to 5.84 % under the formula, the most at code 0 at ff and 85 C, where the amplifier's output sits lowest, at 0.33 V, and its gain is least. At the other seven corner points the distance stays under 1.6 %.
+On SG13G2 the gm bench lies 0.25 to 0.68 % from the formula in the same run, the most at code 0 at ff and 85 C, where the amplifier's output sits lowest, at 0.27 V, and its gain is least.
 
-The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, which the loop bench measures (page ``cbt_core``). The capacitors were first sized by the transients alone. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the same capacitors are thick-oxide PMOS gates of 10/20 um to VDD, since an NMOS gate at the amplifier's output of 0.33 to 0.75 V would be barely inverted, and the power-up and start-up benches settle at all nine corner points there too.
+The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, which the loop bench measures (page ``cbt_core``). The capacitors were first sized by the transients alone. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the capacitors are thick-oxide PMOS gates to VDD, since an NMOS gate at the amplifier's output of 0.27 to 0.72 V would be barely inverted, and they are only 10/8 um. The start-up bench sets that size. A start from VSS holds the second core's inputs under the thick-oxide pair's threshold of about 0.7 V until the outputs are nearly at VCM, and meanwhile each of that core's amplifiers drives its output to about 20 mV. At code 0 the amplifier's tail then slews the capacitor back by about 0.4 V. With 10/20 um capacitors that took about 20 ms at tt and 27 C, and the section ended 20 to 30 mV from its operating point after the bench's 10 ms at eight of the nine corner points. With 10/10 um it still ended 1.6 to 4.7 mV away at five of the eight corner points tried. 10/8 um brings every start within 0.65 mV. The cost is phase margin. The cascode loop's least margin at ss, -40 C and code 63 falls from 71.3 degrees with 10/20 um to 57.3 degrees with 10/10 um and 51.8 degrees with 10/8 um, and 10/5 um gave 39.6 degrees. These trials ran on trees that were not committed, from the sign-off's own start-up decks and the loop bench.
 
 Conductance at the ports
 ------------------------

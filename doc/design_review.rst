@@ -34,7 +34,7 @@ Findings of the design review
      - At ff and 85 C the DAC's off switches leak into the output at code 0 and pull the tuning ratio below 10.
      - high
      - A current-steering DAC with a dump node near the output voltage, and a budget of 1 nA of off-state current at code 0.
-     - In part. ``cbt_dac`` steers every unit to OUT or to a dump node on both kits, and the dac bench prints the off-state current at code 0 at every corner point through the stretch row ``dac_off_current``. At ff and 85 C it is 0.0187 nA on SKY130 and 0.0184 nA on SG13G2 against the 1 nA budget (page cbt_dac). ``test_off_switches_leak_less_than_the_estimate`` probes the six off switches themselves. The tune bench gives a ratio of 16.98 at ff and 85 C on SKY130 and 13.01 on SG13G2 (page cbt_core).
+     - In part. ``cbt_dac`` steers every unit to OUT or to a dump node on both kits, and the dac bench prints the off-state current at code 0 at every corner point through the stretch row ``dac_off_current``. At ff and 85 C it is 0.0187 nA on SKY130 and 0.0184 nA on SG13G2 against the 1 nA budget (page cbt_dac). ``test_off_switches_leak_less_than_the_estimate`` probes the six off switches themselves. The tune bench gives a ratio of 16.98 at ff and 85 C on SKY130 and 14.39 on SG13G2 (page cbt_core).
    * - DR-5
      - A single transconductor in unity feedback has no input node and sees only the error signal.
      - medium
@@ -154,7 +154,7 @@ The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30
      - The knee anchor gives the triode pair a beta 19.5 to 25.9 % above its triode slope at VDS1 = 32 mV.
      - medium
      - The pair and replica are fitted in triode at VGS = VCM over a VDS grid that reaches their density.
-     - ``test_triode_tables_against_the_triode_law`` holds the triode fit against the closed form beta (VGS - Vt - VDS/2) VDS, and ``test_triode_fit_of_the_sky130_pair`` the SKY130 pair against 1.107 uA/V^2 at 32 mV. The SKY130 gm bench lies 3.3 to 4.9 % under gm = beta1 VDS1 / (2 N) at all nine corner points through the stretch row ``gm_hand``, with the larger distance at code 0, where the finite gain of the VDS-copy amplifiers lets VDS1 fall as the input rises (pages cbt_gm and cbt_core). ``test_sg13g2_hand_formula_takes_the_pair_and_its_division`` holds the SG13G2 formula against 0.383 mA/V^2 a square at 31.6 mV, and the SG13G2 gm bench lies 0.23 to 5.84 % under it. The SG13G2 replica is three times the input device's length and is not fitted, because its gate-drain tunnelling outweighs its channel's slope at 2 mV at 85 C.
+     - ``test_triode_tables_against_the_triode_law`` holds the triode fit against the closed form beta (VGS - Vt - VDS/2) VDS, and ``test_triode_fit_of_the_sky130_pair`` the SKY130 pair against 1.107 uA/V^2 at 32 mV. The SKY130 gm bench lies 3.3 to 4.9 % under gm = beta1 VDS1 / (2 N) at all nine corner points through the stretch row ``gm_hand``, with the larger distance at code 0, where the finite gain of the VDS-copy amplifiers lets VDS1 fall as the input rises (pages cbt_gm and cbt_core). ``test_sg13g2_hand_formula_takes_the_pair_and_its_division`` holds the SG13G2 formula against 0.1213 mA/V^2 a square at 31.6 mV for the thick-oxide pair, and the SG13G2 gm bench lies 0.25 to 0.68 % from it. The SG13G2 replica equals the input device, so the one fit serves both.
    * - DR-18
      - The shift of the halved cascode, stated as (sqrt(2) - 1) sqrt(b1/b3)(VG - Vt1), overstates what the knee fit gives.
      - medium

@@ -42,9 +42,11 @@ Then two commands cover everything.
 
 `caybiastune matching KIT` predicts the spread of the mirror's copy error from the device fits, with gm/I_D of M1 at its density and the pair mismatch constants of its device, at codes 0, 32 and 63 and every corner and temperature. It holds the prediction against 40 samples of the match bench at tt and against the sizing rule of 3.5 sigma over the worst nominal copy error. It takes about 40 s on SKY130 and 12 s on SG13G2 on one core, and `doc/cbt_mirror.rst` shows its output.
 
-`caybiastune fit KIT [--netlist PATH]` fits every device size of the mirror netlist at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2. At each current density of the kit's grid it finds the device's VGS with its drain at VDD/2, then sweeps its drain to find the saturation knee, the VDS at which the current is 2 % below its saturation line. It writes VGS, the knee VDSsat, Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2 per square, and the tangent's 2 I_D / gm with its residual, to `fits/KIT.json` with the command and commit that made them. For each device model it also fits the pair mismatch constants A_VT and A_beta from 200 pairs of its largest geometry in one Monte Carlo run at tt and 27 C with a fixed seed. It also fits the input pair of `cbt_gm` in triode with its gate at VCM, over VDS from 1 mV to 0.215 V. On SG13G2 it also fits the thin-oxide devices of the DAC, and a thick-oxide NMOS in triode for the transconductor's headroom table. The hand model reads that file. SKY130 takes about 45 s and SG13G2 about 110 s, each with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another. A failed sweep, a fit outside its bound or a device that does not saturate stops the command with the kit, corner, temperature and device, and leaves the old file in place.
+`caybiastune fit KIT [--netlist PATH]` fits every device size of the mirror netlist at every process corner, at -40, 27 and 85 C and at reverse source-bulk biases up to 0.6 VDD on SKY130 and 0.7 VDD on SG13G2. At each current density of the kit's grid it finds the device's VGS with its drain at VDD/2, then sweeps its drain to find the saturation knee, the VDS at which the current is 2 % below its saturation line. It writes VGS, the knee VDSsat, Vt = VGS - VDSsat and beta = 2 I_D / VDSsat^2 per square, and the tangent's 2 I_D / gm with its residual, to `fits/KIT.json` with the command and commit that made them. For each device model it also fits the pair mismatch constants A_VT and A_beta from 200 pairs of its largest geometry in one Monte Carlo run at tt and 27 C with a fixed seed. It also fits the input pair of `cbt_gm` in triode with its gate at VCM, 0.9 V on SKY130 and 0.95 V on SG13G2, over VDS from 1 mV to 0.215 V. On SG13G2 it also fits the thin-oxide devices of the DAC. The hand model reads that file. SKY130 takes about 45 s and SG13G2 about 120 s, each with its three corners run side by side. The netlist is `cells/KIT/cbt_mirror.spice` unless you name another. A failed sweep, a fit outside its bound or a device that does not saturate stops the command with the kit, corner, temperature and device, and leaves the old file in place.
 
 `caybiastune ports KIT [--corner C] [--temp T]` splits the loss of a two-core section into gm and the output and input conductance of one core, at code 0 and at the trimmed code, and prints gm / (gm + G). It takes a few seconds, and `doc/cbt_gm.rst` shows its output at every corner point.
+
+`caybiastune headroom KIT [--point PROCESS:TEMP:CODE] [--jobs N] [--vcm V]` finds the headroom of `cbt_gm` in the two-core section, by default at the nine corner points and codes 0 and 63. It sweeps the section to 0.4 Vpp, fits the input pair in triode at the lowest gate that the section reaches, and reads the division output's current against its output voltage. It prints each figure at each point, the worst of each with where it lies, and a line for each point whose pair leaves triode or whose division output loses more than 2 %, and then exits with 1. With `--vcm` it runs at another common mode, which finds the window of VCM. SG13G2 takes a few minutes with three jobs, and `doc/cbt_gm.rst` shows its output.
 
 `caybiastune agreement KIT [--netlist PATH]` finds the edges of the VB window by sweeps of the mirror and of lone devices, at codes 0, 32 and 63 and every corner and temperature, and holds the hand model's edges against them. It prints a table with BSIM's own VDSAT beside each edge and lists every edge that misses by more than 30 mV. It takes a few seconds a kit. `doc/handmodel.rst` describes the hand model, the fits, the window bench and the study.
 
