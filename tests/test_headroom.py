@@ -151,7 +151,7 @@ def test_sg13g2_point_against_the_fits_and_the_section_bench(tmp_path):
     # Hold the division output's current against I_u (N0 + 63) / N
     dac, gm = sizes["dac"], sizes["gm"]
     hand = dac["unit_current_na"] * (dac["offset_units"] + 63) / gm["division"]
-    print(f"division output {found['division_current_na']:.3f} nA against {hand:.3f} nA by hand")
+    print(f"division output {found['division_current_na']:.3f} nA against {hand:.3f} nA from I_u (N0 + 63) / N")
     assert found["division_current_na"] == pytest.approx(hand, rel=0.1)
 
 
