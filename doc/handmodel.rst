@@ -47,7 +47,7 @@ Device fits
    * - knee sweep
      - One lone device a density, each gate at the VGS just found, the drains swept together from 0 to VDD/2 in 1 mV steps. The knee VDSsat of each, and from it Vt and beta per square.
    * - triode sweep
-     - The kit's triode devices, with the gate at VCM and 2 mV either side, the drain swept to 0.23 V. beta = (dI_D/dVGS) / VDS and Vt = VCM - I_D / (beta VDS) - VDS / 2 at each VDS of a log grid from 1 mV to 0.215 V.
+     - The kit's triode devices, with the gate at the kit's VCM and 2 mV either side, the drain swept to 0.23 V. beta = (dI_D/dVGS) / VDS and Vt = VCM - I_D / (beta VDS) - VDS / 2 at each VDS of a log grid from 1 mV to 0.215 V.
 
 The fits file holds these tables for each device, corner and temperature, indexed by source-bulk step and density, or by VDS for a triode device.
 
@@ -85,11 +85,11 @@ The gate sweep starts at -0.3 V, because a thin-oxide sg13_lv_nmos carries more 
      - 10 pA to 1 uA
      - 44 s, three corners side by side
    * - SG13G2
-     - the mirror's sg13_hv_pmos and sg13_hv_nmos, and the DAC's sg13_lv_nmos and sg13_lv_pmos switches and inverters
+     - the mirror's sg13_hv_pmos and sg13_hv_nmos, the DAC's sg13_lv_nmos and sg13_lv_pmos switches and inverters, and the triode pair sg13_hv_nmos W = 0.6 um, two segments of 20 um
      - 10 pA to 0.1 uA
-     - 89 s, three corners side by side
+     - 119 s, three corners side by side
 
-``fits/sky130.json`` was made by ``caybiastune fit sky130`` at commit ff6f7f1, and ``fits/sg13g2.json`` by ``caybiastune fit sg13g2`` at commit 747c540, which holds the SG13G2 mirror sized for matching. The SKY130 file's tables are those of the first knee fit at commit 84747a5, and the later run added the mismatch constants. The specification names the thin-oxide devices of SG13G2, which only the DAC's switches and inverters use, so they are fitted at the DAC's sizes. Their models sit in the kit's thin-oxide library, which the fit loads beside the thick-oxide one. The SG13G2 grid stops at 0.1 uA a square, since a 2 / 5 um sg13_hv_pmos with 0.7 V of source-bulk voltage reaches only 0.34 uA a square at ss and -40 C with its gate at VDD.
+``fits/sky130.json`` was made by ``caybiastune fit sky130`` at commit ff6f7f1, and ``fits/sg13g2.json`` by ``caybiastune fit sg13g2`` at commit e67b981, which holds the SG13G2 mirror sized for matching and the thick-oxide input pair at a VCM of 0.95 V. Its device tables and mismatch constants equal those of the file that it replaced, which ``caybiastune fit sg13g2`` wrote at commit 12a9d36. The SKY130 file's tables are those of the first knee fit at commit 84747a5, and the later run added the mismatch constants. The specification names the thin-oxide devices of SG13G2, which only the DAC's switches and inverters use, so they are fitted at the DAC's sizes. Their models sit in the kit's thin-oxide library, which the fit loads beside the thick-oxide one. The SG13G2 grid stops at 0.1 uA a square, since a 2 / 5 um sg13_hv_pmos with 0.7 V of source-bulk voltage reaches only 0.34 uA a square at ss and -40 C with its gate at VDD.
 
 A few figures of one M1 unit of the SKY130 mirror (pfet_01v8, W = 10 um, L = 20 um, tt) show what the fits hold. At code 0, 0.63 nA a square, the knee and 2 I_D / gm agree, 92.6 and 93.6 mV at 27 C. At code 63, 8.5 nA a square, M1 moves toward moderate inversion, and 2 I_D / gm grows to 116 mV while the knee stays at 95 mV. Vt rises by about 185 mV at a source-bulk voltage of 0.8 V.
 
