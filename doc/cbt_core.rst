@@ -61,7 +61,7 @@ On SKY130 the output common mode rests 16 to 28 mV from VCM at codes 0 and 63 wi
 Benches
 -------
 
-Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/benches/`` by ``caybiastune netlist KIT``, with a post script ``python3 -m caybiastune.figures BENCH`` where it reduces a loop. Every deck prints its progress. The sign-off runs them with ``abstol = 1e-16`` and ``reltol = 1e-5`` (DR-6). On SG13G2 it adds three options for convergence. ``rshunt = 1e13`` puts 1e13 ohm from every node to ground, at most 0.12 pA at 1.2 V. Without it the operating point fails every gmin and source step at some codes at -40 C, and ngspice's fallback settles in a state that breaks KCL at the supply. ``method = gear`` and ``trtol = 1`` keep the power-up ramp from stalling with a time step of 6e-17 s at -40 C. The codes are set on D0 to D5 by ``alter`` on their sources, except in the trim bench, which sweeps them.
+Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/benches/`` by ``caybiastune netlist KIT``, with a post script ``python3 -m caybiastune.figures BENCH`` where it reduces a loop. Every deck prints its progress. The sign-off runs them with ``abstol = 1e-16`` and ``reltol = 1e-5`` (DR-6). On SG13G2 it adds three options for convergence. ``rshunt = 1e13`` puts 1e13 ohm from every node to ground, at most 0.12 pA at 1.2 V. Without it the operating point fails every gmin and source step at some codes at -40 C, and ngspice's fallback settles in a state that breaks KCL at the supply. ``method = gear`` and ``trtol = 1`` keep the power-up ramp from stalling with a time step of 6e-17 s at -40 C. The power-up bench runs its transient at ``abstol = 1e-15`` and its operating points at ``1e-16``. At 1e-16 the SG13G2 run at ss, -40 C and code 63 cut its step to about 1e-13 s after the corner of the ramp and crept on for six minutes, while no node moved by more than a picovolt and the run still ended at the operating point. The stall came from the step control, which at that tolerance chases the numerical noise of the devices' inner nodes, and not from the block. It is chaotic, so a change of the ramp's shape only moved it to SKY130 ss and 27 C, where it took 392 s. With 1e-15 in the transient every point of both kits takes 8 to 36 s, and the bench's figures at each point move by less than 0.0002 mV and 0.001 % from those at 1e-16. The codes are set on D0 to D5 by ``alter`` on their sources, except in the trim bench, which sweeps them.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,12 @@ Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/b
    * - ``section``
      - a command, ``python -m caybiastune.section KIT``, that joins two cores as the first-order section of the start-up bench at the code trimmed at the run's process corner and 27 C, and sweeps the first core's differential input from VCM to plus and minus 200 mV
      - ``dc_gain`` from the points at plus and minus 10 mV, ``chord_gain`` over plus and minus 200 mV (DR-36), ``code`` and ``common_v``, the outputs' level at zero input
+   * - ``thd``
+     - a command, ``python -m caybiastune.thd KIT``, that builds the section of the ``section`` bench at the same code, finds its corner fc from an AC run, and then drives a differential tone at fc/15 at rising amplitudes, two to an ngspice run, until THD reaches 1 %
+     - ``vin_pp_1pct``, ``fc_hz``, ``dc_gain`` below the corner, ``passband_gain`` and ``passband_error_pct`` at the first amplitude, ``offset_mv`` and the second core's gate currents ``gate_current_inp_pa`` and ``gate_current_inn_pa`` at zero input, ``code``, and for each amplitude ``thd_pct_``, ``gain_``, ``common_swing_mv_`` and ``common_shift_mv_`` with the amplitude in mVpp, such as ``thd_pct_400mvpp``
+   * - ``drift``
+     - a command, ``python -m caybiastune.drift KIT``, that runs the gm bench's circuit at the code trimmed at the run's process corner and 27 C, at -40, 27 and 85 C in one ngspice session
+     - ``gm_drift_pct``, the larger deviation of gm from 27 C, ``gm_drift_temp``, where it lies, ``gm_minus40c_ns``, ``gm_27c_ns``, ``gm_85c_ns``, ``change_minus40c_pct``, ``change_85c_pct`` and ``code``
    * - ``loop``
      - a command, ``python -m caybiastune.loop KIT``, that writes the common-mode and differential halves of the netlist under test and probes every loop in them at codes 0, trimmed and 63 with each load of R2-2
      - ``pm_cm_deg`` and ``pm_dm_deg``, the least margins, each with ``_crossover_hz``, ``_gain_margin_db``, ``_dc_gain_db``, ``_dc_phase_deg``, ``_code`` and ``_load`` (0 unloaded, 1 across, 2 grounded, 3 section)
@@ -133,6 +139,19 @@ The power-up bench replaces the bias cell's power-up bench on both kits, and the
    * - ``cmfb_fold``, ``sink_gate``, ``outp``, ``outn``
      - FO, CM, OUTP, OUTN
      - the CMFB, the sinks and the outputs
+
+THD and drift benches
+---------------------
+
+The thd bench follows section 4.4.2 (Linearity, figure 4.18) of the Gm-C low-pass filter thesis. It joins two cores as the section of the start-up and section benches, at the code trimmed at the run's process corner and 27 C, with 31.8 pF across the outputs. The first core's inputs take the tone about VCM, and the second core's inputs sit on the shared outputs through two 0 V sources, which read its gate currents. The operating point must pass the loop bench's check against the lone replica and VCM before anything else runs.
+
+An AC run from 10 mHz to 100 Hz gives the gain below the corner and fc, where the gain has fallen to 1 / sqrt(2) of it. The tone then runs at fc/15. Each transient waits five time constants, 1 / (2 pi fc) each, and keeps the last whole period at a step of T/500 or finer. The bench resamples the differential output on 4,096 even points and takes harmonics 1 to 10 by a discrete Fourier sum at their own frequencies. THD is the root sum of harmonics 2 to 10 over the fundamental. The amplitudes are 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0 and 1.2 Vpp, run two to an ngspice session, and the bench stops after the session in which THD reaches 1 %. ``vin_pp_1pct`` is interpolated linearly between the two amplitudes that bracket 1 %. If THD is already at 1 % at 0.1 Vpp, or still under it at 1.2 Vpp, the bench fails and prints no figure.
+
+The passband gain is the fundamental of the output over that of the input at the first amplitude. The project's stretch row ``thd_passband`` holds it within 4 % of the gain below the corner, and ``section_corner`` holds fc between 9 and 11 Hz (DR-5). Both gate nothing.
+
+The drift bench takes gm as the gm bench does, with the outputs joined through Vjoin and Vid at -50, 0 and +50 mV, at the code trimmed at the run's process corner and 27 C. It sets each temperature with ``option temp`` in one session and never resets, since a reset returns ngspice to the deck's temperature without a message (DR-23). A behavioural source in the bench puts ngspice's ``temper`` on a net, and a sweep that reports another temperature than the one set fails the bench.
+
+``tests/test_thd.py`` holds the THD reduction against a synthetic tone with a 1 % third and a 0.5 % second harmonic on an uneven time grid, over one and two whole periods and over 1.3 and 2.02 periods, and checks that the 1.3 periods read whole would give another THD. It also checks that the tenth harmonic counts and the eleventh does not, amplitudes just either side of 1 %, a curve that dips under 1 % again, listed in both orders, and short, garbled and flat records. ``tests/test_drift.py`` checks the larger deviation in both directions, deviations just past 15 % and a sweep at the wrong temperature. ``tests/test_thd_bench.py`` holds fc against gm / (2 pi A0 (C + Cp)), with gm from the gm bench's deck at the trimmed code, A0 the gain below the corner and Cp the outputs' own capacitance from a second run with C doubled, within 1.5 % at tt and 27 C. It also holds the drift bench's gm at code 63 at -40 and 85 C against the gm bench's deck run at those temperatures, within 0.2 %.
 
 Loop bench
 ----------

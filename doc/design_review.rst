@@ -39,7 +39,7 @@ Findings of the design review
      - A single transconductor in unity feedback has no input node and sees only the error signal.
      - medium
      - Two ``cbt_core`` instances as a first-order section with 31.8 pF across the outputs, and the measured corner printed beside the THD.
-     - Not covered yet. It needs the thd bench.
+     - The thd bench drives the first core of that section with the tone and prints fc from its AC response beside ``vin_pp_1pct`` at tt, ss and ff and 27 C on both kits, and the stretch row ``section_corner`` holds fc between 9 and 11 Hz. ``test_corner_against_the_gm_bench`` holds fc against gm / (2 pi A0 (C + Cp)) on both kits (page cbt_core). The figures are on the schematic, since the core has no layout yet.
    * - DR-6
      - The default ngspice tolerances accept 1 to 2.5 pA, which is several trim steps of the gm reading.
      - medium
@@ -174,7 +174,7 @@ The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30
 Findings of the later reviews
 -----------------------------
 
-The plan's later rounds added the loop probe's traps and the conductance at the transconductor's ports. The rows below are those that the loop and section benches cover so far.
+The plan's later rounds added the loop probe's traps and the conductance at the transconductor's ports. The rows below are those that the loop, section, thd and drift benches cover so far.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,11 @@ The plan's later rounds added the loop probe's traps and the conductance at the 
      - severity
      - fix
      - covered by
+   * - DR-23
+     - ngspice's ``reset`` returns a session to the deck's temperature without a message, so a drift bench that resets between temperatures reads 0 %.
+     - high
+     - Set the temperature again after every reset and read it back, or use no reset.
+     - In part, the drift bench. It sets -40, 27 and 85 C with ``option temp`` in one session with no reset, reads the temperature back from a behavioural source on ``temper`` and fails a sweep that reports another. ``test_drift_against_the_gm_bench`` holds its gm at code 63, tt, -40 and 85 C against the gm bench's deck run at those temperatures, within 0.2 % on both kits, and against a change of more than 2 % from 27 C. ``test_sweep_at_the_wrong_temperature_fails`` reads a sweep that ran at 27 C where 85 C was set. The optimiser's sessions, which reset, are not built yet.
    * - DR-27
      - With the second core in place, the section's common-mode plant is unstable on its own, so a margin read from the phase at low frequency misses that the loop fails when its gain falls, and a wrong operating point gives AC numbers without an error.
      - high

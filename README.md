@@ -10,7 +10,7 @@ caybiastune sizes, trims and proves a tunable nanoamp bias cell and the triode t
 | `cbt_dac` | reference diode, unit sources, offset group, six binary groups with steering switches, dump node | netlists of both kits, dac bench |
 | `cbt_bias` | `cbt_dac` and `cbt_mirror` in one guard ring | netlists of both kits |
 | `cbt_gm` | triode input pair, replica branch, regulated cascodes, division mirrors, CMFB | netlists of both kits |
-| `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | netlists of both kits, gm, tune, trim, supply, startup and power-up benches |
+| `cbt_core` | `cbt_bias` and `cbt_gm`, the block that is signed off whole | netlists of both kits, gm, tune, trim, supply, startup, power-up, loop, section, thd and drift benches |
 
 The design and its review are written up in `doc/`. Each cell has its own page there, such as `doc/cbt_mirror.rst`.
 
@@ -58,9 +58,9 @@ After you change `design/<kit>.toml` or a template, run `make update` to render 
 
 The SG13G2 cells have no layout in this release, so their sign-off simulates the schematics, and each row of the specification stays open until the layouts come. The same holds on SKY130 for `cbt_dac`, `cbt_bias`, `cbt_gm` and `cbt_core`, which are not laid out yet.
 
-The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the block reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current. `gm_hand` holds the gm bench within 8 % of gm = beta1 VDS1 / (2 N), and `startup_return` shows that two cores in a filter section return from either rail.
+The specification is `signoff/cbt_<kit>.limits.toml`, an unchanged copy of the locked file. Its limits never change. Each configuration adds stretch rows of the project's own, which gate nothing. `dac_off_current` holds the DAC's off-state current at code 0 to the architecture's budget of 1 nA. `powerup_nodes` and `powerup_current` show that the block reaches its operating point from zero, and `powerup_operating` that the operating point carries the tuning current. `gm_hand` holds the gm bench within 8 % of gm = beta1 VDS1 / (2 N), and `startup_return` shows that two cores in a filter section return from either rail. `section_corner` holds the section's measured corner within 10 % of 10 Hz, and `thd_passband` its passband gain at fc/15 within 4 % of its gain below the corner.
 
-The loop bench, `python -m caybiastune.loop KIT`, writes the common-mode and differential halves of `cbt_core` from the netlist under test, probes every loop in them at codes 0, 63 and the trimmed code with each load of R2-2, and gives `stability_cm` and `stability_dm`. The section bench, `python -m caybiastune.section KIT`, gives `section_gain`, the DC gain of two cores as a first-order section at the code trimmed at the run's process corner. The trimmed codes are `[trim] code`, `code_ss` and `code_ff` in `design/<kit>.toml`, which every bench that needs them reads. `doc/cbt_core.rst` describes the halves, the probe and the operating point check.
+The loop bench, `python -m caybiastune.loop KIT`, writes the common-mode and differential halves of `cbt_core` from the netlist under test, probes every loop in them at codes 0, 63 and the trimmed code with each load of R2-2, and gives `stability_cm` and `stability_dm`. The section bench, `python -m caybiastune.section KIT`, gives `section_gain`, the DC gain of two cores as a first-order section at the code trimmed at the run's process corner. The THD bench, `python -m caybiastune.thd KIT`, drives the same section with a tone at a fifteenth of its measured corner and gives `thd_range`, the input at 1 % THD. The drift bench, `python -m caybiastune.drift KIT`, gives `gm_drift`, the change of gm from 27 C to -40 and 85 C. The trimmed codes are `[trim] code`, `code_ss` and `code_ff` in `design/<kit>.toml`, which every bench that needs them reads. `doc/cbt_core.rst` describes the halves, the probe and the operating point check.
 
 ## Layout of the tree
 
