@@ -90,8 +90,8 @@ def corner_deck(header, circuit, guesses):
     """The deck of the operating point, the gate currents and the AC response of the section."""
     start, stop, points = SWEEP
     lines = opening("thd bench: operating point and corner", header, circuit, guesses)
-    lines += [".control", "set wr_singlescale", "op",
-              "print v(xp) v(xn) v(x1_xgm_xr) v(x2_xgm_xr) i(vgatep) i(vgaten) > op.txt",
+    lines += [".control", "set wr_singlescale", "set numdgt=12", "op", "let offset = v(xp) - v(xn)",
+              "print v(xp) v(xn) offset v(x1_xgm_xr) v(x2_xgm_xr) i(vgatep) i(vgaten) > op.txt",
               f"ac dec {points} {start:g} {stop:g}", "let response = mag(v(xp) - v(xn))", "wrdata ac.dat response",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -243,7 +243,7 @@ def figure_lines(tones, corner, code, printed):
              f"dc_gain = {low_gain:.6g}",
              f"passband_gain = {first.gain:.6g}",
              f"passband_error_pct = {100 * abs(first.gain / low_gain - 1):.6g}",
-             f"offset_mv = {1e3 * (printed['v(xp)'] - printed['v(xn)']):.6g}",
+             f"offset_mv = {1e3 * printed['offset']:.6g}",
              f"gate_current_inp_pa = {1e12 * printed['i(vgatep)']:.6g}",
              f"gate_current_inn_pa = {1e12 * printed['i(vgaten)']:.6g}",
              f"code = {code}"]
@@ -269,7 +269,7 @@ def section_corner(kit, cells, header, folder, code, reference_na, capacitance_p
     circuit = elements(cells, kit, code, reference_na, capacitance_pf=capacitance_pf)
     guesses = loop.nodesets_for(point, circuit, guess=True)
     texts = loop.simulate(corner_deck(header, circuit, guesses), folder / "corner", ["op.txt", "ac.dat"], kit)
-    names = ["v(xp)", "v(xn)", "v(x1_xgm_xr)", "v(x2_xgm_xr)", "i(vgatep)", "i(vgaten)"]
+    names = ["v(xp)", "v(xn)", "offset", "v(x1_xgm_xr)", "v(x2_xgm_xr)", "i(vgatep)", "i(vgaten)"]
     printed = read_printed(texts["op.txt"], names, folder / "corner" / "op.txt")
     common = loop.check_point(printed, ["x1.xgm.xr", "x2.xgm.xr"], ["xp", "xn"], replica, kit.vcm, folder / "corner")
     corner = corner_frequency(read_rows(texts["ac.dat"], 1, folder / "corner" / "ac.dat"), folder / "corner" / "ac.dat")
