@@ -25,7 +25,7 @@ RESAMPLED_PER_PERIOD = 4096
 PERIOD_SLACK = 1e-6
 
 # Differential amplitudes in Vpp, run a batch at a time until THD reaches 1 %
-AMPLITUDES_VPP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
+AMPLITUDES_VPP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2)
 BATCH = 2
 
 # AC sweep of the section: 10 mHz to 100 Hz at 40 points a decade

@@ -145,7 +145,7 @@ THD and drift benches
 
 The thd bench follows section 4.4.2 (Linearity, figure 4.18) of the Gm-C low-pass filter thesis. It joins two cores as the section of the start-up and section benches, at the code trimmed at the run's process corner and 27 C, with 31.8 pF across the outputs. The first core's inputs take the tone about VCM, and the second core's inputs sit on the shared outputs through two 0 V sources, which read its gate currents. The operating point must pass the loop bench's check against the lone replica and VCM before anything else runs.
 
-An AC run from 10 mHz to 100 Hz gives the gain below the corner and fc, where the gain has fallen to 1 / sqrt(2) of it. The tone then runs at fc/15. Each transient waits five time constants, 1 / (2 pi fc) each, and keeps the last whole period at a step of T/500 or finer. The bench resamples the differential output on 4,096 even points and takes harmonics 1 to 10 by a discrete Fourier sum at their own frequencies. THD is the root sum of harmonics 2 to 10 over the fundamental. The amplitudes are 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0 and 1.2 Vpp, run two to an ngspice session, and the bench stops after the session in which THD reaches 1 %. ``vin_pp_1pct`` is interpolated linearly between the two amplitudes that bracket 1 %. If THD is already at 1 % at 0.1 Vpp, or still under it at 1.2 Vpp, the bench fails and prints no figure.
+An AC run from 10 mHz to 100 Hz gives the gain below the corner and fc, where the gain has fallen to 1 / sqrt(2) of it. The tone then runs at fc/15. Each transient waits five time constants, 1 / (2 pi fc) each, and keeps the last whole period at a step of T/500 or finer. The bench resamples the differential output on 4,096 even points and takes harmonics 1 to 10 by a discrete Fourier sum at their own frequencies. THD is the root sum of harmonics 2 to 10 over the fundamental. The amplitudes run from 0.1 to 1.0 Vpp in steps of 0.1 Vpp and then to 1.2 Vpp, run two to an ngspice session, and the bench stops after the session in which THD reaches 1 %. ``vin_pp_1pct`` is interpolated linearly between the two amplitudes that bracket 1 %. If THD is already at 1 % at 0.1 Vpp, or still under it at 1.2 Vpp, the bench fails and prints no figure.
 
 The passband gain is the fundamental of the output over that of the input at the first amplitude. The project's stretch row ``thd_passband`` holds it within 4 % of the gain below the corner, and ``section_corner`` holds fc between 9 and 11 Hz (DR-5). Both gate nothing.
 

@@ -57,7 +57,7 @@ VCM has a window, and ``caybiastune headroom sg13g2 --vcm V`` finds its edges. T
 
 A thick-oxide pair at 0.95 V keeps less triode reserve than the thin-oxide one did. The thin-oxide pair had 0.112 V at VCM - Vid/2, which DR-37 showed to be 0.059 V at the lowest gate. The thick-oxide pair keeps 48 mV at its lowest gate at ss, -40 C and code 63. The CMFB inputs are long, three segments of 0.5/20 um, so that their larger VGS leaves their tails well above VSS. The output common mode then also falls less at a wide swing, 57 mV at ss, -40 C and code 63. Four tail units in place of three make one sixth of the tail about equal to the division output's I_T / 8, so the outputs rest within 8.3 mV of VCM. Trials on a tree that was not committed, with the first release's three tail units and short CMFB inputs of 20/0.5 um, showed why. The common mode fell by 100 to 112 mV at that point, and the outputs rested 25 to 28 mV above VCM at 27 C. The second core, whose gates sit on the outputs, then had about 2 % more gm than the first, and the section's gain was only 0.969 to 0.979 at 27 C and code 20.
 
-The thick-oxide pair costs temperature stability. At tt its VCM - Vt runs from 0.248 V at -40 C to 0.374 V at 85 C, 41 % of its value at 27 C, against 0.362 to 0.481 V, 28 %, for the thin-oxide pair at 0.6 V. gm at a fixed code follows I_T / (VCM - Vt), so it moves more with temperature. At the trimmed code at tt, one core's gm is 2.51 nS at -40 C and 1.64 nS at 85 C. The drift bench, which is not built yet, will measure the stretch row ``gm_drift``.
+The thick-oxide pair costs temperature stability. At tt its VCM - Vt runs from 0.248 V at -40 C to 0.374 V at 85 C, 41 % of its value at 27 C, against 0.362 to 0.481 V, 28 %, for the thin-oxide pair at 0.6 V. gm at a fixed code follows I_T / (VCM - Vt), so it moves more with temperature. At the trimmed code at tt, one core's gm is 2.51 nS at -40 C and 1.64 nS at 85 C. The drift bench measures it as the stretch row ``gm_drift``, which both kits miss (page cbt_core).
 
 The figures below come from ``caybiastune headroom sg13g2 --jobs 3`` at commit de7414e, over the nine corner points at codes 0 and 63. Each is the worst over those points.
 
