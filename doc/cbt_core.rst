@@ -669,51 +669,303 @@ The SKY130 table below comes from the loop and section benches of ``bash .ci/run
 
 In the section the common-mode plant is unstable on its own, because the second core's inputs sit on the outputs. On SKY130 that holds at every corner point and code, with T(0) of 19.6 to 25.8 dB at -180 degrees. On SG13G2, whose pair no longer conducts through its gate, it holds at all 27 points and codes too, with T(0) of 13.5 to 23.8 dB. The margin at crossover counts the right-half-plane pole where there is one, and such a loop also fails if its gain falls by |T(0)|. The section's differential gain from plus and minus 200 mV, ``chord_gain``, lies a few percent from ``dc_gain`` on SKY130, as DR-36 expects, since the CMFB moves with the swing. On SG13G2 it lies 1 to 19 % above ``dc_gain``, the most at -40 C, where the output common mode falls furthest at a wide swing and the second core's gm falls with its gates.
 
+Linearity and drift results
+---------------------------
+
+The figures below come from ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2`` and ``taskset -c 2,3 signoff run signoff/cbt_sky130.toml -j 2`` at commit e65e37c, run side by side, on the schematic of ``cbt_core``. The thd and drift benches run at tt, ss and ff and 27 C, each at the code trimmed at its process corner. The thd bench stops after the ngspice session in which THD reaches 1 %, so the later amplitudes of a corner are not run. The common shift is the mean of the output common mode over the kept period against its level at rest.
+
+.. list-table:: SKY130, THD of the section at fc/15 against the differential input
+   :header-rows: 1
+
+   * - input (Vpp)
+     - tt THD (%)
+     - tt common shift (mV)
+     - ss THD (%)
+     - ss common shift (mV)
+     - ff THD (%)
+     - ff common shift (mV)
+   * - 0.1
+     - 0.037
+     - -2.8
+     - 0.039
+     - -2.8
+     - 0.036
+     - -2.8
+   * - 0.2
+     - 0.129
+     - -10.7
+     - 0.134
+     - -10.7
+     - 0.125
+     - -10.8
+   * - 0.3
+     - 0.221
+     - -22.5
+     - 0.214
+     - -22.4
+     - 0.223
+     - -22.6
+   * - 0.4
+     - 0.222
+     - -36.4
+     - 0.173
+     - -36.4
+     - 0.257
+     - -36.4
+   * - 0.5
+     - 0.237
+     - -51.7
+     - 0.463
+     - -52.1
+     - 0.186
+     - -51.5
+   * - 0.6
+     - 1.210
+     - -68.5
+     - 2.087
+     - -69.9
+     - 0.680
+     - -67.7
+   * - 0.7
+     - not run
+     - not run
+     - not run
+     - not run
+     - 2.710
+     - -86.2
+   * - 0.8
+     - not run
+     - not run
+     - not run
+     - not run
+     - 11.843
+     - -116.9
+
+.. list-table:: SG13G2, THD of the section at fc/15 against the differential input
+   :header-rows: 1
+
+   * - input (Vpp)
+     - tt THD (%)
+     - tt common shift (mV)
+     - ss THD (%)
+     - ss common shift (mV)
+     - ff THD (%)
+     - ff common shift (mV)
+   * - 0.1
+     - 0.062
+     - -1.6
+     - 0.077
+     - -1.6
+     - 0.049
+     - -1.6
+   * - 0.2
+     - 0.282
+     - -6.7
+     - 0.351
+     - -6.8
+     - 0.223
+     - -6.6
+   * - 0.3
+     - 0.751
+     - -16.1
+     - 0.947
+     - -16.4
+     - 0.589
+     - -15.6
+   * - 0.4
+     - 1.562
+     - -30.1
+     - 2.016
+     - -31.0
+     - 1.210
+     - -29.0
+
+.. list-table:: The section at its trimmed code, at zero input and at 1 % THD
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - code
+     - fc (Hz)
+     - gain below fc
+     - passband gain, 0.1 Vpp
+     - offset (mV)
+     - vin_pp_1pct (at least 0.4)
+   * - SKY130
+     - tt
+     - 17
+     - 9.675
+     - 0.9714
+     - 0.9682
+     - -0.000008
+     - 0.578
+   * - SKY130
+     - ss
+     - 16
+     - 9.807
+     - 0.9733
+     - 0.9700
+     - 0.000001
+     - 0.533
+   * - SKY130
+     - ff
+     - 18
+     - 9.563
+     - 0.9695
+     - 0.9663
+     - 0.000003
+     - 0.616
+   * - SG13G2
+     - tt
+     - 19
+     - 9.945
+     - 0.9939
+     - 0.9936
+     - 0.000002
+     - 0.331
+   * - SG13G2
+     - ss
+     - 17
+     - 10.212
+     - 0.9932
+     - 0.9933
+     - 0.000011
+     - 0.305
+   * - SG13G2
+     - ff
+     - 22
+     - 10.028
+     - 0.9942
+     - 0.9934
+     - 0.000010
+     - 0.366
+
+fc lies within 4.4 % of 10 Hz at every point, so DR-5's bound of 10 % holds on the schematic. On SKY130 the outputs carry about 2.4 pF of their own across them at tt, as a second run with C doubled finds (``test_corner_against_the_gm_bench``), which puts fc about 7 % under gm / (2 pi C A0). On SG13G2 they carry 0.22 pF. The passband gain at 0.1 Vpp lies within 0.34 % of the gain below the corner on SKY130 and within 0.08 % on SG13G2, against the 4 % of ``thd_passband``. The first-order roll-off at fc/15 alone accounts for 0.22 %.
+
+The section's differential offset at zero input is zero to within 11 nV at every point on both kits. The schematic is symmetric and the sign-off runs no mismatch sample of the thd bench, so that figure says nothing about the offset of a real section, which the gmfix bench's samples will show. The second core draws no gate current that the bench can see. On SKY130 the 0 V sources read less than 1e-10 pA. On SG13G2 they read 0.285 pA at every point, the same as the gm bench's ``input_gate_code0_pa`` at all nine corner points, including ff and 85 C. That is the current of the sign-off's ``rshunt`` of 1e13 ohm on the input net and the inner gate nodes of its two segments, three nodes at 0.95 V, and not a current through the thick oxide.
+
+SKY130 meets ``thd_range`` at every corner, with 0.533 Vpp at ss. Its THD stays under 0.5 % up to 0.5 Vpp and then rises steeply, while the output common mode falls on average by 52 mV at 0.5 Vpp and by 68 to 86 mV at 0.6 and 0.7 Vpp. The architecture names that fall as what limits THD on SKY130. SG13G2 misses ``thd_range`` at every corner, with 0.305 Vpp at ss against 0.4 Vpp. Its gain rises with the amplitude, to 1.046 at 0.4 Vpp at ss against 0.993 at 0.1 Vpp, while the output common mode falls by 31 mV on average. The same rise with the swing lifts the section's chord gain above its small-step gain (section Loop and section results), and a CMFB whose sense stays linear over the swing is the fix that DR-37 names. The row is stretch and gates nothing. ``signoff/pending`` states the miss under DR-37.
+
+.. list-table:: gm at the code trimmed at 27 C, against temperature
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - code
+     - gm at -40 C (nS)
+     - gm at 27 C (nS)
+     - gm at 85 C (nS)
+     - change at -40 C (%)
+     - change at 85 C (%)
+     - gm_drift_pct (at most 15)
+   * - SKY130
+     - tt
+     - 17
+     - 2.4066
+     - 2.0183
+     - 1.7920
+     - +19.24
+     - -11.21
+     - 19.24
+   * - SKY130
+     - ss
+     - 16
+     - 2.4402
+     - 2.0495
+     - 1.8269
+     - +19.07
+     - -10.86
+     - 19.07
+   * - SKY130
+     - ff
+     - 18
+     - 2.3712
+     - 1.9911
+     - 1.7642
+     - +19.09
+     - -11.39
+     - 19.09
+   * - SG13G2
+     - tt
+     - 19
+     - 2.5103
+     - 1.9884
+     - 1.6377
+     - +26.24
+     - -17.64
+     - 26.24
+   * - SG13G2
+     - ss
+     - 17
+     - 2.6185
+     - 2.0411
+     - 1.6563
+     - +28.29
+     - -18.85
+     - 28.29
+   * - SG13G2
+     - ff
+     - 22
+     - 2.4982
+     - 2.0053
+     - 1.6754
+     - +24.58
+     - -16.45
+     - 24.58
+
+Both kits miss ``gm_drift`` at every corner, as the architecture expects with a constant IREF. gm follows I_T / (VCM - Vt), and VCM - Vt grows with temperature. SKY130 drifts +19.1 to +19.2 % at -40 C, close to the +19.6 % of the ideal topology. SG13G2 drifts +24.6 to +28.3 %, more, because the thick-oxide pair's VCM - Vt changes by a larger share (page ``cbt_gm``). The row is stretch and gates nothing, and ``signoff/pending`` states the miss under the master-slave gm lock of the next release, which is the planned fix.
+
 Run time
 --------
 
-The SKY130 sign-off was timed at commit 92219d3 with ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2``, with an SG13G2 run on two other cores of the eight at the same time. The SG13G2 sign-off was timed alone on the machine at commit 8eb3c0e with ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2``, with the thick-oxide input pair. The table gives the CPU time of each bench, the sum of its runs' spans.
+Both sign-offs were timed at commit e65e37c, side by side on the machine of eight cores and with nothing else running, with ``taskset -c 2,3 signoff run signoff/cbt_sky130.toml -j 2`` and ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2``. The table gives the CPU time of each bench, the sum of its runs' spans.
 
 .. list-table:: Run time on 2 cores
    :header-rows: 1
 
    * - bench
-     - SKY130 (s), 92219d3
-     - SG13G2 (s), 8eb3c0e
+     - SKY130 (s)
+     - SG13G2 (s)
    * - loop
-     - 645
-     - 413
-   * - powerup
-     - 400
-     - 483
+     - 435
+     - 485
    * - startup
-     - 338
-     - 329
+     - 168
+     - 403
    * - trim
-     - 295
-     - 332
+     - 172
+     - 385
+   * - powerup
+     - 148
+     - 144
    * - mirror
-     - 230
-     - 115
+     - 155
+     - 131
+   * - thd, 3 runs
+     - 105
+     - 129
    * - section
-     - 130
-     - 95
+     - 76
+     - 91
    * - match, 120 runs
-     - 127
-     - 53
+     - 82
+     - 65
+   * - drift, 3 runs
+     - 12
+     - 21
    * - tune, gm, dac, supply and window
-     - 245
-     - 203
+     - 129
+     - 242
    * - faults, wall clock
-     - not timed apart
-     - 77
+     - 124
+     - 81
    * - whole sign-off, wall clock
-     - 22 min 41 s
-     - 18 min 15 s
+     - 14 min 40 s
+     - 18 min 57 s
 
-SG13G2 meets the budget of 20 minutes a sign-off on 2 cores, with 1 min 45 s to spare. SKY130 missed it by 2.7 minutes at commit 92219d3 and has not been timed since. The loop bench is the largest single cost on SKY130. Every AC run of it recomputes the operating point, so each half's deck starts from the full circuit's operating point, and equal circuits run once. On SG13G2 the power-up run at ss and -40 C alone takes 376 s of one core, against at most 15 s at the other points, and it sets the wall clock. The budget is no sign-off item, so ``signoff/pending`` has no row for it, and this page states the miss.
+Both kits meet the budget of 20 minutes a sign-off on 2 cores, SKY130 with 5 min 20 s to spare and SG13G2 with 1 min 3 s. The power-up bench fell from 483 to 144 s on SG13G2 once its transient ran at ``abstol = 1e-15`` (section Benches), which paid for the thd and drift benches. On SG13G2 the loop, start-up and trim benches now take about 60 % of the CPU time. In the start-up run at ff and 27 C, 64 % of the Newton iterations go to the operating points, of the section at rest and of each start with the outputs held at a rail, and every one of them needs dynamic gmin stepping. They are where the next saving lies. The budget is no sign-off item, so ``signoff/pending`` has no row for it.
 
 What is not done
 ----------------
 
-The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction, and the halves have not been written from an extracted netlist. The thd, drift and gmfix benches and the trim step are not built on either kit. ``signoff/pending`` lists each of them.
+The layouts of ``cbt_gm`` and ``cbt_core`` are not drawn, so no row of the block is measured after extraction, and the halves have not been written from an extracted netlist. The gmfix bench and the trim step are not built on either kit. ``signoff/pending`` lists each of them.

@@ -219,12 +219,12 @@ The plan's later rounds added the loop probe's traps and the conductance at the 
      - The section's figure moves with the bench's step.
      - medium
      - ``dc_gain`` from plus and minus 10 mV, the 200 mV chord as a second figure.
-     - The section bench prints both. The thd bench's comparison is not built yet.
+     - The section bench prints both. The thd bench prints the passband gain at fc/15 and 0.1 Vpp beside the gain below the corner, and the stretch row ``thd_passband`` holds them within 4 %. They lie at most 0.34 % apart on SKY130 and 0.08 % on SG13G2 (page cbt_core).
    * - DR-37
      - The CMFB lets the output common mode fall by 55 to 80 mV at 0.4 Vpp, so a triode check at VCM passes designs that leave triode at the peaks.
      - medium
      - The criterion taken at the lowest gate that the section reaches at its largest swing.
-     - ``caybiastune headroom`` sweeps the section to plus and minus 200 mV and fits the pair in triode at its lowest gate. On SG13G2 the common mode falls by at most 57 mV at code 63 with the long CMFB inputs (page cbt_gm). The CMFB's sense is not linear yet.
+     - ``caybiastune headroom`` sweeps the section to plus and minus 200 mV and fits the pair in triode at its lowest gate. On SG13G2 the common mode falls by at most 57 mV at code 63 with the long CMFB inputs (page cbt_gm). The CMFB's sense is not linear yet. The thd bench shows what that costs. At 0.4 Vpp the SG13G2 section's common mode falls 29 to 31 mV on average and its gain rises by up to 5.3 %, so ``thd_range`` is missed at 0.305 to 0.366 Vpp, which ``signoff/pending`` states under this row (page cbt_core).
    * - DR-38
      - G was used in senses a factor of 2 apart.
      - low
