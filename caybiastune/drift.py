@@ -1,14 +1,9 @@
 """Drift bench"""
 
-import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
-from . import design as designs
-from . import halves, kits, loop, ngspice, section
-from .devices import NetlistError
+from . import halves, loop, section
 
 # Temperatures of the row, the reference among them, and Vid steps of the gm bench
 TEMPERATURES = (-40.0, 27.0, 85.0)
@@ -57,19 +52,10 @@ def sweep_name(temperature):
 def read_gm(text, temperature, where):
     """gm in S from one sweep: the slope of i(vjoin) between the outer steps, at the temperature that was set."""
     rows = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise DriftError(f"{where}:{number}: not a row of numbers: {line.strip()[:80]}") from None
-        if len(values) != 3 or not all(map(math.isfinite, values)):
-            raise DriftError(f"{where}:{number}: expected vid, i(vjoin) and the temperature, found {len(values)} numbers")
-        if abs(values[2] - temperature) > TEMPERATURE_TOLERANCE:
-            raise DriftError(f"{where}:{number}: ran at {values[2]:g} C where {temperature:g} C was set")
-        rows[round(values[0], 9)] = values[1]
+    for found in loop.read_rows(text, 2, where, error=DriftError):
+        if abs(found[2] - temperature) > TEMPERATURE_TOLERANCE:
+            raise DriftError(f"{where}: ran at {found[2]:g} C where {temperature:g} C was set")
+        rows[round(found[0], 9)] = found[1]
     missing = [step for step in (-STEP_V, STEP_V) if round(step, 9) not in rows]
     if missing:
         raise DriftError(f"{where}: the sweep lacks vid = {', '.join(f'{step:g}' for step in missing)} V")
@@ -115,31 +101,14 @@ def figure_lines(values, code):
 
 def run(kit_name, environment):
     """Run the drift bench under signoff at its process corner, and return its figure lines."""
-    kit = kits.kit(kit_name)
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS") if not environment.get(name)]
-    if missing:
-        raise DriftError(f"{', '.join(missing)} not set; the drift bench runs under signoff as a command")
-    sizes = designs.load(kit.name)
-    code = section.corner_code(sizes.get("trim", {}), environment["SIGNOFF_PROCESS"])
-    cells = halves.read_cells(Path(environment["SIGNOFF_NETLIST"]).read_text())
+    kit, code, reference_na, cells = section.corner_inputs(kit_name, environment, "drift", error=DriftError)
     log = lambda line: print(line, file=sys.stderr, flush=True)
-    values = measure(kit, cells, environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"], code,
-                     sizes["dac"]["reference_current_na"], log=log)
+    values = measure(kit, cells, environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"], code, reference_na, log=log)
     return figure_lines(values, code)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m caybiastune.drift",
-                                     description="Drift of gm of cbt_core from -40 to 85 C at the code trimmed at 27 C.")
-    parser.add_argument("kit")
-    arguments = parser.parse_args(argv)
-    try:
-        lines = run(arguments.kit, os.environ)
-    except (loop.LoopError, NetlistError, designs.DesignError, kits.KitError, ngspice.NgspiceError, OSError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return loop.command_main("drift", "Drift of gm of cbt_core from -40 to 85 C at the code trimmed at 27 C.", run, argv)
 
 
 if __name__ == "__main__":

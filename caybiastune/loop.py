@@ -170,6 +170,27 @@ def read_printed(text, where):
     return values
 
 
+def read_rows(text, columns, where, error=LoopError):
+    """Rows of a wrdata file with the scale and columns values each, in rising order of the scale."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{where}:{number}: not a row of numbers: {line.strip()[:80]}") from None
+        if len(values) != columns + 1 or not all(map(math.isfinite, values)):
+            raise error(f"{where}:{number}: expected {columns + 1} numbers, found {len(values)} or one not finite")
+        if rows and values[0] <= rows[-1][0]:
+            raise error(f"{where}:{number}: the scale does not rise")
+        rows.append(values)
+    if len(rows) < 2:
+        raise error(f"{where}: fewer than two rows")
+    return rows
+
+
 def read_injection(text, where):
     """Rows of (frequency, v(net), v(far), i(probe)) as complex numbers from a wrdata file of one injection."""
     rows = []
@@ -489,18 +510,22 @@ def run(kit_name, environment):
     return figure_lines(margins)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m caybiastune.loop",
-                                     description="Phase margins of the common-mode and differential halves of cbt_core.")
+def command_main(bench, description, run, argv=None):
+    """The entry of a bench command: its figure lines at signoff's corner point on stdout, or exit 1 with the reason."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m caybiastune.{bench}", description=description)
     parser.add_argument("kit")
     arguments = parser.parse_args(argv)
     try:
         lines = run(arguments.kit, os.environ)
     except (LoopError, NetlistError, designs.DesignError, kits.KitError, ngspice.NgspiceError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return command_main("loop", "Phase margins of the common-mode and differential halves of cbt_core.", run, argv)
 
 
 if __name__ == "__main__":

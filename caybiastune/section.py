@@ -1,14 +1,11 @@
 """Section bench"""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 from . import design as designs
-from . import halves, kits, loop, ngspice
-from .devices import NetlistError
+from . import halves, kits, loop
 
 # Differential input steps about VCM: the small step of the gain and the wide one of its chord (DR-36). Each
 # side is swept to the small step and then on to the chord in steps of CHORD_STEP_V.
@@ -78,28 +75,38 @@ def corner_code(trim, process):
     return trim[key]
 
 
-def run(kit_name, environment):
-    """Run the section bench under signoff at its corner point, and return its figure lines."""
+def corner_inputs(kit_name, environment, bench, error=loop.LoopError):
+    """(kit, code trimmed at the run's process corner, IREF in nA, cells) of a bench command under signoff."""
     kit = kits.kit(kit_name)
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS") if not environment.get(name)]
     if missing:
-        raise loop.LoopError(f"{', '.join(missing)} not set; the section bench runs under signoff as a command")
+        raise error(f"{', '.join(missing)} not set; the {bench} bench runs under signoff as a command")
     sizes = designs.load(kit.name)
     code = corner_code(sizes.get("trim", {}), environment["SIGNOFF_PROCESS"])
-    reference_na = sizes["dac"]["reference_current_na"]
     cells = halves.read_cells(Path(environment["SIGNOFF_NETLIST"]).read_text())
-    header, folder = environment["SIGNOFF_HEADER"], Path(environment["SIGNOFF_DIR"])
-    return measure(kit, cells, header, folder, code, reference_na)
+    return kit, code, sizes["dac"]["reference_current_na"], cells
+
+
+def run(kit_name, environment):
+    """Run the section bench under signoff at its corner point, and return its figure lines."""
+    kit, code, reference_na, cells = corner_inputs(kit_name, environment, "section")
+    return measure(kit, cells, environment["SIGNOFF_HEADER"], Path(environment["SIGNOFF_DIR"]), code, reference_na)
+
+
+def guesses(kit, cells, header, folder, code, reference_na, circuit):
+    """(replica drain of the lone replica, nodesets of a section circuit) from the single core's operating point."""
+    replica = loop.lone_replica(cells, kit, header, folder / "replica", code, reference_na)
+    single, _, _, _ = loop.bench(cells, kit, code, "open", reference_na)
+    point = loop.operating_point(single, kit, header, folder / "core", f"section bench: single core at code {code}")
+    return replica, loop.nodesets_for(point, circuit, guess=True)
 
 
 def measure(kit, cells, header, folder, code, reference_na):
     """The section's figure lines at one code, after its operating point has passed the loop bench's check."""
-    replica = loop.lone_replica(cells, kit, header, folder / "replica", code, reference_na)
-    single, _, _, _ = loop.bench(cells, kit, code, "open", reference_na)
-    point = loop.operating_point(single, kit, header, folder / "core", f"section bench: single core at code {code}")
     circuit = elements(cells, kit, code, reference_na)
+    replica, nodesets = guesses(kit, cells, header, folder, code, reference_na, circuit)
     outputs = ["op.txt", "rise_step.dat", "rise.dat", "fall_step.dat", "fall.dat"]
-    texts = loop.simulate(deck(header, circuit, loop.nodesets_for(point, circuit, guess=True)), folder / "section", outputs, kit)
+    texts = loop.simulate(deck(header, circuit, nodesets), folder / "section", outputs, kit)
     level = loop.check_point(loop.read_printed(texts["op.txt"], folder / "op.txt"), ["x1.xgm.xr", "x2.xgm.xr"], ["xp", "xn"],
                              replica, kit.vcm, folder / "section")
     sweep = {name: read_sweep(texts[f"{name}.dat"], folder / f"{name}.dat") for name in ("rise_step", "rise", "fall_step", "fall")}
@@ -110,17 +117,7 @@ def measure(kit, cells, header, folder, code, reference_na):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m caybiastune.section",
-                                     description="DC gain of a first-order section of two cbt_core at the trimmed code.")
-    parser.add_argument("kit")
-    arguments = parser.parse_args(argv)
-    try:
-        lines = run(arguments.kit, os.environ)
-    except (loop.LoopError, NetlistError, designs.DesignError, kits.KitError, ngspice.NgspiceError, OSError) as error:
-        print(f"section bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return loop.command_main("section", "DC gain of a first-order section of two cbt_core at the trimmed code.", run, argv)
 
 
 if __name__ == "__main__":

@@ -1,18 +1,14 @@
 """THD bench"""
 
-import argparse
 import dataclasses
 import math
-import os
 import sys
 from pathlib import Path
 
-from . import design as designs
-from . import halves, kits, loop, ngspice, section
-from .devices import NetlistError
+from . import halves, loop, section
 
 # Tone and record: a tone at fc/15 after five time constants, one whole period kept at T/500 or finer. At tt and
-# 27 C the THD at T/500 lies within 0.001 percentage points of that at T/2000 on both kits, at half the run time.
+# 27 C the THD at T/500 lies within 0.001 percentage points of that at T/1000 on both kits and at T/2000 on SG13G2.
 TONE_DIVISOR = 15
 SETTLE_TIME_CONSTANTS = 5
 STEPS_PER_PERIOD = 500
@@ -133,23 +129,7 @@ def read_printed(text, names, where):
 
 def read_rows(text, columns, where):
     """Rows of a wrdata file with the scale and columns values each, in rising order of the scale."""
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ThdError(f"{where}:{number}: not a row of numbers: {line.strip()[:80]}") from None
-        if len(values) != columns + 1 or not all(map(math.isfinite, values)):
-            raise ThdError(f"{where}:{number}: expected {columns + 1} numbers, found {len(values)} or one not finite")
-        if rows and values[0] <= rows[-1][0]:
-            raise ThdError(f"{where}:{number}: the scale does not rise")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ThdError(f"{where}: fewer than two rows")
-    return rows
+    return loop.read_rows(text, columns, where, error=ThdError)
 
 
 def corner_frequency(rows, where):
@@ -263,11 +243,8 @@ def section_corner(kit, cells, header, folder, code, reference_na, capacitance_p
     The operating point must pass the loop bench's check against the lone replica and VCM, or the run is void.
     """
     folder = Path(folder)
-    replica = loop.lone_replica(cells, kit, header, folder / "replica", code, reference_na)
-    single, _, _, _ = loop.bench(cells, kit, code, "open", reference_na)
-    point = loop.operating_point(single, kit, header, folder / "core", f"thd bench: single core at code {code}")
     circuit = elements(cells, kit, code, reference_na, capacitance_pf=capacitance_pf)
-    guesses = loop.nodesets_for(point, circuit, guess=True)
+    replica, guesses = section.guesses(kit, cells, header, folder, code, reference_na, circuit)
     texts = loop.simulate(corner_deck(header, circuit, guesses), folder / "corner", ["op.txt", "ac.dat"], kit)
     names = ["v(xp)", "v(xn)", "offset", "v(x1_xgm_xr)", "v(x2_xgm_xr)", "i(vgatep)", "i(vgaten)"]
     printed = read_printed(texts["op.txt"], names, folder / "corner" / "op.txt")
@@ -303,30 +280,13 @@ def measure(kit, cells, header, folder, code, reference_na, amplitudes=AMPLITUDE
 
 def run(kit_name, environment):
     """Run the thd bench under signoff at its corner point, and return its figure lines."""
-    kit = kits.kit(kit_name)
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS") if not environment.get(name)]
-    if missing:
-        raise ThdError(f"{', '.join(missing)} not set; the thd bench runs under signoff as a command")
-    sizes = designs.load(kit.name)
-    code = section.corner_code(sizes.get("trim", {}), environment["SIGNOFF_PROCESS"])
-    cells = halves.read_cells(Path(environment["SIGNOFF_NETLIST"]).read_text())
+    kit, code, reference_na, cells = section.corner_inputs(kit_name, environment, "thd", error=ThdError)
     log = lambda line: print(line, file=sys.stderr, flush=True)
-    return measure(kit, cells, environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"], code,
-                   sizes["dac"]["reference_current_na"], log=log)
+    return measure(kit, cells, environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"], code, reference_na, log=log)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m caybiastune.thd",
-                                     description="THD of a first-order section of two cbt_core at the trimmed code.")
-    parser.add_argument("kit")
-    arguments = parser.parse_args(argv)
-    try:
-        lines = run(arguments.kit, os.environ)
-    except (loop.LoopError, NetlistError, designs.DesignError, kits.KitError, ngspice.NgspiceError, OSError) as error:
-        print(f"thd bench failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return loop.command_main("thd", "THD of a first-order section of two cbt_core at the trimmed code.", run, argv)
 
 
 if __name__ == "__main__":

@@ -36,8 +36,8 @@ def test_sweep_at_the_wrong_temperature_fails():
 
 
 @pytest.mark.parametrize("text, words", [(sweep(2.0, 27, steps=(-0.05, 0.0)), "lacks vid = 0.05"),
-                                         ("-0.05 1e-10\n", "expected vid"), ("-0.05 x 27\n", "not a row"),
-                                         ("", "lacks vid"), (sweep(-2.0, 27), "above zero")])
+                                         ("-0.05 1e-10\n", "expected 3 numbers"), ("-0.05 x 27\n", "not a row"),
+                                         ("", "fewer than two"), (sweep(-2.0, 27), "above zero")])
 def test_garbled_sweep_fails(text, words):
     print(f"reading a garbled sweep, expecting {words!r}")
     with pytest.raises(drift.DriftError, match=words):
