@@ -34,7 +34,7 @@ def elements(cells, kit, code, reference_na):
 
 def deck(header, circuit, temperatures=TEMPERATURES):
     """gm at each temperature in one session, set by option temp with no reset between (DR-23)."""
-    lines = ["* drift bench", f".include {header}", *(element.card() for element in circuit)]
+    lines = loop.opening("drift bench", header, circuit)
     lines += [".control", "set wr_singlescale"]
     for temperature in temperatures:
         lines += [f"option temp={temperature:g}", f"dc vid {-STEP_V:g} {STEP_V:g} {STEP_V:g}",

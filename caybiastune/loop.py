@@ -132,15 +132,21 @@ def loops(prefixes, outputs):
 
 # Decks --------------------------------------------------------------------------------------------------------------
 
+def opening(title, header, elements, nodesets=None):
+    """A deck's netlist part: its title, the header, the elements and the nodesets where given."""
+    lines = [f"* {title}", f".include {header}", *(element.card() for element in elements)]
+    if nodesets:
+        lines.append(".nodeset " + " ".join(f"v({halves.spice_name(net)})={value:.9g}" for net, value in sorted(nodesets.items())))
+    return lines
+
+
 def deck(title, header, elements, probes, signs, checks, nodesets):
     """An ngspice deck that prints its operating point and runs both injections of every probed loop.
 
     probes is a list of lists: the probes of one loop are driven together, with the signs in signs.
     """
     start, stop, points = SWEEP
-    lines = [f"* {title}", f".include {header}", *(element.card() for element in elements)]
-    if nodesets:
-        lines.append(".nodeset " + " ".join(f"v({halves.spice_name(net)})={value:.9g}" for net, value in sorted(nodesets.items())))
+    lines = opening(title, header, elements, nodesets)
     lines += [".control", "set wr_singlescale", "op",
               "print " + " ".join(f"v({halves.spice_name(net)})" for net in checks) + " > op.txt"]
     for index, (group, group_signs) in enumerate(zip(probes, signs)):
@@ -293,9 +299,7 @@ def lone_replica(cells, kit, header, folder, code, reference_na):
 
 def operating_point(elements, kit, header, folder, title, guesses=None):
     """Every node voltage of a circuit without probes, started from the guesses where given."""
-    lines = [f"* {title}", f".include {header}", *(element.card() for element in elements)]
-    if guesses:
-        lines.append(".nodeset " + " ".join(f"v({halves.spice_name(net)})={value:.9g}" for net, value in sorted(guesses.items())))
+    lines = opening(title, header, elements, guesses)
     lines += [".control", "op", "print all > all.txt", ".endc", ".end"]
     printed = read_printed(simulate("\n".join(lines) + "\n", folder, ["all.txt"], kit)["all.txt"], folder / "all.txt")
     return {name[2:-1] if name.startswith("v(") else name: value for name, value in printed.items() if "#" not in name}

@@ -27,9 +27,7 @@ def elements(cells, kit, code, reference_na):
 
 def deck(header, circuit, guesses):
     """The section's deck: its operating point, then vid swept from 0 to each side, to the small step and to the chord."""
-    lines = ["* section bench", f".include {header}", *(element.card() for element in circuit)]
-    if guesses:
-        lines.append(".nodeset " + " ".join(f"v({halves.spice_name(net)})={value:.9g}" for net, value in sorted(guesses.items())))
+    lines = loop.opening("section bench", header, circuit, guesses)
     lines += [".control", "set wr_singlescale", "op", "print v(xp) v(xn) v(x1_xgm_xr) v(x2_xgm_xr) > op.txt"]
     for name, sign in (("rise", 1), ("fall", -1)):
         lines += [f"dc vid 0 {sign * STEP_V:g} {sign * STEP_V:g}", f"wrdata {name}_step.dat v(xp) v(xn)",

@@ -74,18 +74,10 @@ def elements(cells, kit, code, reference_na, frequency=None, capacitance_pf=loop
     return found + [halves.Element("load", "c", ("xp", "xn"), value=f"{capacitance_pf:g}p")]
 
 
-def opening(title, header, circuit, guesses):
-    """A deck's netlist part: the header, the section and the guesses of its operating point."""
-    lines = [f"* {title}", f".include {header}", *(element.card() for element in circuit)]
-    if guesses:
-        lines.append(".nodeset " + " ".join(f"v({halves.spice_name(net)})={value:.9g}" for net, value in sorted(guesses.items())))
-    return lines
-
-
 def corner_deck(header, circuit, guesses):
     """The deck of the operating point, the gate currents and the AC response of the section."""
     start, stop, points = SWEEP
-    lines = opening("thd bench: operating point and corner", header, circuit, guesses)
+    lines = loop.opening("thd bench: operating point and corner", header, circuit, guesses)
     lines += [".control", "set wr_singlescale", "set numdgt=12", "op", "let offset = v(xp) - v(xn)",
               "print v(xp) v(xn) offset v(x1_xgm_xr) v(x2_xgm_xr) i(vgatep) i(vgaten) > op.txt",
               f"ac dec {points} {start:g} {stop:g}", "let response = mag(v(xp) - v(xn))", "wrdata ac.dat response",
@@ -100,7 +92,7 @@ def tone_deck(header, circuit, guesses, frequency, corner_hz, amplitudes):
     step = period / STEPS_PER_PERIOD
 
     # Keep two steps before the last period, since the first point kept may fall a step after the start
-    lines = opening("thd bench: tones", header, circuit, guesses)
+    lines = loop.opening("thd bench: tones", header, circuit, guesses)
     lines += [".control", "set wr_singlescale"]
     for amplitude in amplitudes:
         lines += [f"alter eid gain = {amplitude / 2:.9g}",
