@@ -1,0 +1,181 @@
+"""gm spread bench"""
+
+import concurrent.futures
+import sys
+import tomllib
+from pathlib import Path
+
+from . import design as designs
+from . import halves, kits, loop, ports, section
+
+# Codes of the bench besides the trimmed one, and the Vid steps of the gm bench
+LOWEST_CODE = 0
+HIGHEST_CODE = 63
+STEP_V = 0.05
+
+# Drains whose VDS1 each sample prints, by net of the flat core
+DRAINS = {"xa": "x1.xgm.xa", "xb": "x1.xgm.xb", "xr": "x1.xgm.xr"}
+
+# The replica's cascode as the schematic names it, whose drain current is I_T
+REPLICA_DEVICE = "x1.xgm.mcr"
+
+
+class GmfixError(loop.LoopError):
+    """A gmfix run that can't give its figures: a missing or garbled sweep, or a gm that is not above zero."""
+
+
+def codes(trimmed):
+    """The bench's codes in rising order: 0, the trimmed code and 63."""
+    if not LOWEST_CODE < trimmed < HIGHEST_CODE:
+        raise GmfixError(f"the trimmed code {trimmed} must lie between {LOWEST_CODE} and {HIGHEST_CODE}")
+    return (LOWEST_CODE, trimmed, HIGHEST_CODE)
+
+
+def elements(cells, kit, reference_na):
+    """One core with its outputs joined through Vjoin and Vid about VCM, at code 0 until the deck alters the bits."""
+    found = loop.supplies(kit, LOWEST_CODE, reference_na)
+    found += [halves.Element("id", "v", ("inp", "inn"), value="dc 0"),
+              halves.Element("inn", "e", ("inn", "vcm", "inp", "vcm"), value="-1"),
+              halves.Element("join", "v", ("outp", "outn"), value="dc 0")]
+    return found + loop.core(cells, kit, "x1.", ["iref1", *loop.BITS, "inp", "inn", "vcm", "outp", "outn", "vdd", halves.GROUND])
+
+
+def replica_probe(kit, circuit):
+    """The vector of the replica's drain current, or '' where the netlist under test has no device of the schematic's name.
+
+    An extracted core renumbers its devices (DR-28), so only a run of the schematic reads a device current.
+    """
+    if not any(element.kind == "mos" and element.name == REPLICA_DEVICE for element in circuit):
+        return ""
+    model = next(element.model for element in circuit if element.name == REPLICA_DEVICE)
+    return kit.current_probe.replace("xdut.{device}", "x{device}").format(device=halves.spice_name(REPLICA_DEVICE), model=model)
+
+
+def code_lines(kit, code):
+    """The control lines that put a code on D0 to D5."""
+    return [f"alter v{bit} dc = {kit.vdd if code >> index & 1 else 0:g}" for index, bit in enumerate(loop.BITS)]
+
+
+def sweep_name(code):
+    """The file of one code's sweep."""
+    return f"gmfix_code{code}.dat"
+
+
+def deck(kit, header, circuit, bench_codes, probe):
+    """gm and the drains at each code in one session, the replica's current too where probe names it."""
+    columns = ["i(vjoin)", *(f"v({halves.spice_name(net)})" for net in DRAINS.values())]
+    if probe:
+        columns.append(probe)
+    lines = loop.opening("gmfix bench", header, circuit)
+    lines += [".control", "set wr_singlescale"]
+    if probe:
+        lines.append(f"save all {probe}")
+    for code in bench_codes:
+        lines += [f"* Step Vid at code {code}", *code_lines(kit, code), f"dc vid {-STEP_V:g} {STEP_V:g} {2 * STEP_V:g}",
+                  f"wrdata {sweep_name(code)} {' '.join(columns)}", f"echo gmfix bench: stepped code {code}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_code(text, where, with_current):
+    """{gm_s, xa_v, xb_v, xr_v[, replica_a]} of one code's sweep, the drains and the current averaged over both steps."""
+    columns = 4 + with_current
+    rows = loop.read_rows(text, columns, where, error=GmfixError)
+    steps = [round(row[0], 9) for row in rows]
+    if steps != [round(-STEP_V, 9), round(STEP_V, 9)]:
+        raise GmfixError(f"{where}: the sweep holds vid = {', '.join(f'{step:g}' for step in steps)} V, "
+                         f"not {-STEP_V:g} and {STEP_V:g} V")
+    gm = (rows[1][1] - rows[0][1]) / (2 * STEP_V)
+    if not gm > 0:
+        raise GmfixError(f"{where}: gm of {gm:g} S must be above zero")
+    names = ["xa_v", "xb_v", "xr_v"] + ["replica_a"] * with_current
+    found = {"gm_s": gm}
+    for index, name in enumerate(names, 2):
+        found[name] = (rows[0][index] + rows[1][index]) / 2
+    if with_current:
+        found["replica_a"] = abs(found["replica_a"])
+    return found
+
+
+def figure_lines(values, trimmed):
+    """The bench's figures: gm at the trimmed code, the tuning ratio, and per code gm, the three VDS1 and I_T."""
+    if LOWEST_CODE not in values or HIGHEST_CODE not in values or trimmed not in values:
+        raise GmfixError(f"the run lacks code {LOWEST_CODE}, {trimmed} or {HIGHEST_CODE}")
+    lines = [f"gm_ns = {1e9 * values[trimmed]['gm_s']:.6g}",
+             f"gm_ratio = {values[HIGHEST_CODE]['gm_s'] / values[LOWEST_CODE]['gm_s']:.6g}"]
+    for code, found in sorted(values.items()):
+        lines += [f"gm_code{code}_ns = {1e9 * found['gm_s']:.6g}",
+                  *(f"vds1_{name}_code{code}_mv = {1e3 * found[f'{name}_v']:.6g}" for name in DRAINS)]
+        if "replica_a" in found:
+            lines.append(f"replica_current_code{code}_na = {1e9 * found['replica_a']:.6g}")
+    return lines + [f"code = {trimmed}"]
+
+
+def measure(kit, cells, header, folder, trimmed, reference_na, log=print):
+    """{code: figures of that code} from one session at codes 0, trimmed and 63."""
+    circuit = elements(cells, kit, reference_na)
+    probe = replica_probe(kit, circuit)
+    if not probe:
+        log(f"gmfix bench: the netlist under test has no device {REPLICA_DEVICE}, so I_T is not read")
+    bench_codes = codes(trimmed)
+    outputs = [sweep_name(code) for code in bench_codes]
+    texts = loop.simulate(deck(kit, header, circuit, bench_codes, probe), Path(folder) / "gmfix", outputs, kit)
+    values = {code: read_code(texts[name], Path(folder) / "gmfix" / name, bool(probe))
+              for code, name in zip(bench_codes, outputs)}
+    for code, found in values.items():
+        log(f"gmfix bench: code {code}, gm {1e9 * found['gm_s']:.4f} nS, VDS1 {1e3 * found['xr_v']:.3f} mV at XR")
+    return values
+
+
+def run(kit_name, environment):
+    """Run the gmfix bench under signoff at its corner point and sample, and return its figure lines."""
+    kit, trimmed, reference_na, cells = section.corner_inputs(kit_name, environment, "gmfix", error=GmfixError)
+    log = lambda line: print(line, file=sys.stderr, flush=True)
+    values = measure(kit, cells, environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"], trimmed, reference_na, log=log)
+    return figure_lines(values, trimmed)
+
+
+def header_text(kit, options, seed, temp):
+    """A header like signoff's for one mismatch sample at tt: the mismatch models, the seed, the options and VDD."""
+    return "\n".join([f"* tt sample {seed}", *kit.model_lines("tt", mismatch=True, thin_oxide=True), f".option seed={seed} {options}",
+                      f".temp {temp:g}", f".param vdd={kit.vdd:g}"]) + "\n"
+
+
+def sample_inputs(kit_name, root="."):
+    """(kit, cells, trimmed code, IREF in nA, spice options) from the committed netlists, design and sign-off files."""
+    kit = kits.kit(kit_name)
+    sizes = designs.load(kit.name, root)
+    try:
+        cells = halves.read_cells("\n".join(Path(root, "cells", kit.name, f"{cell}.spice").read_text() for cell in ports.CELLS))
+        options = tomllib.loads(Path(root, "signoff", f"cbt_{kit.name}.toml").read_text())["spice"]["options"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise GmfixError(f"{kit.name}: the committed netlists or the sign-off's spice options can't be read: {error!r}") from None
+    return kit, cells, section.corner_code(sizes.get("trim", {}), "tt"), sizes["dac"]["reference_current_na"], options
+
+
+def samples(kit_name, seeds, folder, temp=27, root=".", workers=4, log=print):
+    """{seed: {code: figures}} of the committed core at tt, one mismatch sample a seed, workers runs side by side."""
+    kit, cells, trimmed, reference_na, options = sample_inputs(kit_name, root)
+
+    # Run one seed in its own folder
+    def one(seed):
+        where = Path(folder, f"seed_{seed}")
+        where.mkdir(parents=True, exist_ok=True)
+        header = where / "header.spice"
+        header.write_text(header_text(kit, options, seed, temp))
+        return measure(kit, cells, header.resolve(), where, trimmed, reference_na, log=lambda line: None)
+
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        for seed, values in zip(seeds, pool.map(one, seeds)):
+            found[seed] = values
+            log(f"gmfix samples: seed {seed}, gm {1e9 * values[trimmed]['gm_s']:.4f} nS at code {trimmed}")
+    return found, trimmed
+
+
+def main(argv=None):
+    return loop.command_main("gmfix", "gm of cbt_core at codes 0, trimmed and 63 in one mismatch sample.", run, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
