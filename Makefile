@@ -5,14 +5,18 @@ PYTHON := .venv/bin/python
 CAYBIASTUNE := .venv/bin/caybiastune
 RENDERED := $(KITS)
 
-.PHONY: all netlists layout update test signoff clean
+.PHONY: all netlists layout guesses update test signoff clean
 
 # Build every netlist and layout from source
-all: netlists layout
+all: netlists layout guesses
 
 # Render the netlists into build/ for the rebuilt check
 netlists:
 	@for kit in $(RENDERED); do $(CAYBIASTUNE) netlist $$kit --out build || exit 1; done
+
+# Write the nominal node voltages that the gmfix runs start from
+guesses:
+	@for kit in $(KITS); do $(CAYBIASTUNE) guesses $$kit || exit 1; done
 
 # Draw the SKY130 layouts with Magic
 layout:

@@ -636,11 +636,23 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
         "mismatch": mismatch,
     }
 
-    # Write a temporary file and put it in place
-    # The temporary file is made readable to all, as a file written in place would be.
+    # Keep the geometry fits of an earlier run
     out = Path(root, "fits", f"{kit.name}.json")
+    try:
+        document["geometry_mismatch"] = json.loads(out.read_text())["geometry_mismatch"]
+    except (OSError, ValueError, KeyError, TypeError):
+        pass
+    write_document(out, document)
+    return out, document
+
+
+def write_document(out, document):
+    """Write a temporary file and put it in place.
+
+    The temporary file is made readable to all, as a file written in place would be.
+    """
     out.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=f".{kit.name}-", suffix=".json", delete=False)
+    handle = tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=f".{out.stem}-", suffix=".json", delete=False)
     try:
         with handle:
             handle.write(layout(document) + "\n")
@@ -649,7 +661,46 @@ def fit_kit(kit_name, netlist=None, root=".", command=None, commit=None, corners
     except OSError as error:
         Path(handle.name).unlink(missing_ok=True)
         raise FitError(f"{out}: can't be written: {error}") from None
-    return out, document
+
+
+def fit_geometries(kit_name, root=".", command=None, commit=None, workers=PARALLEL_RUNS):
+    """Fit the pair mismatch of every stack that the spread of gm counts, at its own width, length and segments
+    (DR-22), and write them into fits/<kit>.json under geometry_mismatch, leaving the rest of the file as it is."""
+    from . import design as designs
+    from . import gmfix, halves, spread
+
+    kit = kits.kit(kit_name)
+    out = Path(root, "fits", f"{kit.name}.json")
+    try:
+        document = json.loads(out.read_text())
+    except (OSError, ValueError) as error:
+        raise FitError(f"{out}: can't be read: {error}; run caybiastune fit {kit.name} first") from None
+    try:
+        _, cells, _, reference_na, _ = gmfix.sample_inputs(kit.name, root)
+        devices = spread.stacks(gmfix.elements(cells, kit, reference_na))
+    except (gmfix.GmfixError, spread.SpreadError, halves.NetlistError, designs.DesignError) as error:
+        raise FitError(f"{kit.name}: the core's stacks can't be read: {error}") from None
+    geometries = sorted({(device.model, device.w, device.l, device.segments) for device in devices.values()})
+
+    # Fit each geometry in a run of its own
+    def one(geometry):
+        model, w, l, segments = geometry
+        print(f"fit: {kit.name}: mismatch of {matching.FIT_PAIRS} pairs of {model} W={w:g} L={l:g} x{segments}, "
+              f"seed {matching.FIT_SEED}", flush=True)
+        try:
+            constants = matching.fit(kit.name, model, w, l, segments=segments)
+        except (matching.MatchingError, ngspice.NgspiceError) as error:
+            raise FitError(f"{kit.name} {model} W={w:g} um L={l:g} um x{segments}: {error}") from None
+        return {"model": model, "w": w, "l": l, "segments": segments, "pairs": constants["pairs"],
+                "a_vt_mv_um": rounded(constants["a_vt_mv_um"]), "a_beta_pct_um": rounded(constants["a_beta_pct_um"])}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        entries = list(pool.map(one, geometries))
+    document["geometry_mismatch"] = {"command": command or f"caybiastune fit {kit.name} --geometries",
+                                     "commit": commit or source_commit(root), "corner": "tt", "temp_c": 27,
+                                     "seed": matching.FIT_SEED, "entries": entries}
+    write_document(out, document)
+    return out, entries
 
 
 def main(argv=None):
@@ -660,7 +711,22 @@ def main(argv=None):
                                                  "and temperature, and the kit's triode pair at VCM.")
     parser.add_argument("kit")
     parser.add_argument("--netlist", help="mirror netlist whose devices are fitted (default: cells/KIT/cbt_mirror.spice)")
+    parser.add_argument("--geometries", action="store_true",
+                        help="fit only the pair mismatch of the core's stacks at their own sizes, into geometry_mismatch")
     arguments = parser.parse_args(argv)
+
+    # Fit the stacks of the spread of gm
+    if arguments.geometries:
+        try:
+            out, entries = fit_geometries(arguments.kit, command=shlex.join(["caybiastune", "fit", *argv]))
+        except (kits.KitError, FitError) as error:
+            print(f"fit: error: {error}", file=sys.stderr)
+            return 1
+        for entry in entries:
+            print(f"fit: {entry['model']} W={entry['w']:g} L={entry['l']:g} x{entry['segments']}: "
+                  f"A_VT = {entry['a_vt_mv_um']:g} mV um, A_beta = {entry['a_beta_pct_um']:g} % um")
+        print(f"fit: wrote {len(entries)} geometries into {out}")
+        return 0
 
     # Fit and write
     began = time.monotonic()

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -19,6 +20,9 @@ DRAINS = {"xa": "x1.xgm.xa", "xb": "x1.xgm.xb", "xr": "x1.xgm.xr"}
 # The replica's cascode as the schematic names it, whose drain current is I_T
 REPLICA_DEVICE = "x1.xgm.mcr"
 
+# Folder of the nominal node voltages that each run starts from, which make writes
+GUESS_FOLDER = Path("build", "guesses")
+
 
 class GmfixError(loop.LoopError):
     """A gmfix run that can't give its figures: a missing or garbled sweep, or a gm that is not above zero."""
@@ -31,10 +35,10 @@ def codes(trimmed):
     return (LOWEST_CODE, trimmed, HIGHEST_CODE)
 
 
-def elements(cells, kit, reference_na):
-    """One core with its outputs joined through Vjoin and Vid about VCM, at code 0 until the deck alters the bits."""
-    found = loop.supplies(kit, LOWEST_CODE, reference_na)
-    found += [halves.Element("id", "v", ("inp", "inn"), value="dc 0"),
+def elements(cells, kit, reference_na, code=LOWEST_CODE, vid=0.0):
+    """One core at a code with its outputs joined through Vjoin and Vid about VCM."""
+    found = loop.supplies(kit, code, reference_na)
+    found += [halves.Element("id", "v", ("inp", "inn"), value=f"dc {vid:g}"),
               halves.Element("inn", "e", ("inn", "vcm", "inp", "vcm"), value="-1"),
               halves.Element("join", "v", ("outp", "outn"), value="dc 0")]
     return found + loop.core(cells, kit, "x1.", ["iref1", *loop.BITS, "inp", "inn", "vcm", "outp", "outn", "vdd", halves.GROUND])
@@ -61,19 +65,17 @@ def sweep_name(code):
     return f"gmfix_code{code}.dat"
 
 
-def deck(kit, header, circuit, bench_codes, probe):
-    """gm and the drains at each code in one session, the replica's current too where probe names it."""
+def deck(header, circuit, code, probe, nodesets=None):
+    """gm and the drains at one code, the replica's current too where probe names it, started from the nodesets."""
     columns = ["i(vjoin)", *(f"v({halves.spice_name(net)})" for net in DRAINS.values())]
     if probe:
         columns.append(probe)
-    lines = loop.opening("gmfix bench", header, circuit)
+    lines = loop.opening(f"gmfix bench at code {code}", header, circuit, nodesets)
     lines += [".control", "set wr_singlescale"]
     if probe:
         lines.append(f"save all {probe}")
-    for code in bench_codes:
-        lines += [f"* Step Vid at code {code}", *code_lines(kit, code), f"dc vid {-STEP_V:g} {STEP_V:g} {2 * STEP_V:g}",
-                  f"wrdata {sweep_name(code)} {' '.join(columns)}", f"echo gmfix bench: stepped code {code}", "destroy all"]
-    lines += [".endc", ".end"]
+    lines += [f"dc vid {-STEP_V:g} {STEP_V:g} {2 * STEP_V:g}", f"wrdata {sweep_name(code)} {' '.join(columns)}",
+              f"echo gmfix bench: stepped code {code}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -111,27 +113,77 @@ def figure_lines(values, trimmed):
     return lines + [f"code = {trimmed}"]
 
 
-def measure(kit, cells, header, folder, trimmed, reference_na, log=print):
-    """{code: figures of that code} from one session at codes 0, trimmed and 63."""
-    circuit = elements(cells, kit, reference_na)
-    probe = replica_probe(kit, circuit)
-    if not probe:
-        log(f"gmfix bench: the netlist under test has no device {REPLICA_DEVICE}, so I_T is not read")
-    bench_codes = codes(trimmed)
-    outputs = [sweep_name(code) for code in bench_codes]
-    texts = loop.simulate(deck(kit, header, circuit, bench_codes, probe), Path(folder) / "gmfix", outputs, kit)
-    values = {code: read_code(texts[name], Path(folder) / "gmfix" / name, bool(probe))
-              for code, name in zip(bench_codes, outputs)}
-    for code, found in values.items():
-        log(f"gmfix bench: code {code}, gm {1e9 * found['gm_s']:.4f} nS, VDS1 {1e3 * found['xr_v']:.3f} mV at XR")
+def measure(kit, cells, header, folder, trimmed, reference_na, guesses=None, log=print):
+    """{code: figures of that code} at codes 0, trimmed and 63, one run a code.
+
+    guesses maps a code to the node voltages of the nominal core there. ngspice takes about 950 Newton iterations
+    for a cold operating point of the SG13G2 core and about 20 from such a guess, and its cold point costs the
+    same again after every alter, so each code runs as a deck of its own with its own nodesets.
+    """
+    values = {}
+    for code in codes(trimmed):
+        circuit = elements(cells, kit, reference_na, code)
+        probe = replica_probe(kit, circuit)
+        if not probe and code == LOWEST_CODE:
+            log(f"gmfix bench: the netlist under test has no device {REPLICA_DEVICE}, so I_T is not read")
+        point = (guesses or {}).get(code)
+        nodesets = loop.nodesets_for(point, circuit) if point else None
+        where = Path(folder) / "gmfix" / f"code{code}"
+        text = loop.simulate(deck(header, circuit, code, probe, nodesets), where, [sweep_name(code)], kit)[sweep_name(code)]
+        values[code] = read_code(text, where / sweep_name(code), bool(probe))
+        log(f"gmfix bench: code {code}, gm {1e9 * values[code]['gm_s']:.4f} nS, VDS1 {1e3 * values[code]['xr_v']:.3f} mV "
+            f"at XR, {'from guesses' if nodesets else 'cold'}")
     return values
+
+
+def guess_path(root, kit, temp, code):
+    """The file of the nominal node voltages of one code and temperature, under build/."""
+    return Path(root, GUESS_FOLDER, kit.name, f"gmfix_{temp:g}c_code{code}.txt".replace("-", "minus"))
+
+
+def nominal_points(kit, cells, header, folder, trimmed, reference_na):
+    """{code: node voltages} of the core without mismatch at Vid = -50 mV, the first point of each sweep."""
+    return {code: loop.operating_point(elements(cells, kit, reference_na, code, -STEP_V), kit, header,
+                                       Path(folder) / f"guess_code{code}", f"gmfix guess at code {code}")
+            for code in codes(trimmed)}
+
+
+def write_guesses(kit_name, root=".", temps=(-40, 27, 85), log=print):
+    """Write the nominal node voltages of the committed core at tt, each temperature and code, under build/guesses."""
+    kit, cells, trimmed, reference_na, _ = sample_inputs(kit_name, root)
+    written = []
+    with tempfile.TemporaryDirectory(prefix="caybiastune-guesses-") as scratch:
+        for temp in temps:
+            header = loop.write_header(kit, "tt", temp, Path(scratch, f"{temp:g}"), root=root)
+            points = nominal_points(kit, cells, header, Path(scratch, f"{temp:g}"), trimmed, reference_na)
+            for code, point in points.items():
+                path = guess_path(root, kit, temp, code)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in sorted(point.items())))
+                written.append(path)
+            log(f"gmfix guesses: {kit.name} at {temp:g} C, codes {', '.join(map(str, points))}")
+    return written
+
+
+def read_guesses(root, kit, temp, trimmed, log=print):
+    """{code: node voltages} from build/guesses, or None where a file is missing, so that the runs start cold."""
+    found = {}
+    for code in codes(trimmed):
+        path = guess_path(root, kit, temp, code)
+        if not path.is_file():
+            log(f"gmfix bench: no {path}; the runs start cold (make writes the guesses)")
+            return None
+        found[code] = loop.read_printed(path.read_text(), path)
+    return found
 
 
 def run(kit_name, environment):
     """Run the gmfix bench under signoff at its corner point and sample, and return its figure lines."""
     kit, trimmed, reference_na, cells = section.corner_inputs(kit_name, environment, "gmfix", error=GmfixError)
     log = lambda line: print(line, file=sys.stderr, flush=True)
-    values = measure(kit, cells, environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"], trimmed, reference_na, log=log)
+    guesses = read_guesses(".", kit, float(environment.get("SIGNOFF_TEMP", 27)), trimmed, log=log)
+    values = measure(kit, cells, environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"], trimmed, reference_na,
+                     guesses, log=log)
     return figure_lines(values, trimmed)
 
 
@@ -157,13 +209,17 @@ def samples(kit_name, seeds, folder, temp=27, root=".", workers=4, log=print):
     """{seed: {code: figures}} of the committed core at tt, one mismatch sample a seed, workers runs side by side."""
     kit, cells, trimmed, reference_na, options = sample_inputs(kit_name, root)
 
+    # Start every seed from the nominal core
+    header = loop.write_header(kit, "tt", temp, Path(folder, "nominal"), root=root)
+    guesses = nominal_points(kit, cells, header, Path(folder, "nominal"), trimmed, reference_na)
+
     # Run one seed in its own folder
     def one(seed):
         where = Path(folder, f"seed_{seed}")
         where.mkdir(parents=True, exist_ok=True)
         header = where / "header.spice"
         header.write_text(header_text(kit, options, seed, temp))
-        return measure(kit, cells, header.resolve(), where, trimmed, reference_na, log=lambda line: None)
+        return measure(kit, cells, header.resolve(), where, trimmed, reference_na, guesses, log=lambda line: None)
 
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

@@ -311,8 +311,37 @@ def main(argv=None):
                                      description="Predicts the mirror's copy error spread from the device fits "
                                                  "and holds it against the match bench.")
     parser.add_argument("kit")
+    parser.add_argument("--part", choices=("mirror", "gm", "both"), default="both",
+                        help="the mirror's copy error, the spread of gm, or both (default)")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="gmfix samples of the spread of gm (default 40)")
+    parser.add_argument("--first-seed", type=int, default=1, help="seed of the first gmfix sample (default 1)")
+    parser.add_argument("--workers", type=int, default=4, help="gmfix runs side by side (default 4)")
     arguments = parser.parse_args(argv)
+    failed = 0
+    if arguments.part in ("mirror", "both"):
+        failed = mirror_main(arguments)
+    if arguments.part in ("gm", "both"):
+        failed = gm_main(arguments) or failed
+    return failed
 
+
+def gm_main(arguments):
+    """Print the spread of gm term by term and hold it against the gmfix samples; 1 where a figure leaves its band."""
+    from . import gmfix, spread
+
+    print(f"matching: predicting the spread of gm of {arguments.kit} term by term", flush=True)
+    try:
+        outside = spread.report(arguments.kit, arguments.samples, arguments.first_seed, arguments.workers,
+                                log=lambda line: print(line, flush=True))
+    except (kits.KitError, designs.DesignError, spread.SpreadError, gmfix.GmfixError, devices.NetlistError,
+            MatchingError, ngspice.NgspiceError) as error:
+        print(f"matching: error: {error}", file=sys.stderr)
+        return 1
+    return 1 if outside else 0
+
+
+def mirror_main(arguments):
+    """Print the mirror's predicted copy error against the match bench and the sizing rule's reserve."""
     try:
         # Predict from the device fits
         print(f"matching: predicting the spread from fits/{arguments.kit}.json", flush=True)
