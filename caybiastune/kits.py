@@ -177,8 +177,8 @@ KITS = {
         # pair and the replica are sg13_hv_nmos at a VCM of 0.95 V. The compensation capacitors are PMOS gates to VDD,
         # inverted at their nodes.
         gm_models=(("amp_cap", "sg13_hv_pmos"), ("output_cap", "sg13_hv_pmos")),
-        # The input pair, two segments of 0.6/20 um, fitted in triode with the gate at VCM. The replica equals it.
-        triode_devices=(("sg13_hv_nmos", 0.6, 20.0, 2),),
+        # The input pair, three segments of 0.6/17 um, fitted in triode with the gate at VCM. The replica equals it.
+        triode_devices=(("sg13_hv_nmos", 0.6, 17.0, 3),),
         thin_oxide_library="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
         # The PSP models of the kit are compiled OSDI modules that ngspice loads at start-up.
         spiceinit=("osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",),
