@@ -14,6 +14,11 @@ LOWEST_CODE = 0
 HIGHEST_CODE = 63
 STEP_V = 0.05
 
+# Largest distance of XA and XB from XR, ten times the largest amplifier offset that a sample has shown
+# A state that the amplifiers do not hold, such as a cold start of SG13G2 that put XA at 96 mV with I_T at 0.16 nA,
+# voids the run.
+DRAIN_BOUND_V = 0.02
+
 # Drains whose VDS1 each sample prints, by net of the flat core
 DRAINS = {"xa": "x1.xgm.xa", "xb": "x1.xgm.xb", "xr": "x1.xgm.xr"}
 
@@ -87,6 +92,11 @@ def read_code(text, where, with_current):
     if steps != [round(-STEP_V, 9), round(STEP_V, 9)]:
         raise GmfixError(f"{where}: the sweep holds vid = {', '.join(f'{step:g}' for step in steps)} V, "
                          f"not {-STEP_V:g} and {STEP_V:g} V")
+    for row in rows:
+        for name, drain in (("XA", row[2]), ("XB", row[3])):
+            if abs(drain - row[4]) > DRAIN_BOUND_V:
+                raise GmfixError(f"{where}: {name} rests {1e3 * (drain - row[4]):+.2f} mV from XR at vid = {row[0]:g} V, "
+                                 f"a wrong operating point")
     gm = (rows[1][1] - rows[0][1]) / (2 * STEP_V)
     if not gm > 0:
         raise GmfixError(f"{where}: gm of {gm:g} S must be above zero")

@@ -262,6 +262,17 @@ def test_damaged_sweep_fails(text, message):
         gmfix.read_code(text, "gmfix_code17.dat", True)
 
 
+@pytest.mark.parametrize("drain, fails", [("5.0100e-02", True), ("4.9900e-02", False)])
+def test_drain_far_from_the_replica(drain, fails):
+    print(f"reading a sweep with XA at {drain} V against XR at 30 mV")
+    text = SWEEP.replace("3.1e-02", drain, 1)
+    if fails:
+        with pytest.raises(gmfix.GmfixError, match="wrong operating point"):
+            gmfix.read_code(text, "gmfix_code17.dat", True)
+    else:
+        assert gmfix.read_code(text, "gmfix_code17.dat", True)["xa_v"] == pytest.approx((0.0499 + 0.031) / 2)
+
+
 def test_figures_name_each_code():
     print("printing the figures of codes 0, 17 and 63")
     values = {code: {"gm_s": gm, "xa_v": 0.03, "xb_v": 0.03, "xr_v": 0.03} for code, gm in ((0, 0.5e-9), (17, 2e-9), (63, 7.5e-9))}
