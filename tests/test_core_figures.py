@@ -51,12 +51,12 @@ def test_hand_formula_against_a_closed_form(corner):
 
 
 def test_sg13g2_hand_formula_takes_the_pair_and_its_division():
-    print("checking beta1 VDS1 / (2 N) on SG13G2, whose thick-oxide pair is two segments long")
+    print("checking beta1 VDS1 / (2 N) on SG13G2, whose thick-oxide pair is three segments long")
 
-    # The pair is two 0.6/20 um segments, N is 8, and the tt, 27 C fit gives about 0.1213 mA/V^2 a square at
+    # The pair is three 0.6/17 um segments, N is 8, and the tt, 27 C fit gives about 0.1217 mA/V^2 a square at
     # 31.6 mV. A formula that took one segment's length or the division of 24 of the thin-oxide pair would read
-    # twice or a third of this.
-    expected = 0.1213e-3 * 0.6 / 40 * 0.0316228 / 16
+    # three times or a third of this.
+    expected = 0.1217e-3 * 0.6 / 51 * 0.0316228 / 16
     assert figures.hand_gm("sg13g2", ROOT, "tt", 27, 0.0316228) == pytest.approx(expected, rel=0.01)
 
 
