@@ -14,7 +14,7 @@ LOWEST_CODE = 0
 HIGHEST_CODE = 63
 STEP_V = 0.05
 
-# Largest distance of XA and XB from XR, ten times the largest amplifier offset that a sample has shown
+# Largest distance of XA and XB from XR, over six times the largest sigma of one amplifier's offset in any draw, 3.06 mV
 # A state that the amplifiers do not hold, such as a cold start of SG13G2 that put XA at 96 mV with I_T at 0.16 nA,
 # voids the run.
 DRAIN_BOUND_V = 0.02
@@ -30,7 +30,7 @@ GUESS_FOLDER = Path("build", "guesses")
 
 
 class GmfixError(loop.LoopError):
-    """A gmfix run that can't give its figures: a missing or garbled sweep, or a gm that is not above zero."""
+    """A gmfix run that can't give its figures: a missing or garbled sweep, a wrong operating point or a gm not above zero."""
 
 
 def codes(trimmed):

@@ -96,6 +96,9 @@ Each bench is an ngspice deck in ``benches/<kit>/``, rendered from ``templates/b
    * - ``drift``
      - a command, ``python -m caybiastune.drift KIT``, that runs the gm bench's circuit at the code trimmed at the run's process corner and 27 C, at -40, 27 and 85 C in one ngspice session
      - ``gm_drift_pct``, the larger deviation of gm from 27 C, ``gm_drift_temp``, where it lies, ``gm_minus40c_ns``, ``gm_27c_ns``, ``gm_85c_ns``, ``change_minus40c_pct``, ``change_85c_pct`` and ``code``
+   * - ``gmfix``
+     - a command, ``python -m caybiastune.gmfix KIT``, that runs the gm bench's circuit at codes 0, ``[trim] code`` and 63 in each of 40 mismatch samples at tt, one ngspice run a code started from the nominal node voltages in ``build/guesses/`` (page ``cbt_gm``, section Spread of gm)
+     - ``gm_ns`` at the trimmed code, ``gm_ratio``, and for each code ``gm_code<N>_ns``, VDS1 at XA, XB and XR, and on the schematic I_T
    * - ``loop``
      - a command, ``python -m caybiastune.loop KIT``, that writes the common-mode and differential halves of the netlist under test and probes every loop in them at codes 0, trimmed and 63 with each load of R2-2
      - ``pm_cm_deg`` and ``pm_dm_deg``, the least margins, each with ``_crossover_hz``, ``_gain_margin_db``, ``_dc_gain_db``, ``_dc_phase_deg``, ``_code`` and ``_load`` (0 unloaded, 1 across, 2 grounded, 3 section)
@@ -915,10 +918,57 @@ SKY130 meets ``thd_range`` at every corner, with 0.533 Vpp at ss. Its THD stays 
 
 Both kits miss ``gm_drift`` at every corner, as the architecture expects with a constant IREF. gm follows I_T / (VCM - Vt), and VCM - Vt grows with temperature. SKY130 drifts +19.1 to +19.2 % at -40 C, close to the +19.6 % of the ideal topology. SG13G2 drifts +24.6 to +28.3 %, more, because the thick-oxide pair's VCM - Vt changes by a larger share (page ``cbt_gm``). The row is stretch and gates nothing, and ``signoff/pending`` states the miss under the master-slave gm lock of the next release, which is the planned fix.
 
+Results after the resize for the spread of gm
+---------------------------------------------
+
+The result sections above come from commits before the VDS-copy amplifiers were resized for the spread of gm (page ``cbt_gm``, section Spread of gm). The table below gives the least or largest figure of each row over its corner points from the timed runs of the section Run time at commit 9e5e4ad, on the schematic. Every binding row is met on both kits.
+
+.. list-table:: Rows of cbt_core at commit 9e5e4ad
+   :header-rows: 1
+
+   * - row
+     - SKY130
+     - SG13G2
+   * - tuning_ratio, least
+     - 16.70 at ff, -40 C
+     - 14.58 at ff, 85 C
+   * - tuning_ratio_mismatch, least of 120 samples
+     - 14.97 at tt, -40 C
+     - 12.65 at tt, 85 C
+   * - trim_error, largest
+     - 2.21 % at ss
+     - 1.77 % at ss
+   * - supply_current, largest
+     - 0.467 uA at ff, -40 C
+     - 0.338 uA at ff, -40 C
+   * - stability_cm, least
+     - 61.0 deg at ss, -40 C
+     - 51.6 deg at ss, -40 C
+   * - stability_dm, least
+     - 71.7 deg at ss, -40 C
+     - 62.1 deg at tt, -40 C
+   * - section_gain, least
+     - 0.9675 at ff, 85 C
+     - 0.9898 at ss, 85 C
+   * - gm_sigma, stretch
+     - 1.62 %
+     - 3.50 %, missed
+   * - thd_range, stretch, least
+     - 0.533 Vpp at ss
+     - 0.303 Vpp at ss, missed
+   * - startup_return, stretch, largest
+     - 4.06 mV at ff, 85 C, missed
+     - 0.17 mV at ff, 27 C
+   * - gm_hand, stretch, largest
+     - 4.84 % at ff, -40 C
+     - 0.38 % at ff, 85 C
+
+On SKY130 the larger amplifiers cost 8 degrees of the common-mode loops' margin and slow the section's start from VSS, so ``startup_return`` misses at all nine corner points (page ``cbt_gm``). ``signoff/pending`` states both misses of the stretch rows.
+
 Run time
 --------
 
-Both sign-offs were timed at commit e65e37c, side by side on the machine of eight cores and with nothing else running, with ``taskset -c 2,3 signoff run signoff/cbt_sky130.toml -j 2`` and ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2``. The table gives the CPU time of each bench, the sum of its runs' spans.
+Both sign-offs were timed at commit 9e5e4ad, side by side on the machine of eight cores, with ``taskset -c 0,1 signoff run signoff/cbt_sky130.toml -j 2`` and ``taskset -c 2,3 signoff run signoff/cbt_sg13g2.toml -j 2``. Other jobs ran on the other four cores meanwhile, the test suite and studies of the spread of gm, so the times may read somewhat high. The table gives the CPU time of each bench, the sum of its runs' spans. The figures of the earlier timing at commit e65e37c, with nothing else running, stand beside them.
 
 .. list-table:: Run time on 2 cores
    :header-rows: 1
@@ -926,44 +976,75 @@ Both sign-offs were timed at commit e65e37c, side by side on the machine of eigh
    * - bench
      - SKY130 (s)
      - SG13G2 (s)
+     - SKY130 at e65e37c (s)
+     - SG13G2 at e65e37c (s)
+   * - gmfix, 160 runs
+     - 530
+     - 500
+     - not built
+     - not built
    * - loop
+     - 495
+     - 476
      - 435
      - 485
    * - startup
+     - 217
+     - 402
      - 168
      - 403
    * - trim
+     - 195
+     - 432
      - 172
      - 385
    * - powerup
+     - 309
+     - 166
      - 148
      - 144
    * - mirror
+     - 143
+     - 133
      - 155
      - 131
    * - thd, 3 runs
+     - 116
+     - 139
      - 105
      - 129
    * - section
+     - 86
+     - 120
      - 76
      - 91
    * - match, 120 runs
+     - 87
+     - 73
      - 82
      - 65
    * - drift, 3 runs
+     - 16
+     - 23
      - 12
      - 21
    * - tune, gm, dac, supply and window
+     - 139
+     - 300
      - 129
      - 242
    * - faults, wall clock
+     - 188
+     - 114
      - 124
      - 81
    * - whole sign-off, wall clock
+     - 22 min 49 s
+     - 25 min 7 s
      - 14 min 40 s
      - 18 min 57 s
 
-Both kits meet the budget of 20 minutes a sign-off on 2 cores, SKY130 with 5 min 20 s to spare and SG13G2 with 1 min 3 s. The power-up bench fell from 483 to 144 s on SG13G2 once its transient ran at ``abstol = 1e-15`` (section Benches), which paid for the thd and drift benches. On SG13G2 the loop, start-up and trim benches now take about 60 % of the CPU time. In the start-up run at ff and 27 C, 64 % of the Newton iterations go to the operating points, of the section at rest and of each start with the outputs held at a rail, and every one of them needs dynamic gmin stepping. They are where the next saving lies. The budget is no sign-off item, so ``signoff/pending`` has no row for it.
+Neither kit meets the budget of 20 minutes a sign-off on 2 cores with the gmfix runs, and ``signoff/pending`` states the miss under DR-12. The sign-off runs the gmfix bench 160 times, 40 samples at tt for ``gm_sigma`` and 40 at each of -40, 27 and 85 C for ``tuning_ratio_mismatch``, where the architecture's budget counted 40. Each run first took about 6 s of CPU on SG13G2, almost all of it in three cold operating points of about 950 Newton iterations each. Starting each code from the nominal node voltages in ``build/guesses/`` brought that to about 20 iterations and the bench to 500 s. A tighter or looser tolerance changed nothing. In a test at tt, a trim sweep with the code as the inner variable was still running after the 152 s that the committed order took, so it was stopped. The next savings lie in the SG13G2 loop, trim and start-up benches, whose operating points take most of their time, and in the SKY130 power-up run at ff and 85 C, whose transient stalled again for 145 s against about 25 s at the other points.
 
 What is not done
 ----------------

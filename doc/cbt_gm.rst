@@ -27,7 +27,7 @@ Input of SG13G2 and its headroom
 
 The SG13G2 input pair and replica are thick-oxide sg13_hv_nmos devices, and VCM sits at 0.95 V. The first release drew them thin-oxide at a VCM of VDD/2, where a thick-oxide NMOS had too little VCM - Vt. A thin-oxide gate tunnels, though, and the section Conductance at the ports shows what that cost. The pair's input conductance reached 1.79 nS at ff and 85 C against a gm of 2 nS, and the section's gain fell to 0.48. The architecture offers two inputs that do not conduct through their gate. A thick-oxide NMOS pair keeps the cell as it is and needs only a higher VCM and a larger VGS at the CMFB inputs. A PMOS input needs the whole cell mirrored with a PMOS-input CMFB, and a thin-oxide sg13_lv_pmos still draws 69 to 111 pS of gate conductance at ff and 85 C (DR-35), most of the 106 pS that ``section_gain`` allows. So SG13G2 takes the thick-oxide NMOS pair.
 
-Each input device is two segments of 0.6/20 um and equals the replica, as on SKY130, and the division ratio is 8. Sweeps of a 1/20 um sg13_hv_nmos in triode with its gate at 0.75 to 1.0 V, on a tree that was not committed, set the candidate VCM before the sizes were chosen. ``caybiastune fit sg13g2`` at commit e67b981 then fits the sized device in triode with its gate at VCM = 0.95 V. The table gives VCM - Vt and the beta per square at a VDS of 31.6 mV.
+Each input device was two segments of 0.6/20 um when VCM was chosen, and is three segments of 0.6/17 um since the spread of gm was taken up (section Spread of gm). It equals the replica, as on SKY130, and the division ratio is 8. Sweeps of a 1/20 um sg13_hv_nmos in triode with its gate at 0.75 to 1.0 V, on a tree that was not committed, set the candidate VCM before the sizes were chosen. ``caybiastune fit sg13g2`` at commit e67b981 then fits the sized device in triode with its gate at VCM = 0.95 V. The table gives VCM - Vt and the beta per square at a VDS of 31.6 mV.
 
 .. list-table:: The SG13G2 input device in triode at VGS = 0.95 V, VDS = 31.6 mV
    :header-rows: 1
@@ -179,17 +179,17 @@ Every multiple is a repeated instance of a kit device, never an ``m=``, and a de
      - amplifier inputs on XR and on XA or XB
      - pfet_01v8
      - 1 each
-     - 4 / 20
+     - 8 / 20, two segments
    * - LDA, LOA, LDB, LOB
      - amplifier mirror loads
      - nfet_01v8
      - 1 each
-     - 4 / 20
+     - 8 / 20, two segments
    * - CGA, CGB
      - compensation of the cascode loops, gate capacitors
      - nfet_01v8
      - 1 each
-     - 10 / 20
+     - 20 / 20
    * - D1A, D1B
      - division mirror inputs
      - pfet_01v8
@@ -280,12 +280,12 @@ On SG13G2 every device is thick-oxide, for the reasons that the section Input of
      - input pair, in triode
      - sg13_hv_nmos
      - 1 each
-     - 0.6 / 20, two segments
+     - 0.6 / 17, three segments
    * - M1R
      - replica on VCM
      - sg13_hv_nmos
      - 1
-     - 0.6 / 20, two segments
+     - 0.6 / 17, three segments
    * - MCA, MCB
      - regulated cascodes
      - sg13_hv_nmos
@@ -300,7 +300,7 @@ On SG13G2 every device is thick-oxide, for the reasons that the section Input of
      - amplifier tails on VB
      - sg13_hv_pmos
      - 1 each
-     - 2.2 / 20, four segments
+     - 4.4 / 20, four segments
    * - IRA, IXA, IRB, IXB
      - amplifier inputs on XR and on XA or XB
      - sg13_hv_pmos
@@ -310,12 +310,12 @@ On SG13G2 every device is thick-oxide, for the reasons that the section Input of
      - amplifier mirror loads
      - sg13_hv_nmos
      - 1 each
-     - 4 / 20
+     - 16 / 20, two segments
    * - CGA, CGB
      - compensation of the cascode loops, gate capacitors to VDD
      - sg13_hv_pmos
      - 1 each
-     - 10 / 8
+     - 20 / 8
    * - D1A, D1B
      - division mirror inputs
      - sg13_hv_pmos
@@ -423,11 +423,9 @@ Ports
 Offset of the VDS-copy amplifiers
 ---------------------------------
 
-The offset of AA or AB adds straight to VDS1 on its side. With independent offsets on the two sides, sigma(gm) / gm is about sigma_os / (sqrt(2) VDS1), so the stretch row gm_sigma of 3 % asks for sigma_os of at most 1.36 mV at the trimmed code, where VDS1 is about 30 mV (DR-14). In weak inversion gm/I_D of the inputs and of the loads are nearly equal, so sigma_os is the root sum of the threshold spreads of the input pair and of the load pair. The fits of commit ff6f7f1 give A_VT of 8.42 mV um for a pfet_01v8 pair and 5.96 mV um for an nfet_01v8 pair. With 80 um2 of gate in each input and each load device, that is 0.94 mV and 0.67 mV, so sigma_os is about 1.15 mV. 50 um2 a device, as the architecture's first estimate had it, would give 1.46 mV. The inputs and loads of both amplifiers hold 640 um2 of gate. The gmfix row, which measures this spread, is not built yet.
+The offset of AA or AB adds straight to VDS1 on its side, so it sets most of the spread of gm. The section Spread of gm below predicts it from the fits at each device's own size and measures it in mismatch samples. On SKY130 the inputs and loads are now 8/20 um in two segments, 320 um2 of gate each, and each amplifier's offset is predicted at 0.60 mV. On SG13G2 the inputs stay 1/20 um in four segments and the loads are 16/20 um in two segments, 640 um2 each, with an offset predicted at 1.12 mV at the trimmed code. The loads run at a higher gm/I_D than the inputs, 24.9 against 17.1 /V on SKY130 and 27.5 against 12.5 /V on SG13G2 at the trimmed code, so their threshold spread counts 1.5 and 2.2 times at the input. That is why the loads grew most.
 
-On SG13G2 the inputs are sg13_hv_pmos of 1/20 um in four segments and the loads sg13_hv_nmos of 4/20 um, 80 um2 of gate each. The fits of commit a5fbd67 give A_VT of 5.91 mV um for an sg13_hv_pmos pair and 9.12 mV um for an sg13_hv_nmos pair, the latter fitted at 1/4 um. That is 0.66 mV for the inputs and 1.02 mV for the loads, so sigma_os is about 1.21 mV, inside the 1.36 mV of DR-14. The inputs and loads of both amplifiers hold 640 um2 of gate, as on SKY130. The loads' larger constant sets most of the spread, so a future resize should grow the loads first.
-
-Each amplifier also has a systematic offset, because its output, the gate of MCA, does not sit at the voltage of its own load diode. In an operating point of ``cbt_core`` at tt and 27 C on the schematic, XA lies 0.19 mV below XR at code 0 (2.9 % of VDS1), 0.42 mV below it at code 17 (1.4 %) and 1.0 mV below it at code 63 (1.0 %). The offset lowers gm most at code 0, so it raises the tuning ratio, and the trim takes it out at the trimmed code. The gm bench reads VDS1 at XA and XB, so the offset does not reach its comparison with the hand formula.
+Each amplifier also has a systematic offset, because its output, the gate of MCA, does not sit at the voltage of its own load diode. It is the same on both sides, so it is the part of the offset common to both amplifiers. With the sizes before the resize, in an operating point of ``cbt_core`` at tt and 27 C on the schematic, XA lay 0.19 mV below XR at code 0 (2.9 % of VDS1), 0.42 mV below it at code 17 (1.4 %) and 1.0 mV below it at code 63 (1.0 %). The section Spread of gm gives it for the present sizes. The offset lowers gm most at code 0, so it raises the tuning ratio, and the trim takes it out at the trimmed code. The gm bench reads VDS1 at XA and XB, so the offset does not reach its comparison with the hand formula.
 
 On SG13G2, in the power-up bench's operating points of ``taskset -c 0,1 signoff run signoff/cbt_sg13g2.toml -j 2`` at commit 8eb3c0e, XA lies 0.005 to 0.011 mV below XR at code 0 (0.12 to 0.34 % of VDS1, the most at ff and 85 C) and 0.053 to 0.091 mV below it at code 63 (0.11 to 0.14 %).
 
@@ -435,7 +433,497 @@ The finite gain of the amplifiers does reach that comparison. At code 0, tt and 
 
 On SG13G2 the gm bench lies 0.25 to 0.68 % from the formula in the same run, the most at code 0 at ff and 85 C, where the amplifier's output sits lowest, at 0.27 V, and its gain is least.
 
-The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor of 10/20 um on each amplifier's output makes that node dominant. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, which the loop bench measures (page ``cbt_core``). The capacitors were first sized by the transients alone. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the capacitors are thick-oxide PMOS gates to VDD, since an NMOS gate at the amplifier's output of 0.27 to 0.72 V would be barely inverted, and they are only 10/8 um. The start-up bench sets that size. A start from VSS holds the second core's inputs under the thick-oxide pair's threshold of about 0.7 V until the outputs are nearly at VCM, and meanwhile each of that core's amplifiers drives its output to about 20 mV. At code 0 the amplifier's tail then slews the capacitor back by about 0.4 V. With 10/20 um capacitors that took about 20 ms at tt and 27 C, and the section ended 20 to 30 mV from its operating point after the bench's 10 ms at eight of the nine corner points. With 10/10 um it still ended 1.6 to 4.7 mV away at five of the eight corner points tried. 10/8 um brings every start within 0.65 mV. The cost is phase margin. The cascode loop's least margin at ss, -40 C and code 63 falls from 71.3 degrees with 10/20 um to 57.3 degrees with 10/10 um and 51.8 degrees with 10/8 um, and 10/5 um gave 39.6 degrees. These trials ran on trees that were not committed, from the sign-off's own start-up decks and the loop bench.
+The loop through each amplifier and its cascode has three slow nodes, the amplifier's output, the amplifier's load diode and the drain of the input device, which carries the gate of an 80 um2 PMOS. Without compensation it rang in a limit cycle of several hundred millivolts at the amplifier's output at -40 C and code 63 on SKY130, and the power-up transient then took 11 minutes at that corner point. An NMOS gate capacitor on each amplifier's output makes that node dominant. It was 10/20 um and is 20/20 um since the inputs and loads grew, for the reasons in the section Spread of gm. The phase margins of this loop and of the CMFB loop are the rows ``stability_dm`` and ``stability_cm``, which the loop bench measures (page ``cbt_core``). The capacitors were first sized by the transients alone. With them, power-up transients of ``cbt_core`` at code 63 at tt, ss and ff and -40 C and at ff and 85 C, and at code 0 at tt and -40 C, run without the kit's ``hsa`` mode, left less than 1 uV of swing at the amplifier's output, at XA and at the outputs in the last 2 ms of the run. The sign-off's own power-up bench then settles at all nine corner points, as the page ``cbt_core`` shows. On SG13G2 the capacitors are thick-oxide PMOS gates to VDD, since an NMOS gate at the amplifier's output of 0.27 to 0.72 V would be barely inverted, and they are only 10/8 um. The start-up bench sets that size. A start from VSS holds the second core's inputs under the thick-oxide pair's threshold of about 0.7 V until the outputs are nearly at VCM, and meanwhile each of that core's amplifiers drives its output to about 20 mV. At code 0 the amplifier's tail then slews the capacitor back by about 0.4 V. With 10/20 um capacitors that took about 20 ms at tt and 27 C, and the section ended 20 to 30 mV from its operating point after the bench's 10 ms at eight of the nine corner points. With 10/10 um it still ended 1.6 to 4.7 mV away at five of the eight corner points tried. 10/8 um brings every start within 0.65 mV. The cost is phase margin. The cascode loop's least margin at ss, -40 C and code 63 falls from 71.3 degrees with 10/20 um to 57.3 degrees with 10/10 um and 51.8 degrees with 10/8 um, and 10/5 um gave 39.6 degrees. These trials ran on trees that were not committed, from the sign-off's own start-up decks and the loop bench. They hold for the sizes before the spread of gm was taken up. The capacitors are now 20/8 um, with tails twice as wide, which slew them as fast as before (section Spread of gm).
+
+Spread of gm
+------------
+
+gm is beta1 VDS1 / (2 N) on each side, and VDS1 on each side is the replica's drain voltage XR plus the offset of the amplifier that copies it. A sample's gm therefore moves with I_T, which sets XR, with the replica's own threshold and beta, with each input device's triode slope, with each amplifier's offset and with each division mirror's ratio. No trim takes this spread out, because the trim is set once at tt. The stretch row ``gm_sigma`` holds sigma(gm)/gm at the trimmed code at 3 % over 40 fixed-seed samples at tt and 27 C, the design aims at 2 %, and the binding row ``tuning_ratio_mismatch`` holds gm(63)/gm(0) of every sample at 10 or more at -40, 27 and 85 C.
+
+The gmfix bench
+~~~~~~~~~~~~~~~
+
+``python -m caybiastune.gmfix KIT`` is a sign-off bench command. In each mismatch sample it runs the gm bench's circuit at codes 0, ``[trim] code`` and 63, one ngspice run a code, and prints the figures below. It reads only its own sources and the nets XA, XB and XR of ``cbt_gm``, which the layout must label (DR-28). It reads I_T as the drain current of the replica's cascode MCR only where the netlist under test names that device as the schematic does, so an extracted core's run still gives every other figure.
+
+.. list-table:: Figures of the gmfix bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``gm_ns``
+     - gm at the trimmed code, the figure of ``gm_sigma``
+   * - ``gm_ratio``
+     - gm(63) / gm(0), the figure of ``tuning_ratio_mismatch``
+   * - ``gm_code<N>_ns``
+     - gm at code N, the slope of the joined outputs' current between Vid = -50 and +50 mV
+   * - ``vds1_xa_code<N>_mv``, ``vds1_xb_code<N>_mv``, ``vds1_xr_code<N>_mv``
+     - VDS1 at XA, XB and XR at code N, the mean of both steps
+   * - ``replica_current_code<N>_na``
+     - I_T at code N, on the schematic only
+   * - ``code``
+     - the trimmed code
+
+A run whose XA or XB rests more than 20 mV from XR fails, since the amplifiers then do not hold their drains. A cold start of one SG13G2 sample at code 0 once settled with XA at 96 mV and I_T at 0.16 nA. Each code starts from the nominal node voltages of that code and temperature, which ``make`` writes into ``build/guesses/`` with ``caybiastune guesses KIT``. From them an SG13G2 operating point takes about 20 Newton iterations against about 950 from a cold start, and a run of three codes takes about 2.5 s of CPU against 6 s.
+
+Prediction
+~~~~~~~~~~
+
+``caybiastune matching KIT --part gm`` predicts sigma(gm)/gm term by term and holds the prediction against the gmfix bench. Each stack's gm/I_D comes from a nominal operating point of ``cbt_core`` at tt and 27 C, as a diode at its own current. Each stack's mismatch constants come from ``caybiastune fit KIT --geometries``, which fits 200 pairs of the stack as drawn, at its own width, length and number of segments (DR-22). The terms are these.
+
+.. list-table:: Terms of the prediction
+   :header-rows: 1
+
+   * - term
+     - model
+   * - dac
+     - the code's N0 + code unit sources against the IREF reference units, each unit at its gm/I_D
+   * - mirror
+     - the mirror's copy error, M1 against M2, from the mirror's own prediction
+   * - replica
+     - the replica's threshold over VCM - Vt - VDS1/2 and its beta, times k = (VCM - Vt - VDS1/2) / (VCM - Vt - VDS1), which also multiplies I_T
+   * - pair
+     - the input device's beta, the triode slope, averaged over both sides
+   * - offset_a, offset_b
+     - each amplifier's offset over VDS1, halved by the average of the two sides. The offset adds the inputs' threshold spread, the loads' through gm_load / gm_input, and both beta spreads through I_D / gm of the inputs
+   * - common
+     - the offset common to both amplifiers. No device is shared by the two amplifiers' paths, so it is predicted at zero
+   * - division
+     - the output unit against the N input units of each division mirror, averaged over both sides
+
+The sum in power of XR's terms, the pair, both offsets, the common term and the division mirrors gives gm. The bench is then held against 40 samples at tt and 27 C (DR-25). The sigmas of XA - XR and XB - XR, of XR and of gm must each lie within 0.65 to 1.39 times their prediction, the 0.05 % and 99.95 % points of a sigma from 40 samples. The correlation of XA - XR and XB - XR stands in for the common term and must stay within 0.494 of zero, its 99.9 % band at 40 samples. ``tests/test_gmfix_bench.py`` runs the same comparison on both kits. It lists no miss, and a figure outside its band fails the test. It also holds the bench's gm without mismatch against the gm bench's deck at codes 0, trimmed and 63 within 0.2 %, and I_T against I_u (N0 + code) within 3 %.
+
+``tests/test_spread.py`` holds the offset, the DAC and the replica terms against hand calculations, checks that the terms add in power and that twice VDS1 halves the offset's share, and holds the band's edges against the chi distribution. It checks bands, correlations and the largest term just either side of each edge and in both orders, and reads missing samples, missing codes, garbled fits and damaged sweeps, each of which must fail. The fault ``offset_without_loads`` leaves the loads out of the offset, and the hand case catches it.
+
+Results before and after the resize
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizes before are those of commit f20eef9, and after those of commit 9e5e4ad. Each figure comes from ``caybiastune matching KIT --part gm --workers 2`` at that commit, with seeds 1 to 40, as the sign-off draws them. The predicted terms are in % of gm, and the offset in mV is each amplifier's.
+
+.. list-table:: Predicted terms on SKY130
+   :header-rows: 1
+
+   * - code
+     - VDS1 (mV)
+     - dac
+     - mirror
+     - replica
+     - pair
+     - offset_a, offset_b
+     - division
+     - XR
+     - gm
+     - offset (mV)
+   * - 0, before
+     - 6.54
+     - 1.25
+     - 0.45
+     - 0.28
+     - 0.15
+     - 9.40
+     - 0.90
+     - 1.37
+     - 13.40
+     - 1.23
+   * - 17, before
+     - 29.86
+     - 0.77
+     - 0.39
+     - 0.30
+     - 0.15
+     - 2.07
+     - 0.79
+     - 0.95
+     - 3.18
+     - 1.24
+   * - 63, before
+     - 107.15
+     - 0.64
+     - 0.37
+     - 0.36
+     - 0.15
+     - 0.57
+     - 0.77
+     - 0.96
+     - 1.48
+     - 1.22
+   * - 0, after
+     - 6.54
+     - 1.25
+     - 0.45
+     - 0.28
+     - 0.15
+     - 4.59
+     - 0.90
+     - 1.37
+     - 6.69
+     - 0.60
+   * - 17, after
+     - 29.86
+     - 0.77
+     - 0.39
+     - 0.30
+     - 0.15
+     - 1.02
+     - 0.79
+     - 0.95
+     - 1.90
+     - 0.61
+   * - 63, after
+     - 107.15
+     - 0.64
+     - 0.37
+     - 0.36
+     - 0.15
+     - 0.28
+     - 0.77
+     - 0.96
+     - 1.30
+     - 0.60
+
+.. list-table:: Predicted terms on SG13G2
+   :header-rows: 1
+
+   * - code
+     - VDS1 (mV)
+     - dac
+     - mirror
+     - replica
+     - pair
+     - offset_a, offset_b
+     - division
+     - XR
+     - gm
+     - offset (mV)
+   * - 0, before
+     - 3.52
+     - 1.95
+     - 0.36
+     - 0.56
+     - 0.29
+     - 21.73
+     - 0.79
+     - 2.06
+     - 30.81
+     - 1.53
+   * - 19, before
+     - 17.38
+     - 1.14
+     - 0.34
+     - 0.57
+     - 0.29
+     - 5.64
+     - 0.77
+     - 1.34
+     - 8.13
+     - 1.96
+   * - 63, before
+     - 53.48
+     - 0.93
+     - 0.31
+     - 0.62
+     - 0.29
+     - 2.36
+     - 0.72
+     - 1.23
+     - 3.64
+     - 2.53
+   * - 0, after
+     - 4.48
+     - 1.95
+     - 0.36
+     - 0.49
+     - 0.27
+     - 10.21
+     - 0.79
+     - 2.05
+     - 14.61
+     - 0.92
+   * - 19, after
+     - 22.32
+     - 1.14
+     - 0.34
+     - 0.51
+     - 0.27
+     - 2.51
+     - 0.77
+     - 1.32
+     - 3.87
+     - 1.12
+   * - 63, after
+     - 70.70
+     - 0.93
+     - 0.31
+     - 0.56
+     - 0.27
+     - 1.00
+     - 0.72
+     - 1.23
+     - 2.02
+     - 1.41
+
+The common term is zero in every row, so it is left out of the tables. The offsets set the largest term at every code on both kits, except at code 63 on SKY130, where the division mirrors do.
+
+.. list-table:: Measured in 40 samples, tt, 27 C
+   :header-rows: 1
+
+   * - kit, code
+     - sigma(gm)/gm before
+     - after
+     - XA - XR, XB - XR (mV) before
+     - after
+     - sigma of XR before
+     - after
+     - correlation before
+     - after
+   * - SKY130, 0
+     - 11.39 %
+     - 6.09 %
+     - 1.12, 0.86
+     - 0.53, 0.60
+     - 1.30 %
+     - 1.30 %
+     - -0.04
+     - -0.10
+   * - SKY130, 17
+     - 2.77 %
+     - 1.62 %
+     - 1.17, 0.90
+     - 0.56, 0.64
+     - 1.00 %
+     - 1.00 %
+     - -0.03
+     - -0.10
+   * - SKY130, 63
+     - 1.51 %
+     - 1.28 %
+     - 1.17, 0.88
+     - 0.56, 0.64
+     - 1.01 %
+     - 1.01 %
+     - -0.03
+     - -0.11
+   * - SG13G2, 0
+     - 30.67 %
+     - 13.42 %
+     - 1.22, 1.69
+     - 0.84, 0.89
+     - 2.82 %
+     - 2.80 %
+     - -0.14
+     - -0.03
+   * - SG13G2, 19
+     - 8.32 %
+     - 3.50 %
+     - 1.63, 2.37
+     - 1.04, 1.08
+     - 1.53 %
+     - 1.54 %
+     - -0.12
+     - -0.14
+   * - SG13G2, 63
+     - 3.74 %
+     - 1.78 %
+     - 2.14, 3.06
+     - 1.34, 1.37
+     - 1.52 %
+     - 1.56 %
+     - -0.11
+     - -0.17
+
+All 15 figures of each kit lie inside their bands, before and after. The ratio of measured to predicted runs from 0.70 to 1.36 before and from 0.85 to 1.36 after. The largest is SG13G2's XR at code 0, at 1.36 times its prediction. The least tuning ratio of the 40 samples at 27 C rose from 14.12 to 15.63 on SKY130 and from 10.14 to 12.66 on SG13G2.
+
+The study of 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sigma from 40 samples can't give the common term, which is a difference of variances. ``caybiastune matching KIT --part gm --samples 200 --first-seed 41 --workers 2``, with seeds the sign-off does not use, gives it as the signed root of the covariance of XA - XR and XB - XR. This study is not part of CI, and each run takes a few minutes on two cores.
+
+.. list-table:: 200 samples, tt, 27 C, seeds 41 to 240
+   :header-rows: 1
+
+   * - kit, commit
+     - sigma(gm)/gm at codes 0, trimmed, 63
+     - correlation at the trimmed code
+     - common term at the trimmed code
+     - least tuning ratio
+   * - SKY130, f20eef9
+     - 14.69, 3.28, 1.44 %
+     - +0.07
+     - +0.34 mV
+     - 13.04
+   * - SKY130, 9e5e4ad
+     - 7.04, 1.94, 1.29 %
+     - -0.04
+     - -0.12 mV
+     - 14.84
+   * - SG13G2, f20eef9
+     - 32.54, 9.02, 4.07 %
+     - -0.01
+     - -0.18 mV
+     - 8.58
+   * - SG13G2, 9e5e4ad
+     - 14.78, 3.89, 1.91 %
+     - -0.05
+     - -0.25 mV
+     - 11.19
+
+At 200 samples a correlation of independent offsets stays within 0.233 of zero in 99.9 % of draws, and every correlation above lies well inside that. These draws find no random offset common to both amplifiers. The architecture's draw reported 0.54 mV on SKY130 and 1.69 mV on SG13G2, from its own seeds and, on SG13G2, a core with the thin-oxide pair. These draws of the cores as they stand show no such term. All 60 comparisons of the four runs lie inside their bands.
+
+The common part that remains is the systematic offset of the section Offset of the VDS-copy amplifiers. It is the same in every sample, so it moves the mean of gm and not its spread, and the trim takes it out at the trimmed code. It is the finite gain of each amplifier against the gap between the gate of MCA, which must sit at VDS1 above VGS of MCA, and the amplifier's own load diode. A run of the gmfix circuit without mismatch at tt and 27 C gives the values below.
+
+.. list-table:: Systematic offset of XA and XB from XR, tt, 27 C
+   :header-rows: 1
+
+   * - kit
+     - code 0
+     - trimmed code
+     - code 63
+   * - SKY130, before
+     - -0.19 mV (-2.9 %)
+     - -0.42 mV (-1.4 %)
+     - -1.03 mV (-1.0 %)
+   * - SKY130, after
+     - -0.23 mV (-3.6 %)
+     - -0.49 mV (-1.6 %)
+     - -1.16 mV (-1.1 %)
+   * - SG13G2, before
+     - -0.007 mV (-0.19 %)
+     - -0.017 mV (-0.10 %)
+     - -0.062 mV (-0.12 %)
+   * - SG13G2, after
+     - +0.001 mV (+0.03 %)
+     - -0.012 mV (-0.05 %)
+     - -0.048 mV (-0.07 %)
+
+It is not removed on SKY130. A narrow 0.5/20 um load in eight segments reversed it to +0.6 to +1.1 mV and brought a correlation of +0.28 between the amplifiers. Removing it at every code would need the loads' sources to follow XR, a change of topology that ``signoff/pending`` keeps open under DR-21.
+
+Sizes and area
+~~~~~~~~~~~~~~
+
+The resize uses the levers of the architecture. On SKY130 the amplifiers' inputs and loads grew from 4/20 um to 8/20 um in two segments. On SG13G2 the loads grew from 4/20 um to 16/20 um in two segments, and the pair and replica from two segments of 0.6/20 um to three of 0.6/17 um, which lowers beta by a factor of 0.78 and raises VDS1 at the trimmed code from 17.4 to 22.3 mV. On both kits the compensation capacitors are twice as wide, and on SG13G2 so are the tails. The gate area of ``cbt_gm``, summed over the rendered netlist, is below.
+
+.. list-table:: Gate area of cbt_gm (um2)
+   :header-rows: 1
+
+   * - part
+     - SKY130 before
+     - after
+     - SG13G2 before
+     - after
+   * - pair and replica
+     - 150
+     - 150
+     - 72
+     - 92
+   * - amplifier inputs
+     - 320
+     - 1,280
+     - 320
+     - 320
+   * - amplifier loads
+     - 320
+     - 1,280
+     - 320
+     - 2,560
+   * - amplifier tails
+     - 112
+     - 112
+     - 352
+     - 704
+   * - compensation capacitors
+     - 400
+     - 800
+     - 160
+     - 320
+   * - rest
+     - 3,176
+     - 3,176
+     - 3,086
+     - 3,086
+   * - total
+     - 4,478
+     - 6,798
+     - 4,310
+     - 7,082
+
+SKY130 reaches 2 %, at 1.62 % in the sign-off's 40 samples and 1.94 % in the 200 of the study. The cost is phase margin. Each gain in the amplifiers' area lowered the least margin of the common-mode loops at ss and -40 C, and only a wider capacitor bought it back. The attempts, each measured on a tree that was not committed, are below. The margins are the least of the loop bench at ss, and the spreads from 40 samples at tt and 27 C.
+
+.. list-table:: Attempts on SKY130
+   :header-rows: 1
+
+   * - sizes
+     - sigma at trimmed code, code 0
+     - least ratio, 27 C
+     - margins cm, dm (deg)
+   * - before: inputs 4/20, loads 4/20, capacitor 10/20
+     - 2.77, 11.39 %
+     - 14.12
+     - 69.1, 80.3
+   * - inputs and loads 8/40, capacitor 10/20
+     - 1.62, 6.09 %
+     - 15.63
+     - 44.2, 60.5
+   * - the same with capacitor 15/20
+     - the same
+     - the same
+     - 54.3, 67.2
+   * - the same with capacitor 20/20, kept
+     - 1.62, 6.09 %
+     - 15.63
+     - 61.0, 71.7
+   * - N = 12, inputs 8/20, loads 4/40, capacitor 20/20
+     - 1.73, 8.03 %
+     - 13.91
+     - 69.1, 79.8
+   * - N = 12, inputs 8/20, loads 0.5/160, capacitor 20/20
+     - 1.94, 12.02 %
+     - 12.30
+     - 69.1, 77.8
+
+A division ratio of 12 moves 2 nS to code 27, where VDS1 is 44.6 mV, and keeps the margins. It was not kept, because the smaller division output current slows the section's start from VSS so much that the stretch row ``startup_return`` missed by 100 to 158 mV at all nine corner points. The kept sizes miss it too, by less. The section ends 1.4 to 4.1 mV from its operating point after the bench's 10 ms, against the row's 1 mV, because the larger capacitors slew back more slowly. With 15/20 um capacitors it ended 0.30 to 2.04 mV away, at less margin. ``signoff/pending`` states this miss.
+
+SG13G2 does not reach 2 %. The best figure is 3.50 % in the sign-off's 40 samples. The spread at code 0 fell from 30.7 to 13.4 %, under the 15 % that the per-sample ratio needs, and every binding row is met at all nine corner points. The amplifiers' offsets hold it up. Their mean has a sigma of about 0.7 mV, 3.1 % of the 22.3 mV of VDS1, while XR adds 1.5 %. Neither lever has room left. A larger input device loads XA and the margin of the common-mode loops collapses, by 38 degrees at ss and -40 C for four times the area. A longer pair raises VDS1 only until the pair's triode reserve at ss, -40 C and code 63, 22 mV with the kept sizes, runs out. The 0.6/60 um pair left -7.9 mV. 2 % needs a mean offset of about 0.3 mV, so an amplifier whose input does not load XA, or another compensation, which is a change of topology. The attempts below were measured on a tree that was not committed. The margins are the least of the common-mode and differential loops over -40, 27 and 85 C at ss, and the spreads come from 40 samples at tt and 27 C.
+
+.. list-table:: Attempts on SG13G2
+   :header-rows: 1
+
+   * - sizes
+     - sigma at code 0, trimmed, 63
+     - least ratio, 27 C
+     - margins cm, dm (deg)
+   * - before: pair 0.6/40, inputs 1/80, loads 4/20, capacitors 10/8
+     - 30.67, 8.32, 3.74 %
+     - 10.14
+     - 51.8, 61.6
+   * - inputs 8/20, loads 1/200
+     - a wrong operating point, XA at 68 mV with the inputs in triode
+     - not run
+     - not run
+   * - inputs 4/80, loads 8/40
+     - 17.9, 4.48, 2.23 %
+     - 11.3
+     - 14.0, 37.1
+   * - loads 8/40
+     - 24.3, 6.14, 2.86 %
+     - 10.5
+     - 48.1, 56.4
+   * - loads 16/40, pair 0.6/60
+     - 11.3, 2.90, 1.64 %
+     - 13.3
+     - 37.5, 58.4
+   * - loads 16/40, pair 0.4/40
+     - 13.0, 3.64, 2.26 %
+     - 12.9
+     - 49.6, 60.3
+   * - loads 16/40, pair 0.6/60, tails and capacitors twice as wide
+     - 11.45, 3.07, 1.70 %
+     - 13.31
+     - 53.7, 63.2, and the pair leaves triode by 7.9 mV
+   * - loads 16/40, pair 0.6/51, tails and capacitors twice as wide, kept
+     - 13.42, 3.50, 1.78 %
+     - 12.66
+     - 51.6, 62.6
+
+``gm_sigma`` is a stretch row of 3 %, so SG13G2's 3.50 % gates nothing. ``signoff/pending`` states the miss with its term.
 
 Conductance at the ports
 ------------------------

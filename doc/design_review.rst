@@ -114,7 +114,7 @@ The mirror's nominal copy error was small, but a mismatch probe of the first cel
      - The 160 Monte Carlo runs of the new rows were not in the CI budget.
      - high
      - The match bench takes operating points only, and the matched area is built of few wide units. A whole sign-off run is timed on 2 cores before the row lands.
-     - The timed sign-off runs of both kits on 2 cores on the ``cbt_mirror`` page. The gmfix runs come with ``cbt_core``.
+     - In part. The timed sign-off runs of both kits on 2 cores on the ``cbt_mirror`` page. With the 160 gmfix runs both kits exceed 20 minutes, 22 min 49 s on SKY130 and 25 min 7 s on SG13G2 (page ``cbt_core``, section Run time), and ``signoff/pending`` keeps this row open.
    * - DR-13
      - A mirror sized with too small a matching constant and too large a gm/ID fails one of 40 samples too often, and a layout edit draws new samples.
      - high
@@ -124,7 +124,7 @@ The mirror's nominal copy error was small, but a mismatch probe of the first cel
      - The spread of gm is set by the offset of the amplifiers that copy the replica's VDS1, not by the mirror.
      - medium
      - The amplifiers' input and load devices get about 50 um2 each.
-     - In part. The amplifiers have 80 um2 in each input and load device on both kits, which the fitted matching constants put at a sigma_os of about 1.15 mV on SKY130 and 1.21 mV on SG13G2 (page cbt_gm). The gmfix bench that measures the spread is not built yet.
+     - The gmfix bench measures the spread on both kits, and the prediction from the fits at each stack's own size lies within its bands (page ``cbt_gm``). The amplifiers now have 320 um2 in each input and load device on SKY130, and 320 um2 in each input and 640 um2 in each load on SG13G2, for a predicted offset of 0.61 and 1.12 mV at the trimmed code.
    * - DR-15
      - signoff's ``ngbehavior=hsa`` makes a SKY130 DC sweep about ten times slower.
      - medium
@@ -174,7 +174,7 @@ The agreement study of the first hand model put 21 of 54 SKY130 edges outside 30
 Findings of the later reviews
 -----------------------------
 
-The plan's later rounds added the loop probe's traps and the conductance at the transconductor's ports. The rows below are those that the loop, section, thd and drift benches cover so far.
+The plan's later rounds added the loop probe's traps, the conductance at the transconductor's ports and the spread of gm. The rows below are those that the loop, section, thd, drift and gmfix benches cover so far.
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +185,31 @@ The plan's later rounds added the loop probe's traps and the conductance at the 
      - severity
      - fix
      - covered by
+   * - DR-21
+     - A draw of 40 samples put sigma(gm)/gm at 3.25 % on SKY130 and 6.86 % on SG13G2 at the trimmed code, with part of the amplifiers' offset common to both sides, and one SG13G2 sample's tuning ratio at 9.87.
+     - high
+     - Find and remove the common offset, predict the terms one by one, size for 2 % at the trimmed code, and hold the tuning ratio in every sample with the binding row ``tuning_ratio_mismatch``.
+     - In part. The gmfix bench measures ``gm_sigma`` and ``tuning_ratio_mismatch`` on both kits, and ``cbt_gm`` is resized (page ``cbt_gm``, section Spread of gm). SKY130 reaches 1.62 % in the sign-off's samples and SG13G2 3.50 %, held up by its amplifiers' offsets. Studies of 200 samples find no random offset common to both amplifiers on either kit. The systematic offset that both share, -0.23 to -1.16 mV on SKY130, is not removed, and ``signoff/pending`` keeps this row open.
+   * - DR-22
+     - The SG13G2 pair and replica were 0.15 um wide, where the kit's mismatch far exceeds constants fitted at other widths, so the prediction was 4 to 7 times too small.
+     - high
+     - Fit the mismatch constants at each device's own width, and make the pair's slope and the replica terms of their own.
+     - In part. ``caybiastune fit KIT --geometries`` fits every stack of the prediction as drawn, with its own command and commit in ``fits/KIT.json``. The pair and replica are terms of the prediction, which lies within its bands on both kits (``test_prediction_against_the_samples``). The optimiser's free keys for the SG13G2 pair's width, with the gate current held by a row, are not built yet.
    * - DR-23
      - ngspice's ``reset`` returns a session to the deck's temperature without a message, so a drift bench that resets between temperatures reads 0 %.
      - high
      - Set the temperature again after every reset and read it back, or use no reset.
      - In part, the drift bench. It sets -40, 27 and 85 C with ``option temp`` in one session with no reset, reads the temperature back from a behavioural source on ``temper`` and fails a sweep that reports another. ``test_drift_against_the_gm_bench`` holds its gm at code 63, tt, -40 and 85 C against the gm bench's deck run at those temperatures, within 0.2 % on both kits, and against a change of more than 2 % from 27 C. ``test_sweep_at_the_wrong_temperature_fails`` reads a sweep that ran at 27 C where 85 C was set. The optimiser's sessions, which reset, are not built yet.
+   * - DR-25
+     - Holding each predicted term within 25 % of a sigma from 40 samples fails on sampling noise alone in a quarter of draws for ten terms, and the common offset, a difference of variances, can't be held from 40 samples at all.
+     - medium
+     - Bands from the sampling distribution at 40 samples, the correlation of the two offsets in place of the common term, and the common term from a study of more samples.
+     - ``test_prediction_against_the_samples`` holds the sigmas of XA - XR, XB - XR, XR and gm within 0.65 to 1.39 times their prediction and the correlation within 0.494 of zero, at codes 0, trimmed and 63 on both kits. ``test_band_is_the_chi_distribution_at_40_samples`` derives the band from the chi distribution, and ``test_band_edges`` and ``test_correlation_bound_at_40_samples`` check either side of each edge. The study of 200 samples is on the page ``cbt_gm``.
+   * - DR-26
+     - Moving 2 nS up the code range with a larger N raises VDS1 at the trimmed code but not at code 0, so it does not help the per-sample ratio.
+     - medium
+     - Predict the spread at code 0 against the per-sample ratio, at most about 15 %, and raise it by a lower beta of the replica, a larger N0 or smaller offsets.
+     - In part. The prediction gives the spread at code 0, 6.7 % on SKY130 and 14.6 % on SG13G2, against 6.1 % and 13.4 % measured. The resize lowered the SG13G2 replica's beta and shrank the offsets, and kept N, since N = 12 on SKY130 slowed the section's start (page ``cbt_gm``). The optimiser's first stage is not built yet.
    * - DR-27
      - With the second core in place, the section's common-mode plant is unstable on its own, so a margin read from the phase at low frequency misses that the loop fails when its gain falls, and a wrong operating point gives AC numbers without an error.
      - high
