@@ -13,7 +13,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import devices, kits, knee, matching, ngspice
+from . import design as designs
+from . import devices, gmfix, halves, kits, knee, matching, ngspice, spread
 
 # Temperatures of the specification
 TEMPERATURES = (-40, 27, 85)
@@ -666,9 +667,6 @@ def write_document(out, document):
 def fit_geometries(kit_name, root=".", command=None, commit=None, workers=PARALLEL_RUNS):
     """Fit the pair mismatch of every stack that the spread of gm counts, at its own width, length and segments
     (DR-22), and write them into fits/<kit>.json under geometry_mismatch, leaving the rest of the file as it is."""
-    from . import design as designs
-    from . import gmfix, halves, spread
-
     kit = kits.kit(kit_name)
     out = Path(root, "fits", f"{kit.name}.json")
     try:

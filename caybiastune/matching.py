@@ -327,6 +327,8 @@ def main(argv=None):
 
 def gm_main(arguments):
     """Print the spread of gm term by term and hold it against the gmfix samples; 1 where a figure leaves its band."""
+
+    # Import here, since the spread of gm imports this module
     from . import gmfix, spread
 
     print(f"matching: predicting the spread of gm of {arguments.kit} term by term", flush=True)

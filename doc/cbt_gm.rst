@@ -438,7 +438,7 @@ The loop through each amplifier and its cascode has three slow nodes, the amplif
 Spread of gm
 ------------
 
-gm is beta1 VDS1 / (2 N) on each side, and VDS1 on each side is the replica's drain voltage XR plus the offset of the amplifier that copies it. A sample's gm therefore moves with I_T, which sets XR, with the replica's own threshold and beta, with each input device's triode slope, with each amplifier's offset and with each division mirror's ratio. No trim takes this spread out, because the trim is set once at tt. The stretch row ``gm_sigma`` holds sigma(gm)/gm at the trimmed code at 3 % over 40 fixed-seed samples at tt and 27 C, the design aims at 2 %, and the binding row ``tuning_ratio_mismatch`` holds gm(63)/gm(0) of every sample at 10 or more at -40, 27 and 85 C.
+gm is beta1 VDS1 / (2 N), and VDS1 on each side is the replica's drain voltage XR plus the offset of the amplifier that copies it. A sample's gm therefore moves with I_T, which sets XR, with the replica's own threshold and beta, with each input device's triode slope, with each amplifier's offset and with each division mirror's ratio. No trim takes this spread out, because the trim is set once at tt. The stretch row ``gm_sigma`` holds sigma(gm)/gm at the trimmed code at 3 % over 40 fixed-seed samples at tt and 27 C, the design aims at 2 %, and the binding row ``tuning_ratio_mismatch`` holds gm(63)/gm(0) of every sample at 10 or more at -40, 27 and 85 C.
 
 The gmfix bench
 ~~~~~~~~~~~~~~~
@@ -463,7 +463,7 @@ The gmfix bench
    * - ``code``
      - the trimmed code
 
-A run whose XA or XB rests more than 20 mV from XR fails, since the amplifiers then do not hold their drains. A cold start of one SG13G2 sample at code 0 once settled with XA at 96 mV and I_T at 0.16 nA. Each code starts from the nominal node voltages of that code and temperature, which ``make`` writes into ``build/guesses/`` with ``caybiastune guesses KIT``. From them an SG13G2 operating point takes about 20 Newton iterations against about 950 from a cold start, and a run of three codes takes about 2.5 s of CPU against 6 s.
+A run whose XA or XB rests more than 20 mV from XR fails, since the amplifiers then do not hold their drains. In the sizing study a cold start of one SG13G2 sample at code 0 settled with XA at 96 mV and I_T at 0.16 nA. Each code starts from the nominal node voltages of that code and temperature, which ``make`` writes into ``build/guesses/`` with ``caybiastune guesses KIT``. From them an SG13G2 operating point takes about 20 Newton iterations against about 950 from a cold start, and a run of three codes takes about 2.5 s of CPU against 6 s.
 
 Prediction
 ~~~~~~~~~~
