@@ -674,7 +674,7 @@ def fit_geometries(kit_name, root=".", command=None, commit=None, workers=PARALL
     except (OSError, ValueError) as error:
         raise FitError(f"{out}: can't be read: {error}; run caybiastune fit {kit.name} first") from None
     try:
-        _, cells, _, reference_na, _ = gmfix.sample_inputs(kit.name, root)
+        _, cells, _, reference_na = gmfix.sample_inputs(kit.name, root)
         devices = spread.stacks(gmfix.elements(cells, kit, reference_na))
     except (gmfix.GmfixError, spread.SpreadError, halves.NetlistError, designs.DesignError) as error:
         raise FitError(f"{kit.name}: the core's stacks can't be read: {error}") from None

@@ -1,9 +1,9 @@
 """gm spread bench"""
 
 import concurrent.futures
+import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 from . import design as designs
@@ -49,6 +49,12 @@ def elements(cells, kit, reference_na, code=LOWEST_CODE, vid=0.0):
     return found + loop.core(cells, kit, "x1.", ["iref1", *loop.BITS, "inp", "inn", "vcm", "outp", "outn", "vdd", halves.GROUND])
 
 
+def device_probe(kit, name, model, quantity=None):
+    """The vector of one quantity of a flat device, its drain current unless another is named, such as vth."""
+    text = kit.current_probe.replace("xdut.{device}", "x{device}").format(device=halves.spice_name(name), model=model)
+    return text if quantity is None else re.sub(r"\[\w+\]$", f"[{quantity}]", text)
+
+
 def replica_probe(kit, circuit):
     """The vector of the replica's drain current, or '' where the netlist under test has no device of the schematic's name.
 
@@ -57,7 +63,7 @@ def replica_probe(kit, circuit):
     if not any(element.kind == "mos" and element.name == REPLICA_DEVICE for element in circuit):
         return ""
     model = next(element.model for element in circuit if element.name == REPLICA_DEVICE)
-    return kit.current_probe.replace("xdut.{device}", "x{device}").format(device=halves.spice_name(REPLICA_DEVICE), model=model)
+    return device_probe(kit, REPLICA_DEVICE, model)
 
 
 def code_lines(kit, code):
@@ -160,7 +166,7 @@ def nominal_points(kit, cells, header, folder, trimmed, reference_na):
 
 def write_guesses(kit_name, root=".", temps=(-40, 27, 85), log=print):
     """Write the nominal node voltages of the committed core at tt, each temperature and code, under build/guesses."""
-    kit, cells, trimmed, reference_na, _ = sample_inputs(kit_name, root)
+    kit, cells, trimmed, reference_na = sample_inputs(kit_name, root)
     written = []
     with tempfile.TemporaryDirectory(prefix="caybiastune-guesses-") as scratch:
         for temp in temps:
@@ -197,27 +203,20 @@ def run(kit_name, environment):
     return figure_lines(values, trimmed)
 
 
-def header_text(kit, options, seed, temp):
-    """A header like signoff's for one mismatch sample at tt: the mismatch models, the seed, the options and VDD."""
-    return "\n".join([f"* tt sample {seed}", *kit.model_lines("tt", mismatch=True, thin_oxide=True), f".option seed={seed} {options}",
-                      f".temp {temp:g}", f".param vdd={kit.vdd:g}"]) + "\n"
-
-
 def sample_inputs(kit_name, root="."):
-    """(kit, cells, trimmed code, IREF in nA, spice options) from the committed netlists, design and sign-off files."""
+    """(kit, cells, trimmed code, IREF in nA) from the committed netlists and design file."""
     kit = kits.kit(kit_name)
     sizes = designs.load(kit.name, root)
     try:
-        cells = halves.read_cells("\n".join(Path(root, "cells", kit.name, f"{cell}.spice").read_text() for cell in ports.CELLS))
-        options = tomllib.loads(Path(root, "signoff", f"cbt_{kit.name}.toml").read_text())["spice"]["options"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise GmfixError(f"{kit.name}: the committed netlists or the sign-off's spice options can't be read: {error!r}") from None
-    return kit, cells, section.corner_code(sizes.get("trim", {}), "tt"), sizes["dac"]["reference_current_na"], options
+        cells = ports.committed_cells(kit, root)
+    except OSError as error:
+        raise GmfixError(f"{kit.name}: the committed netlists can't be read: {error!r}") from None
+    return kit, cells, section.corner_code(sizes.get("trim", {}), "tt"), sizes["dac"]["reference_current_na"]
 
 
 def samples(kit_name, seeds, folder, temp=27, root=".", workers=4, log=print):
     """{seed: {code: figures}} of the committed core at tt, one mismatch sample a seed, workers runs side by side."""
-    kit, cells, trimmed, reference_na, options = sample_inputs(kit_name, root)
+    kit, cells, trimmed, reference_na = sample_inputs(kit_name, root)
 
     # Start every seed from the nominal core
     header = loop.write_header(kit, "tt", temp, Path(folder, "nominal"), root=root)
@@ -226,10 +225,8 @@ def samples(kit_name, seeds, folder, temp=27, root=".", workers=4, log=print):
     # Run one seed in its own folder
     def one(seed):
         where = Path(folder, f"seed_{seed}")
-        where.mkdir(parents=True, exist_ok=True)
-        header = where / "header.spice"
-        header.write_text(header_text(kit, options, seed, temp))
-        return measure(kit, cells, header.resolve(), where, trimmed, reference_na, guesses, log=lambda line: None)
+        header = loop.write_header(kit, "tt", temp, where, root=root, seed=seed)
+        return measure(kit, cells, header, where, trimmed, reference_na, guesses, log=lambda line: None)
 
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

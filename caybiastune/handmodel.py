@@ -62,6 +62,7 @@ class Fits:
             self.source_bulk = [float(value) for value in table["vsb_v"]]
             self.devices = table["devices"]
             self.mismatch = table.get("mismatch", [])
+            self.geometry_mismatch = table.get("geometry_mismatch", {})
         except (KeyError, TypeError, ValueError) as error:
             raise HandModelError(f"{where}: not a fits file: {error!r}") from None
         if len(self.densities) < 2 or self.densities != sorted(self.densities) or min(self.densities) <= 0:

@@ -279,7 +279,7 @@ def study(kit_name, root=".", points=None, jobs=1, log=print, vcm=None):
     sizes = designs.load(kit.name, root)
     if "gm" not in sizes:
         raise HeadroomError(f"design/{kit.name}.toml has no transconductor yet")
-    cells = halves.read_cells("\n".join(Path(root, "cells", kit.name, f"{cell}.spice").read_text() for cell in ports.CELLS))
+    cells = ports.committed_cells(kit, root)
     points = points or [(process, temp, code) for process in PROCESSES for temp in TEMPERATURES for code in CODES]
     reference_na = sizes["dac"]["reference_current_na"]
     with tempfile.TemporaryDirectory(prefix="caybiastune-headroom-") as scratch:

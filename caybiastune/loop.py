@@ -395,8 +395,11 @@ def run_circuit(kit, header, folder, elements, pairing, circuit_loops, mode, pre
     return gains, notes
 
 
-def write_header(kit, corner, temp, folder, root="."):
-    """A header like the sign-off's for runs outside it: the corner's models, the sign-off's options, the temperature and vdd."""
+def write_header(kit, corner, temp, folder, root=".", seed=None):
+    """A header like the sign-off's for runs outside it: the corner's models, the sign-off's options, the temperature and vdd.
+
+    With a seed it loads the corner's mismatch models and draws that seed, as a sign-off sample does.
+    """
     configuration = Path(root, "signoff", f"cbt_{kit.name}.toml")
     try:
         options = tomllib.loads(configuration.read_text())["spice"]["options"]
@@ -405,8 +408,9 @@ def write_header(kit, corner, temp, folder, root="."):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "header.sp"
-    path.write_text("\n".join([*kit.model_lines(corner, thin_oxide=True), f".option {options}", f".temp {temp:g}",
-                               f".param vdd={kit.vdd:g}"]) + "\n")
+    draw = "" if seed is None else f"seed={seed} "
+    path.write_text("\n".join([*kit.model_lines(corner, mismatch=seed is not None, thin_oxide=True), f".option {draw}{options}",
+                               f".temp {temp:g}", f".param vdd={kit.vdd:g}"]) + "\n")
     return path.resolve()
 
 

@@ -77,12 +77,17 @@ def measure(kit, cells, header, folder, code, reference_na):
     return Ports(code, 1e9 * gm, 1e9 * conductance_out, 1e9 * conductance_in)
 
 
+def committed_cells(kit, root="."):
+    """{subcircuit: (ports, lines)} of the committed netlists of every cell of the core."""
+    return halves.read_cells("\n".join(Path(root, "cells", kit.name, f"{cell}.spice").read_text() for cell in CELLS))
+
+
 def study(kit_name, corner, temp, codes=None, root="."):
     """The ports at each code, by default 0 and the trimmed code, on the committed netlists."""
     kit = kits.kit(kit_name)
     sizes = designs.load(kit.name, root)
     codes = codes or [0, sizes["trim"]["code"] if corner == "tt" else sizes["trim"][f"code_{corner}"]]
-    cells = halves.read_cells("\n".join(Path(root, "cells", kit.name, f"{cell}.spice").read_text() for cell in CELLS))
+    cells = committed_cells(kit, root)
     found = []
     with tempfile.TemporaryDirectory(prefix="caybiastune-ports-") as scratch:
         header = loop.write_header(kit, corner, temp, scratch, root)

@@ -1,7 +1,6 @@
 """Spread of gm"""
 
 import dataclasses
-import json
 import math
 import re
 import statistics
@@ -9,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from . import design as designs
-from . import gmfix, halves, kits, loop, matching, ngspice
+from . import gmfix, handmodel, loop, matching, ngspice
 
 # Stacks of one core whose mismatch the prediction counts, by flat name without the segment suffix
 ROLES = {
@@ -93,9 +92,9 @@ def stacks(circuit):
     return {role: stack(circuit, base) for role, base in ROLES.items()}
 
 
-def geometry_constants(fits, device, kit_name):
-    """{a_vt_mv_um, a_beta_pct_um} fitted at a stack's own width, length and segments (DR-22)."""
-    entries = fits.get("geometry_mismatch", {}).get("entries", []) if isinstance(fits, dict) else []
+def geometry_constants(table, device, kit_name):
+    """{a_vt_mv_um, a_beta_pct_um} fitted at a stack's own width, length and segments (DR-22), from geometry_mismatch."""
+    entries = table.get("entries", []) if isinstance(table, dict) else []
     for entry in entries:
         try:
             if (entry["model"], float(entry["w"]), float(entry["l"]), int(entry["segments"])) == \
@@ -107,25 +106,14 @@ def geometry_constants(fits, device, kit_name):
                       f"x{device.segments}; run caybiastune fit {kit_name} --geometries")
 
 
-def probe(kit, name, model, quantity):
-    """The vector of one quantity of a flat device, such as its drain current or threshold."""
-    text = kit.current_probe.replace("xdut.{device}", "x{device}").format(device=halves.spice_name(name), model=model)
-    return re.sub(r"\[\w+\]$", f"[{quantity}]", text)
-
-
-def current_name(kit):
-    """The name of the drain current in the kit's probe."""
-    return re.search(r"\[(\w+)\]$", kit.current_probe).group(1)
-
-
 def operating_deck(kit, header, circuit, devices, bench_codes):
     """Prints at each code VDS1 of the replica, its bottom segment's threshold and the current of every stack."""
     lines = loop.opening("spread operating points", header, circuit)
     lines += [".control"]
     replica = devices["replica"]
     for code in bench_codes:
-        vectors = ["v(x1_xgm_xr)", probe(kit, replica.bottom, replica.model, "vth"),
-                   *(probe(kit, devices[role].top, devices[role].model, current_name(kit)) for role in ROLES)]
+        vectors = ["v(x1_xgm_xr)", gmfix.device_probe(kit, replica.bottom, replica.model, "vth"),
+                   *(gmfix.device_probe(kit, devices[role].top, devices[role].model) for role in ROLES)]
         lines += [*gmfix.code_lines(kit, code), "alter vid dc = 0", "op", f"print {' '.join(vectors)} > op_code{code}.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -135,8 +123,8 @@ def read_operating(text, kit, devices, where):
     """(VDS1 of the replica in V, its threshold in V, {role: current in A}) from one code's print."""
     printed = loop.read_printed(text, where)
     replica = devices["replica"]
-    names = {"xr": "v(x1_xgm_xr)", "vth": probe(kit, replica.bottom, replica.model, "vth").lower(),
-             **{role: probe(kit, devices[role].top, devices[role].model, current_name(kit)).lower() for role in ROLES}}
+    names = {"xr": "v(x1_xgm_xr)", "vth": gmfix.device_probe(kit, replica.bottom, replica.model, "vth").lower(),
+             **{role: gmfix.device_probe(kit, devices[role].top, devices[role].model).lower() for role in ROLES}}
     missing = [name for name in names.values() if name not in printed]
     if missing:
         raise SpreadError(f"{where}: the print lacks {', '.join(missing)}")
@@ -248,30 +236,27 @@ def terms(point, constants, devices, sizes):
 
 def predict(kit_name, root=".", folder=None, log=print):
     """{code: terms} at codes 0, trimmed and 63, from the committed netlists, the design file and the fits."""
-    kit, cells, trimmed, reference_na, options = gmfix.sample_inputs(kit_name, root)
+    kit, cells, trimmed, reference_na = gmfix.sample_inputs(kit_name, root)
     sizes = designs.load(kit.name, root)
     try:
-        fits = json.loads(Path(root, "fits", f"{kit.name}.json").read_text())
-    except (OSError, ValueError) as error:
-        raise SpreadError(f"fits/{kit.name}.json can't be read: {error}") from None
+        fits = handmodel.load_fits(Path(root, "fits", f"{kit.name}.json"))
+    except handmodel.HandModelError as error:
+        raise SpreadError(str(error)) from None
     circuit = gmfix.elements(cells, kit, reference_na)
     devices = stacks(circuit)
-    constants = {role: geometry_constants(fits, device, kit.name) for role, device in devices.items()}
+    constants = {role: geometry_constants(fits.geometry_mismatch, device, kit.name) for role, device in devices.items()}
     bench_codes = gmfix.codes(trimmed)
 
     with tempfile.TemporaryDirectory(prefix="caybiastune-spread-") as scratch:
         where = Path(folder or scratch)
-        where.mkdir(parents=True, exist_ok=True)
-        header = where / "header.spice"
-        header.write_text("\n".join(["* tt, no mismatch", *kit.model_lines("tt", thin_oxide=True), f".option {options}",
-                                     ".temp 27", f".param vdd={kit.vdd:g}"]) + "\n")
+        header = loop.write_header(kit, "tt", 27, where, root=root)
         outputs = [f"op_code{code}.txt" for code in bench_codes]
         log(f"spread: operating points of {kit.name} at codes {', '.join(map(str, bench_codes))}")
-        texts = loop.simulate(operating_deck(kit, header.resolve(), circuit, devices, bench_codes), where / "op", outputs, kit)
+        texts = loop.simulate(operating_deck(kit, header, circuit, devices, bench_codes), where / "op", outputs, kit)
         found = {}
         for code, name in zip(bench_codes, outputs):
             xr, threshold, currents = read_operating(texts[name], kit, devices, where / "op" / name)
-            gm_id = gm_over_id(kit, header.resolve(), devices, currents, where / f"diodes_code{code}")
+            gm_id = gm_over_id(kit, header, devices, currents, where / f"diodes_code{code}")
             point = {"xr": xr, "overdrive": kit.vcm - threshold, "code": code, "gm_id": gm_id}
             found[code] = terms(point, constants, devices, sizes) | {"vds1_v": xr, "overdrive_v": kit.vcm - threshold,
                                                                      "gm_id": gm_id}

@@ -108,8 +108,8 @@ def test_largest_term_needs_every_term():
 # Fits and stacks --------------------------------------------------------------------------------------------------
 
 def fits_with(entries):
-    """A fits document with the given geometry entries."""
-    return {"geometry_mismatch": {"entries": entries}}
+    """The geometry_mismatch table of a fits file with the given entries."""
+    return {"entries": entries}
 
 
 def test_geometry_constants_take_the_exact_size():
