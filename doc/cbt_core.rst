@@ -847,7 +847,7 @@ fc lies within 4.4 % of 10 Hz at every point, so DR-5's bound of 10 % holds on t
 
 The section's differential offset at zero input is zero to within 11 nV at every point on both kits. The schematic is symmetric and the sign-off runs no mismatch sample of the thd bench, so that figure says nothing about the offset of a real section, which the gmfix bench's samples will show. The second core draws no gate current that the bench can see. On SKY130 the 0 V sources read less than 1e-10 pA. On SG13G2 they read 0.285 pA at every point, the same as the gm bench's ``input_gate_code0_pa`` at all nine corner points, including ff and 85 C. That is the current of the sign-off's ``rshunt`` of 1e13 ohm on the input net and the inner gate nodes of its two segments, three nodes at 0.95 V, and not a current through the thick oxide.
 
-SKY130 meets ``thd_range`` at tt, ss and ff at 27 C, with 0.533 Vpp at ss, and its THD stays under 0.5 % up to 0.5 Vpp there. The thd bench runs at 27 C only. At -40 C THD rises faster with the input, so the input at 1 % THD is smaller than these figures. At 27 C THD rises steeply past 0.5 Vpp, while the output common mode falls on average by 52 mV at 0.5 Vpp and by 68 to 86 mV at 0.6 and 0.7 Vpp. The architecture names that fall as what limits THD on SKY130. SG13G2 misses ``thd_range`` at every corner, with 0.305 Vpp at ss against 0.4 Vpp. Its gain rises with the amplitude, to 1.046 at 0.4 Vpp at ss against 0.993 at 0.1 Vpp, while the output common mode falls by 31 mV on average. The same rise with the swing lifts the section's chord gain above its small-step gain (section Loop and section results), and a CMFB whose sense stays linear over the swing is the fix that DR-37 names. The row is stretch and gates nothing. ``signoff/pending`` states the miss under DR-37.
+SKY130 meets ``thd_range`` at tt, ss and ff at 27 C, with 0.533 Vpp at ss, and its THD stays under 0.5 % up to 0.5 Vpp there and then rises steeply, while the output common mode falls on average by 52 mV at 0.5 Vpp and by 68 to 86 mV at 0.6 and 0.7 Vpp. The architecture names that fall as what limits THD on SKY130. The thd bench runs at 27 C only. At -40 C THD rises faster with the input, so the input at 1 % THD is smaller than these figures. SG13G2 misses ``thd_range`` at every corner, with 0.305 Vpp at ss against 0.4 Vpp. Its gain rises with the amplitude, to 1.046 at 0.4 Vpp at ss against 0.993 at 0.1 Vpp, while the output common mode falls by 31 mV on average. The same rise with the swing lifts the section's chord gain above its small-step gain (section Loop and section results), and a CMFB whose sense stays linear over the swing is the fix that DR-37 names. The row is stretch and gates nothing. ``signoff/pending`` states the miss under DR-37.
 
 .. list-table:: gm at the code trimmed at 27 C, against temperature
    :header-rows: 1
